@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the product brief and the plan. They tried to break it by working concrete cases through it at the worst corner, with kit models and small ngspice runs, and reported only faults that they could show. The plan was then fixed for every finding.
+
+A severity of "blocks a binding row" means that a row of the specification fails or is measured wrongly, "breaks the flow" means that a build, check or planted fault does not do its job, and "minor" covers the rest. A finding that no test covers yet names the part of the order of work (Gilvar architecture, section Order of work) whose issue will cover it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Preamplifier gain with low resistors on a hot die (res_bcs, 80 C, 1.08 V). The first sizing (3.2 kohm loads, 80 uA tail) gave 11.2 dB to 11.6 dB in schematic, because the locked corners pair low R with cold, where R and VT cancel.
+     - blocks a binding row
+     - A 40 uA tail with 8.5 kohm loads gives 13.7 dB at that crossing and 16.1 dB typical. The crossing is locked as a fourth gain corner, res_low_hot.
+     - Part 5, preamplifier: preamp_ac at its four corners
+   * - DR2
+     - The 1:4 tail mirror delivers 65 uA to 78 uA instead of 80 uA, because its output sits at 0.16 V to 0.29 V while the reference sits at Vgs. The lowest emitter voltage comes with hbt_wcs and cold, not at the fast corner.
+     - blocks a binding row
+     - The tail is sized to hold its ratio within 3 % at 0.16 V, and the sizing module predicts the gain from the current actually delivered.
+     - Part 2, mirror: ratio bench at 0.16 V and 0.3 V over the corners. Part 5: sizing test against preamp_ac
+   * - DR3
+     - Delay from CLK at the slow corner reaches 355 ps to 381 ps before extraction with a clock buffer (99 ps to 130 ps) and a self-biased amplifier with its inverters (142 ps to 167 ps). Regeneration starts from 22 mV rather than 108 mV and needs ln(49) tau.
+     - blocks a binding row
+     - No clock buffer. Delay is counted from the CLK pin with 280 ps budgeted before extraction, and tau and the buffer delay are fixed by a schematic bench before layout.
+     - Part 4: latch and buffer bench at the slow corner. Part 6: delay bench
+   * - DR4
+     - Power at ff, 1.32 V and -20 C. Dynamic power simulates to 124 uW against 52 uW budgeted, which makes 256 uW in total with the 80 uA preamplifier.
+     - blocks a binding row
+     - Preamplifier current halved at the same Ic R, no clock buffer, dynamic power budgeted from simulated stage energies, and the CLK source counted in the power figure.
+     - Part 4: latch and buffer energy at the fast corner. Part 6: power bench
+   * - DR5
+     - CI time of the offset row. A 50 ns staircase on a stand-in extracted netlist took 14 core-s at a 5 ps step and 82 core-s at 1 ps, so 120 runs need 14 min to 82 min on two cores against 10 min budgeted.
+     - breaks the flow
+     - Maximum step of 5 ps and a coarse plus fine ramp of 42 ns. The run time is measured on the extracted preamplifier and block, with bisection by alterparam as the fallback. Monte Carlo stays at all three corners because the row binds there.
+     - Part 5: one offset run timed on the extracted preamplifier. Part 6: CI wall time of the block, also on two pinned cores
+   * - DR6
+     - An offset ramp of +-12 mV loses a sample in about 10 % of 40-sample sets at sigma = 4 mV, so a compliant block can fail the row.
+     - blocks a binding row
+     - Coarse span of +-24 mV (6 sigma at the limit), which is never narrowed.
+     - Part 6: a stand-in comparator with a 20 mV offset must measure 20 mV within 0.5 mV
+   * - DR7
+     - A ripple of exactly 100 MHz against a 500 MHz clock meets only five phases, so the worst phase of the latch can be missed by up to 36 degrees.
+     - minor
+     - Two runs started at 0 and 36 degrees (ripple_deg in the locked row). The 100 MHz of the specification is kept.
+     - Part 6: ripple row, six runs
+   * - DR8
+     - Each buffer takes both latch outputs, so a single mirrored route to the buffers crosses the axis, meets its own mirror image there and shorts the two nets.
+     - breaks the flow
+     - The latch brings each output out on both sides of the axis, and two DiffRoutes run from there, neither crossing it.
+     - Part 4: routes check. Part 6: routes check and LVS on the comparator
+   * - DR9
+     - A two-row HbtPair drawn AABB over BBAA (the aabb bug) gives both sides a centroid of (1.5, 0.5) pitches, so a check of overall centroids passes it.
+     - breaks the flow
+     - Every matched primitive takes its pattern as a literal string (such as ABBA/BAAB) that the constructor checks. The centroid check spells each row from the GDS and compares it with that string, as well as the centroids. Coincidence within each row is not required, because the valid AB over BA quad would fail it.
+     - tests/test_centroid.py::test_two_row_aabb_over_bbaa_fails
+   * - DR10
+     - The StrongARM latch did not fit the primitives. Its cross-coupled NMOS sources sit on two nets while LatchPair had one S port, and its matched input pair only fitted MosRow.
+     - breaks the flow
+     - LatchPair has SA and SB ports. A MosPair (ABBA, common source) carries the latch input pair and is included in the centroid check.
+     - Part 4: LVS and centroid check on the latch
+   * - DR11
+     - A tie ring with the contacts of one side missing, or with none, still has one closed Activ annulus and one closed Metal1 annulus that reaches its label, so an annulus test alone passes a floating ring.
+     - breaks the flow
+     - Annuli are tested on continuous layers only. Connectivity is traced from the diffusion through Cont to Metal1 and the label, with contacts on every side at no more than the generator's pitch.
+     - Part 3: rings cases with one side's contacts removed and with none
+   * - DR12
+     - Odd unit counts (HbtPair with N = 3, ResistorPair with three segments a side) passed validation, although no arrangement gives their two sides a common centroid.
+     - minor
+     - Constructors accept even counts per side only, and a two-row block is ABBA over BAAB.
+     - tests/test_hbt_pair.py: N = 1, 3 and 10 refused, 2 and 8 accepted, le = 0.45 um refused, a pattern whose sides do not share a centroid refused. Part 2: the same limits for ResistorPair
+
+Second review
+-------------
+
+A second review of the plan worked four more cases. The figures in the table come from the note Second review cases, and each run is named there. A case that is not built yet carries its rule into the description of the part that builds it and onto the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 26 16 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - SR1
+     - The clock power integrates to almost zero. An ideal 500 MHz source with 30 ps edges into 20 fF at 1.32 V averages 0.058 uW of v x i over 32 cycles, while the charge it delivers costs 17.4 uW, so a power bench that integrates v x i at the CLK pin drops the clock.
+     - blocks a binding row
+     - Clock power is VDD times the positive charge delivered by the CLK source per cycle times 500 MHz. The power bench is checked against a known capacitor (20 fF at 1.32 V gives 17.4 uW).
+     - clock_power study. Part 6: power bench
+     - not built yet
+   * - SR2
+     - The input is checked at one common mode, but each comparator of a flash sits at its own ladder tap. With seven taps 40 mV apart about 0.95 V the lowest is 0.83 V. At hbt_wcs and -20 C one unit has a Vbe of 0.773 V at 5 uA, which leaves 57 mV across the tail at 0.83 V against 177 mV at 0.95 V.
+     - blocks a binding row
+     - The port table states the lowest and highest tap that the comparator accepts, the tail is sized for that range, and gain, offset and delay run at both ends.
+     - vbe_unit study. Part 5: preamplifier
+     - not built yet
+   * - SR3
+     - The delay bench can time a common-mode glitch. Where both outputs move at the start of evaluation, a measurement to the first 50 % crossing reports the glitch and not the decision.
+     - blocks a binding row
+     - delay_ps runs from CLK at 50 % to the last 50 % crossing of either output. The correct final state (one output high, one low) is required, and the worse of the two input signs is printed.
+     - Part 6: delay bench
+     - not built yet
+   * - SR4
+     - The LEF holds only the boundary and the port shapes, so a router sees no obstruction over the internal metal of the cell and can route through it.
+     - breaks the flow
+     - The LEF writer puts every metal shape and via of the drawn cell that is not part of a port into OBS.
+     - tests/test_lef.py::test_internal_metal_in_obs
+     - fixed

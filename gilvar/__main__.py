@@ -1,0 +1,5 @@
+import sys
+
+from gilvar.cli import main
+
+sys.exit(main())

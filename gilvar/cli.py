@@ -1,0 +1,81 @@
+import argparse
+import shutil
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from gilvar import lef, library, tech
+
+VIEWS = {"cells": ".spice", "lef": ".lef"}
+
+
+def build(out, names=None):
+    """GDS, SPICE and LEF of every primitive into out/gds, out/cells and out/lef."""
+    out = Path(out)
+    for folder in ("gds", "cells", "lef"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    for primitive in library.PRIMITIVES:
+        if names and primitive.name not in names:
+            continue
+        layout = db.Layout()
+        layout.dbu = 0.001
+        layout.technology_name = tech.TECHNOLOGY
+        cell = primitive.draw(layout)
+        layout.write(str(out / "gds" / f"{primitive.name}.gds"))
+        (out / "cells" / f"{primitive.name}.spice").write_text(primitive.spice())
+        (out / "lef" / f"{primitive.name}.lef").write_text(lef.write(cell, primitive.ports))
+        print(f"built {primitive.name}: {cell.bbox().width() / 1000:g} x {cell.bbox().height() / 1000:g} um")
+
+
+def views(out):
+    """Copy the built SPICE and LEF views to the committed folders."""
+    for folder, suffix in VIEWS.items():
+        for path in sorted((Path(out) / folder).glob(f"*{suffix}")):
+            shutil.copyfile(path, Path(folder) / path.name)
+            print(f"{folder}/{path.name}")
+
+
+def check(out):
+    """The own layout checks on every built GDS."""
+    from gilvar.checks import centroid
+    failed = 0
+    for primitive in library.PRIMITIVES:
+        statements = library.centroid_statements(primitive)
+        if not statements:
+            continue
+        gds = Path(out) / "gds" / f"{primitive.name}.gds"
+        try:
+            report = centroid.check(gds, statements, cell=primitive.name)
+        except centroid.CentroidError as error:
+            print(f"FAIL centroid {primitive.name}: {error}")
+            failed += 1
+            continue
+        for result in report.statements:
+            print(centroid.format_result(result))
+        for message in report.messages:
+            print(f"  {message}")
+        worst = "n/a" if report.worst_nm is None else f"{report.worst_nm:.1f} nm"
+        print(f"centroid {primitive.name}: {'PASS' if report.ok else 'FAIL'}, worst offset {worst}")
+        failed += not report.ok
+    print(f"own checks: {'FAIL' if failed else 'PASS'}")
+    return 1 if failed else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gilvar")
+    parser.add_argument("command", choices=["build", "views", "check"])
+    parser.add_argument("--out", default="build")
+    parser.add_argument("names", nargs="*")
+    args = parser.parse_args(argv)
+    if args.command == "build":
+        build(args.out, args.names)
+        return 0
+    if args.command == "views":
+        views(args.out)
+        return 0
+    return check(args.out)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,21 @@
+import re
+
+from gilvar import cli, library
+from gilvar.checks import centroid
+
+
+def test_built_pairs_pass_the_centroid_check(tmp_path):
+    cli.build(tmp_path)
+    for primitive in library.PRIMITIVES:
+        report = centroid.check(tmp_path / "gds" / f"{primitive.name}.gds", library.centroid_statements(primitive))
+        assert report.ok, [centroid.format_result(result) for result in report.statements]
+        assert report.statements[0].rows == primitive.pattern.split("/")
+
+
+def test_stubs_are_obstructions(tmp_path):
+    cli.build(tmp_path, ["hbt_pair_n2"])
+    text = (tmp_path / "lef" / "hbt_pair_n2.lef").read_text()
+    obs = re.search(r"^  OBS\n(.*?)^  END$", text, re.S | re.M)[1]
+    metal2 = re.search(r"LAYER Metal2 ;\n(.*?)(?=LAYER|\Z)", obs, re.S)[1]
+    assert metal2.count("RECT") == 8    # a collector and a base stub for each of four units
+    assert "LAYER Metal1 ;" in obs and "LAYER Via2 ;" in obs

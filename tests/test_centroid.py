@@ -1,0 +1,270 @@
+import random
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from gilvar import tech
+from gilvar.checks.centroid import GDS_HEADER, CentroidError, check, main
+
+CASES = Path(__file__).parent / "cases" / "centroid"
+PITCH_NM = 5800
+ROW_PITCH_NM = 8000
+BAR_BOTTOM_NM = 1500  # above the unit centre, one bar per side, 900 nm apart
+BAR_HEIGHT_NM = 500
+LAYERS = {"EmWind": tech.EMWIND, "Activ": tech.ACTIV, "Cont": tech.CONT}
+
+
+# SYNTHETIC DRAWER
+
+def load_case(name):
+    with open(CASES / f"{name}.toml", "rb") as stream:
+        return tomllib.load(stream)
+
+
+def statements_of(case):
+    return [{"name": pair["name"], "sides": pair["sides"], "pattern": pair.get("stated", pair["drawn"])}
+            for pair in case["pair"]]
+
+
+def draw(case, path):
+    """Units shaped like npn13G2 (Nx=1), collectors routed to one Metal3 bar per side and row.
+
+    A mirrored row has its collectors and bars below the emitters. With hierarchy the
+    device shapes sit in a subcell placed once per unit, as the kit PCells are.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("centroid_case")
+    omitted = {LAYERS[name] for name in case.get("omit_layers", [])}
+
+    def box(cell, layer, x1, y1, x2, y2):
+        if layer not in omitted:
+            cell.shapes(layout.layer(*layer)).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def device(cell, x, y, sign):
+        box(cell, tech.EMWIND, x - 35, y - 450 * sign, x + 35, y + 450 * sign)
+        box(cell, tech.METAL1, x - 350, y - 785 * sign, x + 350, y + 770 * sign)
+        box(cell, tech.METAL2, x - 350, y - 785 * sign, x + 350, y + 770 * sign)
+        box(cell, tech.ACTIV, x - 925, y + 980 * sign, x + 925, y + 1280 * sign)
+        box(cell, tech.CONT, x - 825, y + 1050 * sign, x + 825, y + 1210 * sign)
+        box(cell, tech.METAL1, x - 925, y + 1010 * sign, x + 925, y + 1250 * sign)
+        box(cell, tech.CONT, x - 760, y - 1220 * sign, x + 760, y - 1060 * sign)
+        box(cell, tech.METAL1, x - 975, y - 1260 * sign, x + 975, y - 1020 * sign)
+
+    unit_cell = None
+    if case.get("hierarchy"):
+        unit_cell = layout.create_cell("npn_unit")
+        device(unit_cell, 0, 0, 1)
+
+    for pair in case["pair"]:
+        origin_x, origin_y = (round(value * 1000) for value in pair.get("origin_um", [0.0, 0.0]))
+        letters = list(pair["sides"])
+        rows = pair["drawn"].split("/")
+        mirrored = set(pair.get("mirrored_rows", []))
+        changes = {(unit["row"], unit["column"]): unit for unit in pair.get("unit", [])}
+        left = origin_x
+        right = origin_x + (max(len(row) for row in rows) - 1) * PITCH_NM
+
+        def row_place(row_number):
+            return origin_y - row_number * ROW_PITCH_NM, -1 if row_number in mirrored else 1
+
+        def bar_edges(y, sign, side):
+            near = y + sign * (BAR_BOTTOM_NM + side * 900)
+            return near, near + sign * BAR_HEIGHT_NM
+
+        # bars, spines and labels
+        for row_number in range(len(rows)):
+            y, sign = row_place(row_number)
+            for side in range(len(letters)):
+                near, far = bar_edges(y, sign, side)
+                box(top, tech.METAL3, left - 4000, near, right + 1500, far)
+                if len(rows) > 1:
+                    spine = left - 2000 - side * 1000
+                    box(top, tech.VIA3, spine - 95, (near + far) // 2 - 95, spine + 95, (near + far) // 2 + 95)
+            if pair.get("base_net"):
+                near, far = y - sign * 1500, y - sign * 2000
+                strap = right + 1000
+                _, collector_far = bar_edges(y, sign, letters.index(next(
+                    letter for letter, net in pair["sides"].items() if net == pair["base_net"])))
+                box(top, tech.METAL3, left - 4000, near, right + 1500, far)
+                box(top, tech.VIA3, strap - 95, (near + far) // 2 - 95, strap + 95, (near + far) // 2 + 95)
+                box(top, tech.VIA3, strap - 95, collector_far - sign * 250 - 95, strap + 95, collector_far - sign * 250 + 95)
+                box(top, tech.METAL4, strap - 250, far, strap + 250, collector_far)
+        for side, letter in enumerate(letters):
+            if len(rows) > 1:
+                spine = left - 2000 - side * 1000
+                edges = [edge for row_number in range(len(rows)) for edge in bar_edges(*row_place(row_number), side)]
+                box(top, tech.METAL4, spine - 250, min(edges), spine + 250, max(edges))
+            net = pair["sides"][letter]
+            if net not in case.get("omit_labels", []):
+                near, far = bar_edges(*row_place(0), side)
+                label = layout.layer(tech.METAL3[0], tech.LABEL_DATATYPE)
+                top.shapes(label).insert(db.Text(net, left, (near + far) // 2))
+
+        # labelled islands
+        for island in pair.get("island", []):
+            x, y = (round(value * 1000) for value in island["at_um"])
+            box(top, tech.METAL3, x - 500, y - 500, x + 500, y + 500)
+            top.shapes(layout.layer(tech.METAL3[0], tech.LABEL_DATATYPE)).insert(db.Text(island["net"], x, y))
+
+        # units
+        for row_number, row in enumerate(rows):
+            for column, letter in enumerate(row):
+                change = changes.get((row_number, column), {})
+                row_y, sign = row_place(row_number)
+                x = origin_x + column * PITCH_NM + change.get("dx_nm", 0)
+                y = row_y + change.get("dy_nm", 0)
+                fault = change.get("fault")
+                if unit_cell is None:
+                    device(top, x, y, sign)
+                else:
+                    rotation = db.Trans.R0 if sign > 0 else db.Trans.M0
+                    top.insert(db.CellInstArray(unit_cell.cell_index(), db.Trans(rotation, x, y)))
+
+                # collector stub
+                side = letters.index(letter)
+                reached = range(len(letters)) if fault == "short" else [side]
+                if fault != "open":
+                    box(top, tech.VIA1, x - 95, y + 1035 * sign, x + 95, y + 1225 * sign)
+                box(top, tech.METAL2, x - 250, y + 1010 * sign, x + 250, bar_edges(y, sign, max(reached))[1])
+                for bar in reached:
+                    near, far = bar_edges(y, sign, bar)
+                    box(top, tech.VIA2, x - 95, (near + far) // 2 - 95, x + 95, (near + far) // 2 + 95)
+
+                # base stub
+                if pair.get("base_net"):
+                    box(top, tech.VIA1, x - 95, y - 1235 * sign, x + 95, y - 1045 * sign)
+                    box(top, tech.METAL2, x - 250, y - 1020 * sign, x + 250, y - 2000 * sign)
+                    box(top, tech.VIA2, x - 95, y - 1845 * sign, x + 95, y - 1655 * sign)
+
+    layout.write(str(path))
+    return str(path)
+
+
+def run_case(name, tmp_path, statements=None):
+    case = load_case(name)
+    gds = draw(case, tmp_path / f"{name}.gds")
+    return case, check(gds, statements or statements_of(case))
+
+
+def assert_expected(case, report):
+    expect = case["expect"]
+    messages = report.messages + [message for result in report.statements for message in result.messages]
+    assert report.ok == expect["ok"], messages
+    if "worst_nm" in expect:
+        assert report.worst_nm == pytest.approx(expect["worst_nm"], abs=1e-6)
+    for name, rows in expect.get("rows", {}).items():
+        assert next(result.rows for result in report.statements if result.name == name) == rows
+    for wanted in expect.get("messages", []):
+        assert any(wanted in message for message in messages), (wanted, messages)
+    if not expect["ok"]:
+        assert messages
+
+
+# PATTERNS
+
+def test_abba_passes(tmp_path):
+    assert_expected(*run_case("abba", tmp_path))
+
+
+def test_abba_over_baab_passes(tmp_path):
+    assert_expected(*run_case("abba_baab", tmp_path))
+
+
+def test_aabb_fails_on_centroid_and_rows(tmp_path):
+    assert_expected(*run_case("aabb", tmp_path))
+
+
+def test_aabb_stated_as_drawn_fails_on_centroid(tmp_path):
+    assert_expected(*run_case("aabb_as_stated", tmp_path))
+
+
+def test_two_row_aabb_over_bbaa_fails(tmp_path):
+    case, report = run_case("aabb_over_bbaa", tmp_path)
+    assert report.statements[0].offset_nm == (0.0, 0.0)
+    assert_expected(case, report)
+
+
+def test_centroid_matches_hand_calculation(tmp_path):
+    _, report = run_case("abba", tmp_path)
+    result = report.statements[0]
+
+    # A at 0 and 17.4 um, B at 5.8 and 11.6 um
+    assert result.centroids_um["A"] == pytest.approx((8.7, 0.0), abs=1e-9)
+    assert result.centroids_um["B"] == pytest.approx((8.7, 0.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["mirror_bases_on_ca", "hierarchy_mirrored"])
+def test_collector_alone_decides_the_side(name, tmp_path):
+    assert_expected(*run_case(name, tmp_path))
+
+
+# OFFSET LIMIT
+
+@pytest.mark.parametrize("name", ["offset_4nm", "offset_5nm", "offset_6nm"])
+def test_offset_against_one_grid_step(name, tmp_path):
+    assert_expected(*run_case(name, tmp_path))
+
+
+@pytest.mark.parametrize("name", ["two_pairs_6_2", "two_pairs_4_2"])
+@pytest.mark.parametrize("order", [1, -1], ids=["in_order", "reversed"])
+def test_worst_offset_is_independent_of_order(name, order, tmp_path):
+    case = load_case(name)
+    case, report = run_case(name, tmp_path, statements_of(case)[::order])
+    assert_expected(case, report)
+    assert sorted(result.worst_nm for result in report.statements) == pytest.approx([2.0, case["expect"]["worst_nm"]])
+
+
+# CONNECTIVITY FAULTS
+
+@pytest.mark.parametrize("name", ["missing_label", "no_emwind", "collector_open", "collector_short", "empty_side",
+                                  "label_on_two_pieces"])
+def test_connectivity_fault_fails(name, tmp_path):
+    assert_expected(*run_case(name, tmp_path))
+
+
+# UNREADABLE INPUT
+
+@pytest.mark.parametrize("head", [b"", GDS_HEADER], ids=["random", "header_then_random"])
+def test_garbled_file_fails(head, tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(head + random.Random(7).randbytes(4096))
+    with pytest.raises(CentroidError):
+        check(str(garbled), statements_of(load_case("abba")))
+    assert main([str(garbled), "--pair", "P:A=CA,B=CB:ABBA"]) != 0
+
+
+def test_truncated_gds_fails(tmp_path):
+    gds = Path(draw(load_case("abba"), tmp_path / "whole.gds"))
+    truncated = tmp_path / "truncated.gds"
+    truncated.write_bytes(gds.read_bytes()[: gds.stat().st_size // 2])
+    with pytest.raises(CentroidError):
+        check(str(truncated), statements_of(load_case("abba")))
+
+
+def test_missing_file_fails(tmp_path):
+    missing = tmp_path / "missing.gds"
+    with pytest.raises(CentroidError):
+        check(str(missing), statements_of(load_case("abba")))
+    assert main([str(missing), "--pair", "P:A=CA,B=CB:ABBA"]) != 0
+
+
+def test_statement_with_foreign_letter_is_refused(tmp_path):
+    gds = draw(load_case("abba"), tmp_path / "abba.gds")
+    with pytest.raises(CentroidError):
+        check(gds, [{"name": "P", "sides": {"A": "CA", "B": "CB"}, "pattern": "ABCA"}])
+
+
+# COMMAND LINE
+
+def test_command_line_prints_rows_and_verdict(tmp_path, capsys):
+    gds = draw(load_case("abba_baab"), tmp_path / "abba_baab.gds")
+    assert main([gds, "--pair", "P:A=CA,B=CB:ABBA/BAAB"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("P: ok") and "rows ABBA/BAAB" in lines[0]
+    assert lines[-1].startswith("centroid: PASS")
+
+    assert main([gds, "--pair", "P:A=CA,B=CB:ABBA/ABBA"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith("centroid: FAIL")
