@@ -52,6 +52,7 @@ class Canvas:
         self.cell = layout.create_cell(name)
         self.labels = {}
         self.variants = {}
+        self.placed = []
 
     def layer(self, pair):
         return self.layout.layer(*pair)
@@ -79,6 +80,7 @@ class Canvas:
                 raise RuntimeError(f"the kit has no PCell {device.pcell}")
             self.variants[key] = variant
         self.cell.insert(db.CellInstArray(self.variants[key].cell_index(), db.Trans(device.x, device.y)))
+        self.placed.append(self.variants[key])
         return self.variants[key]
 
     def label(self, metal, text, x, y):

@@ -1,8 +1,14 @@
 from gilvar.primitives.hbt_pair import HbtPair
+from gilvar.primitives.mos_mirror import MosMirror
+from gilvar.primitives.resistor_pair import ResistorPair
 
 PRIMITIVES = [
     HbtPair("hbt_pair_n2", units=2, pattern="ABBA"),
     HbtPair("hbt_pair_n4", units=4, pattern="ABBA/BAAB"),
+    MosMirror("mos_mirror_tail", w=2.0, l=1.0, ng=2, reference_units=2, output_units=8, dummies=1, pattern="DOOROOOOROOD"),
+    MosMirror("mos_mirror_unit", w=2.0, l=1.0, ng=2, reference_units=2, output_units=2, dummies=1, pattern="DROORD"),
+    ResistorPair("resistor_pair_load", w=0.5, l=8.1, segments=2, dummies=1, pattern="ABBA"),
+    ResistorPair("resistor_pair_wide", w=1.0, l=4.0, segments=4, dummies=1, pattern="ABBAABBA"),
 ]
 
 
@@ -10,4 +16,10 @@ def centroid_statements(primitive):
     """What the centroid check is told about a matched primitive: its sides' nets and its pattern."""
     if isinstance(primitive, HbtPair):
         return [{"name": primitive.name, "kind": "npn", "sides": {"A": "CA", "B": "CB"}, "pattern": primitive.pattern}]
+    if isinstance(primitive, MosMirror):
+        return [{"name": primitive.name, "kind": "mos", "sides": {"R": "IREF", "O": "IOUT"}, "dummy": "VSS",
+                 "pattern": primitive.pattern}]
+    if isinstance(primitive, ResistorPair):
+        dummy = {"dummy": primitive.dummy_net} if primitive.dummies else {}
+        return [{"name": primitive.name, "kind": "rppd", "sides": {"A": "TA", "B": "TB"}, "pattern": primitive.row} | dummy]
     return []

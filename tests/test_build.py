@@ -9,7 +9,8 @@ def test_built_pairs_pass_the_centroid_check(tmp_path):
     for primitive in library.PRIMITIVES:
         report = centroid.check(tmp_path / "gds" / f"{primitive.name}.gds", library.centroid_statements(primitive))
         assert report.ok, [centroid.format_result(result) for result in report.statements]
-        assert report.statements[0].rows == primitive.pattern.split("/")
+        statement = library.centroid_statements(primitive)[0]
+        assert report.statements[0].rows == statement["pattern"].split("/")
 
 
 def test_stubs_are_obstructions(tmp_path):

@@ -7,6 +7,7 @@ import pytest
 
 from gilvar import tech
 from gilvar.checks.centroid import GDS_HEADER, CentroidError, check, main
+from gilvar.engine import pcell_library
 
 CASES = Path(__file__).parent / "cases" / "centroid"
 PITCH_NM = 5800
@@ -14,6 +15,13 @@ ROW_PITCH_NM = 8000
 BAR_BOTTOM_NM = 1500  # above the unit centre, one bar per side, 900 nm apart
 BAR_HEIGHT_NM = 500
 LAYERS = {"EmWind": tech.EMWIND, "Activ": tech.ACTIV, "Cont": tech.CONT}
+MOS_PARAMETERS = {"w": "2u", "l": "1u", "ng": "2"}
+MOS_PITCH_NM = 4000
+RPPD_PARAMETERS = {"w": "1u", "l": "2u"}
+RPPD_PITCH_NM = 3000
+TRACK_PITCH_NM = 700
+TRACK_HEIGHT_NM = 400
+TRACK_CLEARANCE_NM = 800  # from the top of the device to the first track
 
 
 # SYNTHETIC DRAWER
@@ -24,11 +32,17 @@ def load_case(name):
 
 
 def statements_of(case):
-    return [{"name": pair["name"], "sides": pair["sides"], "pattern": pair.get("stated", pair["drawn"])}
+    return [{"name": pair["name"], "sides": pair["sides"], "pattern": pair.get("stated", pair["drawn"]),
+             "kind": case.get("kind", "npn"), "dummy": pair.get("dummy")}
             for pair in case["pair"]]
 
 
 def draw(case, path):
+    drawers = {"npn": draw_npn, "mos": draw_mos, "rppd": draw_rppd}
+    return drawers[case.get("kind", "npn")](case, path)
+
+
+def draw_npn(case, path):
     """Units shaped like npn13G2 (Nx=1), collectors routed to one Metal3 bar per side and row.
 
     A mirrored row has its collectors and bars below the emitters. With hierarchy the
@@ -143,6 +157,163 @@ def draw(case, path):
     return str(path)
 
 
+# KIT PCELL DRAWERS
+
+class Tracks:
+    """Metal3 tracks above one row, one per net, each terminal reaching its track by a Metal2 stub."""
+
+    def __init__(self, layout, cell, left, right, bottom):
+        self.layout, self.cell = layout, cell
+        self.left, self.right, self.bottom = left, right, bottom
+        self.edges = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(x1, y1, x2, y2))
+
+    def track(self, net):
+        if net not in self.edges:
+            near = self.bottom + len(self.edges) * TRACK_PITCH_NM
+            self.edges[net] = (near, near + TRACK_HEIGHT_NM)
+            self.box(tech.METAL3, self.left, near, self.right, near + TRACK_HEIGHT_NM)
+        return self.edges[net]
+
+    def label(self, net):
+        near, far = self.track(net)
+        label = self.layout.layer(tech.METAL3[0], tech.LABEL_DATATYPE)
+        self.cell.shapes(label).insert(db.Text(net, self.left + 200, (near + far) // 2))
+
+    def reach(self, x, y, nets):
+        """Via1 on the device's Metal1 at (x, y), a Metal2 stub up to the highest track, a Via2 on each track."""
+        edges = [self.track(net) for net in nets]
+        self.box(tech.VIA1, x - 95, y - 95, x + 95, y + 95)
+        self.box(tech.METAL2, x - 100, y - 100, x + 100, max(far for _, far in edges))
+        for near, far in edges:
+            self.box(tech.VIA2, x - 95, (near + far) // 2 - 95, x + 95, (near + far) // 2 + 95)
+
+
+def merged_boxes(layout, cell, layer):
+    return sorted((polygon.bbox() for polygon in db.Region(cell.shapes(layout.layer(*layer))).merged().each()),
+                  key=lambda box: (box.left, box.bottom))
+
+
+def place_row(layout, top, pair, variant, pitch, terminals, omitted_labels):
+    """One row of PCell instances, terminals(letter, column, fault) -> [(x, y, nets)] relative to the instance."""
+    if "/" in pair["drawn"]:
+        raise ValueError("the kit PCell drawers draw one row per pair")
+    origin_x, origin_y = (round(value * 1000) for value in pair.get("origin_um", [0.0, 0.0]))
+    changes = {unit["column"]: unit for unit in pair.get("unit", [])}
+    device_top = variant.bbox().top
+    tracks = Tracks(layout, top, origin_x - 1000, origin_x + len(pair["drawn"]) * pitch,
+                    origin_y + device_top + TRACK_CLEARANCE_NM)
+    for net in pair["labels"]:
+        if net not in omitted_labels:
+            tracks.label(net)
+
+    for column, letter in enumerate(pair["drawn"]):
+        change = changes.get(column, {})
+        x = origin_x + column * pitch + change.get("dx_nm", 0)
+        y = origin_y
+        top.insert(db.CellInstArray(variant.cell_index(), db.Trans(x, y)))
+        for terminal_x, terminal_y, nets in terminals(letter, column, change.get("fault")):
+            tracks.reach(x + terminal_x, y + terminal_y, nets)
+
+
+def draw_mos(case, path):
+    """Kit nmos or pmos units with a poly bar joining the fingers above the Activ, sources on the dummy net.
+
+    Side units take the gate net on their gates and their side net on their drains,
+    dummy units take the dummy net on every terminal. Fault "short" puts a drain on
+    both side tracks, fault "float" leaves every terminal of the unit unconnected.
+    """
+    pcell_library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("centroid_case")
+
+    for pair in case["pair"]:
+        variant = layout.create_cell(pair.get("device", "nmos"), tech.PCELL_LIBRARY, MOS_PARAMETERS)
+        metal1 = merged_boxes(layout, variant, tech.METAL1)
+        columns = [box.center().x for box in metal1]
+        middle = metal1[0].center().y
+        fingers = merged_boxes(layout, variant, tech.GATPOLY)
+        gate_x = fingers[0].center().x
+        gate_y = fingers[0].top + 100
+        sides, dummy_net = pair["sides"], pair["dummy_net"]
+
+        # gate bar and contact in the unit cell
+        unit = layout.create_cell(f"{pair['name']}_unit")
+        unit.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
+        unit.shapes(layout.layer(*tech.GATPOLY)).insert(
+            db.Box(fingers[0].left, fingers[0].top - 100, fingers[-1].right, fingers[0].top + 200))
+        unit.shapes(layout.layer(*tech.CONT)).insert(db.Box(gate_x - 80, gate_y - 80, gate_x + 80, gate_y + 80))
+        unit.shapes(layout.layer(*tech.METAL1)).insert(db.Box(gate_x - 130, gate_y - 130, gate_x + 130, gate_y + 130))
+
+        def terminals(letter, column, fault):
+            if fault == "float":
+                return []
+            if letter == "D":
+                gate, drain = dummy_net, [dummy_net]
+            else:
+                gate, drain = pair["gate_net"], [sides[letter]]
+            if fault == "short":
+                drain = list(sides.values())
+            found = [(gate_x, gate_y, [gate])]
+            found += [(x, middle, [dummy_net]) for x in columns[0::2]]
+            found += [(x, middle, drain) for x in columns[1::2]]
+            return found
+
+        labels = list(dict.fromkeys([*sides.values(), pair["gate_net"], dummy_net]))
+        omitted = case.get("omit_labels", [])
+        place_row(layout, top, dict(pair, labels=labels), unit, MOS_PITCH_NM, terminals, omitted)
+
+    layout.write(str(path))
+    return str(path)
+
+
+def draw_rppd(case, path):
+    """Kit rppd segments wired as one series chain per side, from the side net to the side's end net.
+
+    The chain enters its first segment at the top head and alternates heads, so the inner
+    segments of a longer chain have no labelled head. Dummy segments have both heads on
+    the dummy net. Fault "short" also puts the top head of a segment on the other side
+    net, fault "float" leaves both heads unconnected.
+    """
+    pcell_library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("centroid_case")
+
+    for pair in case["pair"]:
+        variant = layout.create_cell("rppd", tech.PCELL_LIBRARY, RPPD_PARAMETERS)
+        bottom_pad, top_pad = sorted(merged_boxes(layout, variant, tech.METAL1), key=lambda box: box.bottom)
+        lanes = {"top": (top_pad.left + top_pad.width() // 4, top_pad.center().y),
+                 "bottom": (bottom_pad.right - bottom_pad.width() // 4, bottom_pad.center().y)}
+        sides, ends = pair["sides"], pair.get("ends", {})
+        chains = {letter: [column for column, drawn in enumerate(pair["drawn"]) if drawn == letter] for letter in sides}
+
+        def terminals(letter, column, fault):
+            if fault == "float":
+                return []
+            if letter == "D":
+                heads = {"top": [pair["dummy_net"]], "bottom": [pair["dummy_net"]]}
+            else:
+                place = chains[letter].index(column)
+                entry, leave = ("top", "bottom") if place % 2 == 0 else ("bottom", "top")
+                last = place == len(chains[letter]) - 1
+                heads = {entry: [sides[letter] if place == 0 else f"{letter}.link{place - 1}"],
+                         leave: [ends[letter] if last else f"{letter}.link{place}"]}
+            if fault == "short":
+                heads["top"].append(next(net for other, net in sides.items() if other != letter))
+            return [(*lanes[head], nets) for head, nets in heads.items()]
+
+        labels = [*sides.values(), *ends.values()] + ([pair["dummy_net"]] if "dummy_net" in pair else [])
+        omitted = case.get("omit_labels", [])
+        place_row(layout, top, dict(pair, labels=labels), variant, RPPD_PITCH_NM, terminals, omitted)
+
+    layout.write(str(path))
+    return str(path)
+
+
 def run_case(name, tmp_path, statements=None):
     case = load_case(name)
     gds = draw(case, tmp_path / f"{name}.gds")
@@ -201,6 +372,56 @@ def test_collector_alone_decides_the_side(name, tmp_path):
     assert_expected(*run_case(name, tmp_path))
 
 
+# MOS UNITS
+
+@pytest.mark.parametrize("name", ["mos_mirror", "mos_mirror_pmos"])
+def test_mos_mirror_with_dummies_passes(name, tmp_path):
+    assert_expected(*run_case(name, tmp_path))
+
+
+def test_mos_wrong_pattern_fails(tmp_path):
+    assert_expected(*run_case("mos_wrong_pattern", tmp_path))
+
+
+def test_mos_centroid_matches_hand_calculation(tmp_path):
+    _, report = run_case("mos_mirror", tmp_path)
+    result = report.statements[0]
+
+    # gates at 0.84 and 2.22 um in the unit, R in columns 3 and 8 at a 4 um pitch
+    assert result.centroids_um["R"] == pytest.approx((23.53, 0.5), abs=1e-9)
+    assert result.centroids_um["O"] == pytest.approx((23.53, 0.5), abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["mos_drain_short", "mos_dummy_floating", "mos_dummy_not_stated"])
+def test_mos_connectivity_fault_fails(name, tmp_path):
+    assert_expected(*run_case(name, tmp_path))
+
+
+# RPPD UNITS
+
+@pytest.mark.parametrize("name", ["rppd_dabbad", "rppd_abbaabba"])
+def test_rppd_chains_pass(name, tmp_path):
+    assert_expected(*run_case(name, tmp_path))
+
+
+def test_rppd_wrong_pattern_fails(tmp_path):
+    assert_expected(*run_case("rppd_aabb", tmp_path))
+
+
+def test_rppd_centroid_matches_hand_calculation(tmp_path):
+    _, report = run_case("rppd_dabbad", tmp_path)
+    result = report.statements[0]
+
+    # bodies centred at (0.5, 1.0) um in the segment, A in columns 1 and 4 at a 3 um pitch
+    assert result.centroids_um["A"] == pytest.approx((8.0, 1.0), abs=1e-9)
+    assert result.centroids_um["B"] == pytest.approx((8.0, 1.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["rppd_short", "rppd_dummy_floating", "rppd_dummy_label_missing"])
+def test_rppd_connectivity_fault_fails(name, tmp_path):
+    assert_expected(*run_case(name, tmp_path))
+
+
 # OFFSET LIMIT
 
 @pytest.mark.parametrize("name", ["offset_4nm", "offset_5nm", "offset_6nm"])
@@ -208,7 +429,8 @@ def test_offset_against_one_grid_step(name, tmp_path):
     assert_expected(*run_case(name, tmp_path))
 
 
-@pytest.mark.parametrize("name", ["two_pairs_6_2", "two_pairs_4_2"])
+@pytest.mark.parametrize("name", ["two_pairs_6_2", "two_pairs_4_2", "mos_two_mirrors_6_2", "mos_two_mirrors_4_2",
+                                  "rppd_two_6_2", "rppd_two_4_2"])
 @pytest.mark.parametrize("order", [1, -1], ids=["in_order", "reversed"])
 def test_worst_offset_is_independent_of_order(name, order, tmp_path):
     case = load_case(name)
@@ -223,6 +445,16 @@ def test_worst_offset_is_independent_of_order(name, order, tmp_path):
                                   "label_on_two_pieces"])
 def test_connectivity_fault_fails(name, tmp_path):
     assert_expected(*run_case(name, tmp_path))
+
+
+@pytest.mark.parametrize(("name", "kind"), [("abba", "mos"), ("abba", "rppd"), ("mos_mirror", "npn"),
+                                            ("rppd_dabbad", "mos")])
+def test_kind_without_its_units_fails(name, kind, tmp_path):
+    case = load_case(name)
+    statements = [dict(statement, kind=kind) for statement in statements_of(case)]
+    _, report = run_case(name, tmp_path, statements)
+    assert not report.ok
+    assert any(message.startswith(f"no {kind} units") for message in report.messages), report.messages
 
 
 # UNREADABLE INPUT
@@ -257,6 +489,21 @@ def test_statement_with_foreign_letter_is_refused(tmp_path):
         check(gds, [{"name": "P", "sides": {"A": "CA", "B": "CB"}, "pattern": "ABCA"}])
 
 
+MIRROR = {"name": "M", "kind": "mos", "sides": {"R": "IREF", "O": "IOUT"}, "dummy": "VSS", "pattern": "DOOROOOOROOD"}
+
+
+@pytest.mark.parametrize("statements", [
+    [dict(MIRROR, dummy=None)],
+    [dict(MIRROR, sides={"R": "IREF", "D": "IOUT"})],
+    [dict(MIRROR, dummy="IOUT")],
+    [MIRROR, dict(MIRROR, name="N", sides={"R": "IREF2", "O": "IOUT2"})],
+], ids=["dummy_letter_without_dummy_net", "side_letter_d", "dummy_is_a_side", "dummy_net_shared"])
+def test_statement_with_bad_dummy_is_refused(statements, tmp_path):
+    gds = draw(load_case("mos_mirror"), tmp_path / "mos_mirror.gds")
+    with pytest.raises(CentroidError):
+        check(gds, statements)
+
+
 # COMMAND LINE
 
 def test_command_line_prints_rows_and_verdict(tmp_path, capsys):
@@ -268,3 +515,16 @@ def test_command_line_prints_rows_and_verdict(tmp_path, capsys):
 
     assert main([gds, "--pair", "P:A=CA,B=CB:ABBA/ABBA"]) == 1
     assert capsys.readouterr().out.splitlines()[-1].startswith("centroid: FAIL")
+
+
+def test_command_line_reads_kind_and_dummy(tmp_path, capsys):
+    gds = draw(load_case("mos_mirror"), tmp_path / "mos_mirror.gds")
+    assert main([gds, "--kind", "mos", "--pair", "M:R=IREF,O=IOUT,D=VSS:DOOROOOOROOD"]) == 0
+    assert "rows DOOROOOOROOD" in capsys.readouterr().out.splitlines()[0]
+    assert main([gds, "--pair", "M:R=IREF,O=IOUT,D=VSS:DOOROOOOROOD:mos"]) == 0
+
+    assert main([gds, "--pair", "M:R=IREF,O=IOUT:DOOROOOOROOD:mos"]) == 1
+    assert main([gds, "--pair", "M:R=IREF,O=IOUT,D=VSS:DOOROOOOROOD:nokind"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith("centroid: FAIL")
+    with pytest.raises(SystemExit):
+        main([gds, "--pair", "M:R=IREF,O=IOUT,D=VSS:DOOROOOOROOD:mos:extra"])

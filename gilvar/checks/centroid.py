@@ -10,6 +10,7 @@ from gilvar import tech, units
 
 GDS_HEADER = b"\x00\x06\x00\x02"  # HEADER record, two-byte integer
 COLLECTOR_REACH_NM = 1000  # EmWind edge to collector contact, 600 nm in npn13G2
+DUMMY = "D"  # pattern letter of a unit on the dummy net
 
 
 class CentroidError(Exception):
@@ -22,13 +23,14 @@ class Statement:
     sides: dict  # side letter -> net name
     pattern: str  # rows top first, separated by "/"
     kind: str = "npn"
+    dummy: str = None  # net of the dummy units
 
 
 @dataclass
 class Unit:
     x_nm: Fraction
     y_nm: Fraction
-    probes: list  # (metal name, DPoint in um) on the unit's own terminal metal
+    probes: list  # (conductor name, DPoint in um) on the terminal that decides the side
 
 
 @dataclass
@@ -149,28 +151,122 @@ def find_npn_units(layout, top):
     return found
 
 
-UNIT_FINDERS = {"npn": find_npn_units}
+def find_mos_units(layout, top):
+    """One unit per connected Activ region with gates on it, probed on its source and drain diffusion.
+
+    A gate is GatPoly over Activ, so every finger of a transistor falls in one unit
+    and the unit sits at the mean of its gate centres.
+    """
+    dbu = layout.dbu
+    dbu_nm = Fraction(str(dbu)) * units.NM_PER_UM
+    poly = region(layout, top, tech.GATPOLY)
+    active = region(layout, top, tech.ACTIV).merged()
+    gates = active & poly
+    diffusion = active - poly
+
+    found = []
+    for island in active.each():
+        own = db.Region(island)
+        boxes = [gate.bbox() for gate in (gates & own).each()]
+        if not boxes:
+            continue
+        x = sum(Fraction(box.left + box.right, 2) for box in boxes) / len(boxes)
+        y = sum(Fraction(box.bottom + box.top, 2) for box in boxes) / len(boxes)
+        probes = [("Diffusion", interior_point(piece, dbu)) for piece in (diffusion & own).each()]
+        found.append(Unit(x * dbu_nm, y * dbu_nm, probes))
+    return found
+
+
+def find_rppd_units(layout, top):
+    """One unit per PolyRes body under SalBlock, probed on the body itself.
+
+    Bodies under nSD are rhigh and are left out.
+    """
+    dbu = layout.dbu
+    dbu_nm = Fraction(str(dbu)) * units.NM_PER_UM
+    bodies = region(layout, top, tech.POLYRES).merged().inside(region(layout, top, tech.SALBLOCK))
+    bodies = bodies.not_overlapping(region(layout, top, tech.NSD))
+
+    found = []
+    for body in bodies.each():
+        box = body.bbox()
+        found.append(Unit(Fraction(box.left + box.right, 2) * dbu_nm, Fraction(box.bottom + box.top, 2) * dbu_nm,
+                          [("Poly", interior_point(body, dbu))]))
+    return found
 
 
 # CONNECTIVITY
 
+def npn_conductors(nets):
+    return []
+
+
+def mos_conductors(nets):
+    poly = nets.drawn(tech.GATPOLY, "GatPoly")
+    nets.derive("Diffusion", nets.drawn(tech.ACTIV) - poly)
+    nets.drawn(tech.CONT, "Cont")
+    return [("Diffusion", "Cont"), ("GatPoly", "Cont"), ("Cont", "Metal1")]
+
+
+def rppd_conductors(nets):
+    # The resistor body conducts here, so every segment of a series chain carries the chain's net.
+    nets.derive("Poly", nets.drawn(tech.GATPOLY) | nets.drawn(tech.POLYRES))
+    nets.drawn(tech.CONT, "Cont")
+    return [("Poly", "Cont"), ("Cont", "Metal1")]
+
+
 class Nets:
-    def __init__(self, layout, top):
+    def __init__(self, layout, top, conductors):
+        self.layout = layout
         self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.layers = {}
         for name, layer in tech.STACK:
-            self.layers[name] = self.netlist.make_layer(layer_index(layout, layer), name)
-        previous = None
-        for name, _ in tech.STACK:
-            self.netlist.connect(self.layers[name])
-            if previous is not None:
-                self.netlist.connect(self.layers[previous], self.layers[name])
-            previous = name
+            self.drawn(layer, name)
+        joins = [(lower, upper) for (lower, _), (upper, _) in zip(tech.STACK, tech.STACK[1:])]
+        joins += conductors(self)
+
+        for layer in self.layers.values():
+            self.netlist.connect(layer)
+        for lower, upper in joins:
+            self.netlist.connect(self.layers[lower], self.layers[upper])
         self.netlist.extract_netlist()
 
-    def net_id(self, metal, point):
-        net = self.netlist.probe_net(self.layers[metal], point)
+    def drawn(self, layer, name=None):
+        shapes = self.netlist.make_layer(layer_index(self.layout, layer), name)
+        if name is not None:
+            self.layers[name] = shapes
+        return shapes
+
+    def derive(self, name, shapes):
+        self.netlist.register(shapes, name)
+        self.layers[name] = shapes
+
+    def net_id(self, conductor, point):
+        net = self.netlist.probe_net(self.layers[conductor], point)
         return None if net is None else (net.circuit().name, net.cluster_id)
+
+
+# UNIT KINDS
+
+@dataclass(frozen=True)
+class Kind:
+    find: object  # (layout, top) -> units
+    conductors: object  # adds the conductors under Metal1, returns their joins
+    marker: str  # what a unit is found by, for messages
+    terminal: str  # what decides the side, for messages
+    unprobed: str = ""  # why a unit has no probe, for messages
+
+
+KINDS = {
+    "npn": Kind(find_npn_units, npn_conductors, f"EmWind {tech.EMWIND[0]}/{tech.EMWIND[1]}", "collector",
+                f"no Metal1 on a collector contact within {COLLECTOR_REACH_NM} nm of its EmWind"),
+    "mos": Kind(find_mos_units, mos_conductors,
+                f"GatPoly {tech.GATPOLY[0]}/{tech.GATPOLY[1]} over Activ {tech.ACTIV[0]}/{tech.ACTIV[1]}",
+                "diffusion", "no source or drain diffusion beside its gates"),
+    "rppd": Kind(find_rppd_units, rppd_conductors,
+                 f"PolyRes {tech.POLYRES[0]}/{tech.POLYRES[1]} under SalBlock {tech.SALBLOCK[0]}/{tech.SALBLOCK[1]}",
+                 "body"),
+}
 
 
 # CHECK
@@ -200,11 +296,13 @@ def validate(statements):
     for statement in statements:
         if isinstance(statement, dict):
             statement = Statement(**statement)
-        if statement.kind not in UNIT_FINDERS:
+        if statement.kind not in KINDS:
             raise CentroidError(f"{statement.name}: unknown unit kind {statement.kind}")
         if len(statement.sides) != 2:
             raise CentroidError(f"{statement.name}: needs two sides, has {len(statement.sides)}")
-        letters = set(statement.sides)
+        if DUMMY in statement.sides:
+            raise CentroidError(f"{statement.name}: side letter {DUMMY} is kept for dummy units")
+        letters = set(statement.sides) | ({DUMMY} if statement.dummy else set())
         rows = statement.pattern.split("/")
         if any(not row for row in rows) or not set("".join(rows)) <= letters:
             raise CentroidError(f"{statement.name}: pattern {statement.pattern!r} does not fit sides {sorted(letters)}")
@@ -217,6 +315,18 @@ def validate(statements):
         raise CentroidError("no statements")
     if len({statement.name for statement in checked}) != len(checked):
         raise CentroidError("statement names repeat")
+
+    # Dummy units carry no side net, so only their dummy net can tell which statement they belong to.
+    dummy_owners = {}
+    for statement in checked:
+        if not statement.dummy:
+            continue
+        if statement.dummy in stated_nets:
+            side = stated_nets[statement.dummy]
+            raise CentroidError(f"{statement.name}: dummy net {statement.dummy} is also side {side}")
+        other = dummy_owners.setdefault((statement.kind, statement.dummy), statement.name)
+        if other != statement.name:
+            raise CentroidError(f"dummy net {statement.dummy} is stated for both {other} and {statement.name}")
     return checked
 
 
@@ -225,53 +335,68 @@ def check(gds_path, statements, cell=None, tolerance_nm=units.GRID_NM):
     tolerance = Fraction(str(tolerance_nm))
     layout, top = read_layout(gds_path, cell)
 
-    # labels and nets
     labels = read_labels(layout, top)
     layout.flatten(top.cell_index(), -1, True)
-    nets = Nets(layout, top)
-    names_on, pieces = {}, {}
-    for text, metal, point in labels:
-        net = nets.net_id(metal, point)
-        if net is not None:
-            names_on.setdefault(net, set()).add(text)
-            pieces.setdefault(text, set()).add(net)
-
     messages = []
     results = {statement.name: StatementResult(statement.name, True) for statement in statements}
-    owner = {net: (statement, letter) for statement in statements for letter, net in statement.sides.items()}
-    labelled = set().union(*names_on.values()) if names_on else set()
-    for statement in statements:
-        for letter, net in statement.sides.items():
-            if net not in labelled:
-                results[statement.name].messages.append(f"net {net} (side {letter}) has no label on a metal shape in {top.name}")
-            elif len(pieces[net]) > 1:
-                # Two labels of one name would join an open net by name alone.
-                results[statement.name].messages.append(f"net {net} (side {letter}) is labelled on {len(pieces[net])} "
-                                                        "unconnected pieces of metal")
-
-    # units and their stated nets
     members = {statement.name: [] for statement in statements}
+
+    # Each kind has its own conductors under Metal1, so each kind extracts its own nets.
     for kind in sorted({statement.kind for statement in statements}):
-        found = UNIT_FINDERS[kind](layout, top)
+        rules = KINDS[kind]
+        kind_statements = [statement for statement in statements if statement.kind == kind]
+
+        # labels and nets
+        nets = Nets(layout, top, rules.conductors)
+        names_on, pieces = {}, {}
+        for text, metal, point in labels:
+            net = nets.net_id(metal, point)
+            if net is not None:
+                names_on.setdefault(net, set()).add(text)
+                pieces.setdefault(text, set()).add(net)
+
+        labelled = set().union(*names_on.values()) if names_on else set()
+        for statement in kind_statements:
+            roles = [(net, f"side {letter}") for letter, net in statement.sides.items()]
+            if statement.dummy:
+                roles.append((statement.dummy, "dummy"))
+            noted = results[statement.name].messages
+            for net, role in roles:
+                if net not in labelled:
+                    noted.append(f"net {net} ({role}) has no label on a metal shape in {top.name}")
+                elif len(pieces[net]) > 1:
+                    # Two labels of one name would join an open net by name alone.
+                    noted.append(f"net {net} ({role}) is labelled on {len(pieces[net])} unconnected pieces of metal")
+
+        # units and their stated nets
+        side_owner = {net: (statement, letter)
+                      for statement in kind_statements for letter, net in statement.sides.items()}
+        dummy_owner = {statement.dummy: statement for statement in kind_statements if statement.dummy}
+        found = rules.find(layout, top)
         if not found:
-            messages.append(f"no {kind} units (EmWind {tech.EMWIND[0]}/{tech.EMWIND[1]}) in {top.name}")
-        kind_nets = {net for net, (statement, _) in owner.items() if statement.kind == kind}
+            messages.append(f"no {kind} units ({rules.marker}) in {top.name}")
         for unit in found:
             reached = set()
-            for metal, point in unit.probes:
-                reached |= names_on.get(nets.net_id(metal, point), set())
-            reached &= kind_nets
-            if len(reached) == 1:
-                statement, letter = owner[reached.pop()]
+            for conductor, point in unit.probes:
+                reached |= names_on.get(nets.net_id(conductor, point), set())
+            sides = reached & set(side_owner)
+            dummies = reached & set(dummy_owner)
+            if len(sides) == 1:
+                statement, letter = side_owner[sides.pop()]
                 members[statement.name].append((unit, letter))
-            elif not reached:
-                detail = (f"no Metal1 on a collector contact within {COLLECTOR_REACH_NM} nm of its EmWind"
-                          if not unit.probes else "collector reaches none of the stated nets")
-                messages.append(f"{kind} unit at {place(unit)}: {detail}")
+            elif len(sides) > 1:
+                text = f"{kind} unit at {place(unit)}: {rules.terminal} reaches {', '.join(sorted(sides))}"
+                for name in {side_owner[net][0].name for net in sides}:
+                    results[name].messages.append(text)
+            elif len(dummies) == 1:
+                members[dummy_owner[dummies.pop()].name].append((unit, DUMMY))
+            elif dummies:
+                text = f"{kind} unit at {place(unit)}: {rules.terminal} reaches dummy nets {', '.join(sorted(dummies))}"
+                for name in {dummy_owner[net].name for net in dummies}:
+                    results[name].messages.append(text)
             else:
-                text = f"{kind} unit at {place(unit)}: collector reaches {', '.join(sorted(reached))}"
-                for statement in {owner[net][0].name for net in reached}:
-                    results[statement].messages.append(text)
+                detail = f"{rules.terminal} reaches none of the stated nets" if unit.probes else rules.unprobed
+                messages.append(f"{kind} unit at {place(unit)}: {detail}")
 
     # centroids and rows
     for statement in statements:
@@ -311,13 +436,16 @@ def check(gds_path, statements, cell=None, tolerance_nm=units.GRID_NM):
 # COMMAND LINE
 
 def parse_pair(text):
-    """NAME:A=CA,B=CB:ABBA/BAAB"""
+    """NAME:A=CA,B=CB:ABBA/BAAB, or NAME:R=IREF,O=IOUT,D=VSS:DOOROOOOROOD:mos with dummies and a kind."""
     try:
-        name, sides_text, pattern = text.split(":")
+        name, sides_text, pattern, *kind = text.split(":")
         sides = dict(item.split("=") for item in sides_text.split(","))
+        if len(kind) > 1:
+            raise ValueError
     except ValueError:
-        raise argparse.ArgumentTypeError(f"pair {text!r} is not NAME:A=NET,B=NET:PATTERN") from None
-    return Statement(name, sides, pattern)
+        raise argparse.ArgumentTypeError(f"pair {text!r} is not NAME:A=NET,B=NET[,D=NET]:PATTERN[:KIND]") from None
+    dummy = sides.pop(DUMMY, None)
+    return Statement(name, sides, pattern, kind[0] if kind else None, dummy)
 
 
 def format_result(result):
@@ -332,13 +460,14 @@ def format_result(result):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gilvar.checks.centroid")
     parser.add_argument("gds")
-    parser.add_argument("--pair", action="append", type=parse_pair, required=True, metavar="NAME:A=NET,B=NET:PATTERN")
-    parser.add_argument("--kind", default="npn", choices=sorted(UNIT_FINDERS))
+    parser.add_argument("--pair", action="append", type=parse_pair, required=True,
+                        metavar="NAME:A=NET,B=NET[,D=NET]:PATTERN[:KIND]")
+    parser.add_argument("--kind", default="npn", choices=sorted(KINDS), help="kind of the pairs that name none")
     parser.add_argument("--cell")
     parser.add_argument("--tolerance-nm", type=float, default=units.GRID_NM)
     arguments = parser.parse_args(argv)
     for statement in arguments.pair:
-        statement.kind = arguments.kind
+        statement.kind = statement.kind or arguments.kind
 
     try:
         report = check(arguments.gds, arguments.pair, arguments.cell, arguments.tolerance_nm)
