@@ -118,7 +118,13 @@ class Primitive:
         return "\n".join(lines) + "\n"
 
     def draw(self, layout):
-        """Place every device's PCell, route, label the ports, and move the cell's box to the origin."""
+        return self.drawn(layout)[0]
+
+    def drawn(self, layout):
+        """Place every device's PCell, route, label the ports, and move the cell's box to the origin.
+
+        Returns the cell and the (dx, dy) nm that moved it.
+        """
         canvas = Canvas(layout, self.name)
         for device in self.devices():
             canvas.place(device)
@@ -132,7 +138,7 @@ class Primitive:
             point = db.Point(x - box.left, y - box.bottom)
             if not db.Region(canvas.cell.begin_shapes_rec(layout.layer(*metal))).interacting(db.Region(db.Box(point, point).enlarged(1))).count():
                 raise RuntimeError(f"{self.name}: a label at {point} lies on no {metal} shape")
-        return canvas.cell
+        return canvas.cell, (-box.left, -box.bottom)
 
     def route(self, canvas):
         raise NotImplementedError

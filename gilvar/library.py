@@ -1,6 +1,8 @@
 from gilvar.primitives.hbt_pair import HbtPair
 from gilvar.primitives.mos_mirror import MosMirror
 from gilvar.primitives.resistor_pair import ResistorPair
+from gilvar.primitives.ringed import RingedHbtPair
+from gilvar.primitives.rings import IsolationRing, TieRing
 
 PRIMITIVES = [
     HbtPair("hbt_pair_n2", units=2, pattern="ABBA"),
@@ -9,12 +11,15 @@ PRIMITIVES = [
     MosMirror("mos_mirror_unit", w=2.0, l=1.0, ng=2, reference_units=2, output_units=2, dummies=1, pattern="DROORD"),
     ResistorPair("resistor_pair_load", w=0.5, l=8.1, segments=2, dummies=1, pattern="ABBA"),
     ResistorPair("resistor_pair_wide", w=1.0, l=4.0, segments=4, dummies=1, pattern="ABBAABBA"),
+    TieRing("tie_ring", inner=(0.0, 0.0, 20.0, 10.0), width=0.6, pitch=0.5, net="VSS"),
+    IsolationRing("isolation_ring", inner=(0.0, 0.0, 20.0, 10.0), width=0.6, pitch=0.5, net="VDD"),
+    RingedHbtPair("hbt_pair_ringed", units=4, pattern="ABBA/BAAB"),
 ]
 
 
 def centroid_statements(primitive):
     """What the centroid check is told about a matched primitive: its sides' nets and its pattern."""
-    if isinstance(primitive, HbtPair):
+    if isinstance(primitive, (HbtPair, RingedHbtPair)):
         return [{"name": primitive.name, "kind": "npn", "sides": {"A": "CA", "B": "CB"}, "pattern": primitive.pattern}]
     if isinstance(primitive, MosMirror):
         return [{"name": primitive.name, "kind": "mos", "sides": {"R": "IREF", "O": "IOUT"}, "dummy": "VSS",

@@ -36,6 +36,7 @@ class HbtPair(Primitive):
     units: int = 2
     pattern: str = "ABBA"
     le: float = 0.9
+    tie: bool = True          # off where a tie ring around the pair ties the substrate
 
     ports = ("CA", "CB", "BA", "BB", "E", "VSS")
 
@@ -116,14 +117,14 @@ class HbtPair(Primitive):
                         canvas.via(tech.VIA2, tech.VIA2_SIZE, x, centre)
 
         # SUBSTRATE TIE
-        tie = Device(name="tie", subcircuit="ptap1", nets=("VSS",), sizes=(), pcell="ptap1",
-                     pcell_params=(("w", TIE_SIZE), ("l", TIE_SIZE)), x=right + TIE_OFFSET, y=rows[0] - 500)
-        tie_cell = canvas.place(tie)
-        tie_metal = tie_cell.bbox_per_layer(canvas.layer(tech.METAL1))
+        if self.tie:
+            tie = Device(name="tie", subcircuit="ptap1", nets=("VSS",), sizes=(), pcell="ptap1",
+                         pcell_params=(("w", TIE_SIZE), ("l", TIE_SIZE)), x=right + TIE_OFFSET, y=rows[0] - 500)
+            tie_metal = canvas.place(tie).bbox_per_layer(canvas.layer(tech.METAL1))
+            canvas.label(tech.METAL1, "VSS", tie.x + tie_metal.center().x, tie.y + tie_metal.center().y)
 
         # LABELS
         top = rows[0]
         for net, bottom in BARS.items():
             canvas.label(tech.METAL3, net, left, top + bottom + BAR_WIDTH // 2)
         canvas.label(tech.METAL2, "E", left, top)
-        canvas.label(tech.METAL1, "VSS", tie.x + tie_metal.center().x, tie.y + tie_metal.center().y)

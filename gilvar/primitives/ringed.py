@@ -1,0 +1,55 @@
+from dataclasses import dataclass
+
+from gilvar import tech
+from gilvar.engine import Primitive, refuse
+from gilvar.primitives.hbt_pair import HbtPair
+from gilvar.primitives.rings import WELL_MARGIN, draw_ring, ring_problems
+
+
+@dataclass(frozen=True)
+class RingedHbtPair(Primitive):
+    """An HbtPair inside a tie ring (VSS) inside an isolation ring (VDD)."""
+    units: int = 4
+    pattern: str = "ABBA/BAAB"
+    gap: float = 1.0              # pair's box to the tie ring's Activ
+    spacing: float = 1.0          # tie ring's pSD to the isolation ring's NWell
+    tie_width: float = 0.6
+    isolation_width: float = 0.6  # the ntap's Activ
+    pitch: float = 0.5
+
+    ports = ("CA", "CB", "BA", "BB", "E", "VSS", "VDD")
+
+    def validate(self):
+        self.pair()
+        for width in (self.tie_width, self.isolation_width):
+            for parameter, value, legal in ring_problems(width, self.pitch):
+                refuse(parameter, value, legal)
+        for name in ("gap", "spacing"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or value < 0.5 or round(value * 1000) % 5:
+                refuse(name, value, "at least 0.5 um on the 5 nm grid")
+
+    def pair(self):
+        return HbtPair(self.name, units=self.units, pattern=self.pattern, tie=False)
+
+    def devices(self):
+        return self.pair().devices()
+
+    def boxes(self, pair_box):
+        """Activ inner boxes of the tie ring and the isolation ring around the pair's box, nm."""
+        gap, spacing = round(self.gap * 1000), round(self.spacing * 1000)
+        tie_inner = (pair_box[0] - gap, pair_box[1] - gap, pair_box[2] + gap, pair_box[3] + gap)
+        reach = round(self.tie_width * 1000) + 100 + spacing + WELL_MARGIN
+        isolation_inner = (tie_inner[0] - reach, tie_inner[1] - reach, tie_inner[2] + reach, tie_inner[3] + reach)
+        return tie_inner, isolation_inner
+
+    def route(self, canvas):
+        self.pair().route(canvas)
+        box = canvas.cell.bbox()
+        tie_inner, isolation_inner = self.boxes((box.left, box.bottom, box.right, box.top))
+        pitch = round(self.pitch * 1000)
+        tie_width, isolation_width = round(self.tie_width * 1000), round(self.isolation_width * 1000)
+        draw_ring(canvas, "tie", tie_inner, tie_width, pitch, "VSS")
+        draw_ring(canvas, "isolation", isolation_inner, isolation_width, pitch, "VDD")
+        canvas.label(tech.METAL1, "VSS", tie_inner[0] - tie_width // 2, tie_inner[1] - tie_width // 2)
+        canvas.label(tech.METAL1, "VDD", isolation_inner[0] - isolation_width // 2, isolation_inner[1] - isolation_width // 2)
