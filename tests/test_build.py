@@ -7,6 +7,8 @@ from gilvar.checks import centroid
 def test_built_pairs_pass_the_centroid_check(tmp_path):
     cli.build(tmp_path)
     for primitive in library.PRIMITIVES:
+        if not library.centroid_statements(primitive):
+            continue
         report = centroid.check(tmp_path / "gds" / f"{primitive.name}.gds", library.centroid_statements(primitive))
         assert report.ok, [centroid.format_result(result) for result in report.statements]
         statement = library.centroid_statements(primitive)[0]
