@@ -38,26 +38,47 @@ def views(out):
 
 def check(out):
     """The own layout checks on every built GDS."""
-    from gilvar.checks import centroid
+    from gilvar.checks import centroid, rings
     failed = 0
     for primitive in library.PRIMITIVES:
-        statements = library.centroid_statements(primitive)
-        if not statements:
-            continue
         gds = Path(out) / "gds" / f"{primitive.name}.gds"
-        try:
-            report = centroid.check(gds, statements, cell=primitive.name)
-        except centroid.CentroidError as error:
-            print(f"FAIL centroid {primitive.name}: {error}")
-            failed += 1
-            continue
-        for result in report.statements:
-            print(centroid.format_result(result))
-        for message in report.messages:
-            print(f"  {message}")
-        worst = "n/a" if report.worst_nm is None else f"{report.worst_nm:.1f} nm"
-        print(f"centroid {primitive.name}: {'PASS' if report.ok else 'FAIL'}, worst offset {worst}")
-        failed += not report.ok
+
+        # CENTROID
+        statements = library.centroid_statements(primitive)
+        if statements:
+            try:
+                report = centroid.check(gds, statements, cell=primitive.name)
+            except centroid.CentroidError as error:
+                print(f"centroid {primitive.name}: FAIL {error}")
+                failed += 1
+            else:
+                for result in report.statements:
+                    print(centroid.format_result(result))
+                for message in report.messages:
+                    print(f"  {message}")
+                worst = "n/a" if report.worst_nm is None else f"{report.worst_nm:.1f} nm"
+                print(f"centroid {primitive.name}: {'PASS' if report.ok else 'FAIL'}, worst offset {worst}")
+                failed += not report.ok
+
+        # RINGS
+        layout = db.Layout()
+        layout.dbu = 0.001
+        layout.technology_name = tech.TECHNOLOGY
+        statements = library.ring_statements(primitive, primitive.drawn(layout)[1])
+        if statements:
+            try:
+                report = rings.check(gds, statements, cell=primitive.name)
+            except rings.RingsError as error:
+                print(f"rings {primitive.name}: FAIL {error}")
+                failed += 1
+            else:
+                for result in report.rings:
+                    print(rings.format_result(result))
+                for message in report.messages:
+                    print(f"  {message}")
+                print(f"rings {primitive.name}: {'PASS' if report.ok else 'FAIL'}, worst contact gap {report.worst_gap_nm} nm")
+                failed += not report.ok
+
     print(f"own checks: {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0
 

@@ -2,7 +2,7 @@ from gilvar.primitives.hbt_pair import HbtPair
 from gilvar.primitives.mos_mirror import MosMirror
 from gilvar.primitives.resistor_pair import ResistorPair
 from gilvar.primitives.ringed import RingedHbtPair
-from gilvar.primitives.rings import IsolationRing, TieRing
+from gilvar.primitives.rings import IsolationRing, Ring, TieRing
 
 PRIMITIVES = [
     HbtPair("hbt_pair_n2", units=2, pattern="ABBA"),
@@ -27,4 +27,11 @@ def centroid_statements(primitive):
     if isinstance(primitive, ResistorPair):
         dummy = {"dummy": primitive.dummy_net} if primitive.dummies else {}
         return [{"name": primitive.name, "kind": "rppd", "sides": {"A": "TA", "B": "TB"}, "pattern": primitive.row} | dummy]
+    return []
+
+
+def ring_statements(primitive, shift):
+    """What the rings check is told about a cell's rings, in its drawn um; shift is how far drawing moved it."""
+    if isinstance(primitive, (Ring, RingedHbtPair)):
+        return primitive.statements(shift)
     return []

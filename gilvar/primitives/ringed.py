@@ -1,9 +1,11 @@
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from gilvar import tech
-from gilvar.engine import Primitive, refuse
+from gilvar.engine import Canvas, Primitive, refuse
 from gilvar.primitives.hbt_pair import HbtPair
-from gilvar.primitives.rings import WELL_MARGIN, draw_ring, ring_problems
+from gilvar.primitives.rings import TIE_IMPLANT_MARGIN, WELL_MARGIN, draw_ring, grow, ring_problems, ring_statement
 
 
 @dataclass(frozen=True)
@@ -53,3 +55,20 @@ class RingedHbtPair(Primitive):
         draw_ring(canvas, "isolation", isolation_inner, isolation_width, pitch, "VDD")
         canvas.label(tech.METAL1, "VSS", tie_inner[0] - tie_width // 2, tie_inner[1] - tie_width // 2)
         canvas.label(tech.METAL1, "VDD", isolation_inner[0] - isolation_width // 2, isolation_inner[1] - isolation_width // 2)
+
+    def statements(self, shift=(0, 0)):
+        """Rings check statements: the tie ring guards the pair, the isolation ring guards the tie ring."""
+        layout = db.Layout()
+        layout.dbu = 0.001
+        canvas = Canvas(layout, "pair")
+        pair = self.pair()
+        for device in pair.devices():
+            canvas.place(device)
+        pair.route(canvas)
+        box = canvas.cell.bbox()
+        pair_box = (box.left, box.bottom, box.right, box.top)
+        tie_inner, isolation_inner = self.boxes(pair_box)
+        tie_outer = grow(tie_inner, round(self.tie_width * 1000) + TIE_IMPLANT_MARGIN)
+        isolation_outer = grow(isolation_inner, round(self.isolation_width * 1000) + WELL_MARGIN)
+        return [ring_statement(f"{self.name}_tie", "tie", "VSS", self.pitch, pair_box, tie_outer, shift),
+                ring_statement(f"{self.name}_isolation", "isolation", "VDD", self.pitch, tie_outer, isolation_outer, shift)]

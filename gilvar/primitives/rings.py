@@ -103,12 +103,12 @@ class Ring(Primitive):
         left, bottom = self.inner_nm()[:2]
         canvas.label(tech.METAL1, self.net, left - width // 2, bottom - width // 2)
 
-    def statement(self, origin=(0, 0)):
-        """What the rings check is told, in the drawn cell's um."""
-        left, bottom, right, top = self.inner
-        dx, dy = origin
-        return {"name": self.name, "kind": self.kind, "net": self.net, "pitch": self.pitch,
-                "guarded": [left + dx, bottom + dy, right + dx, top + dy]}
+    def statements(self, shift=(0, 0)):
+        """What the rings check is told, in the drawn cell's um: the ring's hole and its outer box."""
+        width = round(self.width * 1000)
+        margin = TIE_IMPLANT_MARGIN if self.kind == "tie" else WELL_MARGIN
+        inner = self.inner_nm()
+        return [ring_statement(self.name, self.kind, self.net, self.pitch, grow(inner, -margin), grow(inner, width + margin), shift)]
 
 
 @dataclass(frozen=True)
@@ -121,3 +121,14 @@ class IsolationRing(Ring):
     net: str = "VDD"
 
     kind = "isolation"
+
+
+def grow(box, amount):
+    return (box[0] - amount, box[1] - amount, box[2] + amount, box[3] + amount)
+
+
+def ring_statement(name, kind, net, pitch, guarded, outer, shift):
+    """A rings check statement from nm boxes before the cell was moved by shift."""
+    def um(box):
+        return [(box[0] + shift[0]) / 1000, (box[1] + shift[1]) / 1000, (box[2] + shift[0]) / 1000, (box[3] + shift[1]) / 1000]
+    return {"name": name, "kind": kind, "net": net, "pitch": pitch, "guarded": um(guarded), "outer": um(outer)}

@@ -1,0 +1,25 @@
+description = "The closed pair with a 5 nm cut across the right side of the isolation ring's Metal1"
+
+[[ring]]
+name = "I"
+kind = "isolation"
+net = "VDD"
+guarded_um = [0.0, 0.0, 10.0, 8.0]
+
+[[ring.cut]]
+layer = "Metal1"
+side = "right"
+width_nm = 5
+
+[[ring]]
+name = "T"
+kind = "tie"
+net = "VSS"
+guarded_um = [0.0, 0.0, 10.0, 8.0]
+label_on = "Metal2"
+
+[expect]
+ok = false
+ring_ok = { I = false, T = true }
+layers = { I = { ntap = [1, 1], NWell = [1, 1], nBuLay = [1, 1], "NWell over nBuLay" = [1, 1], Metal1 = [1, 0] } }
+messages = ["Metal1 8/0: 1 polygon with 0 holes"]
