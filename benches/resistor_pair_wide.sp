@@ -1,5 +1,5 @@
 ResistorPair wide, each side forced with 10 uA from its top, bottoms grounded
-xdut top_a top_b 0 0 vdd resistor_pair_wide
+xdut top_a top_b 0 0 0 vdd resistor_pair_wide
 vsupply vdd 0 {vdd}
 iforce_a 0 top_a 10u
 iforce_b 0 top_b 10u

@@ -48,7 +48,7 @@ def test_sizes_at_the_limits_accepted(change):
 
 def test_spice_nets():
     lines = [line.split() for line in mirror().spice().splitlines() if line.startswith("X")]
-    assert sum(line[1:5] == ["IREF", "IREF", "VSS", "VSS"] for line in lines) == 2
-    assert sum(line[1:5] == ["IOUT", "IREF", "VSS", "VSS"] for line in lines) == 8
+    assert sum(line[1:5] == ["IREF", "GATE", "VSS", "VSS"] for line in lines) == 2
+    assert sum(line[1:5] == ["IOUT", "GATE", "VSS", "VSS"] for line in lines) == 8
     assert sum(line[1:5] == ["VSS"] * 4 for line in lines) == 2
     assert all(line[5] == "sg13_lv_nmos" and "w=2u" in line and "ng=2" in line for line in lines)

@@ -20,7 +20,7 @@ class MosMirror(Primitive):
     dummies: int = 1               # per end
     pattern: str = "DOOROOOOROOD"
 
-    ports = ("IREF", "IOUT", "VSS")
+    ports = ("IREF", "GATE", "IOUT", "VSS")
     model = "sg13_lv_nmos"
 
     def validate(self):
@@ -49,7 +49,7 @@ class MosMirror(Primitive):
         return self.output_units / self.reference_units
 
     def nets(self):
-        return {"R": UnitNets("IREF", "IREF", "VSS", "VSS"), "O": UnitNets("IOUT", "IREF", "VSS", "VSS"),
+        return {"R": UnitNets("IREF", "GATE", "VSS", "VSS"), "O": UnitNets("IOUT", "GATE", "VSS", "VSS"),
                 "D": UnitNets("VSS", "VSS", "VSS", "VSS")}
 
     def devices(self):

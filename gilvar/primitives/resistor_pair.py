@@ -9,6 +9,7 @@ MIN_WIDTH_UM = 0.5
 MIN_LENGTH_UM = 0.5
 SEGMENT_GAP = 1000        # body to body
 HEAD_OFFSET = 280         # head centre beyond the body's end
+STUB_SPACE = 500          # between neighbouring Metal1 stubs
 TIE_HEIGHT = 700
 TIE_GAP = 700             # keeps the tie's pSD clear of the heads' pSD
 
@@ -73,18 +74,30 @@ class ResistorPair(Primitive):
     def route(self, canvas):
         body = round(self.l * 1000)
         middle = round(self.w * 1000) // 2
+        # Metal1 stubs leave the heads without a via, and each stub is wider than its head so that
+        # more vias reach the track. Contacts and vias are not in the hand value of the resistance.
+        stub = 2 * middle + SEGMENT_GAP - STUB_SPACE
         terminals = []
         for device in self.devices():
-            terminals.append(routing.Terminal(device.nets[0], device.x + middle, body + HEAD_OFFSET, routing.ABOVE))
-            terminals.append(routing.Terminal(device.nets[1], device.x + middle, -HEAD_OFFSET, routing.BELOW))
+            terminals.append(routing.Terminal(device.nets[0], device.x + middle, body + HEAD_OFFSET, routing.ABOVE, width=stub))
+            terminals.append(routing.Terminal(device.nets[1], device.x + middle, -HEAD_OFFSET, routing.BELOW, width=stub))
         left = min(terminal.x for terminal in terminals) - middle
         right = max(terminal.x for terminal in terminals) + middle
 
-        # SUBSTRATE TIE
-        bottom = -HEAD_OFFSET - 150 - TIE_GAP - TIE_HEIGHT
-        terminals.append(routing.tie_strip(canvas, left, right, bottom + TIE_HEIGHT, TIE_HEIGHT))
+        # TIE AND TRACKS
+        # The tie strip lies below the tracks, since the Metal1 stubs would cross it.
+        tracks = routing.route(canvas, terminals, left, right, body + HEAD_OFFSET + 150, -HEAD_OFFSET - 150, level=1)
+        lowest = min(y for runs in tracks.values() for _, y, _ in runs)
+        tie = routing.tie_strip(canvas, left, right, lowest - routing.TRACK_WIDTH // 2 - TIE_GAP, TIE_HEIGHT)
+        below = [y for _, y, _ in tracks.get("VSS", []) if y < 0]
+        if below:
+            half = routing.STUB_WIDTH // 2
+            canvas.box(tech.METAL1, tie.x - half, tie.y, tie.x + half, below[0] + routing.TRACK_WIDTH // 2)
+            routing.via_row(canvas, tech.VIA1, 1, tie.x, below[0])
 
-        tracks = routing.route(canvas, terminals, left, right, body + HEAD_OFFSET + 150, bottom)
         for port in self.ports:
+            if port == "VSS" and "VSS" not in tracks:
+                canvas.label(tech.METAL1, port, tie.x, tie.y)
+                continue
             start, y, _ = tracks[port][0]
-            canvas.label(tech.METAL3, port, start + 100, y)
+            canvas.label(tech.METAL2, port, start + 100, y)
