@@ -1,0 +1,25 @@
+# Changes to the plan
+
+This note records where the block departs from the Gilvar architecture. Each change went through a design review before it was built, and the review's findings are in the Design review table.
+
+## C1. The tail mirror's reference drain is servoed to the tail's Vds
+
+The architecture sizes the preamplifier's tail as a 1:4 sg13_lv_nmos mirror from IBIAS = 10 uA, which must hold its ratio within 3 % at an output Vds of 0.16 V and of 0.3 V at every locked corner (Gilvar architecture, section Headroom, and design review finding DR2). It names two ways: a long, low-overdrive mirror, or a reference whose drain is held at the tail's Vds.
+
+A plain diode-connected mirror can't do it. The reference drain sits at its own Vgs (0.26 V to 0.28 V), and the output current of sg13_lv_nmos still rises by 0.35 % to 0.65 % per 100 mV of Vds at L = 2 um to 16 um, so the ratio moves by 9 % between 0.16 V and 0.3 V.
+
+| Unit (W / L, ng) | Reference | Worst error at 0.16 V | at 0.3 V | Run |
+| --- | --- | --- | --- | --- |
+| 10 / 2 um, 2 | diode-connected | -7.52 % (slow_hot) | +2.92 % (fast_cold) | schematic, `signoff sim`, 2026-12-25 10:21 UTC |
+| 36 / 12 um, 2 | diode-connected | 3.2 % at worst | | schematic sweep, 2026-12-25 between 10:13 and 10:14 UTC |
+| 10 / 2 um, 2 | drain fixed at 0.23 V | -5.0 % | +4.8 % | schematic, 2026-12-25 10:13 UTC |
+| 10 / 2 um, 2 | drain at the output's Vds | 0.00 % | 0.01 % | schematic, 2026-12-25 10:13 UTC |
+
+A fixed level shift only centres the error, so the reference drain must follow the tail's drain.
+
+The change:
+
+- MosMirror brings the gate of all its units out on its own port. Its ports become IREF (reference drains), GATE, IOUT (output drains) and VSS. A diode-connected mirror is GATE tied to IREF at the level above.
+- The comparator's bias gains a servo amplifier. It senses the reference drain (IREF) and the tail's drain (the HbtPair's emitter node E) and drives GATE, so that the reference sinks IBIAS at the same Vds as the tail. The candidate is a five-transistor amplifier with an sg13_lv_pmos input pair (its inputs sit at 0.06 V to 0.3 V), an sg13_lv_nmos mirror load and a PMOS tail of about 5 uA, drawn from MosPair and MosRow units. Its input offset must stay under about 35 mV (10 mV of offset moves the ratio by 0.6 % to 0.8 %).
+- The MosMirror benches emulate the servo: the reference drain is held at the output's Vds and the gate is swept until the reference sinks 10 uA. The real amplifier is designed, laid out and checked with the preamplifier, and the preamplifier's gain row covers it after extraction.
+- The power budget grows by the amplifier's current, about 7 uA at 1.32 V (9 uW) at the fast corner, which still leaves about 60 uW against the 250 uW limit.
