@@ -26,7 +26,7 @@ Findings
      - The 1:4 tail mirror delivers 65 uA to 78 uA instead of 80 uA, because its output sits at 0.16 V to 0.29 V while the reference sits at Vgs. The lowest emitter voltage comes with hbt_wcs and cold, not at the fast corner.
      - blocks a binding row
      - The tail is sized to hold its ratio within 3 % at 0.16 V, and the sizing module predicts the gain from the current actually delivered.
-     - Part 2, mirror: ratio bench at 0.16 V and 0.3 V over the corners. Part 5: sizing test against preamp_ac
+     - Rows mos_mirror_tail_ratio and mos_mirror_unit_ratio (0.16 V and 0.3 V at the four corners, extracted). A plain mirror misses by 7.5 %, so the reference drain is servoed (change C1 in Changes to the plan). Part 5: the servo amplifier and the sizing test against preamp_ac
    * - DR3
      - Delay from CLK at the slow corner reaches 355 ps to 381 ps before extraction with a clock buffer (99 ps to 130 ps) and a self-biased amplifier with its inverters (142 ps to 167 ps). Regeneration starts from 22 mV rather than 108 mV and needs ln(49) tau.
      - blocks a binding row
@@ -71,12 +71,12 @@ Findings
      - A tie ring with the contacts of one side missing, or with none, still has one closed Activ annulus and one closed Metal1 annulus that reaches its label, so an annulus test alone passes a floating ring.
      - breaks the flow
      - Annuli are tested on continuous layers only. Connectivity is traced from the diffusion through Cont to Metal1 and the label, with contacts on every side at no more than the generator's pitch.
-     - Part 3: rings cases with one side's contacts removed and with none
+     - tests/test_rings.py::test_contacts_of_one_side_removed_fails and test_no_contacts_fails, and the rings check on tie_ring, isolation_ring and hbt_pair_ringed in every build
    * - DR12
      - Odd unit counts (HbtPair with N = 3, ResistorPair with three segments a side) passed validation, although no arrangement gives their two sides a common centroid.
      - minor
      - Constructors accept even counts per side only, and a two-row block is ABBA over BAAB.
-     - tests/test_hbt_pair.py: N = 1, 3 and 10 refused, 2 and 8 accepted, le = 0.45 um refused, a pattern whose sides do not share a centroid refused. Part 2: the same limits for ResistorPair
+     - tests/test_hbt_pair.py: N = 1, 3 and 10 refused, 2 and 8 accepted, le = 0.45 um refused, a pattern whose sides do not share a centroid refused. tests/test_resistor_pair.py: 1, 3 and 10 segments a side refused, 2 accepted, AABB refused. tests/test_mos_mirror.py: a reference off the output's centroid refused
 
 Second review
 -------------

@@ -38,7 +38,7 @@ def views(out):
 
 def check(out):
     """The own layout checks on every built GDS."""
-    from gilvar.checks import centroid, rings
+    from gilvar.checks import centroid, latchup, rings
     failed = 0
     for primitive in library.PRIMITIVES:
         gds = Path(out) / "gds" / f"{primitive.name}.gds"
@@ -78,6 +78,19 @@ def check(out):
                     print(f"  {message}")
                 print(f"rings {primitive.name}: {'PASS' if report.ok else 'FAIL'}, worst contact gap {report.worst_gap_nm} nm")
                 failed += not report.ok
+
+        # LATCHUP
+        try:
+            report = latchup.check(gds, cell=primitive.name)
+        except latchup.LatchupError as error:
+            print(f"latchup {primitive.name}: FAIL {error}")
+            failed += 1
+        else:
+            worst = "none (no N+ in the p-well)" if report.worst_um is None else f"{report.worst_um:.3f} um"
+            for message in report.messages if not report.ok else []:
+                print(f"  {message}")
+            print(f"latchup {primitive.name}: {'PASS' if report.ok else 'FAIL'}, worst N+ to tie {worst}")
+            failed += not report.ok
 
     print(f"own checks: {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0

@@ -66,8 +66,8 @@ def derive(layout, top):
 
     This follows the kit's LU.b derivation. The p-well is everything outside NWell,
     PWell:block and a 1 nm band inside the DigiSub edge. N+ Activ is Activ outside pSD
-    and nSD:block, a tie is Activ under pSD. The kit also ties no Cont to the tie and
-    excludes no device marker for this rule, so neither do we.
+    and nSD:block, a tie is Activ under pSD. Like the kit deck, we ask for no Cont on a
+    tie and exclude no device marker for this rule.
     """
     def drawn(layer):
         index = layout.find_layer(*layer)
@@ -357,7 +357,7 @@ def area_worst(cells, pieces, tolerance_nm=TOLERANCE_NM):
                 continue
 
         # split along a part boundary, or in halves
-        halves = (clip(cell, *split), clip(cell, *(-value for value in split))) if split else ((), ())
+        halves = (clip(cell, *split), clip(cell, *(-term for term in split))) if split else ((), ())
         if not all(halves):
             if width >= height:
                 middle = (max(xs) + min(xs)) / 2
@@ -384,12 +384,18 @@ def tie_segments(ties, scale):
 def measure(area, segments, scale):
     """Worst distance in nm of one N+ polygon and its place."""
     box = area.bbox()
-    corners = [(box.left * scale, box.bottom * scale), (box.right * scale, box.bottom * scale),
-               (box.right * scale, box.top * scale), (box.left * scale, box.top * scale)]
-    centre_x, centre_y = box.center().x * scale, box.center().y * scale
+    left, bottom, right, top = box.left * scale, box.bottom * scale, box.right * scale, box.top * scale
+    centre_x, centre_y = (left + right) / 2, (bottom + top) / 2
     reach = min(segment.distance(centre_x, centre_y) for segment in segments)
     reach += max(math.hypot(x - centre_x, y - centre_y) for x, y in polygon_points(area.each_point_hull(), scale))
-    pieces = [segment for segment in segments if gap(segment, corners) <= reach]
+
+    # tie edges whose bounding box comes within reach of the area's
+    pieces = []
+    for segment in segments:
+        gap_x = max(0.0, min(segment.ax, segment.bx) - right, left - max(segment.ax, segment.bx))
+        gap_y = max(0.0, min(segment.ay, segment.by) - top, bottom - max(segment.ay, segment.by))
+        if math.hypot(gap_x, gap_y) <= reach:
+            pieces.append(segment)
     cells = [polygon_points(piece.each_point(), scale) for piece in area.decompose_trapezoids()]
     return area_worst(cells, pieces)
 

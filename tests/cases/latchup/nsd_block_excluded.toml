@@ -1,0 +1,9 @@
+description = "Activ under nSD:block 40 um from the tie is not N+ Activ"
+nplus = [[4.0, 0.0, 10.0, 8.0], [30.0, 0.0, 40.0, 8.0]]
+ties = [[-2.0, 0.0, 0.0, 8.0]]
+nsd_block = [[28.0, -2.0, 42.0, 10.0]]
+
+[expect]
+ok = true
+worst_um = 10.0
+where_x_um = 10.0
