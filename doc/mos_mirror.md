@@ -1,0 +1,43 @@
+# MosMirror
+
+MosMirror is a row of sg13_lv_nmos units in common centroid: reference units (R) on IREF, output units (O) on IOUT and dummies (D) at both ends with every terminal on VSS. All gates share the GATE port, so the level above either ties GATE to IREF (a plain diode-connected mirror) or drives it from a servo that holds the reference drain at the output's Vds (change C1 in Changes to the plan).
+
+| Port | Net |
+| --- | --- |
+| IREF | reference drains |
+| GATE | all gates |
+| IOUT | output drains |
+| VSS | sources, bulk and dummies, with a ptap strip under the whole row |
+
+Each unit is the kit's nmos PCell. A poly bar with a contact over every finger joins the gates above the Activ, and every source and drain column lands on a Metal1 pad below it. Metal2 stubs take each terminal to a Metal3 track of its net, gates above the row and sources and drains below, and a net with tracks on both sides is joined by a Metal4 strap at the left end.
+
+## Cells
+
+| Cell | Unit (W / L, fingers) | Pattern | Ratio | Size | Area |
+| --- | --- | --- | --- | --- | --- |
+| mos_mirror_tail | 10 / 2 um, 2 | DOOROOOOROOD | 1:4 | 71.12 x 10.89 um | 774.5 um2 |
+| mos_mirror_unit | 10 / 2 um, 2 | DROORD | 1:1 | 35.96 x 10.89 um | 391.6 um2 |
+
+The unit runs at 5 uA (gm/ID of 15 to 22 /V), so it stays in weak to moderate inversion and saturates well below 0.16 V.
+
+## Ratio
+
+The bench holds the reference drain and the output at the same Vds, sweeps GATE until the reference sinks 10 uA and prints IOUT / IREF against the design ratio. The sweep stands in for the servo of the comparator's bias.
+
+| Corner | Gate | tail, 0.16 V | tail, 0.3 V | unit, 0.16 V | unit, 0.3 V |
+| --- | --- | --- | --- | --- | --- |
+| typical | 0.275 V | +0.007 % | +0.009 % | -0.013 % | -0.013 % |
+| slow_hot | 0.285 V | +0.003 % | +0.007 % | -0.011 % | -0.011 % |
+| fast_cold | 0.261 V | +0.010 % | +0.012 % | -0.016 % | -0.016 % |
+| res_low_hot | 0.285 V | +0.003 % | +0.007 % | -0.011 % | -0.011 % |
+
+The limit is 3 %. A diode-connected mirror of the same unit misses it by far (-7.5 % at 0.16 V at slow_hot, +2.9 % at 0.3 V at fast_cold, schematic), because the output current still rises by 0.35 % to 0.65 % per 100 mV of Vds, and Changes to the plan gives the study.
+
+| Figure | mos_mirror_tail | mos_mirror_unit | Limit |
+| --- | --- | --- | --- |
+| ratio sigma, 40 samples, typical, 0.16 V | 1.244 % | 1.528 % | |
+| hand value | 1.285 % | 1.626 % | within 25 % |
+
+The hand value takes the kit's mismatch of one unit (3.9 mV um / sqrt(W L) on Vth times gm/ID = 18.6 /V, with the mobility, width and length terms) as 1.626 %, and scales it by sqrt(1/2 + 1/8) for two reference and eight output units, or sqrt(1/2 + 1/2) for the 1:1 mirror.
+
+All figures are from `signoff run signoff/primitives.toml` in the CI run of commit 03f846b (2026-12-25, under `taskset -c 0,1`), on the extracted netlists with wire resistance. Both cells pass drc, lvs, pex, lef and rebuilt, and the centroid check reads back their rows with R and O centroids coincident (0.0 nm). The latchup check puts every N+ area within 5.96 um of the tie strip.
