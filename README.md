@@ -30,8 +30,23 @@ Every package that the product brief names is served here.
 
 ## Primitives
 
-| Primitive | Ports | Parameters |
-| --- | --- | --- |
-| HbtPair | CA CB BA BB E VSS | units per side (2, 4, 6 or 8), literal pattern (ABBA, ABBA/BAAB), le fixed at 0.9 um |
+| Primitive | Ports | Parameters | Note |
+| --- | --- | --- | --- |
+| HbtPair | CA CB BA BB E VSS | units per side (2, 4, 6 or 8), literal pattern (ABBA, ABBA/BAAB), le fixed at 0.9 um | doc/hbt_pair.md |
+| MosMirror | IREF GATE IOUT VSS | unit W, L and fingers, reference and output units, dummies per end, pattern (DOOROOOOROOD) | doc/mos_mirror.md |
+| ResistorPair | TA TB BA BB VSS and the dummy net | segment w and l, segments per side (2, 4, 6 or 8), dummies per end, dummy net, pattern | doc/resistor_pair.md |
+| TieRing, IsolationRing | VSS or VDD | inner box, width, contact pitch, net | doc/rings.md |
 
-The measured figures are in doc/hbt_pair.md, and the review of the plan is in doc/design_review.rst.
+Every parameter is checked when the object is made, and a bad one raises a ValueError that names the parameter, its value and the legal range. The cells that are built, checked and signed off are listed in gilvar/library.py.
+
+## Own layout checks
+
+signoff can't see rings, centroids or substrate tie distances, so `make` runs these checks of ours on every built GDS (`python3 -m gilvar check`). Each reads the GDS alone and takes the design's statements (a pair's nets and pattern, a ring's net and pitch) from the objects.
+
+| Check | Proves |
+| --- | --- |
+| centroid (gilvar/checks/centroid.py) | the two sides of each matched primitive share a centroid within 5 nm, and each row read from the GDS spells the stated pattern |
+| rings (gilvar/checks/rings.py) | each ring is closed on every continuous layer around its cell, has contacts on every side at no more than its pitch, and reaches the label of its stated net |
+| latchup (gilvar/checks/latchup.py) | every N+ area outside NWell lies within 20 um of a substrate tie (the kit's rule LU.b) |
+
+The review of the plan is in doc/design_review.rst, and the changes to the plan in doc/plan_changes.md.
