@@ -13,7 +13,7 @@ let iout_a = -i(vout)
 meas dc vgs find v(gate) when iref_a = 10e-6
 meas dc iout_at find iout_a when iref_a = 10e-6
 let iout_ua = 1e6 * iout_at
-let ratio_error_pct = 100 * (iout_at / 10e-6 / 1 - 1)
+let ratio_error_pct = 100 * (iout_at / 10e-6 - 1)
 print iout_ua ratio_error_pct vgs
 .endc
 .end

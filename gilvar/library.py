@@ -9,6 +9,8 @@ PRIMITIVES = [
     HbtPair("hbt_pair_n4", units=4, pattern="ABBA/BAAB"),
     MosMirror("mos_mirror_tail", w=10.0, l=2.0, ng=2, reference_units=2, output_units=8, dummies=1, pattern="DOOROOOOROOD"),
     MosMirror("mos_mirror_unit", w=10.0, l=2.0, ng=2, reference_units=2, output_units=2, dummies=1, pattern="DROORD"),
+    MosMirror("mos_mirror_pmos", w=4.0, l=1.0, ng=2, reference_units=2, output_units=2, dummies=1, pattern="DROD/DORD",
+              model="sg13_lv_pmos"),
     ResistorPair("resistor_pair_load", w=0.5, l=8.1, segments=2, dummies=1, dummy_net="VDD", pattern="ABBA"),
     ResistorPair("resistor_pair_wide", w=1.0, l=4.0, segments=4, dummies=1, dummy_net="VDD", pattern="ABBAABBA"),
     TieRing("tie_ring", inner=(0.0, 0.0, 20.0, 10.0), width=0.6, pitch=0.5, net="VSS"),
@@ -22,7 +24,7 @@ def centroid_statements(primitive):
     if isinstance(primitive, (HbtPair, RingedHbtPair)):
         return [{"name": primitive.name, "kind": "npn", "sides": {"A": "CA", "B": "CB"}, "pattern": primitive.pattern}]
     if isinstance(primitive, MosMirror):
-        return [{"name": primitive.name, "kind": "mos", "sides": {"R": "IREF", "O": "IOUT"}, "dummy": "VSS",
+        return [{"name": primitive.name, "kind": "mos", "sides": {"R": "IREF", "O": "IOUT"}, "dummy": primitive.supply,
                  "pattern": primitive.pattern}]
     if isinstance(primitive, ResistorPair):
         dummy = {"dummy": primitive.dummy_net} if primitive.dummies else {}

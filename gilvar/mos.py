@@ -4,11 +4,18 @@ import klayout.db as db
 
 from gilvar import tech
 from gilvar.engine import Device
+from gilvar import routing
+from gilvar.placement import place
 from gilvar.routing import ABOVE, BELOW, Terminal
 from gilvar.units import GRID_NM, snap
 
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+SUPPLY = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
+TIES = {"sg13_lv_nmos": ("ptap1", 700), "sg13_lv_pmos": ("ntap1", 1000)}   # PCell, height; an ntap1 under 1 um breaks NBL.a
 UNIT_GAP = 800            # Activ to Activ between neighbouring units
+TIE_GAP = 400             # landing pads to the tie strip
+ROW_GAP = 600             # between one row's lowest track and the next row's highest
+WELL_MARGIN = 400         # NWell beyond a PMOS row and its tie
 GATE_BAR = (180, 480)     # poly bar above the fingers, from the Activ top
 GATE_CONTACT = (250, 410)
 GATE_PAD = (200, 460)     # Metal1 over the gate contacts
@@ -42,10 +49,10 @@ def finger_problem(w, l, ng):
     return None
 
 
-def unit_device(name, model, nets, w, l, ng, x=0):
+def unit_device(name, model, nets, w, l, ng, x=0, y=0):
     return Device(name=name, subcircuit=model, nets=(nets.drain, nets.gate, nets.source, nets.bulk),
                   sizes=(("w", f"{w:g}u"), ("l", f"{l:g}u"), ("ng", str(ng))),
-                  pcell=PCELLS[model], pcell_params=(("w", f"{w:g}u"), ("l", f"{l:g}u"), ("ng", str(ng))), x=x)
+                  pcell=PCELLS[model], pcell_params=(("w", f"{w:g}u"), ("l", f"{l:g}u"), ("ng", str(ng))), x=x, y=y)
 
 
 _WIDTHS = {}
@@ -64,13 +71,13 @@ def unit_width(model, w, l, ng):
     return _WIDTHS[key]
 
 
-def draw_unit(canvas, device, pcell):
+def draw_unit(canvas, device, pcell, row=0):
     """Gate bar, gate pad and source and drain landings of one placed unit; returns its terminals."""
     layout = canvas.layout
     activ = pcell.bbox_per_layer(layout.layer(*tech.ACTIV))
     height = activ.height()
-    fingers = sorted(db.Region(pcell.begin_shapes_rec(layout.layer(*tech.GATPOLY))).each(), key=lambda polygon: polygon.bbox().left)
-    columns = sorted(db.Region(pcell.begin_shapes_rec(layout.layer(*tech.METAL1))).each(), key=lambda polygon: polygon.bbox().left)
+    fingers = sorted(db.Region(pcell.begin_shapes_rec(layout.layer(*tech.GATPOLY))).merged().each(), key=lambda polygon: polygon.bbox().left)
+    columns = sorted(db.Region(pcell.begin_shapes_rec(layout.layer(*tech.METAL1))).merged().each(), key=lambda polygon: polygon.bbox().left)
     x0, y0 = device.x, device.y
     drain, gate, source = device.nets[0], device.nets[1], device.nets[2]
     first, last = fingers[0].bbox(), fingers[-1].bbox()
@@ -86,7 +93,7 @@ def draw_unit(canvas, device, pcell):
         half = CONTACT // 2
         canvas.box(tech.CONT, x0 + centre - half, y0 + height + GATE_CONTACT[0], x0 + centre + half, y0 + height + GATE_CONTACT[1])
     middle = snap((start + end) / 2)
-    terminals.append(Terminal(gate, x0 + middle, y0 + height + (GATE_PAD[0] + GATE_PAD[1]) // 2, ABOVE))
+    terminals.append(Terminal(gate, x0 + middle, y0 + height + (GATE_PAD[0] + GATE_PAD[1]) // 2, ABOVE, row=row))
 
     # SOURCE AND DRAIN
     for index, column in enumerate(columns):
@@ -96,5 +103,67 @@ def draw_unit(canvas, device, pcell):
         canvas.box(tech.METAL1, x0 + box.left, y0 + LANDING[1], x0 + box.right, y0 + box.bottom + GRID_NM)
         canvas.box(tech.METAL1, x0 + centre - half, y0 + LANDING[0], x0 + centre + half, y0 + LANDING[1])
         net = source if index % 2 == 0 else drain
-        terminals.append(Terminal(net, x0 + centre, y0 + (LANDING[0] + LANDING[1]) // 2, BELOW))
+        terminals.append(Terminal(net, x0 + centre, y0 + (LANDING[0] + LANDING[1]) // 2, BELOW, row=row))
     return terminals
+
+
+# ROWS OF UNITS
+
+def gate_top(height):
+    return height + (GATE_PAD[0] + GATE_PAD[1]) // 2
+
+
+def tie_bottom(model):
+    return LANDING[0] - TIE_GAP - TIES[model][1]
+
+
+def units(pattern, nets, model, w, l, ng):
+    """Devices of a pattern, one unit per letter, rows stacked downwards with room for their tracks.
+
+    nets maps each letter to its UnitNets.
+    """
+    height = round(w / ng * 1000)
+    pitch = unit_width(model, w, l, ng) + UNIT_GAP
+    slots = place(pattern, pitch, 0)
+    above, below = {}, {}
+    for slot in slots:
+        unit = nets[slot.side]
+        above.setdefault(slot.row, set()).add(unit.gate)
+        below.setdefault(slot.row, {SUPPLY[model]}).update((unit.drain, unit.source))
+    origins = [0]
+    for row in range(1, max(above) + 1):
+        reach = -tie_bottom(model) + routing.track_span(len(below[row - 1])) + ROW_GAP
+        origins.append(origins[-1] - reach - gate_top(height) - routing.track_span(len(above[row])))
+    devices, counts = [], {}
+    for slot in slots:
+        counts[slot.side] = counts.get(slot.side, 0) + 1
+        devices.append(unit_device(f"{slot.side}{counts[slot.side]}", model, nets[slot.side], w, l, ng,
+                                   x=slot.x, y=origins[slot.row]))
+    return devices
+
+
+def draw(canvas, devices, model):
+    """Every placed unit's gate bar and landings, a tie strip under each row, the PMOS well, and the tracks."""
+    supply = SUPPLY[model]
+    origins = sorted({device.y for device in devices}, reverse=True)
+    terminals = []
+    for device, cell in zip(devices, canvas.placed):
+        terminals += draw_unit(canvas, device, cell, origins.index(device.y))
+    height = canvas.placed[0].bbox_per_layer(canvas.layer(tech.ACTIV)).height()
+    activ = canvas.cell.bbox_per_layer(canvas.layer(tech.ACTIV))
+    left, right = activ.left, activ.right
+
+    # TIES
+    # A tie strip under every row keeps each diffusion within the LU.b distance of a tie.
+    pcell, tie_height = TIES[model]
+    rows = []
+    for row, origin in enumerate(origins):
+        terminals.append(routing.tie_strip(canvas, left, right, origin + LANDING[0] - TIE_GAP, tie_height, supply, pcell, row))
+        rows.append((origin + gate_top(height), origin + tie_bottom(model)))
+
+    # WELL
+    if model == "sg13_lv_pmos":
+        canvas.box(tech.NWELL, left - WELL_MARGIN, origins[-1] + tie_bottom(model) - WELL_MARGIN,
+                   right + WELL_MARGIN, origins[0] + height + GATE_BAR[1] + WELL_MARGIN)
+
+    return routing.route(canvas, terminals, left, rows)

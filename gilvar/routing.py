@@ -28,6 +28,7 @@ class Terminal:
     side: str                 # ABOVE or BELOW
     cuts: int = 1             # vias side by side on the landing
     width: int = STUB_WIDTH   # stub width
+    row: int = 0
 
 
 def cut_count(width):
@@ -41,32 +42,42 @@ def via_row(canvas, layer, count, x, y):
         canvas.via(layer, tech.VIA1_SIZE, x - spread + cut * VIA_PITCH, y)
 
 
-def route(canvas, terminals, left, right, top, bottom, level=2):
-    """Stubs from each terminal to a track of its net above or below the row.
+def track_span(count):
+    """Height from a row's edge to the far edge of its outermost track."""
+    return TRACK_CLEARANCE + (count - 1) * TRACK_PITCH + TRACK_WIDTH // 2 if count else 0
 
-    Level 2 runs Metal2 stubs to Metal3 tracks, level 1 runs Metal1 stubs straight off the landings to
-    Metal2 tracks. A net with tracks on both sides is joined by a strap one layer up beyond the left end.
-    Returns {net: [(x_left, y_centre, x_right) of each track]}.
+
+def route(canvas, terminals, left, rows, level=2):
+    """Stubs from each terminal to a track of its net above or below its row.
+
+    rows holds (top, bottom) of each row's devices, nm. Level 2 runs Metal2 stubs to Metal3 tracks, level 1
+    runs Metal1 stubs straight off the landings to Metal2 tracks. A net with more than one track is joined
+    by a strap one layer up beyond the left end. Returns {net: [(x_left, y_centre, x_right) of each track]}.
     """
     stub_layer, track_layer, strap_layer, landing_cut, track_cut, strap_cut = LEVELS[level]
-    order = {ABOVE: [], BELOW: []}
+    order = {}
     for terminal in terminals:
-        if terminal.side not in order:
-            raise ValueError(f"terminal {terminal} lies neither above nor below the row")
-        if terminal.net not in order[terminal.side]:
-            order[terminal.side].append(terminal.net)
+        if terminal.side not in (ABOVE, BELOW) or not 0 <= terminal.row < len(rows):
+            raise ValueError(f"terminal {terminal} lies on no side of a row")
+        nets = order.setdefault((terminal.row, terminal.side), [])
+        if terminal.net not in nets:
+            nets.append(terminal.net)
     centre = {}
-    for index, net in enumerate(order[ABOVE]):
-        centre[ABOVE, net] = top + TRACK_CLEARANCE + index * TRACK_PITCH
-    for index, net in enumerate(order[BELOW]):
-        centre[BELOW, net] = bottom - TRACK_CLEARANCE - index * TRACK_PITCH
+    for (row, side), nets in order.items():
+        top, bottom = rows[row]
+        for index, net in enumerate(nets):
+            offset = TRACK_CLEARANCE + index * TRACK_PITCH
+            centre[row, side, net] = top + offset if side == ABOVE else bottom - offset
 
-    both = [net for net in order[ABOVE] if net in order[BELOW]]
-    strap = {net: left - STRAP_CLEARANCE - index * STRAP_PITCH for index, net in enumerate(both)}
+    joined = []
+    for row, side, net in centre:
+        if net not in joined and sum(key[2] == net for key in centre) > 1:
+            joined.append(net)
+    strap = {net: left - STRAP_CLEARANCE - index * STRAP_PITCH for index, net in enumerate(joined)}
 
     # STUBS
     for terminal in terminals:
-        track = centre[terminal.side, terminal.net]
+        track = centre[terminal.row, terminal.side, terminal.net]
         reach = tech.VIA1_SIZE // 2 + 60
         low, high = sorted((terminal.y, track))
         half = max(terminal.width, terminal.cuts * VIA_PITCH - VIA_PITCH + tech.VIA1_SIZE + 110) // 2
@@ -78,9 +89,9 @@ def route(canvas, terminals, left, right, top, bottom, level=2):
     # TRACKS
     tracks = {}
     width = TRACK_WIDTH // 2
-    for (side, net), y in centre.items():
-        ends = [(terminal.x - terminal.width // 2, terminal.x + terminal.width // 2)
-                for terminal in terminals if terminal.side == side and terminal.net == net]
+    for (row, side, net), y in centre.items():
+        ends = [(terminal.x - terminal.width // 2, terminal.x + terminal.width // 2) for terminal in terminals
+                if (terminal.row, terminal.side, terminal.net) == (row, side, net)]
         start, end = min(low for low, _ in ends) - 400, max(high for _, high in ends) + 400
         if net in strap:
             start = min(start, strap[net] - STRAP_WIDTH // 2)
@@ -89,16 +100,16 @@ def route(canvas, terminals, left, right, top, bottom, level=2):
 
     # STRAPS
     for net, x in strap.items():
-        low, high = centre[BELOW, net], centre[ABOVE, net]
-        canvas.box(strap_layer, x - STRAP_WIDTH // 2, low - width, x + STRAP_WIDTH // 2, high + width)
-        canvas.via(strap_cut, tech.VIA1_SIZE, x, low)
-        canvas.via(strap_cut, tech.VIA1_SIZE, x, high)
+        ys = [y for _, y, _ in tracks[net]]
+        canvas.box(strap_layer, x - STRAP_WIDTH // 2, min(ys) - width, x + STRAP_WIDTH // 2, max(ys) + width)
+        for y in ys:
+            canvas.via(strap_cut, tech.VIA1_SIZE, x, y)
     return tracks
 
 
-def tie_strip(canvas, left, right, top, height, net="VSS"):
-    """A ptap1 strip from left to right whose Activ ends at top; returns the terminal on its Metal1."""
-    tie = Device(name="tie", subcircuit="ptap1", nets=(net,), sizes=(), pcell="ptap1",
+def tie_strip(canvas, left, right, top, height, net="VSS", pcell="ptap1", row=0):
+    """A ptap1 (or ntap1) strip from left to right whose Activ ends at top; returns the terminal on its Metal1."""
+    tie = Device(name="tie", subcircuit=pcell, nets=(net,), sizes=(), pcell=pcell,
                  pcell_params=(("w", f"{(right - left) / 1000:g}u"), ("l", f"{height / 1000:g}u")), x=left, y=top - height)
     metal = canvas.place(tie).bbox_per_layer(canvas.layer(tech.METAL1))
-    return Terminal(net, tie.x + metal.center().x, tie.y + metal.center().y, BELOW)
+    return Terminal(net, tie.x + metal.center().x, tie.y + metal.center().y, BELOW, row=row)

@@ -22,7 +22,8 @@ def test_reference_off_the_output_centroid_refused():
 @pytest.mark.parametrize("pattern, reason", [
     ("OOROOOOROOD", "exactly 1 dummies"),
     ("DOOROOOROOD", "has 7 units of O"),
-    ("DOORO/OOOROOD", "more than one row"),
+    ("DOORO/OOOROOD", "rows differ in length"),
+    ("DOOROOOOROO", "exactly 1 dummies"),
 ])
 def test_wrong_counts_refused(pattern, reason):
     with pytest.raises(ValueError, match=reason):
@@ -52,3 +53,20 @@ def test_spice_nets():
     assert sum(line[1:5] == ["IOUT", "GATE", "VSS", "VSS"] for line in lines) == 8
     assert sum(line[1:5] == ["VSS"] * 4 for line in lines) == 2
     assert all(line[5] == "sg13_lv_nmos" and "w=2u" in line and "ng=2" in line for line in lines)
+
+
+def test_two_rows_accepted():
+    two = mirror(pattern="DOOROOD/DOOROOD")
+    rows = sorted({device.y for device in two.devices()}, reverse=True)
+    assert len(rows) == 2 and rows[1] < rows[0]
+
+
+def test_pmos_mirror_ties_to_vdd():
+    pmos = mirror(model="sg13_lv_pmos", output_units=2, pattern="DROD/DORD")
+    assert pmos.ports == ("IREF", "GATE", "IOUT", "VDD")
+    assert {device.nets[3] for device in pmos.devices()} == {"VDD"}
+
+
+def test_unknown_model_refused():
+    with pytest.raises(ValueError, match=r"model = 'nokit_nmos' is refused"):
+        mirror(model="nokit_nmos")

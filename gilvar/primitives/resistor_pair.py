@@ -86,7 +86,7 @@ class ResistorPair(Primitive):
 
         # TIE AND TRACKS
         # The tie strip lies below the tracks, since the Metal1 stubs would cross it.
-        tracks = routing.route(canvas, terminals, left, right, body + HEAD_OFFSET + 150, -HEAD_OFFSET - 150, level=1)
+        tracks = routing.route(canvas, terminals, left, [(body + HEAD_OFFSET + 150, -HEAD_OFFSET - 150)], level=1)
         lowest = min(y for runs in tracks.values() for _, y, _ in runs)
         tie = routing.tie_strip(canvas, left, right, lowest - routing.TRACK_WIDTH // 2 - TIE_GAP, TIE_HEIGHT)
         below = [y for _, y, _ in tracks.get("VSS", []) if y < 0]

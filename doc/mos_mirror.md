@@ -1,15 +1,15 @@
 # MosMirror
 
-MosMirror is a row of sg13_lv_nmos units in common centroid: reference units (R) on IREF, output units (O) on IOUT and dummies (D) at both ends with every terminal on VSS. All gates share the GATE port, so the level above either ties GATE to IREF (a plain diode-connected mirror) or drives it from a servo that holds the reference drain at the output's Vds (change C1 in Changes to the plan).
+MosMirror is a common-centroid block of sg13_lv_nmos (or sg13_lv_pmos) units, one row per slash of its pattern: reference units (R) on IREF, output units (O) on IOUT and dummies (D) at both ends of every row with every terminal on the supply (VSS, or VDD for PMOS). All gates share the GATE port, so the level above either ties GATE to IREF (a plain diode-connected mirror) or drives it from a servo that holds the reference drain at the output's Vds (change C1 in Changes to the plan).
 
 | Port | Net |
 | --- | --- |
 | IREF | reference drains |
 | GATE | all gates |
 | IOUT | output drains |
-| VSS | sources, bulk and dummies, with a ptap strip under the whole row |
+| VSS (VDD for PMOS) | sources, bulk and dummies, with a ptap (ntap) strip under every row |
 
-Each unit is the kit's nmos PCell. A poly bar with a contact over every finger joins the gates above the Activ, and every source and drain column lands on a Metal1 pad below it. Metal2 stubs take each terminal to a Metal3 track of its net, gates above the row and sources and drains below, and a net with tracks on both sides is joined by a Metal4 strap at the left end.
+Each unit is the kit's nmos or pmos PCell. A poly bar with a contact over every finger joins the gates above the Activ, and every source and drain column lands on a Metal1 pad below it. Metal2 stubs take each terminal to a Metal3 track of its net, gates above the row and sources and drains below, and a net with more than one track is joined by a Metal4 strap at the left end. Rows are stacked downwards with room for their tracks, and a PMOS block sits in one NWell.
 
 ## Cells
 
@@ -17,8 +17,9 @@ Each unit is the kit's nmos PCell. A poly bar with a contact over every finger j
 | --- | --- | --- | --- | --- | --- |
 | mos_mirror_tail | 10 / 2 um, 2 | DOOROOOOROOD | 1:4 | 71.12 x 10.89 um | 774.5 um2 |
 | mos_mirror_unit | 10 / 2 um, 2 | DROORD | 1:1 | 35.96 x 10.89 um | 391.6 um2 |
+| mos_mirror_pmos | 4 / 1 um, 2, PMOS | DROD/DORD | 1:1 | 18.64 x 16.98 um | 316.5 um2 |
 
-The unit runs at 5 uA (gm/ID of 15 to 22 /V), so it stays in weak to moderate inversion and saturates well below 0.16 V.
+The NMOS unit runs at 5 uA (gm/ID of 15 to 22 /V), so it stays in weak to moderate inversion and saturates well below 0.16 V. The PMOS mirror shows the engine's wells and stacked rows, and its bench holds the ratio at a Vsd of 0.16 V and 0.3 V in the same way (within 0.01 % at every corner).
 
 ## Ratio
 
