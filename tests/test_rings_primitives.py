@@ -36,3 +36,10 @@ def test_ringed_pair_refuses_a_tight_gap():
     with pytest.raises(ValueError, match=r"gap = 0.4 is refused"):
         RingedHbtPair("ringed", gap=0.4)
     assert RingedHbtPair("ringed").devices()
+
+
+def test_ring_around_a_cell():
+    ring = TieRing.around("ring", (0.0, 0.0, 28.8, 13.32), gap=1.0, width=0.6)
+    assert ring.inner == (-1.0, -1.0, 29.8, 14.32)
+    with pytest.raises(ValueError, match=r"inner = .* is refused"):
+        IsolationRing.around("ring", (0.0, 0.0, 28.8, 13.32), gap=1.002)

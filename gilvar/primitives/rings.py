@@ -91,6 +91,13 @@ class Ring(Primitive):
         if not isinstance(self.net, str) or not NAME.fullmatch(self.net.lower()):
             refuse("net", self.net, "a net name")
 
+    @classmethod
+    def around(cls, name, box, gap=1.0, **parameters):
+        """A ring whose Activ starts gap um outside box, the (left, bottom, right, top) um of the cell it guards."""
+        left, bottom, right, top = box
+        inner = tuple(round(value, 3) for value in (left - gap, bottom - gap, right + gap, top + gap))
+        return cls(name, inner=inner, **parameters)
+
     def devices(self):
         return []
 
