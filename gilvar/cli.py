@@ -42,55 +42,36 @@ def check(out):
     failed = 0
     for primitive in library.PRIMITIVES:
         gds = Path(out) / "gds" / f"{primitive.name}.gds"
-
-        # CENTROID
-        statements = library.centroid_statements(primitive)
-        if statements:
-            try:
-                report = centroid.check(gds, statements, cell=primitive.name)
-            except centroid.CentroidError as error:
-                print(f"centroid {primitive.name}: FAIL {error}")
-                failed += 1
-            else:
-                for result in report.statements:
-                    print(centroid.format_result(result))
-                for message in report.messages:
-                    print(f"  {message}")
-                worst = "n/a" if report.worst_nm is None else f"{report.worst_nm:.1f} nm"
-                print(f"centroid {primitive.name}: {'PASS' if report.ok else 'FAIL'}, worst offset {worst}")
-                failed += not report.ok
-
-        # RINGS
         layout = db.Layout()
         layout.dbu = 0.001
         layout.technology_name = tech.TECHNOLOGY
-        statements = library.ring_statements(primitive, primitive.drawn(layout)[1])
-        if statements:
+        shift = primitive.drawn(layout)[1]
+        runs = [("centroid", centroid, centroid.CentroidError, library.centroid_statements(primitive)),
+                ("rings", rings, rings.RingsError, library.ring_statements(primitive, shift))]
+        for title, module, error, statements in runs:
+            if not statements:
+                continue
             try:
-                report = rings.check(gds, statements, cell=primitive.name)
-            except rings.RingsError as error:
-                print(f"rings {primitive.name}: FAIL {error}")
+                report = module.check(gds, statements, cell=primitive.name)
+            except error as problem:
+                print(f"{title} {primitive.name}: FAIL {problem}")
                 failed += 1
-            else:
-                for result in report.rings:
-                    print(rings.format_result(result))
-                for message in report.messages:
-                    print(f"  {message}")
-                print(f"rings {primitive.name}: {'PASS' if report.ok else 'FAIL'}, worst contact gap {report.worst_gap_nm} nm")
-                failed += not report.ok
+                continue
+            module.print_report(report, f"{title} {primitive.name}")
+            failed += not report.ok
 
         # LATCHUP
         try:
             report = latchup.check(gds, cell=primitive.name)
-        except latchup.LatchupError as error:
-            print(f"latchup {primitive.name}: FAIL {error}")
+        except latchup.LatchupError as problem:
+            print(f"latchup {primitive.name}: FAIL {problem}")
             failed += 1
-        else:
-            worst = "none (no N+ in the p-well)" if report.worst_um is None else f"{report.worst_um:.3f} um"
-            for message in report.messages if not report.ok else []:
-                print(f"  {message}")
-            print(f"latchup {primitive.name}: {'PASS' if report.ok else 'FAIL'}, worst N+ to tie {worst}")
-            failed += not report.ok
+            continue
+        worst = "none (no N+ in the p-well)" if report.worst_um is None else f"{report.worst_um:.3f} um"
+        for message in report.messages if not report.ok else []:
+            print(f"  {message}")
+        print(f"latchup {primitive.name}: {'PASS' if report.ok else 'FAIL'}, worst N+ to tie {worst}")
+        failed += not report.ok
 
     print(f"own checks: {'FAIL' if failed else 'PASS'}")
     return 1 if failed else 0

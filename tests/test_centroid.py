@@ -6,7 +6,8 @@ import klayout.db as db
 import pytest
 
 from gilvar import tech
-from gilvar.checks.centroid import GDS_HEADER, CentroidError, check, main
+from gilvar.checks.gds import GDS_HEADER
+from gilvar.checks.centroid import CentroidError, check, main
 from gilvar.engine import pcell_library
 
 CASES = Path(__file__).parent / "cases" / "centroid"

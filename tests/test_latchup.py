@@ -7,7 +7,8 @@ import klayout.db as db
 import pytest
 
 from gilvar import tech
-from gilvar.checks.latchup import GDS_HEADER, LatchupError, check, main
+from gilvar.checks.gds import GDS_HEADER
+from gilvar.checks.latchup import LatchupError, check, main
 from gilvar.engine import pcell_library
 
 CASES = Path(__file__).parent / "cases" / "latchup"

@@ -6,7 +6,8 @@ import klayout.db as db
 import pytest
 
 from gilvar import tech
-from gilvar.checks.rings import GDS_HEADER, RingsError, check, main
+from gilvar.checks.gds import GDS_HEADER
+from gilvar.checks.rings import RingsError, check, main
 
 CASES = Path(__file__).parent / "cases" / "rings"
 LAYERS = {"Activ": tech.ACTIV, "GatPoly": tech.GATPOLY, "pSD": tech.PSD, "nSD": tech.NSD, "Cont": tech.CONT,

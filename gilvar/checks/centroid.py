@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -7,8 +6,8 @@ from fractions import Fraction
 import klayout.db as db
 
 from gilvar import tech, units
+from gilvar.checks import gds
 
-GDS_HEADER = b"\x00\x06\x00\x02"  # HEADER record, two-byte integer
 COLLECTOR_REACH_NM = 1000  # EmWind edge to collector contact, 600 nm in npn13G2
 DUMMY = "D"  # pattern letter of a unit on the dummy net
 
@@ -55,62 +54,11 @@ class Report:
 # READING
 
 def read_layout(gds_path, cell=None):
-    if not os.path.isfile(gds_path):
-        raise CentroidError(f"{gds_path}: no such file")
-    with open(gds_path, "rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise CentroidError(f"{gds_path}: not a GDSII stream")
-
-    layout = db.Layout()
-    try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        raise CentroidError(f"{gds_path}: unreadable ({error})") from error
-
-    if cell is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = ", ".join(sorted(top.name for top in tops)) or "none"
-            raise CentroidError(f"{gds_path}: needs one top cell, found {names}")
-        top = tops[0]
-    else:
-        top = layout.cell(cell)
-        if top is None:
-            raise CentroidError(f"{gds_path}: no cell named {cell}")
-    return layout, top
-
-
-def read_labels(layout, top):
-    """Top-cell labels as (text, metal name, DPoint in um)."""
-    labels = []
-    for metal, (number, _) in tech.METALS.items():
-        index = layout.find_layer(number, tech.LABEL_DATATYPE)
-        if index is None:
-            continue
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                text = shape.dtext
-                labels.append((text.string, metal, db.DPoint(text.x, text.y)))
-    return labels
-
-
-def layer_index(layout, layer):
-    index = layout.find_layer(*layer)
-    return layout.layer(*layer) if index is None else index
+    return gds.read_layout(gds_path, cell, CentroidError)
 
 
 def region(layout, top, layer):
-    return db.Region(top.begin_shapes_rec(layer_index(layout, layer)))
-
-
-def interior_point(polygon, dbu):
-    """A point strictly inside the polygon, in um."""
-    pieces = polygon.decompose_trapezoids()
-    largest = max(pieces, key=lambda piece: piece.area())
-    points = list(largest.each_point())
-    x = sum(point.x for point in points) / len(points)
-    y = sum(point.y for point in points) / len(points)
-    return db.DPoint(x * dbu, y * dbu)
+    return db.Region(top.begin_shapes_rec(gds.layer_index(layout, layer)))
 
 
 def box_gap(first, second):
@@ -146,7 +94,7 @@ def find_npn_units(layout, top):
             if box_gap(box, contact.bbox()) > reach:
                 continue
             for covered in (db.Region(contact) & metal1).each():
-                unit.probes.append(("Metal1", interior_point(covered, dbu)))
+                unit.probes.append(("Metal1", gds.interior_point(covered, dbu)))
         found.append(unit)
     return found
 
@@ -172,7 +120,7 @@ def find_mos_units(layout, top):
             continue
         x = sum(Fraction(box.left + box.right, 2) for box in boxes) / len(boxes)
         y = sum(Fraction(box.bottom + box.top, 2) for box in boxes) / len(boxes)
-        probes = [("Diffusion", interior_point(piece, dbu)) for piece in (diffusion & own).each()]
+        probes = [("Diffusion", gds.interior_point(piece, dbu)) for piece in (diffusion & own).each()]
         found.append(Unit(x * dbu_nm, y * dbu_nm, probes))
     return found
 
@@ -191,7 +139,7 @@ def find_rppd_units(layout, top):
     for body in bodies.each():
         box = body.bbox()
         found.append(Unit(Fraction(box.left + box.right, 2) * dbu_nm, Fraction(box.bottom + box.top, 2) * dbu_nm,
-                          [("Poly", interior_point(body, dbu))]))
+                          [("Poly", gds.interior_point(body, dbu))]))
     return found
 
 
@@ -232,7 +180,7 @@ class Nets:
         self.netlist.extract_netlist()
 
     def drawn(self, layer, name=None):
-        shapes = self.netlist.make_layer(layer_index(self.layout, layer), name)
+        shapes = self.netlist.make_layer(gds.layer_index(self.layout, layer), name)
         if name is not None:
             self.layers[name] = shapes
         return shapes
@@ -335,7 +283,7 @@ def check(gds_path, statements, cell=None, tolerance_nm=units.GRID_NM):
     tolerance = Fraction(str(tolerance_nm))
     layout, top = read_layout(gds_path, cell)
 
-    labels = read_labels(layout, top)
+    labels = gds.read_labels(layout, top)
     layout.flatten(top.cell_index(), -1, True)
     messages = []
     results = {statement.name: StatementResult(statement.name, True) for statement in statements}
@@ -475,13 +423,17 @@ def main(argv=None):
         print(f"centroid: FAIL {error}")
         return 1
 
+    print_report(report, "centroid")
+    return 0 if report.ok else 1
+
+
+def print_report(report, title):
     for result in report.statements:
         print(format_result(result))
     for message in report.messages:
         print(f"  {message}")
     worst = "n/a" if report.worst_nm is None else f"{report.worst_nm:.1f} nm"
-    print(f"centroid: {'PASS' if report.ok else 'FAIL'} {len(report.statements)} statements, worst offset {worst}")
-    return 0 if report.ok else 1
+    print(f"{title}: {'PASS' if report.ok else 'FAIL'} {len(report.statements)} statements, worst offset {worst}")
 
 
 if __name__ == "__main__":

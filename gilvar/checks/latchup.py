@@ -1,15 +1,14 @@
 import argparse
 import itertools
 import math
-import os
 import sys
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from gilvar import tech, units
+from gilvar.checks import gds
 
-GDS_HEADER = b"\x00\x06\x00\x02"  # HEADER record, two-byte integer
 LIMIT_UM = 20.0  # LU.b
 TOLERANCE_NM = 0.1  # the search stops once the worst is known to this
 ENVELOPE_FUNCTIONS = 8  # most planes and cones solved together in one cell
@@ -36,29 +35,7 @@ class Report:
 # READING
 
 def read_layout(gds_path, cell=None):
-    if not os.path.isfile(gds_path):
-        raise LatchupError(f"{gds_path}: no such file")
-    with open(gds_path, "rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise LatchupError(f"{gds_path}: not a GDSII stream")
-
-    layout = db.Layout()
-    try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        raise LatchupError(f"{gds_path}: unreadable ({error})") from error
-
-    if cell is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = ", ".join(sorted(top.name for top in tops)) or "none"
-            raise LatchupError(f"{gds_path}: needs one top cell, found {names}")
-        top = tops[0]
-    else:
-        top = layout.cell(cell)
-        if top is None:
-            raise LatchupError(f"{gds_path}: no cell named {cell}")
-    return layout, top
+    return gds.read_layout(gds_path, cell, LatchupError)
 
 
 def derive(layout, top):

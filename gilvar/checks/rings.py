@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -7,8 +6,8 @@ from fractions import Fraction
 import klayout.db as db
 
 from gilvar import tech, units
+from gilvar.checks import gds
 
-GDS_HEADER = b"\x00\x06\x00\x02"  # HEADER record, two-byte integer
 DEFAULT_REACH_UM = 10.0  # band beyond the guarded box when no outer box is stated
 SIDES = ("left", "bottom", "right", "top")
 
@@ -60,62 +59,11 @@ class Report:
 # READING
 
 def read_layout(gds_path, cell=None):
-    if not os.path.isfile(gds_path):
-        raise RingsError(f"{gds_path}: no such file")
-    with open(gds_path, "rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise RingsError(f"{gds_path}: not a GDSII stream")
-
-    layout = db.Layout()
-    try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        raise RingsError(f"{gds_path}: unreadable ({error})") from error
-
-    if cell is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            names = ", ".join(sorted(top.name for top in tops)) or "none"
-            raise RingsError(f"{gds_path}: needs one top cell, found {names}")
-        top = tops[0]
-    else:
-        top = layout.cell(cell)
-        if top is None:
-            raise RingsError(f"{gds_path}: no cell named {cell}")
-    return layout, top
-
-
-def read_labels(layout, top):
-    """Top-cell labels as (text, metal name, DPoint in um)."""
-    labels = []
-    for metal, (number, _) in tech.METALS.items():
-        index = layout.find_layer(number, tech.LABEL_DATATYPE)
-        if index is None:
-            continue
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                text = shape.dtext
-                labels.append((text.string, metal, db.DPoint(text.x, text.y)))
-    return labels
-
-
-def layer_index(layout, layer):
-    index = layout.find_layer(*layer)
-    return layout.layer(*layer) if index is None else index
+    return gds.read_layout(gds_path, cell, RingsError)
 
 
 def region(layout, top, layer):
-    return db.Region(top.begin_shapes_rec(layer_index(layout, layer))).merged()
-
-
-def interior_point(polygon, dbu):
-    """A point strictly inside the polygon, in um."""
-    pieces = polygon.decompose_trapezoids()
-    largest = max(pieces, key=lambda piece: piece.area())
-    points = list(largest.each_point())
-    x = sum(point.x for point in points) / len(points)
-    y = sum(point.y for point in points) / len(points)
-    return db.DPoint(x * dbu, y * dbu)
+    return db.Region(top.begin_shapes_rec(gds.layer_index(layout, layer))).merged()
 
 
 def to_dbu_box(values, dbu):
@@ -223,7 +171,7 @@ class Nets:
         self.netlist.extract_netlist()
 
     def drawn(self, layer, name=None):
-        shapes = self.netlist.make_layer(layer_index(self.layout, layer), name)
+        shapes = self.netlist.make_layer(gds.layer_index(self.layout, layer), name)
         if name is not None:
             self.layers[name] = shapes
         return shapes
@@ -337,7 +285,7 @@ def check_ring(statement, dbu, drawn, nets, names_on):
     # net reached
     reached = set()
     for polygon in diffusion:
-        reached |= names_on.get(nets.net_id("Diffusion", interior_point(polygon, dbu)), set())
+        reached |= names_on.get(nets.net_id("Diffusion", gds.interior_point(polygon, dbu)), set())
     result.reached = sorted(reached)
     if not diffusion:
         result.messages.append("no diffusion to trace the net from")
@@ -357,7 +305,7 @@ def check(gds_path, statements, cell=None):
     statements = validate(statements)
     layout, top = read_layout(gds_path, cell)
 
-    labels = read_labels(layout, top)
+    labels = gds.read_labels(layout, top)
     layout.flatten(top.cell_index(), -1, True)
     messages = []
     if not labels:
@@ -424,13 +372,17 @@ def main(argv=None):
         print(f"rings: FAIL {error}")
         return 1
 
+    print_report(report, "rings")
+    return 0 if report.ok else 1
+
+
+def print_report(report, title):
     for result in report.rings:
         print(format_result(result))
     for message in report.messages:
         print(f"  {message}")
     worst = "n/a" if report.worst_gap_nm is None else f"{report.worst_gap_nm:.1f} nm"
-    print(f"rings: {'PASS' if report.ok else 'FAIL'} {len(report.rings)} rings, worst contact gap {worst}")
-    return 0 if report.ok else 1
+    print(f"{title}: {'PASS' if report.ok else 'FAIL'} {len(report.rings)} rings, worst contact gap {worst}")
 
 
 if __name__ == "__main__":
