@@ -2,9 +2,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from gilvar import tech
-from gilvar.engine import Device
-from gilvar import routing
+from gilvar import routing, tech
+from gilvar.engine import Device, pcell_library
 from gilvar.placement import place
 from gilvar.routing import ABOVE, BELOW, Terminal
 from gilvar.units import GRID_NM, snap
@@ -55,14 +54,13 @@ def unit_device(name, model, nets, w, l, ng, x=0, y=0):
                   pcell=PCELLS[model], pcell_params=(("w", f"{w:g}u"), ("l", f"{l:g}u"), ("ng", str(ng))), x=x, y=y)
 
 
-_WIDTHS = {}
+_WIDTHS = {}   # unit Activ widths by (model, w, l, ng)
 
 
 def unit_width(model, w, l, ng):
     """Activ width of one PCell unit, nm, drawn once in a scratch layout."""
     key = (model, w, l, ng)
     if key not in _WIDTHS:
-        from gilvar.engine import pcell_library
         pcell_library()
         scratch = db.Layout()
         scratch.technology_name = tech.TECHNOLOGY
