@@ -32,7 +32,7 @@ The bench holds the reference drain and the output at the same Vds, sweeps GATE 
 | fast_cold | 0.261 V | +0.010 % | +0.012 % | -0.016 % | -0.016 % |
 | res_low_hot | 0.285 V | +0.003 % | +0.007 % | -0.011 % | -0.011 % |
 
-The limit is 3 %. A diode-connected mirror of the same unit misses it by far (-7.5 % at 0.16 V at slow_hot, +2.9 % at 0.3 V at fast_cold, schematic), because the output current still rises by 0.35 % to 0.65 % per 100 mV of Vds, and Changes to the plan gives the study.
+The limit is 3 %. A diode-connected mirror of the same unit misses it by far (-7.5 % at 0.16 V at slow_hot, +2.9 % at 0.3 V at fast_cold, schematic study benches/studies/mirror_diode.sp, 2026-12-25 11:16 UTC), because the output current still rises by 0.35 % to 0.65 % per 100 mV of Vds, and Changes to the plan gives the study.
 
 | Figure | mos_mirror_tail | mos_mirror_unit | Limit |
 | --- | --- | --- | --- |

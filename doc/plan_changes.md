@@ -10,7 +10,7 @@ A plain diode-connected mirror can't do it. The reference drain sits at its own 
 
 | Unit (W / L, ng) | Reference | Worst error at 0.16 V | at 0.3 V | Run |
 | --- | --- | --- | --- | --- |
-| 10 / 2 um, 2 | diode-connected | -7.52 % (slow_hot) | +2.92 % (fast_cold) | schematic, `signoff sim`, 2026-12-25 10:21 UTC |
+| 10 / 2 um, 2 | diode-connected | -7.52 % (slow_hot) | +2.92 % (fast_cold) | benches/studies/mirror_diode.sp through run.sh at mos_tt 27 C, mos_ss 80 C and mos_ff -20 C, 2026-12-25 11:16 UTC |
 | 36 / 12 um, 2 | diode-connected | 3.2 % at worst | | schematic sweep, 2026-12-25 between 10:13 and 10:14 UTC |
 | 10 / 2 um, 2 | drain fixed at 0.23 V | -5.0 % | +4.8 % | schematic, 2026-12-25 10:13 UTC |
 | 10 / 2 um, 2 | drain at the output's Vds | 0.00 % | 0.01 % | schematic, 2026-12-25 10:13 UTC |
