@@ -117,3 +117,45 @@ A second review of the plan worked four more cases. The figures in the table com
      - The LEF writer puts every metal shape and via of the drawn cell that is not part of a port into OBS.
      - tests/test_lef.py::test_internal_metal_in_obs
      - fixed
+
+Change C1
+---------
+
+The servo of the tail mirror's reference drain (change C1 in Changes to the plan) was reviewed before it was built, by one reviewer given only the product brief and the changed plan. The reviewer sized a candidate amplifier (a 4/1 um sg13_lv_pmos pair, a 2/2 um NMOS mirror load and an ideal 5 uA tail), put it with the planned preamplifier and a stand-in StrongARM latch in schematic ngspice runs, and measured the loop gain by double injection. Nothing of it was extracted, and the project's own latch and buffer did not exist yet. The parts of the change that held were that the servo brings the ratio error to 0.2 % to 0.3 % at every corner at a 0.95 V common mode (a diode-connected mirror gives -10.4 % at ss, hbt_wcs, -20 C), that the amplifier works over tail voltages of 0.054 V to 0.30 V with a 2/2 um load, that the latch kicks the emitter node by 8 mV to 25 mV while GATE moves by 1 mV to 2 mV, and that the amplifier's 8.6 uA (11.4 uW at the fast corner) leaves about 58 uW of the power limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1-1
+     - The servo loop has two high-impedance nodes, GATE and IREF. Its phase margin is 6.6 degrees at typical with nothing on IREF and -3.3 degrees with 200 fF (-3.7 degrees at ff, bcs, 1.08 V, 80 C). Resizing the amplifier gives 34 degrees at best. With 200 fF on IREF a clocked run at +2 mV made 153 wrong decisions in 599 cycles, and with 1 pF the mean tail current reached 54 uA in one 100 ns window.
+     - blocks a binding row
+     - A 0.5 pF capacitor from GATE to IREF, which makes the reference diode-connected above the crossover (46 degrees or more at three corners with up to 200 fF on IREF, 0 wrong decisions in 599 cycles). It needs a capacitor primitive. The datasheet states the largest load on the IBIAS pin (26 to 29 degrees at 1 pF).
+     - Part 5: loop-gain bench at every corner on the extracted IREF net plus the stated pin load, 45 degrees or more (not built yet)
+   * - C1-2
+     - No planned bench can see C1-1 or C1-5. The gain row is a small-signal AC run, the MosMirror benches emulate an ideal servo, and the transient benches start from the operating point and last about 64 ns, while the first wrong decision came after 300 ns to 500 ns.
+     - breaks the flow
+     - Three more benches with the preamplifier: the loop gain above, a step of IBIAS watched for at least 1 us, and a start-up from a 0 V supply at ss and -20 C.
+     - Part 5 (not built yet)
+   * - C1-3
+     - The 35 mV offset allowance holds only for a tail Vds of about 0.15 V or more. The ratio moves by 0.06 %/mV to 0.08 %/mV at 0.18 V to 0.30 V but by about 1 %/mV at the lowest flash tap (0.83 V inputs, ss, hbt_wcs, -20 C, 1.08 V, where the emitter sits at 57 mV). There, 18 of 40 mismatch samples of the amplifier put the ratio outside 3 %.
+     - minor (it binds the flash slice, not the first release)
+     - An offset budget that depends on the tail's Vds, about 1.5 mV at the lowest tap with the systematic offset included, or a wider ratio window there, where the gain moves by only about 0.3 dB. A Monte Carlo row at the lowest tap with the flash slice.
+     - Part 5: offset budget in the amplifier's description. Flash slice: lowest-tap Monte Carlo row
+   * - C1-4
+     - The amplifier's input range is not written down. With a PMOS pair and an NMOS mirror load, the load's Vgs must stay below the lowest emitter voltage plus the PMOS threshold minus the input device's Vdsat at ss and -20 C. A 1/4 um load (Vgs 0.50 V) puts the input device in triode at the lowest tap, and the tail then carries 2.47 times its current (99 uA).
+     - minor (flash slice)
+     - State the inequality in the amplifier's description and check it in the lowest-tap bench.
+     - Part 5 (not built yet)
+   * - C1-5
+     - The plan names no bias for the amplifier's tail. Taken from GATE, the loop waits on leakage: after a 10 us supply ramp at ss, hbt_wcs, -20 C, 1.08 V, GATE sat at 0.077 V until about 30 us and crossed 0.2 V only at 39.7 us (7.4 us at typical).
+     - minor
+     - Bias the amplifier from a path that does not rest on GATE, or add a start-up device that feeds GATE while the amplifier's tail is off, and run the start-up bench of C1-2.
+     - Part 5 (not built yet)
+
+The reviewer's decks, scripts and logs were run outside the repository (schematic ngspice, 2026-12-25 between 10:45 and 11:17 UTC) and are not committed. The runs that give each figure are named by their scripts: lg.py, lg2.py and lg3.py for the loop gain, tr2.py for the step, clk.py for the clocked decisions, os.py and mc.py for the offset, hr.py for the input range and su2.py for the start-up.

@@ -23,3 +23,10 @@ The change:
 - The comparator's bias gains a servo amplifier. It senses the reference drain (IREF) and the tail's drain (the HbtPair's emitter node E) and drives GATE, so that the reference sinks IBIAS at the same Vds as the tail. The candidate is a five-transistor amplifier with an sg13_lv_pmos input pair (its inputs sit at 0.06 V to 0.3 V), an sg13_lv_nmos mirror load and a PMOS tail of about 5 uA, drawn from MosPair and MosRow units. Its input offset must stay under about 35 mV (10 mV of offset moves the ratio by 0.6 % to 0.8 %).
 - The MosMirror benches emulate the servo: the reference drain is held at the output's Vds and the gate is swept until the reference sinks 10 uA. The real amplifier is designed, laid out and checked with the preamplifier, and the preamplifier's gain row covers it after extraction.
 - The power budget grows by the amplifier's current, about 7 uA at 1.32 V (9 uW) at the fast corner, which still leaves about 60 uW against the 250 uW limit.
+
+The review of this change found the servo loop close to oscillation and four smaller gaps (Design review, section Change C1). The change stands with these conditions, which the preamplifier's issue builds and checks:
+
+- a 0.5 pF capacitor from GATE to IREF, drawn as a capacitor primitive, and the largest load on the IBIAS pin stated in the datasheet
+- benches for the loop gain (45 degrees or more at every corner on the extracted netlist), an IBIAS step watched for at least 1 us, and a start-up from a 0 V supply at ss and -20 C
+- an offset budget for the amplifier that depends on the tail's Vds, and its input-range inequality written into its description
+- a bias for the amplifier's tail that does not rest on GATE, or a start-up device
