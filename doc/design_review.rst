@@ -158,4 +158,4 @@ The servo of the tail mirror's reference drain (change C1 in Changes to the plan
      - Bias the amplifier from a path that does not rest on GATE, or add a start-up device that feeds GATE while the amplifier's tail is off, and run the start-up bench of C1-2.
      - Part 5 (not built yet)
 
-The reviewer's decks, scripts and logs were run outside the repository (schematic ngspice, 2026-12-25 between 10:45 and 11:17 UTC) and are not committed. The runs that give each figure are named by their scripts: lg.py, lg2.py and lg3.py for the loop gain, tr2.py for the step, clk.py for the clocked decisions, os.py and mc.py for the offset, hr.py for the input range and su2.py for the start-up.
+The reviewer's decks, scripts and logs were run outside the repository (schematic ngspice, 2026-12-25 between 10:33 and 11:17 UTC) and are not committed. The runs that give each figure are named by their scripts: lg.py, lg2.py and lg3.py for the loop gain, tr2.py for the step, clk.py for the clocked decisions, os.py and mc.py for the offset, hr.py for the input range and su2.py for the start-up.
