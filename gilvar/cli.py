@@ -22,7 +22,10 @@ def build(out, names=None):
         layout.dbu = 0.001
         layout.technology_name = tech.TECHNOLOGY
         cell = primitive.draw(layout)
-        layout.write(str(out / "gds" / f"{primitive.name}.gds"))
+        # Without KLayout's PCell context the GDS holds one top cell, as other tools expect.
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        layout.write(str(out / "gds" / f"{primitive.name}.gds"), options)
         (out / "cells" / f"{primitive.name}.spice").write_text(primitive.spice())
         (out / "lef" / f"{primitive.name}.lef").write_text(lef.write(cell, primitive.ports))
         print(f"built {primitive.name}: {cell.bbox().width() / 1000:g} x {cell.bbox().height() / 1000:g} um")

@@ -24,7 +24,7 @@ signoff/comparator.limits.toml and signoff/corners.toml are the locked specifica
 | --- | --- |
 | KLayout 0.30 with the SG13_dev PCells, IHP SG13G2 0.3.0 | the machine, kit under PDK_ROOT (default /opt/pdk) |
 | ngspice 45, Magic 8.3, Netgen, signoff | the machine |
-| klayout (Python module), gdstk, pytest | PyPI, installed by .ci/run |
+| klayout (Python module), gdstk, pytest | PyPI, installed by .ci/run (gdstk reads the built GDS in the tests, as a second reader beside KLayout) |
 
 Every package that the product brief names is served here.
 
