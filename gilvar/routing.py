@@ -11,8 +11,6 @@ STRAP_WIDTH = 400
 STRAP_PITCH = 800
 STRAP_CLEARANCE = 1000    # from the row's end to the first strap centre
 ABOVE, BELOW = "above", "below"
-
-
 VIA_PITCH = 410           # via and via space, side by side
 LEVELS = {                # stub, track, strap and the cuts between them
     1: (tech.METAL1, tech.METAL2, tech.METAL3, None, tech.VIA1, tech.VIA2),
@@ -26,7 +24,6 @@ class Terminal:
     x: int                    # stub centre, nm
     y: int                    # centre of the device's Metal1 landing
     side: str                 # ABOVE or BELOW
-    cuts: int = 1             # vias side by side on the landing
     width: int = STUB_WIDTH   # stub width
     row: int = 0
 
@@ -80,11 +77,11 @@ def route(canvas, terminals, left, rows, level=2):
         track = centre[terminal.row, terminal.side, terminal.net]
         reach = tech.VIA1_SIZE // 2 + 60
         low, high = sorted((terminal.y, track))
-        half = max(terminal.width, terminal.cuts * VIA_PITCH - VIA_PITCH + tech.VIA1_SIZE + 110) // 2
+        half = terminal.width // 2
         canvas.box(stub_layer, terminal.x - half, low - reach, terminal.x + half, high + reach)
         if landing_cut:
-            via_row(canvas, landing_cut, terminal.cuts, terminal.x, terminal.y)
-        via_row(canvas, track_cut, cut_count(2 * half), terminal.x, track)
+            canvas.via(landing_cut, tech.VIA1_SIZE, terminal.x, terminal.y)
+        via_row(canvas, track_cut, cut_count(terminal.width), terminal.x, track)
 
     # TRACKS
     tracks = {}
