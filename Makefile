@@ -5,28 +5,41 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+VENV := build/venv
+PY := $(VENV)/bin/python
 SOURCES := $(wildcard gilvar/*.py gilvar/*/*.py) scripts/build_layout.py
+
+# The kit's PCell loader writes a module of a fixed name into the temp folder, so each step gets its own.
+private = mkdir -p build/tmp/$(1) && TMPDIR=$(CURDIR)/build/tmp/$(1)
 
 all: check
 
+$(VENV)/stamp: pyproject.toml scripts/requirements.py
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir --disable-pip-version-check $$($(PYTHON) scripts/requirements.py)
+	touch $@
+
+venv: $(VENV)/stamp
+
 build/stamp: $(SOURCES)
-	$(KLAYOUT) -zz -r scripts/build_layout.py
+	$(call private,layout) $(KLAYOUT) -zz -r scripts/build_layout.py
 	touch $@
 
 layout: build/stamp
 
-check: build/stamp
-	$(PYTHON) -m gilvar check
+check: build/stamp $(VENV)/stamp
+	$(call private,check) $(PY) -m gilvar check
 
-views: build/stamp
-	$(PYTHON) -m gilvar views
+views: build/stamp $(VENV)/stamp
+	$(PY) -m gilvar views
 
 test: check
-	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run signoff/primitives.toml
-	$(SIGNOFF) run signoff/comparator.toml
+	$(call private,pytest) $(PY) -m pytest -q tests
+	$(call private,signoff) $(SIGNOFF) run signoff/primitives.toml
+	$(call private,signoff) $(SIGNOFF) run signoff/comparator.toml
 
 clean:
 	rm -rf build
 
-.PHONY: all layout check views test clean
+.PHONY: all venv layout check views test clean
