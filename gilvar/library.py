@@ -20,16 +20,18 @@ PRIMITIVES = [
 
 
 def centroid_statements(primitive):
-    """What the centroid check is told about a matched primitive: its sides' nets and its pattern."""
+    """What the centroid check is told about a matched primitive: its sides' nets, its pattern and its unit pitch."""
     if isinstance(primitive, (HbtPair, RingedHbtPair)):
-        return [{"name": primitive.name, "kind": "npn", "sides": {"A": "CA", "B": "CB"}, "pattern": primitive.pattern}]
-    if isinstance(primitive, MosMirror):
-        return [{"name": primitive.name, "kind": "mos", "sides": {"R": "IREF", "O": "IOUT"}, "dummy": primitive.supply,
-                 "pattern": primitive.pattern}]
-    if isinstance(primitive, ResistorPair):
+        statement = {"kind": "npn", "sides": {"A": "CA", "B": "CB"}, "pattern": primitive.pattern}
+    elif isinstance(primitive, MosMirror):
+        statement = {"kind": "mos", "sides": {"R": "IREF", "O": "IOUT"}, "dummy": primitive.supply,
+                     "pattern": primitive.pattern}
+    elif isinstance(primitive, ResistorPair):
         dummy = {"dummy": primitive.dummy_net} if primitive.dummies else {}
-        return [{"name": primitive.name, "kind": "rppd", "sides": {"A": "TA", "B": "TB"}, "pattern": primitive.row} | dummy]
-    return []
+        statement = {"kind": "rppd", "sides": {"A": "TA", "B": "TB"}, "pattern": primitive.row} | dummy
+    else:
+        return []
+    return [{"name": primitive.name, "pitch_nm": primitive.unit_pitch} | statement]
 
 
 def ring_statements(primitive, shift):

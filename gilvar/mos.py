@@ -69,6 +69,10 @@ def unit_width(model, w, l, ng):
     return _WIDTHS[key]
 
 
+def unit_pitch(model, w, l, ng):
+    return unit_width(model, w, l, ng) + UNIT_GAP
+
+
 def draw_unit(canvas, device, pcell, row=0):
     """Gate bar, gate pad and source and drain landings of one placed unit; returns its terminals."""
     layout = canvas.layout
@@ -121,8 +125,7 @@ def units(pattern, nets, model, w, l, ng):
     nets maps each letter to its UnitNets.
     """
     height = round(w / ng * 1000)
-    pitch = unit_width(model, w, l, ng) + UNIT_GAP
-    slots = place(pattern, pitch, 0)
+    slots = place(pattern, unit_pitch(model, w, l, ng), 0)
     above, below = {}, {}
     for slot in slots:
         unit = nets[slot.side]

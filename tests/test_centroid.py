@@ -23,6 +23,7 @@ RPPD_PITCH_NM = 3000
 TRACK_PITCH_NM = 700
 TRACK_HEIGHT_NM = 400
 TRACK_CLEARANCE_NM = 800  # from the top of the device to the first track
+PITCHES = {"npn": PITCH_NM, "mos": MOS_PITCH_NM, "rppd": RPPD_PITCH_NM}
 
 
 # SYNTHETIC DRAWER
@@ -33,8 +34,9 @@ def load_case(name):
 
 
 def statements_of(case):
+    kind = case.get("kind", "npn")
     return [{"name": pair["name"], "sides": pair["sides"], "pattern": pair.get("stated", pair["drawn"]),
-             "kind": case.get("kind", "npn"), "dummy": pair.get("dummy")}
+             "kind": kind, "dummy": pair.get("dummy"), "pitch_nm": PITCHES[kind]}
             for pair in case["pair"]]
 
 
@@ -327,6 +329,8 @@ def assert_expected(case, report):
     assert report.ok == expect["ok"], messages
     if "worst_nm" in expect:
         assert report.worst_nm == pytest.approx(expect["worst_nm"], abs=1e-6)
+    if "off_pitch_nm" in expect:
+        assert max(result.off_pitch_nm for result in report.statements) == pytest.approx(expect["off_pitch_nm"], abs=1e-6)
     for name, rows in expect.get("rows", {}).items():
         assert next(result.rows for result in report.statements if result.name == name) == rows
     for wanted in expect.get("messages", []):
@@ -423,11 +427,33 @@ def test_rppd_connectivity_fault_fails(name, tmp_path):
     assert_expected(*run_case(name, tmp_path))
 
 
-# OFFSET LIMIT
+# EXACT COINCIDENCE AND PITCH
 
-@pytest.mark.parametrize("name", ["offset_4nm", "offset_5nm", "offset_6nm"])
-def test_offset_against_one_grid_step(name, tmp_path):
+@pytest.mark.parametrize("name", ["offset_4nm", "offset_5nm", "offset_6nm", "last_unit_10nm", "abba_baab_5nm"])
+def test_any_unit_move_fails(name, tmp_path):
     assert_expected(*run_case(name, tmp_path))
+
+
+@pytest.mark.parametrize("name", ["balanced_off_pitch", "balanced_off_line"])
+def test_balanced_sides_off_pitch_fail(name, tmp_path):
+    case, report = run_case(name, tmp_path)
+    assert report.statements[0].offset_nm == (0.0, 0.0)
+    assert_expected(case, report)
+
+
+@pytest.mark.parametrize("pitch", [None, 0, -5800, 5800.0, "5800", True])
+def test_statement_without_a_whole_pitch_is_refused(pitch, tmp_path):
+    gds = draw(load_case("abba"), tmp_path / "abba.gds")
+    with pytest.raises(CentroidError, match="pitch"):
+        check(gds, [dict(statements_of(load_case("abba"))[0], pitch_nm=pitch)])
+
+
+def test_wrong_pitch_names_every_unit_but_the_first(tmp_path):
+    gds = draw(load_case("abba"), tmp_path / "abba.gds")
+    report = check(gds, [dict(statements_of(load_case("abba"))[0], pitch_nm=PITCH_NM + 5)])
+    assert not report.ok
+    assert report.statements[0].off_pitch_nm == 15.0
+    assert [message.split(" (")[0] for message in report.statements[0].messages] == ["unit B1", "unit B2", "unit A2"]
 
 
 @pytest.mark.parametrize("name", ["two_pairs_6_2", "two_pairs_4_2", "mos_two_mirrors_6_2", "mos_two_mirrors_4_2",
@@ -466,7 +492,7 @@ def test_garbled_file_fails(head, tmp_path):
     garbled.write_bytes(head + random.Random(7).randbytes(4096))
     with pytest.raises(CentroidError):
         check(str(garbled), statements_of(load_case("abba")))
-    assert main([str(garbled), "--pair", "P:A=CA,B=CB:ABBA"]) != 0
+    assert main([str(garbled), "--pitch-nm", "5800", "--pair", "P:A=CA,B=CB:ABBA"]) != 0
 
 
 def test_truncated_gds_fails(tmp_path):
@@ -481,7 +507,7 @@ def test_missing_file_fails(tmp_path):
     missing = tmp_path / "missing.gds"
     with pytest.raises(CentroidError):
         check(str(missing), statements_of(load_case("abba")))
-    assert main([str(missing), "--pair", "P:A=CA,B=CB:ABBA"]) != 0
+    assert main([str(missing), "--pitch-nm", "5800", "--pair", "P:A=CA,B=CB:ABBA"]) != 0
 
 
 def test_statement_with_foreign_letter_is_refused(tmp_path):
@@ -509,23 +535,26 @@ def test_statement_with_bad_dummy_is_refused(statements, tmp_path):
 
 def test_command_line_prints_rows_and_verdict(tmp_path, capsys):
     gds = draw(load_case("abba_baab"), tmp_path / "abba_baab.gds")
-    assert main([gds, "--pair", "P:A=CA,B=CB:ABBA/BAAB"]) == 0
+    assert main([gds, "--pitch-nm", "5800", "--pair", "P:A=CA,B=CB:ABBA/BAAB"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("P: ok") and "rows ABBA/BAAB" in lines[0]
     assert lines[-1].startswith("centroid: PASS")
 
-    assert main([gds, "--pair", "P:A=CA,B=CB:ABBA/ABBA"]) == 1
+    assert main([gds, "--pitch-nm", "5800", "--pair", "P:A=CA,B=CB:ABBA/ABBA"]) == 1
     assert capsys.readouterr().out.splitlines()[-1].startswith("centroid: FAIL")
+    assert main([gds, "--pitch-nm", "5805", "--pair", "P:A=CA,B=CB:ABBA/BAAB"]) == 1
+    with pytest.raises(SystemExit):
+        main([gds, "--pair", "P:A=CA,B=CB:ABBA/BAAB"])
 
 
 def test_command_line_reads_kind_and_dummy(tmp_path, capsys):
     gds = draw(load_case("mos_mirror"), tmp_path / "mos_mirror.gds")
-    assert main([gds, "--kind", "mos", "--pair", "M:R=IREF,O=IOUT,D=VSS:DOOROOOOROOD"]) == 0
+    assert main([gds, "--kind", "mos", "--pitch-nm", "4000", "--pair", "M:R=IREF,O=IOUT,D=VSS:DOOROOOOROOD"]) == 0
     assert "rows DOOROOOOROOD" in capsys.readouterr().out.splitlines()[0]
-    assert main([gds, "--pair", "M:R=IREF,O=IOUT,D=VSS:DOOROOOOROOD:mos"]) == 0
+    assert main([gds, "--pitch-nm", "4000", "--pair", "M:R=IREF,O=IOUT,D=VSS:DOOROOOOROOD:mos"]) == 0
 
-    assert main([gds, "--pair", "M:R=IREF,O=IOUT:DOOROOOOROOD:mos"]) == 1
-    assert main([gds, "--pair", "M:R=IREF,O=IOUT,D=VSS:DOOROOOOROOD:nokind"]) == 1
+    assert main([gds, "--pitch-nm", "4000", "--pair", "M:R=IREF,O=IOUT:DOOROOOOROOD:mos"]) == 1
+    assert main([gds, "--pitch-nm", "4000", "--pair", "M:R=IREF,O=IOUT,D=VSS:DOOROOOOROOD:nokind"]) == 1
     assert capsys.readouterr().out.splitlines()[-1].startswith("centroid: FAIL")
     with pytest.raises(SystemExit):
-        main([gds, "--pair", "M:R=IREF,O=IOUT,D=VSS:DOOROOOOROOD:mos:extra"])
+        main([gds, "--pitch-nm", "4000", "--pair", "M:R=IREF,O=IOUT,D=VSS:DOOROOOOROOD:mos:extra"])

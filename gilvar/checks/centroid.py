@@ -23,6 +23,7 @@ class Statement:
     pattern: str  # rows top first, separated by "/"
     kind: str = "npn"
     dummy: str = None  # net of the dummy units
+    pitch_nm: int = None  # unit to unit in every row
 
 
 @dataclass
@@ -39,6 +40,7 @@ class StatementResult:
     centroids_um: dict = field(default_factory=dict)  # side letter -> (x, y)
     offset_nm: tuple = None  # (dx, dy), second side minus first
     worst_nm: float = None
+    off_pitch_nm: float = None  # farthest unit from its row's pitch and line
     rows: list = field(default_factory=list)
     messages: list = field(default_factory=list)
 
@@ -227,15 +229,36 @@ def place(unit):
     return f"({to_um(unit.x_nm):.3f}, {to_um(unit.y_nm):.3f}) um"
 
 
-def spell_rows(members, tolerance_nm):
-    """members: (unit, letter). Rows top first, each read left to right."""
+def group_rows(members, window_nm):
+    """members: (unit, letter). Rows top first, each left to right; a row takes units within window_nm of its top unit."""
     rows = []
     for unit, letter in sorted(members, key=lambda member: -member[0].y_nm):
-        if rows and abs(rows[-1][0] - unit.y_nm) <= tolerance_nm:
-            rows[-1][1].append((unit.x_nm, letter))
+        if rows and rows[-1][0][0].y_nm - unit.y_nm <= window_nm:
+            rows[-1].append((unit, letter))
         else:
-            rows.append((unit.y_nm, [(unit.x_nm, letter)]))
-    return ["".join(letter for _, letter in sorted(row)) for _, row in rows]
+            rows.append([(unit, letter)])
+    return [sorted(row, key=lambda member: member[0].x_nm) for row in rows]
+
+
+def off_pitch(rows, pitch_nm):
+    """(name, row, column, unit, dx, dy) of every unit off its row's pitch or line.
+
+    A row's origin and line are those that most of its units share, the leftmost
+    unit's on a tie. Units are named by letter and count in reading order, as the
+    primitives name their devices.
+    """
+    counts, found = {}, []
+    for row_number, row in enumerate(rows, 1):
+        spots = [(unit.x_nm - column * pitch_nm, unit.y_nm) for column, (unit, _) in enumerate(row)]
+        tally = {}
+        for spot in spots:
+            tally[spot] = tally.get(spot, 0) + 1
+        origin_x, line_y = max(tally, key=tally.get)
+        for column, ((unit, letter), (x, y)) in enumerate(zip(row, spots), 1):
+            counts[letter] = counts.get(letter, 0) + 1
+            if (x, y) != (origin_x, line_y):
+                found.append((f"{letter}{counts[letter]}", row_number, column, unit, x - origin_x, y - line_y))
+    return found
 
 
 def validate(statements):
@@ -244,6 +267,8 @@ def validate(statements):
     for statement in statements:
         if isinstance(statement, dict):
             statement = Statement(**statement)
+        if not isinstance(statement.pitch_nm, int) or isinstance(statement.pitch_nm, bool) or statement.pitch_nm <= 0:
+            raise CentroidError(f"{statement.name}: pitch {statement.pitch_nm!r} is not a whole number of nm above 0")
         if statement.kind not in KINDS:
             raise CentroidError(f"{statement.name}: unknown unit kind {statement.kind}")
         if len(statement.sides) != 2:
@@ -278,9 +303,9 @@ def validate(statements):
     return checked
 
 
-def check(gds_path, statements, cell=None, tolerance_nm=units.GRID_NM):
+def check(gds_path, statements, cell=None):
+    """Sides must share a centroid exactly and every unit must sit on its row's pitch; no tolerance is given."""
     statements = validate(statements)
-    tolerance = Fraction(str(tolerance_nm))
     layout, top = read_layout(gds_path, cell)
 
     labels = gds.read_labels(layout, top)
@@ -364,11 +389,17 @@ def check(gds_path, statements, cell=None, tolerance_nm=units.GRID_NM):
             dx, dy = second[0] - first[0], second[1] - first[1]
             result.offset_nm = (float(dx), float(dy))
             result.worst_nm = float(max(abs(dx), abs(dy)))
-            if abs(dx) > tolerance or abs(dy) > tolerance:
+            if dx or dy:
                 result.messages.append(f"centroids apart by dx {float(dx):.1f} dy {float(dy):.1f} nm, "
-                                       f"limit {float(tolerance):g} nm")
+                                       "they must coincide")
 
-        result.rows = spell_rows(members[statement.name], tolerance)
+        rows = group_rows(members[statement.name], Fraction(statement.pitch_nm, 2))
+        result.rows = ["".join(letter for _, letter in row) for row in rows]
+        result.off_pitch_nm = 0.0
+        for name, row_number, column, unit, dx, dy in off_pitch(rows, statement.pitch_nm):
+            result.off_pitch_nm = max(result.off_pitch_nm, float(abs(dx)), float(abs(dy)))
+            result.messages.append(f"unit {name} (row {row_number}, column {column}) at {place(unit)} is off its row "
+                                   f"by dx {float(dx):.1f} dy {float(dy):.1f} nm, pitch {statement.pitch_nm} nm")
         stated_rows = statement.pattern.split("/")
         if result.rows != stated_rows:
             result.messages.append(f"rows read {'/'.join(result.rows) or 'nothing'}, stated {statement.pattern}")
@@ -401,7 +432,8 @@ def format_result(result):
     centroids = "  ".join(f"{letter} ({x:.4f}, {y:.4f}) um" for letter, (x, y) in result.centroids_um.items())
     offset = "offset n/a" if result.offset_nm is None else \
         f"offset dx {result.offset_nm[0]:.1f} dy {result.offset_nm[1]:.1f} nm"
-    line = f"{result.name}: {state} rows {'/'.join(result.rows) or '-'}  {centroids}  {offset}"
+    pitch = "" if result.off_pitch_nm is None else f"  off pitch {result.off_pitch_nm:.1f} nm"
+    line = f"{result.name}: {state} rows {'/'.join(result.rows) or '-'}  {centroids}  {offset}{pitch}"
     return "\n".join([line] + [f"  {message}" for message in result.messages])
 
 
@@ -411,14 +443,15 @@ def main(argv=None):
     parser.add_argument("--pair", action="append", type=parse_pair, required=True,
                         metavar="NAME:A=NET,B=NET[,D=NET]:PATTERN[:KIND]")
     parser.add_argument("--kind", default="npn", choices=sorted(KINDS), help="kind of the pairs that name none")
+    parser.add_argument("--pitch-nm", type=int, required=True, help="unit to unit in every row")
     parser.add_argument("--cell")
-    parser.add_argument("--tolerance-nm", type=float, default=units.GRID_NM)
     arguments = parser.parse_args(argv)
     for statement in arguments.pair:
         statement.kind = statement.kind or arguments.kind
+        statement.pitch_nm = arguments.pitch_nm
 
     try:
-        report = check(arguments.gds, arguments.pair, arguments.cell, arguments.tolerance_nm)
+        report = check(arguments.gds, arguments.pair, arguments.cell)
     except CentroidError as error:
         print(f"centroid: FAIL {error}")
         return 1

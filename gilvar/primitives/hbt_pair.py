@@ -52,6 +52,8 @@ class HbtPair(Primitive):
             refuse("pattern", self.pattern, f"a pattern with {self.units} A and {self.units} B units whose sides share a "
                    f"centroid, one row per slash ({'; '.join(found)})")
 
+    unit_pitch = PITCH_X
+
     def devices(self):
         devices, counts = [], {"A": 0, "B": 0}
         for slot in place(self.pattern, PITCH_X, PITCH_Y):

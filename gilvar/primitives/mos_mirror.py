@@ -48,6 +48,10 @@ class MosMirror(Primitive):
                    f"with {self.dummies} D at each end of every row, R and O sharing a centroid ({'; '.join(found)})")
 
     @property
+    def unit_pitch(self):
+        return mos.unit_pitch(self.model, self.w, self.l, self.ng)
+
+    @property
     def ratio(self):
         return self.output_units / self.reference_units
 

@@ -53,10 +53,13 @@ class ResistorPair(Primitive):
     def row(self):
         return "D" * self.dummies + self.pattern + "D" * self.dummies
 
+    @property
+    def unit_pitch(self):
+        return round(self.w * 1000) + SEGMENT_GAP
+
     def devices(self):
-        pitch = round(self.w * 1000) + SEGMENT_GAP
         devices, counts = [], {}
-        for slot in place(self.row, pitch, 0):
+        for slot in place(self.row, self.unit_pitch, 0):
             side = slot.side
             index = counts.get(side, 0)
             counts[side] = index + 1

@@ -34,6 +34,10 @@ class RingedHbtPair(Primitive):
     def pair(self):
         return HbtPair(self.name, units=self.units, pattern=self.pattern, tie=False)
 
+    @property
+    def unit_pitch(self):
+        return self.pair().unit_pitch
+
     def devices(self):
         return self.pair().devices()
 

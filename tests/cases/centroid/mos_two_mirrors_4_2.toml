@@ -27,6 +27,7 @@ column = 1
 dx_nm = 4
 
 [expect]
-ok = true
+ok = false
 worst_nm = 4.0
 rows = { M = ["DOOROOOOROOD"], N = ["DROORD"] }
+messages = ["centroids apart by dx -4.0 dy 0.0 nm", "unit R1 (row 1, column 4)", "unit R1 (row 1, column 2)"]

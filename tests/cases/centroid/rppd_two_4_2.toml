@@ -27,6 +27,7 @@ column = 1
 dx_nm = 4
 
 [expect]
-ok = true
+ok = false
 worst_nm = 4.0
 rows = { R = ["DABBAD"], S = ["DABBAD"] }
+messages = ["centroids apart by dx -4.0 dy 0.0 nm", "unit A1 (row 1, column 2)"]

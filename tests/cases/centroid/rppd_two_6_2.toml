@@ -30,4 +30,4 @@ dx_nm = 4
 ok = false
 worst_nm = 6.0
 rows = { R = ["DABBAD"], S = ["DABBAD"] }
-messages = ["centroids apart by dx -6.0 dy 0.0 nm"]
+messages = ["centroids apart by dx -6.0 dy 0.0 nm", "unit A1 (row 1, column 2)"]

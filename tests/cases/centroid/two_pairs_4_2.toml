@@ -22,6 +22,7 @@ column = 1
 dx_nm = 8
 
 [expect]
-ok = true
+ok = false
 worst_nm = 4.0
 rows = { P = ["ABBA"], Q = ["ABBA", "BAAB"] }
+messages = ["centroids apart by dx -4.0 dy 0.0 nm", "unit A1 (row 1, column 1)", "unit A3 (row 2, column 2)"]

@@ -25,3 +25,4 @@ dx_nm = 8
 ok = false
 worst_nm = 6.0
 rows = { P = ["ABBA"], Q = ["ABBA", "BAAB"] }
+messages = ["unit A1 (row 1, column 1)", "unit A3 (row 2, column 2)"]
