@@ -159,3 +159,38 @@ The servo of the tail mirror's reference drain (change C1 in Changes to the plan
      - Part 5 (not built yet)
 
 The reviewer's decks, scripts and logs were run outside the repository (schematic ngspice, 2026-12-25 between 10:33 and 11:17 UTC) and are not committed. The runs that give each figure are named by their scripts: lg.py, lg2.py and lg3.py for the loop gain, tr2.py for the step, clk.py for the clocked decisions, os.py and mc.py for the offset, hr.py for the input range and su2.py for the start-up.
+
+Repairs
+-------
+
+A review of what had landed found four faults, each shown by a case. None needed a new circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - On a machine whose python3 has neither the klayout module nor gdstk nor pytest, ``make`` on a fresh clone stopped in ``python3 -m gilvar check`` with "No module named 'klayout'", because only .ci/run installed the Python packages.
+     - breaks the flow
+     - ``make`` creates build/venv from pyproject.toml with its test extra on first use and runs every Python step in it. .ci/run installs no Python package and calls ``make test``. The planted faults that run our checks call ``make check``, so they use the same environment.
+     - Every CI run on a clean clone. A clone built with a python3 that lacks klayout (see the closing note of the repair)
+   * - R2
+     - One unit of hbt_pair_n2 moved by 10 nm passed every check, DRC, LVS and the dVbe rows among them. Its side's centroid moved by 5 nm, and the centroid check allowed one grid step.
+     - breaks the flow
+     - The sides' centroids must coincide exactly, and every unit must sit on its row's line at the primitive's unit pitch. A unit off its place is named by the letter and count of its device (A2) and by its row and column.
+     - tests/test_centroid.py::test_any_unit_move_fails (10 nm in the N = 2 pair, 5 nm in the N = 4 pair), test_balanced_sides_off_pitch_fail, test_built_pairs_pass_the_centroid_check, and the fault unit_shift in signoff/primitives.toml
+   * - R3
+     - The kit's PCell loader writes ``{module}_pre.py`` into the system temp folder under a fixed name, so two runs that draw the kit's PCells at once can collide. One crashed with FileNotFoundError on that file.
+     - breaks the flow
+     - Every make target that starts KLayout, pytest or signoff sets TMPDIR to its own folder under build/tmp.
+     - Two clean clones built with ``make`` at once (see the closing note of the repair)
+   * - R4
+     - signoff printed "nothing fails under the pending row primitives:pex:hbt_pair_n* ... remove the row", because those cells are extracted with parasitics = "c".
+     - minor
+     - The row is gone. The reason for "c" stands beside the setting in signoff/primitives.toml and starts with 'tool:'. The README says that no extracted netlist holds wiring resistance on npn13G2 nets.
+     - The pex check of every signoff run on signoff/primitives.toml

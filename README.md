@@ -10,7 +10,11 @@ Gilvar draws matched BiCMOS layout primitives for IHP SG13G2 as typed Python obj
 | `make test` | `make`, then pytest, then `signoff run` on signoff/primitives.toml and signoff/comparator.toml |
 | `make views` | copies the built SPICE and LEF views into cells/ and lef/, where they are committed |
 
-CI runs `.ci/run`, which installs the Python packages, calls `make test`, prints signoff/pending and fails when a sign-off run ends in FAIL or ERROR.
+On first use, `make` creates a virtual environment in build/venv with the machine's `python3 -m venv` and fetches into it from PyPI the packages that pyproject.toml lists with its test extra (klayout, gdstk and pytest with their dependencies, about 45 MB to fetch and 310 MB installed). Every Python step runs in it, so the machine's python3 needs no package of its own. The environment is made again when pyproject.toml changes, and `make clean` removes it.
+
+Each step that starts KLayout, pytest or signoff gets its own temp folder under build/tmp. The kit's PCell loader writes a module of a fixed name into the temp folder, so two builds that shared one could collide.
+
+CI runs `.ci/run`, which checks the machine's tools, calls `make test`, prints signoff/pending and fails when a sign-off run ends in FAIL or ERROR.
 
 ## Sign-off
 
@@ -18,13 +22,15 @@ The project needs the machine's `signoff` command, which runs the kit's DRC, LVS
 
 signoff/comparator.limits.toml and signoff/corners.toml are the locked specification, copied unchanged.
 
+No extracted netlist of the project holds wiring resistance on npn13G2 nets. Magic writes no resistor on the HbtPair cells, so hbt_pair_n2 and hbt_pair_n4 are extracted with capacitance alone, and hbt_pair_ringed comes out with none (the reason is in signoff/primitives.toml). The centroid check and LVS guard the pairs' geometry instead.
+
 ## What is installed, and from where
 
 | Item | Source |
 | --- | --- |
 | KLayout 0.30 with the SG13_dev PCells, IHP SG13G2 0.3.0 | the machine, kit under PDK_ROOT (default /opt/pdk) |
 | ngspice 45, Magic 8.3, Netgen, signoff | the machine |
-| klayout (Python module), gdstk, pytest | PyPI, installed by .ci/run (gdstk reads the built GDS in the tests, as a second reader beside KLayout) |
+| klayout (Python module), gdstk, pytest | PyPI, into build/venv by the first `make` (gdstk reads the built GDS in the tests, as a second reader beside KLayout) |
 
 Every package that the product brief names is served here.
 
@@ -45,7 +51,7 @@ signoff can't see rings, centroids or substrate tie distances, so `make` runs th
 
 | Check | Proves |
 | --- | --- |
-| centroid (gilvar/checks/centroid.py) | the two sides of each matched primitive share a centroid within 5 nm, and each row read from the GDS spells the stated pattern |
+| centroid (gilvar/checks/centroid.py) | the two sides of each matched primitive share a centroid exactly (the sums of the unit centres agree in database units, with no tolerance), every unit sits on its row's line at the primitive's unit pitch, and each row read from the GDS spells the stated pattern |
 | rings (gilvar/checks/rings.py) | each ring is closed on every continuous layer around its cell, has contacts on every side at no more than its pitch, and reaches the label of its stated net |
 | latchup (gilvar/checks/latchup.py) | every N+ area outside NWell lies within 20 um of a substrate tie (the kit's rule LU.b) |
 
