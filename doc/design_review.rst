@@ -178,9 +178,9 @@ A review of what had landed found four faults, each shown by a case. None needed
      - On a machine whose python3 has neither the klayout module nor gdstk nor pytest, ``make`` on a fresh clone stopped in ``python3 -m gilvar check`` with "No module named 'klayout'", because only .ci/run installed the Python packages.
      - breaks the flow
      - ``make`` creates build/venv from pyproject.toml with its test extra on first use and runs every Python step in it. .ci/run installs no Python package and calls ``make test``. The planted faults that run our checks call ``make check``, so they use the same environment.
-     - Every CI run on a clean clone. A clone built with a python3 that lacks klayout (see the closing note of the repair)
+     - Every CI run, which starts from a clean clone. Two clean clones, with an empty HOME and a python3 that lacks the klayout module, passed ``make`` and then ``make test`` (2026-12-25, 13:36 to 13:37 UTC, commit 5d7484e)
    * - R2
-     - One unit of hbt_pair_n2 moved by 10 nm passed every check, DRC, LVS and the dVbe rows among them. Its side's centroid moved by 5 nm, and the centroid check allowed one grid step.
+     - One unit of hbt_pair_n2 moved by 10 nm passed every check, DRC, LVS and the dVbe rows among them. Its side's centroid moved by 5 nm, and the centroid check allowed one grid step. With unit_shift planted (unit A2 of every HbtPair moved by 5 nm), DRC, LVS on the three npn cells and the 14 spec rows of signoff/primitives.toml still pass (``signoff run --only drc,lvs,spec`` on a patched copy, 2026-12-25 13:31 UTC).
      - breaks the flow
      - The sides' centroids must coincide exactly, and every unit must sit on its row's line at the primitive's unit pitch. A unit off its place is named by the letter and count of its device (A2) and by its row and column.
      - tests/test_centroid.py::test_any_unit_move_fails (10 nm in the N = 2 pair, 5 nm in the N = 4 pair), test_balanced_sides_off_pitch_fail, test_built_pairs_pass_the_centroid_check, and the fault unit_shift in signoff/primitives.toml
@@ -188,9 +188,9 @@ A review of what had landed found four faults, each shown by a case. None needed
      - The kit's PCell loader writes ``{module}_pre.py`` into the system temp folder under a fixed name, so two runs that draw the kit's PCells at once can collide. One crashed with FileNotFoundError on that file.
      - breaks the flow
      - Every make target that starts KLayout, pytest or signoff sets TMPDIR to its own folder under build/tmp.
-     - Two clean clones built with ``make`` at once (see the closing note of the repair)
+     - Two clean clones that ran ``make`` at once and then ``make test`` at once, both passing (2026-12-25, 13:36 to 13:37 UTC, commit 5d7484e). Five rounds of four builds at once that shared one TMPDIR did not show the crash, so the collision was not reproduced here.
    * - R4
      - signoff printed "nothing fails under the pending row primitives:pex:hbt_pair_n* ... remove the row", because those cells are extracted with parasitics = "c".
      - minor
-     - The row is gone. The reason for "c" stands beside the setting in signoff/primitives.toml and starts with 'tool:'. The README says that no extracted netlist holds wiring resistance on npn13G2 nets.
+     - The row is gone. The reason for "c" stands beside the setting in signoff/primitives.toml and starts with 'tool:'. With "rc" on all three npn cells, pex reported "Magic wrote no resistor" on hbt_pair_n2 and hbt_pair_n4, and 0 wiring resistors on hbt_pair_ringed (``signoff run --only pex`` on a copy, 2026-12-25 13:31 UTC). The README says that no extracted netlist holds wiring resistance on npn13G2 nets.
      - The pex check of every signoff run on signoff/primitives.toml
