@@ -304,7 +304,7 @@ def validate(statements):
 
 
 def check(gds_path, statements, cell=None):
-    """Sides must share a centroid exactly and every unit must sit on its row's pitch; no tolerance is given."""
+    """The sides' centroids must coincide exactly, with no tolerance, and every unit must sit on its row's pitch."""
     statements = validate(statements)
     layout, top = read_layout(gds_path, cell)
 
