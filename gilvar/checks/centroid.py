@@ -1,5 +1,6 @@
 import argparse
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 from fractions import Fraction
 
@@ -230,7 +231,7 @@ def place(unit):
 
 
 def group_rows(members, window_nm):
-    """members: (unit, letter). Rows top first, each left to right; a row takes units within window_nm of its top unit."""
+    """members: (unit, letter). Rows top first, each left to right, a row taking the units within window_nm of its top unit."""
     rows = []
     for unit, letter in sorted(members, key=lambda member: -member[0].y_nm):
         if rows and rows[-1][0][0].y_nm - unit.y_nm <= window_nm:
@@ -250,10 +251,7 @@ def off_pitch(rows, pitch_nm):
     counts, found = {}, []
     for row_number, row in enumerate(rows, 1):
         spots = [(unit.x_nm - column * pitch_nm, unit.y_nm) for column, (unit, _) in enumerate(row)]
-        tally = {}
-        for spot in spots:
-            tally[spot] = tally.get(spot, 0) + 1
-        origin_x, line_y = max(tally, key=tally.get)
+        (origin_x, line_y), _ = Counter(spots).most_common(1)[0]
         for column, ((unit, letter), (x, y)) in enumerate(zip(row, spots), 1):
             counts[letter] = counts.get(letter, 0) + 1
             if (x, y) != (origin_x, line_y):
