@@ -163,7 +163,7 @@ The reviewer's decks, scripts and logs were run outside the repository (schemati
 Repairs
 -------
 
-A review of what had landed found four faults, each shown by a case. None needed a new circuit.
+A review of what had landed found four faults (R1 to R4), and random draws of the sets that MosMirror's constructor accepts found five more (R5 to R9). Each is shown by a case, and none needed a new circuit.
 
 .. list-table::
    :header-rows: 1
@@ -194,3 +194,28 @@ A review of what had landed found four faults, each shown by a case. None needed
      - minor
      - The row is gone. The reason for "c" stands beside the setting in signoff/primitives.toml and starts with 'tool:'. With "rc" on all three npn cells, pex reported "Magic wrote no resistor" on hbt_pair_n2 and hbt_pair_n4, and 0 wiring resistors on hbt_pair_ringed (``signoff run --only pex`` on a copy, 2026-12-25 13:31 UTC). The README says that no extracted netlist holds wiring resistance on npn13G2 nets.
      - The pex check of every signoff run on signoff/primitives.toml
+   * - R5
+     - A random draw of 20 MosMirror sets that the constructor accepts (seed 20261226) shorted IREF or IOUT to the supply in three (tests/cases/draw: draw_mos_10, draw_mos_14, draw_mos_19). The row's tie stub sat at the row's centre, on a unit's drain stub.
+     - breaks the flow
+     - The tie strip runs 0.8 um beyond both ends of the row, and its two stubs sit 0.4 um outside the row's Activ, where no unit's stub runs.
+     - tests/test_cases.py on the three cases (the centroid check reads the short as a side with no units), and the cell mos_mirror_centre, whose middle unit's gate is the row's centre, in every signoff run (drc, lvs, pex)
+   * - R6
+     - In the same draw, fingers under 0.3 um (draw_mos_11, draw_mos_12, draw_mos_17) left every gate open. The PCell widens the diffusion at the contacts, so a gate bar placed 180 nm above the Activ misses the fingers' ends. Placing the whole gate from the fingers' ends instead put the pad closer than 0.18 um to the source and drain columns (M1.b in draw_mos_17).
+     - breaks the flow
+     - The pad and contacts stay where they were, and the poly bar reaches down to the fingers' own ends.
+     - The cell mos_mirror_narrow (0.17 um PMOS fingers) in every signoff run, and tests/test_cases.py on the three cases
+   * - R7
+     - One finger and a short gate gave a 300 x 260 nm gate pad (M1.d, 35 places in draw_mos_14).
+     - breaks the flow
+     - A gate pad is at least 350 nm wide (0.091 um2).
+     - The cell mos_mirror_short (one 0.13 um finger) in every signoff run
+   * - R8
+     - A row that carries both IREF and IOUT has one more track than a row of one side, so rows stood at different pitches while the constructor judged the centroid in unit pitches. draw_mos_01, draw_mos_05 and draw_mos_18 were accepted with drawn centroids 169 nm to 280 nm apart.
+     - breaks the flow
+     - Every row of a cell takes the pitch of the row pair that needs most room. The centroid check is told the row pitch and names a row off it, and it groups units into rows by half the smaller pitch, so that units wider than the row pitch (draw_mos_11) are no longer read as one row.
+     - The cell mos_mirror_rows (DOOD/DROD/DORD/DOOD) in every make, tests/test_cases.py on the three cases, tests/test_centroid.py::test_row_pitch_5nm_off_names_the_second_row and the tests of a missing or garbled row pitch
+   * - R9
+     - A second draw of 20 sets (seed 20261227) after the first mend of R7 failed to build four: the pad was drawn from its middle by half its width, off the 5 nm grid where the width is an odd multiple of 5 nm.
+     - breaks the flow
+     - The pad takes the bar's own ends unless it must be widened, and then it is 350 nm about the middle.
+     - tests/test_cases.py::test_drawn_case[redraw_mos_03]. After the mend all 20 sets of that draw build, pass the own checks, DRC and LVS (scripts/random_draw.py, then ``signoff run --only drc,lvs``, 2026-12-25, ending 14:00 UTC)

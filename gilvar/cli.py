@@ -5,23 +5,29 @@ from pathlib import Path
 
 import klayout.db as db
 
-from gilvar import lef, library, tech
+from gilvar import cases, lef, library, tech
 
 VIEWS = {"cells": ".spice", "lef": ".lef"}
 
 
-def build(out, names=None):
-    """GDS, SPICE and LEF of every primitive into out/gds, out/cells and out/lef."""
+def build(out, names=None, primitives=None):
+    """GDS, SPICE and LEF of every primitive (the library's by default) into out/gds, out/cells and out/lef."""
     out = Path(out)
     for folder in ("gds", "cells", "lef"):
         (out / folder).mkdir(parents=True, exist_ok=True)
-    for primitive in library.PRIMITIVES:
+    failed = []
+    for primitive in library.PRIMITIVES if primitives is None else primitives:
         if names and primitive.name not in names:
             continue
         layout = db.Layout()
         layout.dbu = 0.001
         layout.technology_name = tech.TECHNOLOGY
-        cell = primitive.draw(layout)
+        try:
+            cell = primitive.draw(layout)
+        except (RuntimeError, ValueError) as problem:
+            print(f"build {primitive.name}: FAIL {problem}")
+            failed.append(primitive.name)
+            continue
         # Without KLayout's PCell context the GDS holds one top cell, as other tools expect.
         options = db.SaveLayoutOptions()
         options.write_context_info = False
@@ -29,6 +35,7 @@ def build(out, names=None):
         (out / "cells" / f"{primitive.name}.spice").write_text(primitive.spice())
         (out / "lef" / f"{primitive.name}.lef").write_text(lef.write(cell, primitive.ports))
         print(f"built {primitive.name}: {cell.bbox().width() / 1000:g} x {cell.bbox().height() / 1000:g} um")
+    return failed
 
 
 def views(out):
@@ -39,12 +46,16 @@ def views(out):
             print(f"{folder}/{path.name}")
 
 
-def check(out):
+def check(out, primitives=None):
     """The own layout checks on every built GDS."""
     from gilvar.checks import centroid, latchup, rings
     failed = 0
-    for primitive in library.PRIMITIVES:
+    for primitive in library.PRIMITIVES if primitives is None else primitives:
         gds = Path(out) / "gds" / f"{primitive.name}.gds"
+        if not gds.exists():
+            print(f"own checks {primitive.name}: FAIL no {gds}")
+            failed += 1
+            continue
         layout = db.Layout()
         layout.dbu = 0.001
         layout.technology_name = tech.TECHNOLOGY
@@ -84,15 +95,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="gilvar")
     parser.add_argument("command", choices=["build", "views", "check"])
     parser.add_argument("--out", default="build")
+    parser.add_argument("--cases", help="a folder of committed cases, whose clean ones replace the library")
     parser.add_argument("names", nargs="*")
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
+    primitives = cases.clean(args.cases) if args.cases else None
     if args.command == "build":
-        build(args.out, args.names)
-        return 0
+        return 1 if build(args.out, args.names, primitives) else 0
     if args.command == "views":
         views(args.out)
         return 0
-    return check(args.out)
+    return check(args.out, primitives)
 
 
 if __name__ == "__main__":

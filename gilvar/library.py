@@ -11,6 +11,13 @@ PRIMITIVES = [
     MosMirror("mos_mirror_unit", w=10.0, l=2.0, ng=2, reference_units=2, output_units=2, dummies=1, pattern="DROORD"),
     MosMirror("mos_mirror_pmos", w=4.0, l=1.0, ng=2, reference_units=2, output_units=2, dummies=1, pattern="DROD/DORD",
               model="sg13_lv_pmos"),
+    # one cell for each drawing fault of issue 9 (design review rows R5 to R8)
+    MosMirror("mos_mirror_centre", w=2.0, l=0.2, ng=1, reference_units=1, output_units=2, dummies=1, pattern="DOROD"),
+    MosMirror("mos_mirror_narrow", w=0.68, l=0.395, ng=4, reference_units=2, output_units=2, dummies=1, pattern="DROORD",
+              model="sg13_lv_pmos"),
+    MosMirror("mos_mirror_short", w=1.0, l=0.13, ng=1, reference_units=2, output_units=2, dummies=1, pattern="DROORD"),
+    MosMirror("mos_mirror_rows", w=2.0, l=1.0, ng=2, reference_units=2, output_units=6, dummies=1,
+              pattern="DOOD/DROD/DORD/DOOD"),
     ResistorPair("resistor_pair_load", w=0.5, l=8.1, segments=2, dummies=1, dummy_net="VDD", pattern="ABBA"),
     ResistorPair("resistor_pair_wide", w=1.0, l=4.0, segments=4, dummies=1, dummy_net="VDD", pattern="ABBAABBA"),
     TieRing("tie_ring", inner=(0.0, 0.0, 20.0, 10.0), width=0.6, pitch=0.5, net="VSS"),
@@ -20,7 +27,7 @@ PRIMITIVES = [
 
 
 def centroid_statements(primitive):
-    """What the centroid check is told about a matched primitive: its sides' nets, its pattern and its unit pitch."""
+    """What the centroid check is told about a matched primitive: its sides' nets, its pattern and its unit and row pitches."""
     if isinstance(primitive, (HbtPair, RingedHbtPair)):
         statement = {"kind": "npn", "sides": {"A": "CA", "B": "CB"}, "pattern": primitive.pattern}
     elif isinstance(primitive, MosMirror):
@@ -31,7 +38,8 @@ def centroid_statements(primitive):
         statement = {"kind": "rppd", "sides": {"A": "TA", "B": "TB"}, "pattern": primitive.row} | dummy
     else:
         return []
-    return [{"name": primitive.name, "pitch_nm": primitive.unit_pitch} | statement]
+    rows = {"row_pitch_nm": primitive.row_pitch} if "/" in statement["pattern"] else {}
+    return [{"name": primitive.name, "pitch_nm": primitive.unit_pitch} | rows | statement]
 
 
 def ring_statements(primitive, shift):

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import klayout.db as db
 
@@ -18,6 +18,9 @@ WELL_MARGIN = 400         # NWell beyond a PMOS row and its tie
 GATE_BAR = (180, 480)     # poly bar above the fingers, from the Activ top
 GATE_CONTACT = (250, 410)
 GATE_PAD = (200, 460)     # Metal1 over the gate contacts
+GATE_PAD_MIN_WIDTH = 350  # 350 x 260 nm clears the Metal1 minimum area of 0.09 um2 (M1.d)
+TIE_OVERHANG = 800        # tie strip beyond the row's Activ at each end, where its stubs run
+TIE_STUB_INSET = 400      # tie stub centre from the row's Activ end
 LANDING = (-560, -250)    # Metal1 pad under each source or drain column
 LANDING_WIDTH = 300
 CONTACT = 160
@@ -54,19 +57,24 @@ def unit_device(name, model, nets, w, l, ng, x=0, y=0):
                   pcell=PCELLS[model], pcell_params=(("w", f"{w:g}u"), ("l", f"{l:g}u"), ("ng", str(ng))), x=x, y=y)
 
 
-_WIDTHS = {}   # unit Activ widths by (model, w, l, ng)
+_SHAPES = {}   # (Activ width, Activ height) of a unit by (model, w, l, ng)
 
 
-def unit_width(model, w, l, ng):
-    """Activ width of one PCell unit, nm, drawn once in a scratch layout."""
+def unit_shape(model, w, l, ng):
+    """Activ width and height of one PCell unit, nm, drawn once in a scratch layout."""
     key = (model, w, l, ng)
-    if key not in _WIDTHS:
+    if key not in _SHAPES:
         pcell_library()
         scratch = db.Layout()
         scratch.technology_name = tech.TECHNOLOGY
         probe = scratch.create_cell(PCELLS[model], tech.PCELL_LIBRARY, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
-        _WIDTHS[key] = probe.bbox_per_layer(scratch.layer(*tech.ACTIV)).width()
-    return _WIDTHS[key]
+        activ = probe.bbox_per_layer(scratch.layer(*tech.ACTIV))
+        _SHAPES[key] = (activ.width(), activ.height())
+    return _SHAPES[key]
+
+
+def unit_width(model, w, l, ng):
+    return unit_shape(model, w, l, ng)[0]
 
 
 def unit_pitch(model, w, l, ng):
@@ -76,8 +84,7 @@ def unit_pitch(model, w, l, ng):
 def draw_unit(canvas, device, pcell, row=0):
     """Gate bar, gate pad and source and drain landings of one placed unit; returns its terminals."""
     layout = canvas.layout
-    activ = pcell.bbox_per_layer(layout.layer(*tech.ACTIV))
-    height = activ.height()
+    base = pcell.bbox_per_layer(layout.layer(*tech.ACTIV)).top
     fingers = sorted(db.Region(pcell.begin_shapes_rec(layout.layer(*tech.GATPOLY))).merged().each(), key=lambda polygon: polygon.bbox().left)
     columns = sorted(db.Region(pcell.begin_shapes_rec(layout.layer(*tech.METAL1))).merged().each(), key=lambda polygon: polygon.bbox().left)
     x0, y0 = device.x, device.y
@@ -89,13 +96,17 @@ def draw_unit(canvas, device, pcell, row=0):
     centres = [snap((finger.bbox().left + finger.bbox().right) / 2) for finger in fingers]
     reach = CONTACT // 2 + POLY_ENCLOSURE
     start, end = min(first.left, centres[0] - reach), max(last.right, centres[-1] + reach)
-    canvas.box(tech.GATPOLY, x0 + start, y0 + height + GATE_BAR[0] - GRID_NM, x0 + end, y0 + height + GATE_BAR[1])
-    canvas.box(tech.METAL1, x0 + start, y0 + height + GATE_PAD[0], x0 + end, y0 + height + GATE_PAD[1])
+    # Under 0.3 um a finger's contacts sit in diffusion wider than its channel, and its end falls short of
+    # GATE_BAR[0] above the Activ, so the bar reaches down to the fingers' own ends.
+    reach_down = min(base + GATE_BAR[0], min(finger.bbox().top for finger in fingers))
+    canvas.box(tech.GATPOLY, x0 + start, y0 + reach_down - GRID_NM, x0 + end, y0 + base + GATE_BAR[1])
+    middle = snap((start + end) / 2)
+    pad = (start, end) if end - start >= GATE_PAD_MIN_WIDTH else (middle - GATE_PAD_MIN_WIDTH // 2, middle + GATE_PAD_MIN_WIDTH // 2)
+    canvas.box(tech.METAL1, x0 + pad[0], y0 + base + GATE_PAD[0], x0 + pad[1], y0 + base + GATE_PAD[1])
     for centre in centres:
         half = CONTACT // 2
-        canvas.box(tech.CONT, x0 + centre - half, y0 + height + GATE_CONTACT[0], x0 + centre + half, y0 + height + GATE_CONTACT[1])
-    middle = snap((start + end) / 2)
-    terminals.append(Terminal(gate, x0 + middle, y0 + height + (GATE_PAD[0] + GATE_PAD[1]) // 2, ABOVE, row=row))
+        canvas.box(tech.CONT, x0 + centre - half, y0 + base + GATE_CONTACT[0], x0 + centre + half, y0 + base + GATE_CONTACT[1])
+    terminals.append(Terminal(gate, x0 + middle, y0 + base + (GATE_PAD[0] + GATE_PAD[1]) // 2, ABOVE, row=row))
 
     # SOURCE AND DRAIN
     for index, column in enumerate(columns):
@@ -120,26 +131,26 @@ def tie_bottom(model):
 
 
 def units(pattern, nets, model, w, l, ng):
-    """Devices of a pattern, one unit per letter, rows stacked downwards with room for their tracks.
+    """Devices of a pattern, one unit per letter, rows stacked downwards at one pitch with room for their tracks.
 
-    nets maps each letter to its UnitNets.
+    nets maps each letter to its UnitNets. Every row gets the pitch of the row pair that needs most room, so that
+    the drawn centroids are the pattern's centroids in unit pitches.
     """
-    height = round(w / ng * 1000)
-    slots = place(pattern, unit_pitch(model, w, l, ng), 0)
+    width, height = unit_shape(model, w, l, ng)
+    slots = place(pattern, width + UNIT_GAP, 0)
     above, below = {}, {}
     for slot in slots:
         unit = nets[slot.side]
         above.setdefault(slot.row, set()).add(unit.gate)
         below.setdefault(slot.row, {SUPPLY[model]}).update((unit.drain, unit.source))
-    origins = [0]
-    for row in range(1, max(above) + 1):
-        reach = -tie_bottom(model) + routing.track_span(len(below[row - 1])) + ROW_GAP
-        origins.append(origins[-1] - reach - gate_top(height) - routing.track_span(len(above[row])))
+    pitch = max((-tie_bottom(model) + routing.track_span(len(below[row - 1])) + ROW_GAP
+                 + gate_top(height) + routing.track_span(len(above[row])) for row in range(1, max(above) + 1)),
+                default=0)
     devices, counts = [], {}
     for slot in slots:
         counts[slot.side] = counts.get(slot.side, 0) + 1
         devices.append(unit_device(f"{slot.side}{counts[slot.side]}", model, nets[slot.side], w, l, ng,
-                                   x=slot.x, y=origins[slot.row]))
+                                   x=slot.x, y=-slot.row * pitch))
     return devices
 
 
@@ -155,16 +166,19 @@ def draw(canvas, devices, model):
     left, right = activ.left, activ.right
 
     # TIES
-    # A tie strip under every row keeps each diffusion within the LU.b distance of a tie.
+    # A tie strip under every row keeps each diffusion within the LU.b distance of a tie. Its stubs run beyond
+    # both ends of the row, where no unit's stub runs.
     pcell, tie_height = TIES[model]
     rows = []
     for row, origin in enumerate(origins):
-        terminals.append(routing.tie_strip(canvas, left, right, origin + LANDING[0] - TIE_GAP, tie_height, supply, pcell, row))
+        tie = routing.tie_strip(canvas, left - TIE_OVERHANG, right + TIE_OVERHANG, origin + LANDING[0] - TIE_GAP,
+                                tie_height, supply, pcell, row)
+        terminals += [replace(tie, x=left - TIE_STUB_INSET), replace(tie, x=right + TIE_STUB_INSET)]
         rows.append((origin + gate_top(height), origin + tie_bottom(model)))
 
     # WELL
     if model == "sg13_lv_pmos":
-        canvas.box(tech.NWELL, left - WELL_MARGIN, origins[-1] + tie_bottom(model) - WELL_MARGIN,
-                   right + WELL_MARGIN, origins[0] + height + GATE_BAR[1] + WELL_MARGIN)
+        canvas.box(tech.NWELL, left - TIE_OVERHANG - WELL_MARGIN, origins[-1] + tie_bottom(model) - WELL_MARGIN,
+                   right + TIE_OVERHANG + WELL_MARGIN, origins[0] + height + GATE_BAR[1] + WELL_MARGIN)
 
     return routing.route(canvas, terminals, left, rows)

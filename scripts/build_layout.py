@@ -6,4 +6,5 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from gilvar.cli import build  # noqa: E402
 
-build(globals().get("out", "build"))
+if build(globals().get("out", "build")):
+    sys.exit(1)

@@ -22,3 +22,17 @@ def test_stubs_are_obstructions(tmp_path):
     metal2 = re.search(r"LAYER Metal2 ;\n(.*?)(?=LAYER|\Z)", obs, re.S)[1]
     assert metal2.count("RECT") == 8    # a collector and a base stub for each of four units
     assert "LAYER Metal1 ;" in obs and "LAYER Via2 ;" in obs
+
+
+class Broken:
+    name = "broken"
+
+    def draw(self, layout):
+        raise RuntimeError("broken: ports VSS have no label")
+
+
+def test_a_cell_that_can_not_be_drawn_fails_build_and_check(tmp_path, capsys):
+    assert cli.build(tmp_path, primitives=[Broken()]) == ["broken"]
+    assert "build broken: FAIL broken: ports VSS have no label" in capsys.readouterr().out
+    assert cli.check(tmp_path, [Broken()]) == 1
+    assert "own checks broken: FAIL no" in capsys.readouterr().out

@@ -36,7 +36,7 @@ def load_case(name):
 def statements_of(case):
     kind = case.get("kind", "npn")
     return [{"name": pair["name"], "sides": pair["sides"], "pattern": pair.get("stated", pair["drawn"]),
-             "kind": kind, "dummy": pair.get("dummy"), "pitch_nm": PITCHES[kind]}
+             "kind": kind, "dummy": pair.get("dummy"), "pitch_nm": PITCHES[kind], "row_pitch_nm": ROW_PITCH_NM}
             for pair in case["pair"]]
 
 
@@ -456,6 +456,27 @@ def test_wrong_pitch_names_every_unit_but_the_first(tmp_path):
     assert [message.split(" (")[0] for message in report.statements[0].messages] == ["unit B1", "unit B2", "unit A2"]
 
 
+@pytest.mark.parametrize("row_pitch", [None, 0, 8000.0, "8000", True])
+def test_several_rows_without_a_whole_row_pitch_are_refused(row_pitch, tmp_path):
+    gds = draw(load_case("abba_baab"), tmp_path / "abba_baab.gds")
+    with pytest.raises(CentroidError, match="row pitch"):
+        check(gds, [dict(statements_of(load_case("abba_baab"))[0], row_pitch_nm=row_pitch)])
+
+
+def test_one_row_needs_no_row_pitch(tmp_path):
+    gds = draw(load_case("abba"), tmp_path / "abba.gds")
+    assert check(gds, [dict(statements_of(load_case("abba"))[0], row_pitch_nm=None)]).ok
+
+
+@pytest.mark.parametrize("change", [5, -5])
+def test_row_pitch_5nm_off_names_the_second_row(change, tmp_path):
+    gds = draw(load_case("abba_baab"), tmp_path / "abba_baab.gds")
+    report = check(gds, [dict(statements_of(load_case("abba_baab"))[0], row_pitch_nm=ROW_PITCH_NM + change)])
+    assert not report.ok and report.statements[0].off_pitch_nm == 5.0
+    assert report.statements[0].messages == [f"row 2 at y -8.000 um is off the row pitch by dy {change:.1f} nm, "
+                                             f"row pitch {ROW_PITCH_NM + change} nm"]
+
+
 @pytest.mark.parametrize("name", ["two_pairs_6_2", "two_pairs_4_2", "mos_two_mirrors_6_2", "mos_two_mirrors_4_2",
                                   "rppd_two_6_2", "rppd_two_4_2"])
 @pytest.mark.parametrize("order", [1, -1], ids=["in_order", "reversed"])
@@ -535,14 +556,16 @@ def test_statement_with_bad_dummy_is_refused(statements, tmp_path):
 
 def test_command_line_prints_rows_and_verdict(tmp_path, capsys):
     gds = draw(load_case("abba_baab"), tmp_path / "abba_baab.gds")
-    assert main([gds, "--pitch-nm", "5800", "--pair", "P:A=CA,B=CB:ABBA/BAAB"]) == 0
+    assert main([gds, "--pitch-nm", "5800", "--row-pitch-nm", "8000", "--pair", "P:A=CA,B=CB:ABBA/BAAB"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("P: ok") and "rows ABBA/BAAB" in lines[0]
     assert lines[-1].startswith("centroid: PASS")
 
-    assert main([gds, "--pitch-nm", "5800", "--pair", "P:A=CA,B=CB:ABBA/ABBA"]) == 1
+    assert main([gds, "--pitch-nm", "5800", "--row-pitch-nm", "8000", "--pair", "P:A=CA,B=CB:ABBA/ABBA"]) == 1
     assert capsys.readouterr().out.splitlines()[-1].startswith("centroid: FAIL")
-    assert main([gds, "--pitch-nm", "5805", "--pair", "P:A=CA,B=CB:ABBA/BAAB"]) == 1
+    assert main([gds, "--pitch-nm", "5805", "--row-pitch-nm", "8000", "--pair", "P:A=CA,B=CB:ABBA/BAAB"]) == 1
+    assert main([gds, "--pitch-nm", "5800", "--row-pitch-nm", "8005", "--pair", "P:A=CA,B=CB:ABBA/BAAB"]) == 1
+    assert main([gds, "--pitch-nm", "5800", "--pair", "P:A=CA,B=CB:ABBA/BAAB"]) == 1
     with pytest.raises(SystemExit):
         main([gds, "--pair", "P:A=CA,B=CB:ABBA/BAAB"])
 

@@ -25,6 +25,7 @@ class Statement:
     kind: str = "npn"
     dummy: str = None  # net of the dummy units
     pitch_nm: int = None  # unit to unit in every row
+    row_pitch_nm: int = None  # row to row, where the pattern has more than one
 
 
 @dataclass
@@ -41,7 +42,7 @@ class StatementResult:
     centroids_um: dict = field(default_factory=dict)  # side letter -> (x, y)
     offset_nm: tuple = None  # (dx, dy), second side minus first
     worst_nm: float = None
-    off_pitch_nm: float = None  # farthest unit from its row's pitch and line
+    off_pitch_nm: float = None  # farthest unit from its row's pitch and line, or row from the row pitch
     rows: list = field(default_factory=list)
     messages: list = field(default_factory=list)
 
@@ -241,6 +242,22 @@ def group_rows(members, window_nm):
     return [sorted(row, key=lambda member: member[0].x_nm) for row in rows]
 
 
+def whole_nm(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value > 0
+
+
+def row_lines(rows):
+    """The line of each row: the y that most of its units share, the leftmost unit's on a tie."""
+    return [Counter(unit.y_nm for unit, _ in row).most_common(1)[0][0] for row in rows]
+
+
+def off_row_pitch(rows, row_pitch_nm):
+    """(row, line, d) of every row whose line is not the top row's line less its row count in row pitches."""
+    lines = row_lines(rows)
+    return [(number, line, line - (lines[0] - (number - 1) * row_pitch_nm))
+            for number, line in enumerate(lines, 1) if line != lines[0] - (number - 1) * row_pitch_nm]
+
+
 def off_pitch(rows, pitch_nm):
     """(name, row, column, unit, dx, dy) of every unit off its row's pitch or line.
 
@@ -265,8 +282,11 @@ def validate(statements):
     for statement in statements:
         if isinstance(statement, dict):
             statement = Statement(**statement)
-        if not isinstance(statement.pitch_nm, int) or isinstance(statement.pitch_nm, bool) or statement.pitch_nm <= 0:
+        if not whole_nm(statement.pitch_nm):
             raise CentroidError(f"{statement.name}: pitch {statement.pitch_nm!r} is not a whole number of nm above 0")
+        if "/" in str(statement.pattern) and not whole_nm(statement.row_pitch_nm):
+            raise CentroidError(f"{statement.name}: row pitch {statement.row_pitch_nm!r} of a pattern of several rows "
+                                "is not a whole number of nm above 0")
         if statement.kind not in KINDS:
             raise CentroidError(f"{statement.name}: unknown unit kind {statement.kind}")
         if len(statement.sides) != 2:
@@ -391,13 +411,19 @@ def check(gds_path, statements, cell=None):
                 result.messages.append(f"centroids apart by dx {float(dx):.1f} dy {float(dy):.1f} nm, "
                                        "they must coincide")
 
-        rows = group_rows(members[statement.name], Fraction(statement.pitch_nm, 2))
+        several = "/" in statement.pattern
+        window = min(statement.pitch_nm, statement.row_pitch_nm) if several else statement.pitch_nm
+        rows = group_rows(members[statement.name], Fraction(window, 2))
         result.rows = ["".join(letter for _, letter in row) for row in rows]
         result.off_pitch_nm = 0.0
         for name, row_number, column, unit, dx, dy in off_pitch(rows, statement.pitch_nm):
             result.off_pitch_nm = max(result.off_pitch_nm, float(abs(dx)), float(abs(dy)))
             result.messages.append(f"unit {name} (row {row_number}, column {column}) at {place(unit)} is off its row "
                                    f"by dx {float(dx):.1f} dy {float(dy):.1f} nm, pitch {statement.pitch_nm} nm")
+        for row_number, line, dy in off_row_pitch(rows, statement.row_pitch_nm) if several else []:
+            result.off_pitch_nm = max(result.off_pitch_nm, float(abs(dy)))
+            result.messages.append(f"row {row_number} at y {to_um(line):.3f} um is off the row pitch by dy {float(dy):.1f} nm, "
+                                   f"row pitch {statement.row_pitch_nm} nm")
         stated_rows = statement.pattern.split("/")
         if result.rows != stated_rows:
             result.messages.append(f"rows read {'/'.join(result.rows) or 'nothing'}, stated {statement.pattern}")
@@ -442,11 +468,13 @@ def main(argv=None):
                         metavar="NAME:A=NET,B=NET[,D=NET]:PATTERN[:KIND]")
     parser.add_argument("--kind", default="npn", choices=sorted(KINDS), help="kind of the pairs that name none")
     parser.add_argument("--pitch-nm", type=int, required=True, help="unit to unit in every row")
+    parser.add_argument("--row-pitch-nm", type=int, help="row to row, for patterns of several rows")
     parser.add_argument("--cell")
     arguments = parser.parse_args(argv)
     for statement in arguments.pair:
         statement.kind = statement.kind or arguments.kind
         statement.pitch_nm = arguments.pitch_nm
+        statement.row_pitch_nm = arguments.row_pitch_nm
 
     try:
         report = check(arguments.gds, arguments.pair, arguments.cell)

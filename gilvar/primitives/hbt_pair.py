@@ -53,6 +53,7 @@ class HbtPair(Primitive):
                    f"centroid, one row per slash ({'; '.join(found)})")
 
     unit_pitch = PITCH_X
+    row_pitch = PITCH_Y
 
     def devices(self):
         devices, counts = [], {"A": 0, "B": 0}

@@ -52,6 +52,12 @@ class MosMirror(Primitive):
         return mos.unit_pitch(self.model, self.w, self.l, self.ng)
 
     @property
+    def row_pitch(self):
+        """Row to row, nm; None for one row."""
+        rows = sorted({device.y for device in self.devices()}, reverse=True)
+        return rows[0] - rows[1] if len(rows) > 1 else None
+
+    @property
     def ratio(self):
         return self.output_units / self.reference_units
 

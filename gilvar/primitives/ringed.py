@@ -38,6 +38,10 @@ class RingedHbtPair(Primitive):
     def unit_pitch(self):
         return self.pair().unit_pitch
 
+    @property
+    def row_pitch(self):
+        return self.pair().row_pitch
+
     def devices(self):
         return self.pair().devices()
 

@@ -1,0 +1,95 @@
+"""Random draw of parameter sets that a primitive's constructor accepts, written as cases, for a score.
+
+python3 scripts/random_draw.py CLASS SEED COUNT OUT writes OUT/draw_*.toml and OUT/signoff/draw.toml (DRC and LVS of the
+clean ones). Build and check them with `python3 -m gilvar build --cases OUT --out OUT/build` and `... check ...`,
+then `signoff run OUT/signoff/draw.toml --only drc,lvs`. A draw is a score, never a gate.
+"""
+import random
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from gilvar import cases  # noqa: E402
+
+
+def symmetric_pattern(rng, counts, rows, columns, dummies):
+    """A pattern whose sides share a centroid: each unit and its image through the centre take one letter."""
+    slots = [(row, column) for row in range(rows) for column in range(columns)]
+    grid, left = {}, dict(counts)
+    for row, column in slots:
+        if (row, column) in grid:
+            continue
+        image = (rows - 1 - row, columns - 1 - column)
+        need = 1 if image == (row, column) else 2
+        choices = [side for side, count in left.items() if count >= need and (need == 1 or count != 1)]
+        if need == 1:
+            choices = [side for side, count in left.items() if count % 2 == 1]
+        if not choices:
+            return None
+        side = rng.choice(choices)
+        grid[row, column] = grid[image] = side
+        left[side] -= need
+    if any(left.values()):
+        return None
+    ends = "D" * dummies
+    return "/".join(ends + "".join(grid[row, column] for column in range(columns)) + ends for row in range(rows))
+
+
+def mos_mirror(rng, index):
+    while True:
+        reference, output = rng.randint(1, 32), rng.randint(1, 32)
+        total = reference + output
+        shapes = [(rows, total // rows) for rows in range(1, total + 1) if total % rows == 0 and total // rows <= 40]
+        rows, columns = rng.choice(shapes)
+        dummies = rng.randint(0, 4)
+        pattern = symmetric_pattern(rng, {"R": reference, "O": output}, rows, columns, dummies)
+        if pattern is None:
+            continue
+        ng = rng.randint(1, 8)
+        finger = rng.choice([rng.randint(15, 30), rng.randint(15, 1000)]) / 100
+        parameters = dict(name=f"draw_mos_{index:02d}", w=round(finger * ng, 2), l=rng.randint(26, 2000) * 0.005,
+                          ng=ng, reference_units=reference, output_units=output, dummies=dummies, pattern=pattern,
+                          model=rng.choice(["sg13_lv_nmos", "sg13_lv_pmos"]))
+        parameters["l"] = round(parameters["l"], 3)
+        try:
+            cases.CLASSES["MosMirror"](**parameters)
+        except ValueError:
+            continue
+        return parameters
+
+
+DRAWERS = {"MosMirror": mos_mirror}
+
+
+def toml_value(value):
+    return f'"{value}"' if isinstance(value, str) else repr(value)
+
+
+def main(kind, seed, count, out):
+    rng = random.Random(int(seed))
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    names = []
+    for index in range(1, int(count) + 1):
+        parameters = DRAWERS[kind](rng, index)
+        names.append(parameters["name"])
+        lines = [f"# {kind} set that the constructor accepted in a random draw, seed {seed}",
+                 f'primitive = "{kind}"', f"seed = {seed}", 'expect = "clean"', "", "[parameters]"]
+        lines += [f"{key} = {toml_value(value)}" for key, value in parameters.items()]
+        (out / f"{parameters['name']}.toml").write_text("\n".join(lines) + "\n")
+    (out / "signoff").mkdir(exist_ok=True)
+    (out / "signoff" / "draw.toml").write_text(f'''include = "signoff/corners.toml"
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[library]
+cells = [{", ".join(f'"{name}"' for name in names)}]
+layout = "{out}/build/gds/{{cell}}.gds"
+schematic = "{out}/build/cells/{{cell}}.spice"
+parasitics = "c"
+''')
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -45,13 +45,15 @@ Every package that the product brief names is served here.
 
 Every parameter is checked when the object is made, and a bad one raises a ValueError that names the parameter, its value and the legal range. The cells that are built, checked and signed off are listed in gilvar/library.py.
 
+A set that a constructor accepts is a promise that its cell is clean in DRC, LVS and the own checks. scripts/random_draw.py draws accepted sets for a score, and `python3 -m gilvar build --cases FOLDER` and `check --cases FOLDER` build and check them. Every set that a draw found broken is kept in tests/cases/draw with its seed and cause, and `make test` builds and checks each.
+
 ## Own layout checks
 
 signoff can't see rings, centroids or substrate tie distances, so `make` runs these checks of ours on every built GDS (`python3 -m gilvar check`). Each reads the GDS alone and takes the design's statements (a pair's nets and pattern, a ring's net and pitch) from the objects.
 
 | Check | Proves |
 | --- | --- |
-| centroid (gilvar/checks/centroid.py) | the two sides of each matched primitive share a centroid exactly (the sums of the unit centres agree in database units, with no tolerance), every unit sits on its row's line at the primitive's unit pitch, and each row read from the GDS spells the stated pattern |
+| centroid (gilvar/checks/centroid.py) | the two sides of each matched primitive share a centroid exactly (the sums of the unit centres agree in database units, with no tolerance), every unit sits on its row's line at the primitive's unit pitch, every row lies at the primitive's row pitch, and each row read from the GDS spells the stated pattern |
 | rings (gilvar/checks/rings.py) | each ring is closed on every continuous layer around its cell, has contacts on every side at no more than its pitch, and reaches the label of its stated net |
 | latchup (gilvar/checks/latchup.py) | every N+ area outside NWell lies within 20 um of a substrate tie (the kit's rule LU.b) |
 
