@@ -163,7 +163,7 @@ The reviewer's decks, scripts and logs were run outside the repository (schemati
 Repairs
 -------
 
-A review of what had landed found four faults (R1 to R4), and random draws of the sets that MosMirror's constructor accepts found five more (R5 to R9). Each is shown by a case, and none needed a new circuit.
+A review of what had landed found four faults (R1 to R4), random draws of the sets that MosMirror's constructor accepts found five more (R5 to R9), and the same draws of the rings, ResistorPair and HbtPair found six (R10 to R15). Each is shown by a case, and none needed a new circuit.
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +219,33 @@ A review of what had landed found four faults (R1 to R4), and random draws of th
      - breaks the flow
      - The pad takes the bar's own ends unless it must be widened, and then it is 350 nm about the middle.
      - tests/test_cases.py::test_drawn_case[redraw_mos_03]. After the mend all 20 sets of that draw build, pass the own checks, DRC and LVS (scripts/random_draw.py, then ``signoff run --only drc,lvs``, 2026-12-25, ending 14:00 UTC)
+   * - R10
+     - The same draw (seed 20261226) of HbtPair sets: tie=False did not build ("ports VSS have no label", draw_hbt_08 and draw_hbt_15). The pair stated a VSS port that nothing drew.
+     - breaks the flow
+     - HbtPair refuses tie = False. RingedHbtPair draws an InnerPair, which has no tie and states no VSS port, inside its tie ring.
+     - tests/test_cases.py on both cases (refused, naming tie), tests/test_hbt_pair.py::test_pair_without_a_tie_refused and test_inner_pair_states_no_vss_and_draws_without_a_tie, and hbt_pair_ringed in every signoff run
+   * - R11
+     - ResistorPair widths that are odd multiples of 5 nm did not build ("a shape on (8, 0) at 1354 nm is off the 5 nm grid"), 12 of 20 draws: the routing halved the width.
+     - breaks the flow
+     - The stubs are centred on the grid, 2.5 nm left of the heads' centres where the width is odd.
+     - tests/test_cases.py on the 12 cases, and the cell resistor_pair_vss (0.505 um segments) in every signoff run
+   * - R12
+     - With VSS dummies the tie's 300 nm Metal1 riser sat at the row centre between two head stubs, 100 nm from each (M1.b, M1.e; draw_res_03, draw_res_10, draw_res_13, draw_res_14).
+     - breaks the flow
+     - The tie strip runs 1.4 um beyond the row's left end, and the riser meets the VSS track there, 0.9 um outside the row.
+     - The cell resistor_pair_vss in every signoff run, and the four cases, built and run through DRC and LVS on 2026-12-25 14:07 UTC (``signoff run --only drc,lvs`` on build/cases: 27 cells clean in DRC, all 26 with devices clean in LVS)
+   * - R13
+     - A ring whose hole has a side under 0.21 um failed DRC (Act.b, Act.e) and the rings check (an empty guarded box): 11 TieRings and 6 IsolationRings. Holes of 0.21 to 0.5 um still failed pSD.b and pSD.l in a tie ring, and holes of 1.6 to 2.5 um failed NW.b or NBL.b in an isolation ring (``signoff run --only drc`` on rings of 0.21 to 3.5 um holes, 2026-12-25 14:04 UTC).
+     - breaks the flow
+     - The constructors refuse a hole side under 0.7 um for a tie ring (pSD hole of 0.5 um: pSD.b 0.31 um and pSD.l 0.25 um2) and under 2.9 um for an isolation ring (nBuLay hole of 1.5 um: NBL.b).
+     - tests/test_rings_primitives.py::test_hole_just_under_the_least_refused, tests/test_cases.py on the 17 cases (refused, naming inner), and the cells tie_ring_small and isolation_ring_small at the least holes in every signoff run
+   * - R14
+     - An IsolationRing with a hole side under 1.4 um was DRC clean, but its NWell and nBuLay, drawn 0.7 um into the hole from each side, closed it (draw_iso_05).
+     - breaks the flow
+     - Refused by the 2.9 um least hole of R13.
+     - tests/test_rings_primitives.py::test_hole_just_under_the_least_refused (a 1.3 x 30 um hole), tests/test_cases.py::test_drawn_case[draw_iso_05]
+   * - R15
+     - Contact pitches from 0.34 um up to about 0.38 um gave contacts closer than Cnt.b (draw_iso_08, 164 errors; draw_iso_14): contacts were spaced at side / ceil(side / (pitch - 5 nm)). No row of contacts keeps both bounds on every side: a 1.3 um side at a pitch of 0.43 um takes three steps of 0.433 um, over the pitch, or four of 0.325 um, under Cnt.b's 0.34 um.
+     - breaks the flow
+     - Each side takes the fewest contacts on the grid whose steps are at most the pitch and whose spaces keep Cnt.b. The constructors of both rings and of RingedHbtPair refuse a pitch that a side can't be split by, and name the least pitch for the ring's sides.
+     - tests/test_rings_primitives.py::test_side_stops_keep_pitch_and_contact_space, test_side_stops_none_where_no_row_fits, test_pitch_just_under_the_least_for_the_sides_refused, test_ringed_pair_refuses_a_pitch_its_rings_cannot_keep; the cell isolation_ring_dense (pitch 0.345 um) in every signoff run; draw_iso_08 builds clean in DRC

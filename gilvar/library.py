@@ -22,6 +22,11 @@ PRIMITIVES = [
     ResistorPair("resistor_pair_wide", w=1.0, l=4.0, segments=4, dummies=1, dummy_net="VDD", pattern="ABBAABBA"),
     TieRing("tie_ring", inner=(0.0, 0.0, 20.0, 10.0), width=0.6, pitch=0.5, net="VSS"),
     IsolationRing("isolation_ring", inner=(0.0, 0.0, 20.0, 10.0), width=0.6, pitch=0.5, net="VDD"),
+    # one cell for each drawing fault of issue 10 that was mended or bounded (design review rows R10 to R15)
+    ResistorPair("resistor_pair_vss", w=0.505, l=2.0, segments=2, dummies=1, dummy_net="VSS", pattern="ABBA"),
+    TieRing("tie_ring_small", inner=(0.0, 0.0, 0.7, 0.7), width=0.6, pitch=0.5, net="VSS"),
+    IsolationRing("isolation_ring_small", inner=(0.0, 0.0, 2.9, 2.9), width=0.6, pitch=0.5, net="VDD"),
+    IsolationRing("isolation_ring_dense", inner=(0.0, 0.0, 20.0, 10.0), width=0.6, pitch=0.345, net="VDD"),
     RingedHbtPair("hbt_pair_ringed", units=4, pattern="ABBA/BAAB"),
 ]
 

@@ -59,11 +59,56 @@ def mos_mirror(rng, index):
         return parameters
 
 
-DRAWERS = {"MosMirror": mos_mirror}
+def grid(rng, low, high):
+    """A length in um on the 5 nm grid, low to high."""
+    return rng.randint(round(low * 200), round(high * 200)) / 200
+
+
+def ring(kind, net):
+    def draw(rng, index):
+        while True:
+            left, bottom = grid(rng, -20, 20), grid(rng, -20, 20)
+            inner = [left, bottom, round(left + grid(rng, 0.005, 40), 3), round(bottom + grid(rng, 0.005, 40), 3)]
+            parameters = dict(name=f"draw_{kind[:3].lower()}_{index:02d}", inner=inner, width=grid(rng, 0.6, 5),
+                              pitch=grid(rng, 0.34, 5), net=net)
+            try:
+                cases.CLASSES[kind](**(parameters | {"inner": tuple(inner)}))
+            except ValueError:
+                continue
+            return parameters
+    return draw
+
+
+def resistor_pair(rng, index):
+    while True:
+        segments = rng.choice([2, 4, 6, 8])
+        half = rng.sample("A" * (segments // 2) + "B" * (segments // 2), segments)
+        mirrored = "".join(half + half[::-1])
+        parameters = dict(name=f"draw_res_{index:02d}", w=grid(rng, 0.5, 5), l=grid(rng, 0.5, 15), segments=segments,
+                          dummies=rng.randint(0, 4), dummy_net=rng.choice(["VSS", "VDD"]), pattern=mirrored)
+        try:
+            cases.CLASSES["ResistorPair"](**parameters)
+        except ValueError:
+            continue
+        return parameters
+
+
+def hbt_pair(rng, index):
+    while True:
+        units = rng.choice([2, 4, 6, 8])
+        rows = rng.choice([row for row in (1, 2, 4) if 2 * units % row == 0])
+        pattern = symmetric_pattern(rng, {"A": units, "B": units}, rows, 2 * units // rows, 0)
+        if pattern is None:
+            continue
+        return dict(name=f"draw_hbt_{index:02d}", units=units, pattern=pattern, le=0.9)
+
+
+DRAWERS = {"MosMirror": mos_mirror, "TieRing": ring("TieRing", "VSS"), "IsolationRing": ring("IsolationRing", "VDD"),
+           "ResistorPair": resistor_pair, "HbtPair": hbt_pair}
 
 
 def toml_value(value):
-    return f'"{value}"' if isinstance(value, str) else repr(value)
+    return f'"{value}"' if isinstance(value, str) else repr(value).lower() if isinstance(value, bool) else repr(value)
 
 
 def main(kind, seed, count, out):

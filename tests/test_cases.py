@@ -62,13 +62,14 @@ def test_clean_keeps_order_and_leaves_refused_out(tmp_path):
     assert [primitive.name for primitive in cases.clean(tmp_path)] == ["a", "b"]
 
 
-def test_random_draw_writes_accepted_sets(tmp_path):
+@pytest.mark.parametrize("kind", ["MosMirror", "TieRing", "IsolationRing", "ResistorPair", "HbtPair"])
+def test_random_draw_writes_accepted_sets(kind, tmp_path):
     import importlib.util
     script = Path(__file__).parent.parent / "scripts" / "random_draw.py"
     spec = importlib.util.spec_from_file_location("random_draw", script)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    module.main("MosMirror", 7, 3, tmp_path)
+    module.main(kind, 7, 3, tmp_path)
     drawn = cases.clean(tmp_path)
-    assert [primitive.name for primitive in drawn] == ["draw_mos_01", "draw_mos_02", "draw_mos_03"]
-    assert (tmp_path / "signoff" / "draw.toml").read_text().count("draw_mos_0") == 3
+    assert len(drawn) == 3 and all(type(primitive).__name__ == kind for primitive in drawn)
+    assert (tmp_path / "signoff" / "draw.toml").read_text().count('"draw_') == 3

@@ -60,3 +60,21 @@ def test_devices_follow_the_stated_rows():
         rows.setdefault(-device.y, []).append((device.x, device.name[0]))
     spelled = ["".join(side for _, side in sorted(row)) for _, row in sorted(rows.items())]
     assert spelled == ["ABBA", "BAAB"]
+
+
+def test_pair_without_a_tie_refused():
+    with pytest.raises(ValueError, match=r"tie = False is refused: legal True: a pair without its own tie is drawn only inside RingedHbtPair"):
+        HbtPair("pair", units=6, pattern="ABABAB/BABABA", tie=False)
+    with pytest.raises(ValueError, match=r"tie = 0 is refused"):
+        HbtPair("pair", tie=0)
+
+
+def test_inner_pair_states_no_vss_and_draws_without_a_tie():
+    import klayout.db as db
+
+    from gilvar.primitives.ringed import InnerPair
+    layout = db.Layout()
+    cell, _ = InnerPair("inner", units=2, pattern="ABBA").drawn(layout)
+    texts = {shape.text.string for shape in cell.each_shape(layout.layer(8, 25)) if shape.is_text()}
+    assert InnerPair("inner").ports == ("CA", "CB", "BA", "BB", "E")
+    assert "VSS" not in texts

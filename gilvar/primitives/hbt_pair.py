@@ -36,11 +36,15 @@ class HbtPair(Primitive):
     units: int = 2
     pattern: str = "ABBA"
     le: float = 0.9
-    tie: bool = True          # off where a tie ring around the pair ties the substrate
+    tie: bool = True          # off only inside RingedHbtPair, whose tie ring ties the substrate
 
     ports = ("CA", "CB", "BA", "BB", "E", "VSS")
+    untied = False            # whether tie = False is legal
 
     def validate(self):
+        if not (self.tie is True or (self.tie is False and self.untied)):
+            refuse("tie", self.tie, "True: a pair without its own tie is drawn only inside RingedHbtPair, "
+                   "whose tie ring ties the substrate")
         if not isinstance(self.units, int) or self.units not in UNITS:
             refuse("units", self.units, "2, 4, 6 or 8 units per side")
         if self.le != tech.NPN_EMITTER_LENGTH_UM:

@@ -4,6 +4,7 @@ from gilvar import pattern as patterns
 from gilvar import routing, tech
 from gilvar.engine import NAME, Device, Primitive, refuse
 from gilvar.placement import place
+from gilvar.units import GRID_NM
 
 MIN_WIDTH_UM = 0.5
 MIN_LENGTH_UM = 0.5
@@ -12,6 +13,8 @@ HEAD_OFFSET = 280         # head centre beyond the body's end
 STUB_SPACE = 500          # between neighbouring Metal1 stubs
 TIE_HEIGHT = 700
 TIE_GAP = 700             # keeps the tie's pSD clear of the heads' pSD
+TIE_OVERHANG = 1400       # tie strip beyond the row's left end, under the VSS riser
+RISER_INSET = 900         # riser centre from the row's left end
 
 
 @dataclass(frozen=True)
@@ -76,7 +79,7 @@ class ResistorPair(Primitive):
 
     def route(self, canvas):
         body = round(self.l * 1000)
-        middle = round(self.w * 1000) // 2
+        middle = round(self.w * 1000) // 2 // GRID_NM * GRID_NM   # on the grid; the heads are 2.5 nm off it for odd widths
         # Metal1 stubs leave the heads without a via, and each stub is wider than its head so that
         # more vias reach the track. Contacts and vias are not in the hand value of the resistance.
         stub = 2 * middle + SEGMENT_GAP - STUB_SPACE
@@ -91,12 +94,16 @@ class ResistorPair(Primitive):
         # The tie strip lies below the tracks, since the Metal1 stubs would cross it.
         tracks = routing.route(canvas, terminals, left, [(body + HEAD_OFFSET + 150, -HEAD_OFFSET - 150)], level=1)
         lowest = min(y for runs in tracks.values() for _, y, _ in runs)
-        tie = routing.tie_strip(canvas, left, right, lowest - routing.TRACK_WIDTH // 2 - TIE_GAP, TIE_HEIGHT)
-        below = [y for _, y, _ in tracks.get("VSS", []) if y < 0]
+        # A VSS track below the row (VSS dummies) meets the tie's riser beyond the row's left end, where no
+        # head stub runs.
+        tie = routing.tie_strip(canvas, left - TIE_OVERHANG, right, lowest - routing.TRACK_WIDTH // 2 - TIE_GAP, TIE_HEIGHT)
+        below = [(start, y) for start, y, _ in tracks.get("VSS", []) if y < 0]
         if below:
-            half = routing.STUB_WIDTH // 2
-            canvas.box(tech.METAL1, tie.x - half, tie.y, tie.x + half, below[0] + routing.TRACK_WIDTH // 2)
-            routing.via_row(canvas, tech.VIA1, 1, tie.x, below[0])
+            half, track = routing.STUB_WIDTH // 2, routing.TRACK_WIDTH // 2
+            (start, y), x = below[0], left - RISER_INSET
+            canvas.box(tech.METAL1, x - half, tie.y, x + half, y + track)
+            canvas.box(tech.METAL2, x - track, y - track, start + track, y + track)
+            routing.via_row(canvas, tech.VIA1, 1, x, y)
 
         for port in self.ports:
             if port == "VSS" and "VSS" not in tracks:

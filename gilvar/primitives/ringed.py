@@ -3,9 +3,19 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from gilvar import tech
-from gilvar.engine import Canvas, Primitive, refuse
+from gilvar.engine import Primitive, refuse
 from gilvar.primitives.hbt_pair import HbtPair
-from gilvar.primitives.rings import TIE_IMPLANT_MARGIN, WELL_MARGIN, draw_ring, grow, ring_problems, ring_statement
+from gilvar.primitives.rings import (TIE_IMPLANT_MARGIN, WELL_MARGIN, draw_ring, grow, pitch_problem, ring_problems,
+                                     ring_statement)
+
+
+@dataclass(frozen=True)
+class InnerPair(HbtPair):
+    """The pair of a RingedHbtPair, without a tie of its own; its substrate is labelled by the ring around it."""
+    tie: bool = False
+
+    ports = ("CA", "CB", "BA", "BB", "E")
+    untied = True
 
 
 @dataclass(frozen=True)
@@ -30,9 +40,22 @@ class RingedHbtPair(Primitive):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or value < 0.5 or round(value * 1000) % 5:
                 refuse(name, value, "at least 0.5 um on the 5 nm grid")
+        pitch = round(self.pitch * 1000)
+        for inner, width in zip(self.boxes(self.pair_box()), (self.tie_width, self.isolation_width)):
+            spaced = pitch_problem(inner, round(width * 1000), pitch)
+            if spaced:
+                refuse("pitch", self.pitch, spaced)
 
     def pair(self):
-        return HbtPair(self.name, units=self.units, pattern=self.pattern, tie=False)
+        return InnerPair(self.name, units=self.units, pattern=self.pattern)
+
+    def pair_box(self):
+        """The box of the pair alone, nm, where route draws it."""
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell, (dx, dy) = self.pair().drawn(layout)
+        box = cell.bbox()
+        return (box.left - dx, box.bottom - dy, box.right - dx, box.top - dy)
 
     @property
     def unit_pitch(self):
@@ -66,15 +89,7 @@ class RingedHbtPair(Primitive):
 
     def statements(self, shift=(0, 0)):
         """Rings check statements: the tie ring guards the pair, the isolation ring guards the tie ring."""
-        layout = db.Layout()
-        layout.dbu = 0.001
-        canvas = Canvas(layout, "pair")
-        pair = self.pair()
-        for device in pair.devices():
-            canvas.place(device)
-        pair.route(canvas)
-        box = canvas.cell.bbox()
-        pair_box = (box.left, box.bottom, box.right, box.top)
+        pair_box = self.pair_box()
         tie_inner, isolation_inner = self.boxes(pair_box)
         tie_outer = grow(tie_inner, round(self.tie_width * 1000) + TIE_IMPLANT_MARGIN)
         isolation_outer = grow(isolation_inner, round(self.isolation_width * 1000) + WELL_MARGIN)

@@ -12,6 +12,8 @@ MIN_WIDTH_UM = 0.6
 TIE_IMPLANT_MARGIN = 100          # pSD beyond the tie's Activ
 WELL_MARGIN = 700                 # NWell beyond the ntap's Activ, each side
 MIN_WELL_UM = 1.0                 # nBuLay width (NBL.a)
+MIN_HOLE = {"tie": 700,           # pSD hole of 0.5 x 0.5 um: pSD.b space 0.31 um, pSD.l enclosed area 0.25 um2
+            "isolation": 2900}    # nBuLay hole of 1.5 um: NBL.b space 1.5 um; under it the wells close the hole
 
 
 def annulus(canvas, layer, inner, width):
@@ -23,18 +25,46 @@ def annulus(canvas, layer, inner, width):
     canvas.box(layer, right, bottom - width, right + width, top + width)
 
 
+def side_stops(length, pitch):
+    """Contact positions along one side of the centre line, 0 to length nm on the grid, or None.
+
+    The fewest contacts whose every step is at most pitch and whose every space keeps Cnt.b.
+    """
+    least = CONTACT + CONTACT_SPACE
+    for steps in range(max(1, math.ceil(length / pitch)), length // least + 1):
+        stops = [snap(length * step / steps) for step in range(steps + 1)]
+        gaps = [after - before for before, after in zip(stops, stops[1:])]
+        if least <= min(gaps) and max(gaps) <= pitch:
+            return stops
+    return None
+
+
+def side_lengths(inner, width):
+    half = width // 2 // GRID_NM * GRID_NM
+    return (inner[2] - inner[0] + 2 * half, inner[3] - inner[1] + 2 * half)
+
+
+def least_pitch(inner, width):
+    """The smallest contact pitch, nm on the grid, that both side lengths of a ring can be split by."""
+    pitch = CONTACT + CONTACT_SPACE
+    while any(side_stops(length, pitch) is None for length in side_lengths(inner, width)):
+        pitch += GRID_NM
+    return pitch
+
+
 def contact_centres(inner, width, pitch):
-    """Contact centres on the centre line of an annulus, a corner each and no gap over pitch along every side."""
-    half = width // 2
+    """Contact centres on the centre line of an annulus (on the grid), a corner each and no gap over pitch along every side."""
+    half = width // 2 // GRID_NM * GRID_NM
     left, bottom, right, top = inner[0] - half, inner[1] - half, inner[2] + half, inner[3] + half
     centres = set()
     for start, end in (((left, bottom), (right, bottom)), ((right, bottom), (right, top)),
                        ((right, top), (left, top)), ((left, top), (left, bottom))):
         length = abs(end[0] - start[0]) + abs(end[1] - start[1])
-        steps = max(1, math.ceil(length / (pitch - GRID_NM)))
-        for step in range(steps + 1):
-            fraction = step / steps
-            centres.add((snap(start[0] + (end[0] - start[0]) * fraction), snap(start[1] + (end[1] - start[1]) * fraction)))
+        stops = side_stops(length, pitch)
+        if stops is None:
+            raise ValueError(f"no contact row of pitch {pitch} nm fits a side of {length} nm")
+        dx, dy = (end[0] > start[0]) - (end[0] < start[0]), (end[1] > start[1]) - (end[1] < start[1])
+        centres.update((start[0] + dx * stop, start[1] + dy * stop) for stop in stops)
     return sorted(centres)
 
 
@@ -56,6 +86,23 @@ def draw_ring(canvas, kind, inner, width, pitch, net):
     for x, y in contact_centres(inner, width, pitch):
         canvas.box(tech.CONT, x - half, y - half, x + half, y + half)
     return (inner[0] - outer_edge, inner[1] - outer_edge, inner[2] + outer_edge, inner[3] + outer_edge)
+
+
+def hole_problem(kind, inner):
+    """Why a ring of this kind can't have this inner box (nm), or None."""
+    least = MIN_HOLE[kind]
+    if min(inner[2] - inner[0], inner[3] - inner[1]) < least:
+        return f"a hole at least {least / 1000:g} um on each side for a {kind} ring"
+    return None
+
+
+def pitch_problem(inner, width, pitch):
+    """Why no contact row of this pitch (nm) fits the sides of a ring, or None."""
+    least = least_pitch(inner, width)
+    if pitch < least:
+        sides = " and ".join(f"{length / 1000:g}" for length in side_lengths(inner, width))
+        return f"at least {least / 1000:g} um for centre-line sides of {sides} um, so that every space keeps Cnt.b"
+    return None
 
 
 def ring_problems(width, pitch):
@@ -90,6 +137,12 @@ class Ring(Primitive):
             refuse("inner", box, f"(left, bottom, right, top) in um on the {GRID_NM} nm grid, right of left and above bottom")
         if not isinstance(self.net, str) or not NAME.fullmatch(self.net.lower()):
             refuse("net", self.net, "a net name")
+        hole = hole_problem(self.kind, self.inner_nm())
+        if hole:
+            refuse("inner", box, hole)
+        spaced = pitch_problem(self.inner_nm(), round(self.width * 1000), round(self.pitch * 1000))
+        if spaced:
+            refuse("pitch", self.pitch, spaced)
 
     @classmethod
     def around(cls, name, box, gap=1.0, **parameters):

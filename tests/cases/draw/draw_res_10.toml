@@ -1,0 +1,15 @@
+# ResistorPair set that the constructor accepted in a random draw, seed 20261226
+# C: with VSS dummies the tie's Metal1 riser sat at the row centre, 100 nm from two head stubs (M1.b, M1.e)
+primitive = "ResistorPair"
+seed = 20261226
+causes = "C"
+expect = "clean"
+
+[parameters]
+name = "draw_res_10"
+w = 3.31
+l = 0.84
+segments = 2
+dummies = 1
+dummy_net = "VSS"
+pattern = "ABBA"

@@ -38,10 +38,10 @@ Every package that the product brief names is served here.
 
 | Primitive | Ports | Parameters | Note |
 | --- | --- | --- | --- |
-| HbtPair | CA CB BA BB E VSS | units per side (2, 4, 6 or 8), literal pattern (ABBA, ABBA/BAAB), le fixed at 0.9 um | doc/hbt_pair.md |
+| HbtPair | CA CB BA BB E VSS | units per side (2, 4, 6 or 8), literal pattern (ABBA, ABBA/BAAB), le fixed at 0.9 um, tie always True (an untied pair is drawn only inside RingedHbtPair) | doc/hbt_pair.md |
 | MosMirror | IREF GATE IOUT VSS | unit W, L and fingers, reference and output units, dummies per end, pattern (DOOROOOOROOD) | doc/mos_mirror.md |
 | ResistorPair | TA TB BA BB VSS and the dummy net | segment w and l, segments per side (2, 4, 6 or 8), dummies per end, dummy net, pattern | doc/resistor_pair.md |
-| TieRing, IsolationRing | VSS or VDD | inner box, width, contact pitch, net | doc/rings.md |
+| TieRing, IsolationRing | VSS or VDD | inner box (each side at least 0.7 um for a tie ring, 2.9 um for an isolation ring), width (at least 0.6 um), contact pitch (at least 0.34 um and at least the least pitch that the ring's sides can be split by without breaking Cnt.b), net | doc/rings.md |
 
 Every parameter is checked when the object is made, and a bad one raises a ValueError that names the parameter, its value and the legal range. The cells that are built, checked and signed off are listed in gilvar/library.py.
 

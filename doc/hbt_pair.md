@@ -9,6 +9,8 @@ HbtPair is the comparator's input pair: N npn13G2 units a side (Nx = 1, le = 0.9
 | E | shared emitter (Metal2 bar over a Metal1 bar) |
 | VSS | substrate, through a ptap1 tie |
 
+The pair always draws its own tie (tie = True). RingedHbtPair draws the pair without one, inside its tie ring, and HbtPair refuses tie = False, since a pair without a tie would state a VSS port that nothing draws (design review, section Repairs, R10).
+
 Collectors and bases leave each unit on a Metal2 stub to the Metal3 bar of their side. The bars of each row run over the units themselves, collectors above the emitters and bases below. A two-row pair joins its rows on Metal4 straps outside the array, CA and BA on the left and CB, BB and E on the right.
 
 ## Cells
@@ -40,3 +42,5 @@ Note that a 40-sample sigma has a relative standard error of about 11 %, so a co
 The systematic rows can't see the emitter bar, so its effect is computed by hand. The bar is Metal2 at 88 mohm/sq (the kit's extraction value, 103 mohm/sq at its high corner), 1.555 um tall, so one 5.8 um pitch is 3.73 squares and 0.328 ohm. The Metal1 bar under it lowers this further and is ignored here.
 
 The E label, where the bench feeds the emitter current, is at the left end. With 5 uA a unit in ABBA, the emitter potentials of the four units are 0, 15, 25 and 30 uA x 0.328 ohm. Side A averages 15 and side B 20, so dVbe = -5 uA x 0.328 ohm = -1.64 uV (-1.92 uV at 103 mohm/sq), which is 1.6 % to 1.9 % of the 0.1 mV limit. A scratch ngspice run with the kit model and three 0.328 ohm bar segments gave -1.641 uV. In ABBA/BAAB the two rows give -5 and +5 uA x R and cancel to first order.
+
+The scores of the random draws of HbtPair sets, before and after the mends of issue 10, are in Rings, section Random draws.

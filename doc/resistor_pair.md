@@ -15,8 +15,11 @@ Each head leaves on a Metal1 stub as wide as the pitch allows, straight to a Met
 
 | Cell | Segment (w x l) | Segments a side | Pattern | Size | Area |
 | --- | --- | --- | --- | --- | --- |
-| resistor_pair_load | 0.5 x 8.1 um | 2 | ABBA | 9.85 x 16.39 um | 161.4 um2 |
-| resistor_pair_wide | 1.0 x 4.0 um | 4 | ABBAABBA | 20.85 x 15.09 um | 314.6 um2 |
+| resistor_pair_load | 0.5 x 8.1 um | 2 | ABBA | 10.08 x 16.39 um | 165.2 um2 |
+| resistor_pair_wide | 1.0 x 4.0 um | 4 | ABBAABBA | 21.08 x 15.09 um | 318.1 um2 |
+| resistor_pair_vss | 0.505 x 2.0 um | 2 | ABBA, VSS dummies | 10.105 x 10.29 um | 104.0 um2 |
+
+The tie strip runs 1.4 um beyond the row's left end. Where the dummies sit on VSS, a Metal1 riser from the strip meets the VSS track below the row there, 0.9 um outside the row, where no head stub runs. Any width on the 5 nm grid is drawn: for a width that is an odd multiple of 5 nm the stubs are centred 2.5 nm left of the heads' centres, on the grid. resistor_pair_vss holds both cases (design review, section Repairs, R11 and R12) and has no bench. Sizes are from `make` and areas from `make test` (2026-12-25, 14:10 UTC, the tree of issue 10).
 
 ## Resistance
 
@@ -46,4 +49,6 @@ The limit is 2 %. What is left is the contact and via resistance, which the hand
 
 The kit draws each segment's sheet, width and length mismatch separately, which gives 0.991 % for a 0.5 x 8.1 um segment and 0.871 % for a 1.0 x 4.0 um one once the heads are counted. A side of n segments has 1/sqrt(n) of that, and the ratio of two sides sqrt(2) times the side's. Note that the kit's mismatch draws have a mean of one sigma rather than zero, so the mean resistance of a sample set sits 0.2 % to 0.5 % above the nominal, while the sigma is unaffected.
 
-All figures without a run of their own are from `signoff run signoff/primitives.toml` in the CI run of commit 03f846b (2026-12-25, under `taskset -c 0,1`), on the extracted netlists with wire resistance. Both cells pass drc, lvs, pex, lef and rebuilt, the centroid check reads back DABBAD and DABBAABBAD with coincident centroids, and the planted shorted_load fault (a Metal1 strap over the first A segment) is caught by lvs.
+All figures without a run of their own are from `signoff run signoff/primitives.toml` in the CI run of commit 03f846b (2026-12-25, under `taskset -c 0,1`), on the extracted netlists with wire resistance. With the longer tie strip (issue 10), `make test` (2026-12-25, 14:10 UTC) gave the same worst deviations (+0.59 % and +0.88 %, res_low_hot) and sigmas of 0.990 % and 0.514 %; the wide pair's sigma moved with the extracted netlist, which redraws the 40 samples, and stays inside its window (0.462 % to 0.770 %). Both cells pass drc, lvs, pex, lef and rebuilt, the centroid check reads back DABBAD and DABBAABBAD with coincident centroids, and the planted shorted_load fault (a Metal1 strap over the first A segment) is caught by lvs.
+
+The scores of the random draws of ResistorPair sets, before and after the mends of issue 10, are in Rings, section Random draws.
