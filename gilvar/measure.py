@@ -1,0 +1,342 @@
+"""Delay, regeneration and power of a latched comparator from an ngspice wrdata file."""
+import argparse
+import bisect
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+
+BAND = (0.025, 0.2)  # of vdd, where ln|a - b| is fitted
+SIGNS = {"+": 1, "-": -1}
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Cycle:
+    index: int  # 1 for the first clock window
+    sign: str  # "+" where OUTP must end high
+    delay: float  # s, from the CLK 50 % rise
+    latch: float  # s, until either latch node first crosses vdd/2
+    buffer: float  # s, delay - latch
+    tau: float  # s
+
+
+@dataclass
+class Report:
+    cycles: list
+    delay: float  # worst over the cycles, s
+    delay_cycle: int
+    delay_sign: str
+    delay_plus: float  # worst of the '+' cycles, None without one
+    delay_minus: float
+    latch: float  # of the worst-delay cycle
+    buffer: float
+    tau: float  # largest over the cycles
+    tau_cycle: int
+    levels: dict = field(default_factory=dict)  # node -> (lowest, highest) V before the CLK rises
+    power_uw: float = None  # None unless supply and clock source were given
+
+
+# READING
+
+def read_wrdata(path):
+    """Columns of a file written by wrdata after wr_singlescale and wr_vecnames, keyed by header name."""
+    try:
+        with open(path) as stream:
+            text = stream.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+
+    # HEADER
+    names = rows[0][1]
+    if "time" not in names:
+        raise MeasureError(f"{path}: no time in the header {' '.join(names)!r}")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}: {', '.join(repeated)} named twice in the header")
+
+    # ROWS
+    columns = {name: [] for name in names}
+    numbers = []
+    for number, fields in rows[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields for {len(names)} names")
+        for name, word in zip(names, fields):
+            try:
+                value = float(word)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise MeasureError(f"{path} line {number}: {word!r} under {name} is not a number")
+            columns[name].append(value)
+        numbers.append(number)
+    times = columns["time"]
+    if not times:
+        raise MeasureError(f"{path} holds a header and no data")
+    # wrdata prints 8 digits unless numdgt is set, which can repeat a time at fine steps
+    for position in range(1, len(times)):
+        if times[position] <= times[position - 1]:
+            raise MeasureError(f"{path} line {numbers[position]}: time {times[position]:.9g} does not increase"
+                               f" from {times[position - 1]:.9g}")
+    return columns
+
+
+# WAVEFORMS
+
+def crossings(times, values, level):
+    """(time, +1 rising or -1 falling) where values pass level, interpolated between samples.
+
+    Samples exactly on the level take no side: touching the level and going back is no crossing,
+    and a crossing that rests on the level is placed where it first reaches it.
+    """
+    if len(times) != len(values):
+        raise MeasureError(f"{len(values)} values for {len(times)} times")
+    found = []
+    last = None  # the last sample off the level
+    for position, value in enumerate(values):
+        if value == level:
+            continue
+        if last is not None and (value > level) != (values[last] > level):
+            following = last + 1
+            fraction = (level - values[last]) / (values[following] - values[last])
+            time = times[last] + fraction * (times[following] - times[last])
+            found.append((time, 1 if value > level else -1))
+        last = position
+    return found
+
+
+def level_at(times, values, time, name):
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"{name} is wanted at {time:.6g} s, outside the data from {times[0]:.6g} s"
+                           f" to {times[-1]:.6g} s")
+    position = bisect.bisect_left(times, time)
+    if times[position] == time:
+        return values[position]
+    t1, t2 = times[position - 1], times[position]
+    return values[position - 1] + (values[position] - values[position - 1]) * (time - t1) / (t2 - t1)
+
+
+def integral(times, values, start, end, name):
+    """Trapezoidal integral from start to end, both ends interpolated."""
+    points = [(start, level_at(times, values, start, name))]
+    points += [(times[position], values[position])
+               for position in range(bisect.bisect_right(times, start), bisect.bisect_left(times, end))]
+    points.append((end, level_at(times, values, end, name)))
+    return sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+
+
+def time_constant(times, difference, rise, fall, vdd, index):
+    """1 / slope of the least-squares line through ln|a - b| on its first rise through the band."""
+    low, high = BAND[0] * vdd, BAND[1] * vdd
+    band = []
+    for position in range(bisect.bisect_right(times, rise), bisect.bisect_right(times, fall)):
+        value = difference[position]
+        if value > high:
+            break
+        # A dip below the band means the rise through it has not begun
+        if value < low:
+            band = []
+        else:
+            band.append((times[position] - rise, math.log(value)))
+    if len(band) < 3:
+        raise MeasureError(f"cycle {index}: {len(band)} samples of |a - b| between {low:.4g} V and {high:.4g} V,"
+                           f" 3 needed for the time constant")
+    mean_time = sum(time for time, _ in band) / len(band)
+    mean_log = sum(log for _, log in band) / len(band)
+    spread = sum((time - mean_time) ** 2 for time, _ in band)
+    slope = sum((time - mean_time) * (log - mean_log) for time, log in band) / spread
+    if not slope > 0:
+        raise MeasureError(f"cycle {index}: ln|a - b| does not grow through the band (slope {slope:.4g} /s)")
+    return 1 / slope
+
+
+# MEASURING
+
+def parse_signs(signs):
+    signs = list(signs)
+    wrong = sorted({repr(sign) for sign in signs if sign not in SIGNS})
+    if wrong:
+        raise MeasureError(f"signs hold {', '.join(wrong)}; only '+' and '-' are known")
+    if not signs:
+        raise MeasureError("no signs, so no cycle to measure")
+    return signs
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasureError(f"no column {name!r}; the data has {', '.join(data)}")
+    if len(data[name]) != len(data["time"]):
+        raise MeasureError(f"{len(data[name])} values in {name!r} for {len(data['time'])} times")
+    return data[name]
+
+
+def pair(names, what):
+    names = tuple(names)
+    if len(names) != 2:
+        raise MeasureError(f"{what} names {len(names)} columns, not 2")
+    return names
+
+
+def measure(data, *, vdd, period, signs, clock, outputs, latch, sample=(), supply=None, clock_source=None,
+            before=20e-12):
+    signs = parse_signs(signs)
+    if not vdd > 0 or not period > 0:
+        raise MeasureError(f"vdd {vdd} and period {period} must both be positive")
+    if (supply is None) != (clock_source is None):
+        raise MeasureError("power needs both the supply and the clock source column")
+    outp, outn = pair(outputs, "outputs")
+    a, b = pair(latch, "latch")
+    if "time" not in data:
+        raise MeasureError("no time column")
+    times = data["time"]
+    names = [clock, outp, outn, a, b, *sample] + ([supply, clock_source] if supply is not None else [])
+    values = {name: column(data, name) for name in names}
+    keys = {}
+    for node in sample:
+        keys.setdefault(figure_name(node), []).append(node)
+    for key, nodes in keys.items():
+        if len(nodes) > 1:
+            raise MeasureError(f"sample nodes {', '.join(nodes)} would all print as {key}")
+    half = vdd / 2
+
+    # CLOCK WINDOWS
+    windows = []
+    rise = None
+    for time, direction in crossings(times, values[clock], half):
+        if direction > 0:
+            rise = time
+        elif rise is not None:
+            windows.append((rise, time))
+            rise = None
+    if len(windows) < len(signs):
+        raise MeasureError(f"{len(windows)} complete clock windows in {clock} for {len(signs)} signs")
+    windows = windows[:len(signs)]
+
+    # CYCLES
+    switching = sorted(time for name in (outp, outn) for time, _ in crossings(times, values[name], half))
+    difference = [abs(x - y) for x, y in zip(values[a], values[b])]
+    latch_crossings = sorted(time for name in (a, b) for time, _ in crossings(times, values[name], half))
+    cycles = []
+    for index, (sign, (rise, fall)) in enumerate(zip(signs, windows), 1):
+        inside = [time for time in switching if rise < time <= fall]
+        if not inside:
+            raise MeasureError(f"cycle {index}: neither {outp} nor {outn} crosses {half:.4g} V between the clock"
+                               f" rise at {rise:.6g} s and its fall at {fall:.6g} s")
+        delay = inside[-1] - rise
+
+        # FINAL STATE
+        levels = {name: level_at(times, values[name], fall, name) for name in (outp, outn)}
+        high, low = (outp, outn) if sign == "+" else (outn, outp)
+        if not (levels[high] > half and levels[low] < half):
+            raise MeasureError(f"cycle {index} sign {sign}: {outp} {levels[outp]:.4g} V and {outn}"
+                               f" {levels[outn]:.4g} V at the end of the window, {high} should be high")
+
+        # LATCH
+        if level_at(times, difference, rise, f"|{a} - {b}|") >= half:
+            raise MeasureError(f"cycle {index}: |{a} - {b}| is already {half:.4g} V or more at the clock rise")
+        reached = [time for time in latch_crossings if rise < time <= fall]
+        if not reached:
+            raise MeasureError(f"cycle {index}: neither {a} nor {b} crosses {half:.4g} V in the window")
+        latch_time = reached[0] - rise
+        tau = time_constant(times, difference, rise, fall, vdd, index)
+        cycles.append(Cycle(index, sign, delay, latch_time, delay - latch_time, tau))
+
+    # LEVELS
+    levels = {}
+    for node in sample:
+        found = [level_at(times, values[node], rise - before, node) for rise, _ in windows]
+        levels[node] = (min(found), max(found))
+
+    # POWER
+    power_uw = None
+    if supply is not None:
+        start = windows[0][0]
+        end = start + len(signs) * period
+        supply_power = -vdd * integral(times, values[supply], start, end, supply) / (end - start)
+        delivered = [max(-current, 0.0) for current in values[clock_source]]
+        charge = integral(times, delivered, start, end, clock_source) / len(signs)
+        power_uw = (supply_power + vdd * charge / period) * 1e6
+
+    # SUMMARY
+    worst = max(cycles, key=lambda cycle: (cycle.delay, -cycle.index))
+    widest = max(cycles, key=lambda cycle: (cycle.tau, -cycle.index))
+    by_sign = {sign: max((cycle.delay for cycle in cycles if cycle.sign == sign), default=None) for sign in SIGNS}
+    return Report(cycles=cycles, delay=worst.delay, delay_cycle=worst.index, delay_sign=worst.sign,
+                  delay_plus=by_sign["+"], delay_minus=by_sign["-"], latch=worst.latch, buffer=worst.buffer,
+                  tau=widest.tau, tau_cycle=widest.index, levels=levels, power_uw=power_uw)
+
+
+# REPORT
+
+def figure_name(node):
+    """v(xl.sa) -> xl_sa."""
+    voltage = re.fullmatch(r"\s*v\((.*)\)\s*", node, re.IGNORECASE)
+    name = re.sub(r"[^a-z0-9_]+", "_", (voltage.group(1) if voltage else node).lower()).strip("_")
+    if not name:
+        raise MeasureError(f"node {node!r} leaves no name for a figure")
+    return name
+
+
+def format_report(report):
+    lines = [f"delay_ps = {report.delay * 1e12:.6g}", f"delay_sign = {SIGNS[report.delay_sign]:+d}"]
+    # A sign the cycles never had has no worst delay, and no line
+    for name, delay in (("delay_plus_ps", report.delay_plus), ("delay_minus_ps", report.delay_minus)):
+        if delay is not None:
+            lines.append(f"{name} = {delay * 1e12:.6g}")
+    lines += [f"latch_ps = {report.latch * 1e12:.6g}",
+              f"buffer_ps = {report.buffer * 1e12:.6g}",
+              f"tau_ps = {report.tau * 1e12:.6g}"]
+    if report.power_uw is not None:
+        lines.append(f"power_uw = {report.power_uw:.6g}")
+    for node, (lowest, highest) in report.levels.items():
+        key = figure_name(node)
+        lines += [f"level_min_{key}_v = {lowest:.6g}", f"level_max_{key}_v = {highest:.6g}"]
+    return lines
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gilvar.measure")
+    parser.add_argument("file", help="wrdata output, written after wr_singlescale and wr_vecnames")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--period", type=float, required=True, help="clock period in s")
+    parser.add_argument("--signs", required=True, help="one '+' or '-' a cycle; '+' where OUTP must end high")
+    parser.add_argument("--clock", required=True)
+    parser.add_argument("--outputs", nargs=2, required=True, metavar=("OUTP", "OUTN"))
+    parser.add_argument("--latch", nargs=2, required=True, metavar=("A", "B"))
+    parser.add_argument("--sample", nargs="+", action="extend", default=[], metavar="NODE")
+    parser.add_argument("--supply")
+    parser.add_argument("--clock-source")
+    parser.add_argument("--before", type=float, default=20e-12, help="sample the nodes this long before CLK rises")
+    argv = list(sys.argv[1:] if argv is None else argv)
+    # argparse takes a value such as '-+-' for an option, so it is joined to its flag
+    for position, word in enumerate(argv[:-1]):
+        if word == "--signs":
+            argv[position:position + 2] = [f"--signs={argv[position + 1]}"]
+            break
+    arguments = parser.parse_args(argv)
+
+    try:
+        data = read_wrdata(arguments.file)
+        report = measure(data, vdd=arguments.vdd, period=arguments.period, signs=arguments.signs,
+                         clock=arguments.clock, outputs=arguments.outputs, latch=arguments.latch,
+                         sample=arguments.sample, supply=arguments.supply, clock_source=arguments.clock_source,
+                         before=arguments.before)
+    except MeasureError as error:
+        print(f"measure: FAIL {error}")
+        return 1
+
+    for line in format_report(report):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -58,3 +58,9 @@ signoff can't see rings, centroids or substrate tie distances, so `make` runs th
 | latchup (gilvar/checks/latchup.py) | every N+ area outside NWell lies within 20 um of a substrate tie (the kit's rule LU.b) |
 
 The review of the plan is in doc/design_review.rst, and the changes to the plan in doc/plan_changes.md.
+
+## Studies
+
+| Study | Run by | Note |
+| --- | --- | --- |
+| latch and buffer, part one | `python3 scripts/latch_study.py` (ngspice decks in benches/studies/latch, measured by gilvar/measure.py) | doc/latch_study.md |
