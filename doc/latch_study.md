@@ -66,7 +66,7 @@ The first sizing of each latch is a starting point. The others are the best of a
 
 ## Results
 
-Run 2026-12-25 14:21 UTC, `python3 scripts/latch_study.py --jobs 8`, on the decks of this commit. Times in ps, power in uW. The fast corner's power is the one that the bar judges.
+Run 2026-12-25 14:21 UTC, `python3 scripts/latch_study.py --jobs 8`, on the decks of commit 0d2f931. Times in ps, power in uW. The fast corner's power is the one that the bar judges.
 
 | Sizing | Corner | Delay | Delay, decisions 2 to 20 | Latch | Buffer | Tau | Power |
 | --- | --- | --- | --- | --- | --- | --- | --- |
