@@ -249,3 +249,43 @@ A review of what had landed found four faults (R1 to R4), random draws of the se
      - breaks the flow
      - Each side takes the fewest contacts on the grid whose steps are at most the pitch and whose spaces keep Cnt.b. The constructors of both rings and of RingedHbtPair refuse a pitch that a side can't be split by, and name the least pitch for the ring's sides.
      - tests/test_rings_primitives.py::test_side_stops_keep_pitch_and_contact_space, test_side_stops_none_where_no_row_fits, test_pitch_just_under_the_least_for_the_sides_refused, test_ringed_pair_refuses_a_pitch_its_rings_cannot_keep; the cell isolation_ring_dense (pitch 0.345 um) in every signoff run; draw_iso_08 builds clean in DRC
+
+Change C3
+---------
+
+The review of change C3 (the latch and buffer chosen by a study) left five cases, each now covered by a run of the latch and buffer study (doc/latch_study.md, with scripts/latch_study.py). All runs are schematic, on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - What the study did
+     - Covered by
+   * - C3-1
+     - Slow and cold: the first StrongARM took 712 ps at ss, 1.08 V, -20 C, and the bar was set at 80 C only.
+     - blocks a binding row
+     - Every sizing runs at both slow temperatures. The chosen StrongARM (s5) takes 258 ps at 80 C and 278 ps at -20 C with 70 mV at the latch input, and 311 ps and 346 ps with 28 mV.
+     - ``latch_study.py corners`` (14:52 UTC) and ``signal`` (14:52 and 14:53 UTC)
+   * - C3-2
+     - The buffer was held fixed while it was most of the delay, and its NMOS tail was off in reset.
+     - blocks a binding row
+     - Latch and buffer are sized together. A series NMOS pair gated by both latch nodes holds the buffer's NMOS tail node low in reset, and skewed inverters (buffer C) took 40 ps to 45 ps off at ss. The buffer is still 144 ps to 221 ps of the delay at ss.
+     - ``latch_study.py corners`` (14:52 UTC), buffer delay and reset levels in each run
+   * - C3-3
+     - A buffer that holds its state gives the latch a memory, and a delay bench that sees one history reports the better figure.
+     - blocks a binding row
+     - Every node that loads the latch returns to within 70 mV of its rail before each CLK rise. Decisions of one sign take the same time to 2.5 ps whether the sign repeats or changes. Alternating +-11 mV and eight of one sign then the other are decided right at both slow corners. The ramps show no memory but a metastable band of +-3.5 mV at ss and 80 C (listed miss).
+     - ``latch_study.py corners`` (14:52 UTC) and ``robust`` (14:53 and 14:54 UTC)
+   * - C3-4
+     - Raising the preamplifier's gain lowers the latch's common mode if the loads carry all the current.
+     - breaks the flow
+     - The delay was measured against signal at VDD - 0.17 V, 0.26 V and 0.34 V. Only VDD - 0.17 V reaches the bar with a signal the preamplifier can give (70 mV); at VDD - 0.26 V it takes 140 mV to 168 mV. The preamplifier must give a gain of 14 at a common mode held by current sources that feed the pair.
+     - ``latch_study.py signal`` (14:52 and 14:53 UTC); the preamplifier issue for the current sources' headroom
+   * - C3-5
+     - A candidate could win with a clock the block can't have.
+     - breaks the flow
+     - The chosen latch needs CLK alone. The double-tail latch derived its CLKB inside the block with an inverter counted in delay and power, and no sizing of it decided every cycle.
+     - ``latch_study.py corners`` (14:52 UTC), sizings d1 to d3

@@ -183,6 +183,55 @@ def pair(names, what):
     return names
 
 
+def clock_windows(times, clock_values, level, count, clock):
+    """(rise, fall) of the first count clock windows, each a rise through level and the fall after it."""
+    windows = []
+    rise = None
+    for time, direction in crossings(times, clock_values, level):
+        if direction > 0:
+            rise = time
+        elif rise is not None:
+            windows.append((rise, time))
+            rise = None
+    if len(windows) < count:
+        raise MeasureError(f"{len(windows)} complete clock windows in {clock} for {count} cycles")
+    return windows[:count]
+
+
+def decisions(data, *, vdd, count, clock, outputs):
+    """'+', '-' or None (both outputs on one side of vdd/2) at the end of each of the first count windows."""
+    if not vdd > 0 or not isinstance(count, int) or count < 1:
+        raise MeasureError(f"vdd {vdd} must be positive and count {count!r} a whole number above 0")
+    outp, outn = pair(outputs, "outputs")
+    if "time" not in data:
+        raise MeasureError("no time column")
+    times = data["time"]
+    values = {name: column(data, name) for name in (clock, outp, outn)}
+    found = []
+    for rise, fall in clock_windows(times, values[clock], vdd / 2, count, clock):
+        high = [level_at(times, values[name], fall, name) > vdd / 2 for name in (outp, outn)]
+        found.append({(True, False): "+", (False, True): "-"}.get(tuple(high)))
+    return found
+
+
+def switching_point(inputs, found):
+    """Input at which a ramp's decisions change for good, midway between the last wrong and the first right step.
+
+    inputs holds the ramp's differential input a cycle, found its decisions. The decision of the last
+    step must be the ramp's own sign (+ for a rising ramp), the first step's the other, and every step
+    after the switch must keep the last sign; an undecided step counts as wrong.
+    """
+    if len(inputs) != len(found) or len(inputs) < 2:
+        raise MeasureError(f"{len(inputs)} inputs and {len(found)} decisions; a ramp needs two or more of each")
+    rising = inputs[-1] > inputs[0]
+    final = "+" if rising else "-"
+    if found[-1] != final or found[0] != ("-" if rising else "+"):
+        raise MeasureError(f"the ramp from {inputs[0]:g} to {inputs[-1]:g} does not switch from the other sign to "
+                           f"{final} (first {found[0]}, last {found[-1]})")
+    last_wrong = max(position for position, decision in enumerate(found) if decision != final)
+    return (inputs[last_wrong] + inputs[last_wrong + 1]) / 2
+
+
 def measure(data, *, vdd, period, signs, clock, outputs, latch, sample=(), supply=None, clock_source=None,
             before=20e-12):
     signs = parse_signs(signs)
@@ -206,17 +255,7 @@ def measure(data, *, vdd, period, signs, clock, outputs, latch, sample=(), suppl
     half = vdd / 2
 
     # CLOCK WINDOWS
-    windows = []
-    rise = None
-    for time, direction in crossings(times, values[clock], half):
-        if direction > 0:
-            rise = time
-        elif rise is not None:
-            windows.append((rise, time))
-            rise = None
-    if len(windows) < len(signs):
-        raise MeasureError(f"{len(windows)} complete clock windows in {clock} for {len(signs)} signs")
-    windows = windows[:len(signs)]
+    windows = clock_windows(times, values[clock], half, len(signs), clock)
 
     # CYCLES
     switching = sorted(time for name in (outp, outn) for time, _ in crossings(times, values[name], half))

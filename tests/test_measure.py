@@ -174,7 +174,7 @@ def test_fewer_windows_than_signs_fails(tmp_path):
     columns = comparator("++")
     second = FIRST_RISE + PERIOD
     columns["v(clk)"] = columns["v(clk)"][:5] + [(second - EDGE / 2, 0), (second + EDGE / 2, VDD), (3e-9, VDD)]
-    with pytest.raises(MeasureError, match="1 complete clock windows .* for 2 signs"):
+    with pytest.raises(MeasureError, match="1 complete clock windows .* for 2 cycles"):
         measure(read_wrdata(write_wrdata(tmp_path, columns)), vdd=VDD, period=PERIOD, signs="++", **NAMES)
 
 
@@ -219,3 +219,41 @@ def test_levels_before_the_rise(tmp_path):
     lines = format_report(report)
     assert "level_min_xl_tail_v = 0.7" in lines
     assert "level_max_xl_tail_v = 0.9" in lines
+
+
+# DECISIONS AND RAMPS
+
+def test_decisions_read_each_window_and_undecided_is_none(tmp_path):
+    from gilvar.measure import decisions
+    columns = comparator("+-+")
+    fall = FIRST_RISE + 2 * PERIOD + PERIOD / 2
+    columns["v(outn)"] = columns["v(outn)"] + [(fall - 300e-12, 0), (fall - 280e-12, VDD), (fall + 60e-12, VDD),
+                                               (fall + 80e-12, 0)]
+    data = read_wrdata(write_wrdata(tmp_path, columns))
+    assert decisions(data, vdd=VDD, count=3, clock="v(clk)", outputs=("v(outp)", "v(outn)")) == ["+", "-", None]
+    with pytest.raises(MeasureError, match="complete clock windows"):
+        decisions(data, vdd=VDD, count=5, clock="v(clk)", outputs=("v(outp)", "v(outn)"))
+
+
+@pytest.mark.parametrize("inputs, found, point", [
+    ([-2, -1, 0, 1, 2], ["-", "-", "-", "+", "+"], 0.5),
+    ([-2, -1, 0, 1, 2], ["-", "+", "-", "+", "+"], 0.5),      # a late wrong step counts
+    ([-2, -1, 0, 1, 2], ["-", "+", None, "+", "+"], 0.5),     # so does an undecided one
+    ([2, 1, 0, -1, -2], ["+", "+", "-", "-", "-"], 0.5),
+    ([2, 1, 0, -1, -2], ["+", "+", "+", "+", "-"], -1.5),
+])
+def test_switching_point_in_both_directions(inputs, found, point):
+    from gilvar.measure import switching_point
+    assert switching_point(inputs, found) == point
+
+
+@pytest.mark.parametrize("inputs, found", [
+    ([-2, -1, 0], ["-", "-", "-"]),       # never switches
+    ([-2, -1, 0], ["+", "+", "+"]),       # right from the start
+    ([-2, -1, 0], ["-", "+"]),            # counts differ
+    ([2, 1, 0], ["+", "-", None]),        # ends undecided
+])
+def test_switching_point_refuses_a_ramp_that_does_not_switch(inputs, found):
+    from gilvar.measure import switching_point
+    with pytest.raises(MeasureError):
+        switching_point(inputs, found)

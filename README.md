@@ -63,4 +63,4 @@ The review of the plan is in doc/design_review.rst, and the changes to the plan 
 
 | Study | Run by | Note |
 | --- | --- | --- |
-| latch and buffer, part one | `python3 scripts/latch_study.py` (ngspice decks in benches/studies/latch, measured by gilvar/measure.py) | doc/latch_study.md |
+| latch and buffer | `python3 scripts/latch_study.py corners`, `signal`, `robust` and `offset` (ngspice decks in benches/studies/latch, measured by gilvar/measure.py) | doc/latch_study.md |
