@@ -71,7 +71,7 @@ The first sizing of each latch is a starting point. The others are the best of a
 
 ## Results at 28 mV
 
-Run 2026-12-25 14:52 UTC, `python3 scripts/latch_study.py corners --jobs 8`. Times in ps, power in uW. The fast corner's power is the one that the bar judges.
+Run 2026-12-25 14:52 UTC, `python3 scripts/latch_study.py corners --jobs 8`, on the decks of commit c01b35b. Times in ps, power in uW. The fast corner's power is the one that the bar judges.
 
 | Sizing | Corner | Delay | Delay, decisions 2 to 20 | Latch | Buffer | Tau | Power |
 | --- | --- | --- | --- | --- | --- | --- | --- |
