@@ -56,7 +56,7 @@ Findings
      - Each buffer takes both latch outputs, so a single mirrored route to the buffers crosses the axis, meets its own mirror image there and shorts the two nets.
      - breaks the flow
      - The latch brings each output out on both sides of the axis, and two DiffRoutes run from there, neither crossing it.
-     - Part 4: routes check. Part 6: routes check and LVS on the comparator
+     - LatchPair's A and B tracks run the length of the row above and below it, with A and B units at both ends (ABBA), so each output can be taken from either side of the pair's axis (latch_pair_nmos, 12.6 um wide, in every signoff run on signoff/primitives.toml). The routes check and LVS on the latch and buffer cell and on the comparator are still to come (parts 4 and 6).
    * - DR9
      - A two-row HbtPair drawn AABB over BBAA (the aabb bug) gives both sides a centroid of (1.5, 0.5) pitches, so a check of overall centroids passes it.
      - breaks the flow
@@ -66,7 +66,7 @@ Findings
      - The StrongARM latch did not fit the primitives. Its cross-coupled NMOS sources sit on two nets while LatchPair had one S port, and its matched input pair only fitted MosRow.
      - breaks the flow
      - LatchPair has SA and SB ports. A MosPair (ABBA, common source) carries the latch input pair and is included in the centroid check.
-     - Part 4: LVS and centroid check on the latch
+     - latch_pair_nmos has separate SA and SB ports and mos_pair_latch carries the input pair, both through drc, lvs and pex in every signoff run on signoff/primitives.toml. The centroid check reads their rows and, for the latch pair, the net of every gate (tests/test_mos_pair.py, including a unit with its gate swapped). LVS of the whole latch is still to come (part 4, the latch and buffer cell).
    * - DR11
      - A tie ring with the contacts of one side missing, or with none, still has one closed Activ annulus and one closed Metal1 annulus that reaches its label, so an annulus test alone passes a floating ring.
      - breaks the flow

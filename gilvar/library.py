@@ -1,5 +1,7 @@
 from gilvar.primitives.hbt_pair import HbtPair
 from gilvar.primitives.mos_mirror import MosMirror
+from gilvar.primitives.mos_pair import LatchPair, MosPair
+from gilvar.primitives.mos_row import MosRow, RowDevice
 from gilvar.primitives.resistor_pair import ResistorPair
 from gilvar.primitives.ringed import RingedHbtPair
 from gilvar.primitives.rings import IsolationRing, Ring, TieRing
@@ -18,6 +20,15 @@ PRIMITIVES = [
     MosMirror("mos_mirror_short", w=1.0, l=0.13, ng=1, reference_units=2, output_units=2, dummies=1, pattern="DROORD"),
     MosMirror("mos_mirror_rows", w=2.0, l=1.0, ng=2, reference_units=2, output_units=6, dummies=1,
               pattern="DOOD/DROD/DORD/DOOD"),
+    # the latch of the latch study's choice (StrongARM s5)
+    MosPair("mos_pair_latch", w=2.0, l=0.13, ng=2, units=2, dummies=1, pattern="DABBAD"),
+    LatchPair("latch_pair_nmos", w=1.5, l=0.13, ng=1, units=2, dummies=1, pattern="DABBAD"),
+    LatchPair("latch_pair_pmos", w=0.15, l=0.13, ng=1, units=2, dummies=1, pattern="DABBAD", model="sg13_lv_pmos",
+              sources="bulk"),
+    MosRow("mos_row_tail", row=(RowDevice("tail", 14.0, 0.13, 7, "TAIL", "CLK", "VSS"),
+                                RowDevice("buffer_tail", 1.0, 0.13, 1, "TN", "BIAS", "VSS"),
+                                RowDevice("hold_a", 0.3, 0.13, 1, "TN", "SA", "HOLD"),
+                                RowDevice("hold_b", 0.3, 0.13, 1, "HOLD", "SB", "VSS"))),
     ResistorPair("resistor_pair_load", w=0.5, l=8.1, segments=2, dummies=1, dummy_net="VDD", pattern="ABBA"),
     ResistorPair("resistor_pair_wide", w=1.0, l=4.0, segments=4, dummies=1, dummy_net="VDD", pattern="ABBAABBA"),
     TieRing("tie_ring", inner=(0.0, 0.0, 20.0, 10.0), width=0.6, pitch=0.5, net="VSS"),
@@ -35,6 +46,11 @@ def centroid_statements(primitive):
     """What the centroid check is told about a matched primitive: its sides' nets, its pattern and its unit and row pitches."""
     if isinstance(primitive, (HbtPair, RingedHbtPair)):
         statement = {"kind": "npn", "sides": {"A": "CA", "B": "CB"}, "pattern": primitive.pattern}
+    elif isinstance(primitive, MosPair):
+        statement = {"kind": "mos", "sides": {"A": "DA", "B": "DB"}, "dummy": primitive.bulk, "pattern": primitive.pattern}
+    elif isinstance(primitive, LatchPair):
+        statement = {"kind": "mos", "sides": {"A": "A", "B": "B"}, "gates": {"A": "B", "B": "A"}, "dummy": primitive.bulk,
+                     "pattern": primitive.pattern}
     elif isinstance(primitive, MosMirror):
         statement = {"kind": "mos", "sides": {"R": "IREF", "O": "IOUT"}, "dummy": primitive.supply,
                      "pattern": primitive.pattern}

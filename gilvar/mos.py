@@ -161,7 +161,7 @@ def draw(canvas, devices, model):
     terminals = []
     for device, cell in zip(devices, canvas.placed):
         terminals += draw_unit(canvas, device, cell, origins.index(device.y))
-    height = canvas.placed[0].bbox_per_layer(canvas.layer(tech.ACTIV)).height()
+    height = max(cell.bbox_per_layer(canvas.layer(tech.ACTIV)).height() for cell in canvas.placed)
     activ = canvas.cell.bbox_per_layer(canvas.layer(tech.ACTIV))
     left, right = activ.left, activ.right
 

@@ -36,7 +36,8 @@ def load_case(name):
 def statements_of(case):
     kind = case.get("kind", "npn")
     return [{"name": pair["name"], "sides": pair["sides"], "pattern": pair.get("stated", pair["drawn"]),
-             "kind": kind, "dummy": pair.get("dummy"), "pitch_nm": PITCHES[kind], "row_pitch_nm": ROW_PITCH_NM}
+             "kind": kind, "dummy": pair.get("dummy"), "pitch_nm": PITCHES[kind], "row_pitch_nm": ROW_PITCH_NM,
+             "gates": pair.get("gates")}
             for pair in case["pair"]]
 
 
@@ -224,9 +225,12 @@ def place_row(layout, top, pair, variant, pitch, terminals, omitted_labels):
 def draw_mos(case, path):
     """Kit nmos or pmos units with a poly bar joining the fingers above the Activ, sources on the dummy net.
 
-    Side units take the gate net on their gates and their side net on their drains,
-    dummy units take the dummy net on every terminal. Fault "short" puts a drain on
-    both side tracks, fault "float" leaves every terminal of the unit unconnected.
+    Side units take their gate net (gate_nets per side, else gate_net) on their gates
+    and their side net on their drains, dummy units take the dummy net on every
+    terminal. Fault "short" puts a drain on both side tracks, fault "float" leaves
+    every terminal of the unit unconnected, fault "gate_swap" puts the gate on the
+    unit's own side net and fault "gate_float" leaves the gate unconnected. A unit's
+    gate_also puts its gate on that net's track too, which joins the two nets.
     """
     pcell_library()
     layout = db.Layout()
@@ -242,6 +246,8 @@ def draw_mos(case, path):
         gate_x = fingers[0].center().x
         gate_y = fingers[0].top + 100
         sides, dummy_net = pair["sides"], pair["dummy_net"]
+        gate_nets = pair.get("gate_nets") or {letter: pair["gate_net"] for letter in sides}
+        gate_also = {unit["column"]: unit["gate_also"] for unit in pair.get("unit", []) if "gate_also" in unit}
 
         # gate bar and contact in the unit cell
         unit = layout.create_cell(f"{pair['name']}_unit")
@@ -255,17 +261,20 @@ def draw_mos(case, path):
             if fault == "float":
                 return []
             if letter == "D":
-                gate, drain = dummy_net, [dummy_net]
+                gate, drain = [dummy_net], [dummy_net]
             else:
-                gate, drain = pair["gate_net"], [sides[letter]]
+                gate, drain = [gate_nets[letter]], [sides[letter]]
             if fault == "short":
                 drain = list(sides.values())
-            found = [(gate_x, gate_y, [gate])]
+            if fault == "gate_swap":
+                gate = [sides[letter]]
+            gate += [gate_also[column]] if column in gate_also else []
+            found = [] if fault == "gate_float" else [(gate_x, gate_y, gate)]
             found += [(x, middle, [dummy_net]) for x in columns[0::2]]
             found += [(x, middle, drain) for x in columns[1::2]]
             return found
 
-        labels = list(dict.fromkeys([*sides.values(), pair["gate_net"], dummy_net]))
+        labels = list(dict.fromkeys([*sides.values(), *gate_nets.values(), *gate_also.values(), dummy_net]))
         omitted = case.get("omit_labels", [])
         place_row(layout, top, dict(pair, labels=labels), unit, MOS_PITCH_NM, terminals, omitted)
 
@@ -400,6 +409,49 @@ def test_mos_centroid_matches_hand_calculation(tmp_path):
 @pytest.mark.parametrize("name", ["mos_drain_short", "mos_dummy_floating", "mos_dummy_not_stated"])
 def test_mos_connectivity_fault_fails(name, tmp_path):
     assert_expected(*run_case(name, tmp_path))
+
+
+# MOS GATES
+
+def test_latch_with_crossed_gates_passes(tmp_path):
+    assert_expected(*run_case("latch_abba", tmp_path))
+
+
+def test_latch_gate_swap_names_the_unit_and_both_nets(tmp_path):
+    case, report = run_case("latch_gate_swap", tmp_path)
+    assert_expected(case, report)
+    assert report.statements[0].messages == case["expect"]["messages"]
+
+
+@pytest.mark.parametrize("name", ["latch_gate_floating", "latch_gate_short", "diff_pair_gate_label_missing"])
+def test_gate_fault_fails(name, tmp_path):
+    assert_expected(*run_case(name, tmp_path))
+
+
+@pytest.mark.parametrize("name", ["latch_abba", "latch_gate_swap"])
+def test_latch_stated_without_gates_passes(name, tmp_path):
+    case = load_case(name)
+    _, report = run_case(name, tmp_path, [dict(statement, gates=None) for statement in statements_of(case)])
+    assert report.ok, [result.messages for result in report.statements]
+
+
+LATCH = {"name": "L", "kind": "mos", "sides": {"A": "Q", "B": "QN"}, "pattern": "ABBA", "pitch_nm": MOS_PITCH_NM}
+
+
+@pytest.mark.parametrize("statement", [
+    dict(LATCH, kind="npn", gates={"A": "QN", "B": "Q"}),
+    dict(LATCH, kind="rppd", gates={"A": "QN", "B": "Q"}),
+    dict(LATCH, gates={"A": "QN"}),
+    dict(LATCH, gates={"A": "QN", "B": "Q", "C": "VSS"}),
+    dict(LATCH, gates={}),
+    dict(LATCH, gates="QN"),
+    dict(LATCH, gates={"A": "QN", "B": 5}),
+    dict(LATCH, gates={"A": "QN", "B": ""}),
+], ids=["npn", "rppd", "side_missing", "foreign_side", "empty", "not_a_table", "net_not_a_string", "net_empty"])
+def test_statement_with_bad_gates_is_refused(statement, tmp_path):
+    gds = draw(load_case("latch_abba"), tmp_path / "latch_abba.gds")
+    with pytest.raises(CentroidError, match="gate"):
+        check(gds, [statement])
 
 
 # RPPD UNITS
@@ -581,3 +633,22 @@ def test_command_line_reads_kind_and_dummy(tmp_path, capsys):
     assert capsys.readouterr().out.splitlines()[-1].startswith("centroid: FAIL")
     with pytest.raises(SystemExit):
         main([gds, "--pitch-nm", "4000", "--pair", "M:R=IREF,O=IOUT,D=VSS:DOOROOOOROOD:mos:extra"])
+
+
+def test_command_line_reads_gates(tmp_path, capsys):
+    good = draw(load_case("latch_abba"), tmp_path / "latch_abba.gds")
+    swapped = draw(load_case("latch_gate_swap"), tmp_path / "latch_gate_swap.gds")
+    arguments = ["--kind", "mos", "--pitch-nm", "4000", "--pair", "L:A=Q,B=QN:ABBA"]
+    assert main([good, *arguments, "--gates", "A=QN,B=Q"]) == 0
+    assert capsys.readouterr().out.splitlines()[-1].startswith("centroid: PASS")
+
+    assert main([swapped, *arguments, "--gates", "A=QN,B=Q"]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert "  unit A2 (row 1, column 4) at (13.530, 0.500) um: gate reaches Q, stated QN" in lines
+    assert lines[-1].startswith("centroid: FAIL")
+    assert main([swapped, *arguments]) == 0
+
+    assert main([good, *arguments, "--gates", "A=QN"]) == 1
+    assert main([good, "--pitch-nm", "4000", "--pair", "L:A=Q,B=QN:ABBA", "--gates", "A=QN,B=Q"]) == 1
+    with pytest.raises(SystemExit):
+        main([good, *arguments, "--gates", "A=QN,B"])

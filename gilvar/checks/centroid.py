@@ -26,6 +26,7 @@ class Statement:
     dummy: str = None  # net of the dummy units
     pitch_nm: int = None  # unit to unit in every row
     row_pitch_nm: int = None  # row to row, where the pattern has more than one
+    gates: dict = None  # side letter -> net its gates must reach, mos only
 
 
 @dataclass
@@ -33,6 +34,7 @@ class Unit:
     x_nm: Fraction
     y_nm: Fraction
     probes: list  # (conductor name, DPoint in um) on the terminal that decides the side
+    gate_probes: list = field(default_factory=list)  # (conductor name, DPoint in um) on each gate, mos only
 
 
 @dataclass
@@ -104,7 +106,7 @@ def find_npn_units(layout, top):
 
 
 def find_mos_units(layout, top):
-    """One unit per connected Activ region with gates on it, probed on its source and drain diffusion.
+    """One unit per connected Activ region with gates on it, probed on its source and drain diffusion and its gates.
 
     A gate is GatPoly over Activ, so every finger of a transistor falls in one unit
     and the unit sits at the mean of its gate centres.
@@ -119,13 +121,15 @@ def find_mos_units(layout, top):
     found = []
     for island in active.each():
         own = db.Region(island)
-        boxes = [gate.bbox() for gate in (gates & own).each()]
-        if not boxes:
+        fingers = list((gates & own).each())
+        if not fingers:
             continue
+        boxes = [finger.bbox() for finger in fingers]
         x = sum(Fraction(box.left + box.right, 2) for box in boxes) / len(boxes)
         y = sum(Fraction(box.bottom + box.top, 2) for box in boxes) / len(boxes)
         probes = [("Diffusion", gds.interior_point(piece, dbu)) for piece in (diffusion & own).each()]
-        found.append(Unit(x * dbu_nm, y * dbu_nm, probes))
+        gate_probes = [("GatPoly", gds.interior_point(finger, dbu)) for finger in fingers]
+        found.append(Unit(x * dbu_nm, y * dbu_nm, probes, gate_probes))
     return found
 
 
@@ -258,21 +262,50 @@ def off_row_pitch(rows, row_pitch_nm):
             for number, line in enumerate(lines, 1) if line != lines[0] - (number - 1) * row_pitch_nm]
 
 
+def reading_order(rows):
+    """(name, row, column, unit, letter) of every unit.
+
+    Units are named by letter and count in reading order, as the primitives name
+    their devices.
+    """
+    counts = {}
+    for row_number, row in enumerate(rows, 1):
+        for column, (unit, letter) in enumerate(row, 1):
+            counts[letter] = counts.get(letter, 0) + 1
+            yield f"{letter}{counts[letter]}", row_number, column, unit, letter
+
+
 def off_pitch(rows, pitch_nm):
     """(name, row, column, unit, dx, dy) of every unit off its row's pitch or line.
 
     A row's origin and line are those that most of its units share, the leftmost
-    unit's on a tie. Units are named by letter and count in reading order, as the
-    primitives name their devices.
+    unit's on a tie.
     """
-    counts, found = {}, []
-    for row_number, row in enumerate(rows, 1):
+    origins = []
+    for row in rows:
         spots = [(unit.x_nm - column * pitch_nm, unit.y_nm) for column, (unit, _) in enumerate(row)]
-        (origin_x, line_y), _ = Counter(spots).most_common(1)[0]
-        for column, ((unit, letter), (x, y)) in enumerate(zip(row, spots), 1):
-            counts[letter] = counts.get(letter, 0) + 1
-            if (x, y) != (origin_x, line_y):
-                found.append((f"{letter}{counts[letter]}", row_number, column, unit, x - origin_x, y - line_y))
+        origins.append(Counter(spots).most_common(1)[0][0])
+    found = []
+    for name, row_number, column, unit, _ in reading_order(rows):
+        origin_x, line_y = origins[row_number - 1]
+        x, y = unit.x_nm - (column - 1) * pitch_nm, unit.y_nm
+        if (x, y) != (origin_x, line_y):
+            found.append((name, row_number, column, unit, x - origin_x, y - line_y))
+    return found
+
+
+def off_gate(rows, gates, reached):
+    """(name, row, column, unit, nets, stated) of every side unit whose gates reach more or other than the stated net.
+
+    reached: id of a unit -> the labelled nets its gates reach.
+    """
+    found = []
+    for name, row_number, column, unit, letter in reading_order(rows):
+        if letter == DUMMY:
+            continue
+        nets = reached[id(unit)]
+        if nets != {gates[letter]}:
+            found.append((name, row_number, column, unit, nets, gates[letter]))
     return found
 
 
@@ -289,6 +322,16 @@ def validate(statements):
                                 "is not a whole number of nm above 0")
         if statement.kind not in KINDS:
             raise CentroidError(f"{statement.name}: unknown unit kind {statement.kind}")
+        if statement.gates is not None:
+            if statement.kind != "mos":
+                raise CentroidError(f"{statement.name}: gates stated for {statement.kind} units, "
+                                    "only mos units have gates")
+            if not isinstance(statement.gates, dict) or set(statement.gates) != set(statement.sides):
+                raise CentroidError(f"{statement.name}: gates {statement.gates!r} do not name sides "
+                                    f"{sorted(statement.sides)}")
+            for letter, net in statement.gates.items():
+                if not isinstance(net, str) or not net:
+                    raise CentroidError(f"{statement.name}: gate net {net!r} of side {letter} is not a net name")
         if len(statement.sides) != 2:
             raise CentroidError(f"{statement.name}: needs two sides, has {len(statement.sides)}")
         if DUMMY in statement.sides:
@@ -331,6 +374,7 @@ def check(gds_path, statements, cell=None):
     messages = []
     results = {statement.name: StatementResult(statement.name, True) for statement in statements}
     members = {statement.name: [] for statement in statements}
+    gates_reach = {}  # id of a unit -> labelled nets its gates reach
 
     # Each kind has its own conductors under Metal1, so each kind extracts its own nets.
     for kind in sorted({statement.kind for statement in statements}):
@@ -348,11 +392,13 @@ def check(gds_path, statements, cell=None):
 
         labelled = set().union(*names_on.values()) if names_on else set()
         for statement in kind_statements:
-            roles = [(net, f"side {letter}") for letter, net in statement.sides.items()]
+            roles = {net: f"side {letter}" for letter, net in statement.sides.items()}
             if statement.dummy:
-                roles.append((statement.dummy, "dummy"))
+                roles[statement.dummy] = "dummy"
+            for letter, net in (statement.gates or {}).items():
+                roles.setdefault(net, f"gate {letter}")
             noted = results[statement.name].messages
-            for net, role in roles:
+            for net, role in roles.items():
                 if net not in labelled:
                     noted.append(f"net {net} ({role}) has no label on a metal shape in {top.name}")
                 elif len(pieces[net]) > 1:
@@ -375,6 +421,10 @@ def check(gds_path, statements, cell=None):
             if len(sides) == 1:
                 statement, letter = side_owner[sides.pop()]
                 members[statement.name].append((unit, letter))
+                if statement.gates:
+                    gates_reach[id(unit)] = set()
+                    for conductor, point in unit.gate_probes:
+                        gates_reach[id(unit)] |= names_on.get(nets.net_id(conductor, point), set())
             elif len(sides) > 1:
                 text = f"{kind} unit at {place(unit)}: {rules.terminal} reaches {', '.join(sorted(sides))}"
                 for name in {side_owner[net][0].name for net in sides}:
@@ -424,6 +474,10 @@ def check(gds_path, statements, cell=None):
             result.off_pitch_nm = max(result.off_pitch_nm, float(abs(dy)))
             result.messages.append(f"row {row_number} at y {to_um(line):.3f} um is off the row pitch by dy {float(dy):.1f} nm, "
                                    f"row pitch {statement.row_pitch_nm} nm")
+        gated = off_gate(rows, statement.gates, gates_reach) if statement.gates else []
+        for name, row_number, column, unit, nets, stated in gated:
+            result.messages.append(f"unit {name} (row {row_number}, column {column}) at {place(unit)}: gate reaches "
+                                   f"{', '.join(sorted(nets)) or 'no labelled net'}, stated {stated}")
         stated_rows = statement.pattern.split("/")
         if result.rows != stated_rows:
             result.messages.append(f"rows read {'/'.join(result.rows) or 'nothing'}, stated {statement.pattern}")
@@ -451,6 +505,14 @@ def parse_pair(text):
     return Statement(name, sides, pattern, kind[0] if kind else None, dummy)
 
 
+def parse_gates(text):
+    """A=NET,B=NET: the net each side's gates must reach."""
+    try:
+        return dict(item.split("=") for item in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"gates {text!r} are not A=NET,B=NET") from None
+
+
 def format_result(result):
     state = "ok  " if result.ok else "FAIL"
     centroids = "  ".join(f"{letter} ({x:.4f}, {y:.4f}) um" for letter, (x, y) in result.centroids_um.items())
@@ -469,12 +531,15 @@ def main(argv=None):
     parser.add_argument("--kind", default="npn", choices=sorted(KINDS), help="kind of the pairs that name none")
     parser.add_argument("--pitch-nm", type=int, required=True, help="unit to unit in every row")
     parser.add_argument("--row-pitch-nm", type=int, help="row to row, for patterns of several rows")
+    parser.add_argument("--gates", type=parse_gates, metavar="A=NET,B=NET",
+                        help="the net each side's gates must reach, for every mos pair")
     parser.add_argument("--cell")
     arguments = parser.parse_args(argv)
     for statement in arguments.pair:
         statement.kind = statement.kind or arguments.kind
         statement.pitch_nm = arguments.pitch_nm
         statement.row_pitch_nm = arguments.row_pitch_nm
+        statement.gates = None if arguments.gates is None else dict(arguments.gates)
 
     try:
         report = check(arguments.gds, arguments.pair, arguments.cell)

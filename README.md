@@ -40,6 +40,9 @@ Every package that the product brief names is served here.
 | --- | --- | --- | --- |
 | HbtPair | CA CB BA BB E VSS | units per side (2, 4, 6 or 8), literal pattern (ABBA, ABBA/BAAB), le fixed at 0.9 um, tie always True (an untied pair is drawn only inside RingedHbtPair) | doc/hbt_pair.md |
 | MosMirror | IREF GATE IOUT VSS | unit W, L and fingers, reference and output units, dummies per end, pattern (DOOROOOOROOD) | doc/mos_mirror.md |
+| MosPair | DA DB GA GB S and the bulk (VSS or VDD) | unit W, L and fingers, units per side (2 to 16, even), dummies per end (0 to 4), literal pattern (DABBAD), model | doc/mos_pair.md |
+| LatchPair | A B SA SB and the bulk, or A B and the bulk where the sources sit on it | as MosPair, and sources (separate or bulk) | doc/mos_pair.md |
+| MosRow | the devices' nets and the bulk | a row of named devices, each with its W, L, fingers and drain, gate and source nets; dummies per end the size of their neighbour | doc/mos_pair.md |
 | ResistorPair | TA TB BA BB VSS and the dummy net | segment w and l, segments per side (2, 4, 6 or 8), dummies per end, dummy net, pattern | doc/resistor_pair.md |
 | TieRing, IsolationRing | VSS or VDD | inner box (each side at least 0.7 um for a tie ring, 2.9 um for an isolation ring), width (at least 0.6 um), contact pitch (at least 0.34 um and at least the least pitch that the ring's sides can be split by without breaking Cnt.b), net | doc/rings.md |
 
