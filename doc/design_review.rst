@@ -56,7 +56,7 @@ Findings
      - Each buffer takes both latch outputs, so a single mirrored route to the buffers crosses the axis, meets its own mirror image there and shorts the two nets.
      - breaks the flow
      - The latch brings each output out on both sides of the axis, and two DiffRoutes run from there, neither crossing it.
-     - LatchPair's A and B tracks run the length of the row above and below it, with A and B units at both ends (ABBA), so each output can be taken from either side of the pair's axis (latch_pair_nmos, 12.6 um wide, in every signoff run on signoff/primitives.toml). The routes check and LVS on the latch and buffer cell and on the comparator are still to come (parts 4 and 6).
+     - LatchPair's A and B tracks run the length of the row above and below it, with A and B units at both ends (ABBA), so each output can be taken from either side of the pair's axis (latch_pair_nmos, 12.6 um wide, in every signoff run on signoff/primitives.toml). DiffRoute draws the N half as the mirror of the P half and refuses a P half whose route or shield reaches the axis (tests/test_diff_route.py), and the routes check proves equal halves with shields on every built route cell in `make` (diff_route_straight, diff_route_bent and diff_route_loaded, whose LVS passes with both halves on their loads). The two routes from the latch to the buffers and LVS on the comparator are still to come (parts 4 and 6).
    * - DR9
      - A two-row HbtPair drawn AABB over BBAA (the aabb bug) gives both sides a centroid of (1.5, 0.5) pitches, so a check of overall centroids passes it.
      - breaks the flow

@@ -48,7 +48,7 @@ def views(out):
 
 def check(out, primitives=None):
     """The own layout checks on every built GDS."""
-    from gilvar.checks import centroid, latchup, rings
+    from gilvar.checks import centroid, latchup, rings, routes, wide_metal
     failed = 0
     for primitive in library.PRIMITIVES if primitives is None else primitives:
         gds = Path(out) / "gds" / f"{primitive.name}.gds"
@@ -61,7 +61,8 @@ def check(out, primitives=None):
         layout.technology_name = tech.TECHNOLOGY
         shift = primitive.drawn(layout)[1]
         runs = [("centroid", centroid, centroid.CentroidError, library.centroid_statements(primitive)),
-                ("rings", rings, rings.RingsError, library.ring_statements(primitive, shift))]
+                ("rings", rings, rings.RingsError, library.ring_statements(primitive, shift)),
+                ("routes", routes, routes.RoutesError, library.route_statements(primitive))]
         for title, module, error, statements in runs:
             if not statements:
                 continue
@@ -72,6 +73,16 @@ def check(out, primitives=None):
                 failed += 1
                 continue
             module.print_report(report, f"{title} {primitive.name}")
+            failed += not report.ok
+
+        # WIDE METAL
+        try:
+            report = wide_metal.check(gds, cell=primitive.name)
+        except wide_metal.WideMetalError as problem:
+            print(f"wide_metal {primitive.name}: FAIL {problem}")
+            failed += 1
+        else:
+            wide_metal.print_report(report, f"wide_metal {primitive.name}")
             failed += not report.ok
 
         # LATCHUP

@@ -1,4 +1,6 @@
+from gilvar.primitives.diff_route import DiffRoute
 from gilvar.primitives.hbt_pair import HbtPair
+from gilvar.primitives.loaded_route import LoadedRoute
 from gilvar.primitives.mos_mirror import MosMirror
 from gilvar.primitives.mos_pair import LatchPair, MosPair
 from gilvar.primitives.mos_row import MosRow, RowDevice
@@ -39,6 +41,9 @@ PRIMITIVES = [
     IsolationRing("isolation_ring_small", inner=(0.0, 0.0, 2.9, 2.9), width=0.6, pitch=0.5, net="VDD"),
     IsolationRing("isolation_ring_dense", inner=(0.0, 0.0, 20.0, 10.0), width=0.6, pitch=0.345, net="VDD"),
     RingedHbtPair("hbt_pair_ringed", units=4, pattern="ABBA/BAAB"),
+    DiffRoute("diff_route_straight", points=((2.0, 0.0), (2.0, 20.0))),
+    DiffRoute("diff_route_bent", points=((2.0, 0.0), (2.0, 8.0), (6.0, 8.0), (6.0, 20.0))),
+    LoadedRoute("diff_route_loaded"),
 ]
 
 
@@ -68,3 +73,12 @@ def ring_statements(primitive, shift):
     if isinstance(primitive, (Ring, RingedHbtPair)):
         return primitive.statements(shift)
     return []
+
+
+def route_statements(primitive):
+    """What the routes check is told about a cell's mirrored route: its layer, width, gap and the labels of its nets."""
+    route = primitive.route_primitive() if isinstance(primitive, LoadedRoute) else primitive
+    if not isinstance(route, DiffRoute):
+        return []
+    return [{"name": primitive.name, "layer": route.layer, "width_nm": round(route.width * 1000),
+             "gap_nm": round(route.gap * 1000), "halves": {"P": "P", "N": "N"}, "shield": "VSS"}]

@@ -44,6 +44,7 @@ Every package that the product brief names is served here.
 | LatchPair | A B SA SB and the bulk, or A B and the bulk where the sources sit on it | as MosPair, and sources (separate or bulk) | doc/mos_pair.md |
 | MosRow | the devices' nets and the bulk | a row of named devices, each with its W, L, fingers and drain, gate and source nets; dummies per end the size of their neighbour | doc/mos_pair.md |
 | ResistorPair | TA TB BA BB VSS and the dummy net | segment w and l, segments per side (2, 4, 6 or 8), dummies per end, dummy net, pattern | doc/resistor_pair.md |
+| DiffRoute | P N VSS | the P half's Manhattan points on the grid, the axis, the layer (Metal2 to Metal4), width, shield gap and width, and which end's shield vias meet the VSS strap; the N half is the mirror of the P half | doc/diff_route.md |
 | TieRing, IsolationRing | VSS or VDD | inner box (each side at least 0.7 um for a tie ring, 2.9 um for an isolation ring), width (at least 0.6 um), contact pitch (at least 0.34 um and at least the least pitch that the ring's sides can be split by without breaking Cnt.b), net | doc/rings.md |
 
 Every parameter is checked when the object is made, and a bad one raises a ValueError that names the parameter, its value and the legal range. The cells that are built, checked and signed off are listed in gilvar/library.py.
@@ -52,13 +53,15 @@ A set that a constructor accepts is a promise that its cell is clean in DRC, LVS
 
 ## Own layout checks
 
-signoff can't see rings, centroids or substrate tie distances, so `make` runs these checks of ours on every built GDS (`python3 -m gilvar check`). Each reads the GDS alone and takes the design's statements (a pair's nets and pattern, a ring's net and pitch) from the objects.
+signoff can't see rings, centroids or route lengths, and two of the kit's rules (LU.b and the spaces beside wide lines) are measured in our own code as well, so `make` runs these checks of ours on every built GDS (`python3 -m gilvar check`). Each reads the GDS alone and takes the design's statements (a pair's nets and pattern, a ring's net and pitch) from the objects.
 
 | Check | Proves |
 | --- | --- |
 | centroid (gilvar/checks/centroid.py) | the two sides of each matched primitive share a centroid exactly (the sums of the unit centres agree in database units, with no tolerance), every unit sits on its row's line at the primitive's unit pitch, every row lies at the primitive's row pitch, and each row read from the GDS spells the stated pattern |
 | rings (gilvar/checks/rings.py) | each ring is closed on every continuous layer around its cell, has contacts on every side at no more than its pitch, and reaches the label of its stated net |
 | latchup (gilvar/checks/latchup.py) | every N+ area outside NWell lies within 20 um of a substrate tie (the kit's rule LU.b) |
+| routes (gilvar/checks/routes.py) | the two halves of every mirrored route are paths of the stated width whose centre-line lengths (perimeter / 2 - W, cross-checked by area over width with gdstk) differ by one grid step at most, with shield metal beside every segment at the stated gap, and no half touches the shield net |
+| wide_metal (gilvar/checks/wide_metal.py) | the space beside wide lines: 0.22 um on Metal1 wider than 0.3 um and 0.24 um on Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 wider than 5 um over a run above 50 um |
 
 The review of the plan is in doc/design_review.rst, and the changes to the plan in doc/plan_changes.md.
 
