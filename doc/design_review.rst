@@ -163,7 +163,7 @@ The reviewer's decks, scripts and logs were run outside the repository (schemati
 Repairs
 -------
 
-A review of what had landed found four faults (R1 to R4), random draws of the sets that MosMirror's constructor accepts found five more (R5 to R9), and the same draws of the rings, ResistorPair and HbtPair found six (R10 to R15). Each is shown by a case, and none needed a new circuit.
+A review of what had landed found four faults (R1 to R4), random draws of the sets that MosMirror's constructor accepts found five more (R5 to R9), the same draws of the rings, ResistorPair and HbtPair found six (R10 to R15), and draws of DiffRoute found two (R16 and R17). Each is shown by a case, and none needed a new circuit.
 
 .. list-table::
    :header-rows: 1
@@ -249,6 +249,16 @@ A review of what had landed found four faults (R1 to R4), random draws of the se
      - breaks the flow
      - Each side takes the fewest contacts on the grid whose steps are at most the pitch and whose spaces keep Cnt.b. The constructors of both rings and of RingedHbtPair refuse a pitch that a side can't be split by, and name the least pitch for the ring's sides.
      - tests/test_rings_primitives.py::test_side_stops_keep_pitch_and_contact_space, test_side_stops_none_where_no_row_fits, test_pitch_just_under_the_least_for_the_sides_refused, test_ringed_pair_refuses_a_pitch_its_rings_cannot_keep; the cell isolation_ring_dense (pitch 0.345 um) in every signoff run; draw_iso_08 builds clean in DRC
+   * - R16
+     - A random draw of 20 DiffRoute sets (seed 20261229) gave one with a 1.185 um first segment, shorter than the shield band's reach. The band round the first bend wrapped past the flush start, and its cut left Metal4 slivers (M4.a and V4.c1 in draw_route_05).
+     - breaks the flow
+     - The constructor refuses first and last segments shorter than half the width, the gap, the shield and a shield via, where the path bends.
+     - tests/test_diff_route.py (a first segment 5 nm short is refused, one at the limit accepted), tests/test_cases.py::test_drawn_case[redraw_route_05]
+   * - R17
+     - The next draw (seed 20261230) gave a 0.21 um gap beside a 0.55 um shield (draw_route_14). The kit wants 0.24 um beside a line wider than 0.39 um (M2.e), and the constructor had judged the route's width alone. The wide-metal script failed the cell too.
+     - breaks the flow
+     - The constructor asks for 0.24 um where the route or its shield is wider than 0.39 um, at the gap and between the two halves' shields.
+     - tests/test_diff_route.py (a 0.4 um shield with a 0.21 um gap refused, a 0.38 um one accepted), tests/test_cases.py::test_drawn_case[redraw_route_14]. A third draw (seed 20261231) built 20 of 20 clean in the own checks, DRC and PEX (2026-12-25 15:19 UTC)
 
 Change C3
 ---------

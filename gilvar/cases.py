@@ -3,12 +3,15 @@ import tomllib
 from pathlib import Path
 
 from gilvar.primitives.hbt_pair import HbtPair
+from gilvar.primitives.diff_route import DiffRoute
 from gilvar.primitives.mos_mirror import MosMirror
+from gilvar.primitives.mos_pair import LatchPair, MosPair
 from gilvar.primitives.resistor_pair import ResistorPair
 from gilvar.primitives.ringed import RingedHbtPair
 from gilvar.primitives.rings import IsolationRing, TieRing
 
-CLASSES = {kind.__name__: kind for kind in (HbtPair, MosMirror, ResistorPair, RingedHbtPair, IsolationRing, TieRing)}
+CLASSES = {kind.__name__: kind for kind in (HbtPair, MosMirror, MosPair, LatchPair, DiffRoute, ResistorPair, RingedHbtPair,
+                                             IsolationRing, TieRing)}
 EXPECTED = ("clean", "refused")
 
 
@@ -37,9 +40,10 @@ def read(path):
 def make(record):
     """The primitive of a case; the constructor's ValueError passes through."""
     parameters = dict(record["parameters"])
-    for key in ("inner",):
-        if key in parameters:
-            parameters[key] = tuple(parameters[key])
+    if "inner" in parameters:
+        parameters["inner"] = tuple(parameters["inner"])
+    if "points" in parameters:
+        parameters["points"] = tuple(tuple(point) for point in parameters["points"])
     return CLASSES[record["primitive"]](**parameters)
 
 

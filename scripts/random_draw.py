@@ -103,12 +103,64 @@ def hbt_pair(rng, index):
         return dict(name=f"draw_hbt_{index:02d}", units=units, pattern=pattern, le=0.9)
 
 
-DRAWERS = {"MosMirror": mos_mirror, "TieRing": ring("TieRing", "VSS"), "IsolationRing": ring("IsolationRing", "VDD"),
+def mos_pair(kind):
+    def draw(rng, index):
+        while True:
+            units = rng.choice(range(2, 17, 2))
+            rows = rng.choice([row for row in (1, 2, 4) if 2 * units % row == 0])
+            dummies = rng.randint(0, 4)
+            pattern = symmetric_pattern(rng, {"A": units, "B": units}, rows, 2 * units // rows, dummies)
+            if pattern is None:
+                continue
+            ng = rng.randint(1, 8)
+            finger = rng.choice([rng.randint(15, 30), rng.randint(15, 500)]) / 100
+            parameters = dict(name=f"draw_{kind[:3].lower()}{kind[-4:].lower()}_{index:02d}", w=round(finger * ng, 2),
+                              l=round(rng.randint(26, 400) * 0.005, 3), ng=ng, units=units, dummies=dummies,
+                              pattern=pattern, model=rng.choice(["sg13_lv_nmos", "sg13_lv_pmos"]))
+            if kind == "LatchPair":
+                parameters["sources"] = rng.choice(["separate", "bulk"])
+            try:
+                cases.CLASSES[kind](**parameters)
+            except ValueError:
+                continue
+            return parameters
+    return draw
+
+
+def diff_route(rng, index):
+    while True:
+        x, y = grid(rng, 1.2, 8), 0.0
+        points = [(x, y)]
+        vertical = rng.random() < 0.5
+        for _ in range(rng.randint(1, 5)):
+            if vertical:
+                y = round(y + rng.choice([-1, 1]) * grid(rng, 1, 12), 3)
+            else:
+                x = round(max(1.2, x + rng.choice([-1, 1]) * grid(rng, 1, 8)), 3)
+            points.append((x, y))
+            vertical = not vertical
+        parameters = dict(name=f"draw_route_{index:02d}", points=[list(point) for point in points],
+                          layer=rng.choice(["Metal2", "Metal3", "Metal4"]), width=rng.randint(20, 80) / 100,
+                          gap=grid(rng, 0.21, 1.0), shield_width=rng.randint(30, 80) / 100,
+                          strap=rng.choice(["start", "end"]))
+        try:
+            cases.make({"primitive": "DiffRoute", "parameters": parameters})
+        except ValueError:
+            continue
+        return parameters
+
+
+DRAWERS = {"MosMirror": mos_mirror, "MosPair": mos_pair("MosPair"), "LatchPair": mos_pair("LatchPair"),
+           "DiffRoute": diff_route, "TieRing": ring("TieRing", "VSS"), "IsolationRing": ring("IsolationRing", "VDD"),
            "ResistorPair": resistor_pair, "HbtPair": hbt_pair}
 
 
 def toml_value(value):
-    return f'"{value}"' if isinstance(value, str) else repr(value).lower() if isinstance(value, bool) else repr(value)
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return repr(value).lower() if isinstance(value, bool) else repr(value)
 
 
 def main(kind, seed, count, out):

@@ -18,13 +18,16 @@ BENT = ((2.0, 0.0), (2.0, 8.0), (6.0, 8.0), (6.0, 20.0))
     (dict(points=((2.0, 0.0),)), "points"),
     (dict(points=((2.0, 0.0), (2.0, 5.0), (2.0, 10.0))), "points"),  # no bend at an inner point
     (dict(points=((2.0, 0.0), (2.0, 5.0), (3.0, 5.0), (3.0, 0.0))), "points"),   # a U too narrow for its shields
-    (dict(points=((2.0, 0.0), (2.0, 5.0), (4.005, 5.0), (4.005, 0.0))), "points"),
+    (dict(points=((2.0, 0.0), (2.0, 5.0), (4.035, 5.0), (4.035, 0.0))), "points"),
+    (dict(points=((2.0, 0.0), (2.0, 1.195), (6.0, 1.195), (6.0, 20.0))), "points"),   # first segment too short
     (dict(width=0.19), "width"),
     (dict(width=0.405), "width"),
     (dict(gap=0.205), "gap"),
-    (dict(width=0.38, gap=0.235, points=((3.0, 0.0), (3.0, 10.0))), None),
+    (dict(width=0.38, gap=0.235, shield_width=0.38, points=((3.0, 0.0), (3.0, 10.0))), None),
     (dict(width=0.5, gap=0.235, points=((3.0, 0.0), (3.0, 10.0))), "gap"),         # wide line, 0.24 um beside it
     (dict(shield_width=0.29), "shield_width"),
+    (dict(width=0.24, gap=0.21, shield_width=0.4), "gap"),                          # wide shield, 0.24 um beside it
+    (dict(width=0.24, gap=0.21, shield_width=0.38), None),
     (dict(layer="Metal5"), "layer"),
     (dict(axis=0.002), "axis"),
     (dict(strap="middle"), "strap"),
@@ -37,8 +40,12 @@ def test_route_parameters_past_the_limits_refused(change, parameter):
         DiffRoute("route", **change)
 
 
+def test_end_segment_just_long_enough_accepted():
+    assert DiffRoute("route", points=((2.0, 0.0), (2.0, 1.2), (6.0, 1.2), (6.0, 20.0))).ports
+
+
 def test_u_turn_just_wide_enough_for_both_shields_accepted():
-    assert DiffRoute("route", points=((2.0, 0.0), (2.0, 5.0), (4.01, 5.0), (4.01, 0.0))).ports
+    assert DiffRoute("route", points=((2.0, 0.0), (2.0, 5.0), (4.04, 5.0), (4.04, 0.0))).ports
 
 
 def test_path_region_is_flush_at_its_ends_and_square_at_its_bends():

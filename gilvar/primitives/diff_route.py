@@ -77,8 +77,12 @@ class DiffRoute(Primitive):
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or nm(value) < least or nm(value) % step or abs(value * 1000 - nm(value)) > 1e-6:
                 refuse(name, value, f"at least {least / 1000:g} um in steps of {step} nm")
-        if nm(self.width) > WIDE[0] and nm(self.gap) < WIDE[1]:
-            refuse("gap", self.gap, f"at least {WIDE[1] / 1000:g} um beside a route wider than {WIDE[0] / 1000:g} um")
+        wide = max(nm(self.width), nm(self.shield_width)) > WIDE[0]
+        if wide and nm(self.gap) < WIDE[1]:
+            refuse("gap", self.gap, f"at least {WIDE[1] / 1000:g} um where the route or its shield is wider than "
+                   f"{WIDE[0] / 1000:g} um")
+        if wide:
+            least_space = WIDE[1]
         if self.strap not in ("start", "end"):
             refuse("strap", self.strap, "'start' or 'end'")
         if not isinstance(self.axis, (int, float)) or abs(self.axis * 1000 - nm(self.axis)) > 1e-6 or nm(self.axis) % GRID_NM:
@@ -99,6 +103,11 @@ class DiffRoute(Primitive):
                 refuse("points", points, "a bend at every inner point, not a straight or a turn back")
         axis = nm(self.axis)
         reach = nm(self.width) // 2 + nm(self.gap) + nm(self.shield_width)
+        # The shield band around a bend must not wrap past a flush end, where it is cut.
+        for (x1, y1), (x2, y2) in ((grid[0], grid[1]), (grid[-1], grid[-2])):
+            if len(grid) > 2 and abs(x2 - x1) + abs(y2 - y1) < reach + VIA + 2 * VIA_ENCLOSURE:
+                refuse("points", points, f"first and last segments at least {(reach + VIA + 2 * VIA_ENCLOSURE) / 1000:g} um "
+                       "long (half the width, the gap, the shield and a shield via), where the path bends")
         if any(x <= axis for x, _ in grid) or min(x for x, _ in grid) - reach < axis + least_space / 2:
             refuse("points", points, f"a P half right of the axis at x = {self.axis:g} um, with its shield at least "
                    f"{least_space / 2000:g} um from the axis so that it never meets the N half's")

@@ -24,6 +24,18 @@ In diff_route_loaded the route starts 1.5 um above the resistor pair and ends 1.
 
 Lengths are from the routes check in `make test` (2026-12-25, 15:16 UTC), and they equal the hand sums of the drawn segments (20, 8 + 4 + 12 and 8 + 1.2 + 8 um). Capacitances are the sums of the extracted capacitors on each half's net in the netlists that `signoff run --only drc,lvs,pex` wrote for the three cells with "rc" (2026-12-25, between 15:00 and 15:08 UTC, on the drawing of this commit). All three cells pass drc and pex, diff_route_loaded passes lvs (18 devices: 12 MOS fingers and 6 rppd segments), and signoff's LVS refuses the two bare routes, which hold no device. They are tool rows in the pending list, and the routes check stands in for them.
 
+## Random draws
+
+scripts/random_draw.py drew 20 accepted DiffRoute sets a seed (up to six segments, Metal2 to Metal4, widths of 0.2 um to 0.8 um, gaps and shields at random), built them and ran the own checks, DRC and PEX on them (2026-12-25, 15:16 to 15:19 UTC).
+
+| Seed | Clean | Failed, now refused |
+| --- | --- | --- |
+| 20261229 | 19 | draw_route_05: a first segment of 1.185 um, shorter than the shield band's reach, let the band round the bend wrap past the flush start, and its cut left Metal4 slivers (M4.a, V4.c1) |
+| 20261230 | 19 | draw_route_14: a 0.21 um gap beside a 0.55 um shield, which the kit wants 0.24 um from a line wider than 0.39 um (M2.e); the wide-metal script failed it too |
+| 20261231 | 20 | |
+
+Both sets are kept in tests/cases/draw and are now refused by the constructor, naming points and gap.
+
 ## Routes check
 
 The routes check (gilvar/checks/routes.py) reads each half from the GDS as the shape of the route layer under its label, requires it to be a path of the stated width with two flush ends, and measures its centre-line length twice: as half its perimeter less its width, and, with gdstk, as its area over its width. The two readings must agree within one grid step, the two halves' lengths must differ by one grid step at most, shield metal of the shield net must lie beside every side at the stated gap (within one database unit), and no half may reach the shield net or the other half. It runs in `make` on every cell with a DiffRoute, and its tests cover a 5 nm difference (passes), a 10 nm jog (fails), either half longer, a missing shield stretch, a short and missing or garbled files.

@@ -23,6 +23,8 @@ The centroid check reads the rows of both pairs from the GDS. For LatchPair it i
 
 The input pair is 0.52 um2 a side (W L), at the size that change C2's settling figure asks. Sizes are from `make` and areas from the signoff run named below.
 
+A random draw of 20 accepted MosPair sets and 20 LatchPair sets (seed 20261229, units 2 to 16 a side, one to four rows, 0 to 4 dummies, NMOS and PMOS, fingers of 0.15 um to 5 um) built clean in the own checks, DRC and LVS, all 40 (scripts/random_draw.py, then `signoff run --only drc,lvs`, 2026-12-25 15:17 UTC).
+
 ## Regeneration time constant
 
 benches/latch_pair_nmos.sp feeds the pair's joined sources with 300 uA and each output with 150 uA from an ideal source, loads each output with 6 fF, and releases the outputs 1 mV apart. The time constant is the time from 2 mV to 16 mV of output difference divided by ln 8. The current and the load are those of the StrongARM's sensing nodes in the latch study (s5 at typical, about 150 uA through each cross-coupled side and about 10 fF on each node while both fall together, read from the cross-coupled device's and the tail's drain currents and the nodes' slope in a scratch copy of the study's deck, 2026-12-25, between 14:58 and 15:04 UTC, not kept).
