@@ -35,6 +35,10 @@ def build(out, names=None, primitives=None):
         (out / "cells" / f"{primitive.name}.spice").write_text(primitive.spice())
         (out / "lef" / f"{primitive.name}.lef").write_text(lef.write(cell, primitive.ports))
         print(f"built {primitive.name}: {cell.bbox().width() / 1000:g} x {cell.bbox().height() / 1000:g} um")
+    for block in library.BLOCKS if primitives is None else []:
+        if not names or block.name in names:
+            (out / "cells" / f"{block.name}.spice").write_text(block.spice())
+            print(f"wrote the netlist of {block.name}")
     return failed
 
 

@@ -1,3 +1,4 @@
+from gilvar.blocks.latch_buffer import BUFFER_NMOS, BUFFER_PMOS, RESET, TAIL, LatchBuffer
 from gilvar.primitives.diff_route import DiffRoute
 from gilvar.primitives.hbt_pair import HbtPair
 from gilvar.primitives.loaded_route import LoadedRoute
@@ -27,6 +28,7 @@ PRIMITIVES = [
     LatchPair("latch_pair_nmos", w=1.5, l=0.13, ng=1, units=2, dummies=1, pattern="DABBAD"),
     LatchPair("latch_pair_pmos", w=0.15, l=0.13, ng=1, units=2, dummies=1, pattern="DABBAD", model="sg13_lv_pmos",
               sources="bulk"),
+    TAIL, RESET, BUFFER_NMOS, BUFFER_PMOS,
     MosRow("mos_row_tail", row=(RowDevice("tail", 14.0, 0.13, 7, "TAIL", "CLK", "VSS"),
                                 RowDevice("buffer_tail", 1.0, 0.13, 1, "TN", "BIAS", "VSS"),
                                 RowDevice("hold_a", 0.3, 0.13, 1, "TN", "SA", "HOLD"),
@@ -45,6 +47,9 @@ PRIMITIVES = [
     DiffRoute("diff_route_bent", points=((2.0, 0.0), (2.0, 8.0), (6.0, 8.0), (6.0, 20.0))),
     LoadedRoute("diff_route_loaded"),
 ]
+
+# Blocks whose netlists are written; their layouts are not drawn yet.
+BLOCKS = [LatchBuffer("latch_buffer")]
 
 
 def centroid_statements(primitive):
