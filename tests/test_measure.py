@@ -257,3 +257,15 @@ def test_switching_point_refuses_a_ramp_that_does_not_switch(inputs, found):
     from gilvar.measure import switching_point
     with pytest.raises(MeasureError):
         switching_point(inputs, found)
+
+
+def test_clock_into_20ff_simulated_by_ngspice_gives_17_4_uw(tmp_path):
+    import os
+    deck = (ROOT / "tests" / "cases" / "clock_into_20ff.sp").read_text()
+    (tmp_path / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                            env=os.environ | {"OMP_NUM_THREADS": "1"})
+    assert result.returncode == 0, result.stdout[-2000:]
+    report = measure(read_wrdata(tmp_path / "waves.txt"), vdd=1.32, period=2e-9, signs="+" * 20, clock="v(clk)",
+                     outputs=("v(outp)", "v(outn)"), latch=("v(sa)", "v(sb)"), supply="i(vdd)", clock_source="i(vclk)")
+    assert report.power_uw == pytest.approx(20e-15 * 1.32 * 1.32 * 500e6 * 1e6, rel=0.02)

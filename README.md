@@ -65,6 +65,12 @@ signoff can't see rings, centroids or route lengths, and two of the kit's rules 
 
 The review of the plan is in doc/design_review.rst, and the changes to the plan in doc/plan_changes.md.
 
+## Blocks
+
+| Block | Ports | State | Note |
+| --- | --- | --- | --- |
+| latch_buffer | INP INN CLK OUTP OUTN VDD VSS | netlist from the primitives and its delay and power bench (signoff/latch_buffer.toml, measured on the schematic); the layout is not drawn yet | doc/latch_buffer.md |
+
 ## Studies
 
 | Study | Run by | Note |
