@@ -3,7 +3,7 @@ from dataclasses import dataclass, replace
 import klayout.db as db
 
 from gilvar import routing, tech
-from gilvar.engine import Device, pcell_library
+from gilvar.engine import Device, Primitive, pcell_library
 from gilvar.placement import place
 from gilvar.routing import ABOVE, BELOW, Terminal
 from gilvar.units import GRID_NM, snap
@@ -182,3 +182,29 @@ def draw(canvas, devices, model):
                    right + TIE_OVERHANG + WELL_MARGIN, origins[0] + height + GATE_BAR[1] + WELL_MARGIN)
 
     return routing.route(canvas, terminals, left, rows)
+
+
+class MosUnits(Primitive):
+    """Shared views of the MOS primitives drawn from a pattern on the MOS engine."""
+
+    @property
+    def bulk(self):
+        return SUPPLY[self.model]
+
+    @property
+    def unit_pitch(self):
+        return unit_pitch(self.model, self.w, self.l, self.ng)
+
+    @property
+    def row_pitch(self):
+        rows = sorted({device.y for device in self.devices()}, reverse=True)
+        return rows[0] - rows[1] if len(rows) > 1 else None
+
+    def devices(self):
+        return units(self.pattern, self.nets(), self.model, self.w, self.l, self.ng)
+
+    def route(self, canvas):
+        tracks = draw(canvas, self.devices(), self.model)
+        for port in self.ports:
+            start, y, _ = tracks[port][0]
+            canvas.label(tech.METAL3, port, start + 100, y)

@@ -38,3 +38,13 @@ def problems(pattern, counts, letters=SIDES + "D"):
             spelled = ", ".join(f"{side} at ({float(x):g}, {float(y):g})" for side, (x, y) in centres.items())
             found.append(f"its sides do not share a centroid ({spelled} in unit pitches)")
     return found
+
+
+def dummy_problem(pattern, dummies):
+    """Why a pattern does not hold exactly dummies D at each end of every row, or None."""
+    ends = "D" * dummies
+    lines = rows(str(pattern))
+    if sum(line.count("D") for line in lines) != 2 * dummies * len(lines) \
+            or not all(line.startswith(ends) and line.endswith(ends) for line in lines):
+        return f"every row must hold exactly {dummies} dummies (D) at each end"
+    return None

@@ -1,13 +1,13 @@
 from dataclasses import dataclass
 
-from gilvar import mos, tech
+from gilvar import mos
 from gilvar import pattern as patterns
-from gilvar.engine import Primitive, refuse
-from gilvar.mos import UnitNets
+from gilvar.engine import refuse
+from gilvar.mos import MosUnits, UnitNets
 
 
 @dataclass(frozen=True)
-class MosMirror(Primitive):
+class MosMirror(MosUnits):
     w: float = 2.0                 # unit width over all its fingers, um
     l: float = 1.0
     ng: int = 2
@@ -19,7 +19,7 @@ class MosMirror(Primitive):
 
     @property
     def supply(self):
-        return mos.SUPPLY[self.model]
+        return self.bulk
 
     @property
     def ports(self):
@@ -38,24 +38,10 @@ class MosMirror(Primitive):
         if problem:
             refuse("w, l, ng", (self.w, self.l, self.ng), f"a unit the kit's PCell draws ({problem})")
         found = patterns.problems(self.pattern, {"R": self.reference_units, "O": self.output_units}, letters="ROD")
-        ends = "D" * self.dummies
-        rows = patterns.rows(str(self.pattern))
-        if sum(row.count("D") for row in rows) != 2 * self.dummies * len(rows) \
-                or not all(row.startswith(ends) and row.endswith(ends) for row in rows):
-            found.append(f"every row must hold exactly {self.dummies} dummies (D) at each end")
+        found += [problem for problem in [patterns.dummy_problem(self.pattern, self.dummies)] if problem]
         if found:
             refuse("pattern", self.pattern, f"{self.reference_units} R and {self.output_units} O units, one row per slash, "
                    f"with {self.dummies} D at each end of every row, R and O sharing a centroid ({'; '.join(found)})")
-
-    @property
-    def unit_pitch(self):
-        return mos.unit_pitch(self.model, self.w, self.l, self.ng)
-
-    @property
-    def row_pitch(self):
-        """Row to row, nm; None for one row."""
-        rows = sorted({device.y for device in self.devices()}, reverse=True)
-        return rows[0] - rows[1] if len(rows) > 1 else None
 
     @property
     def ratio(self):
@@ -66,11 +52,3 @@ class MosMirror(Primitive):
         return {"R": UnitNets("IREF", "GATE", supply, supply), "O": UnitNets("IOUT", "GATE", supply, supply),
                 "D": UnitNets(supply, supply, supply, supply)}
 
-    def devices(self):
-        return mos.units(self.pattern, self.nets(), self.model, self.w, self.l, self.ng)
-
-    def route(self, canvas):
-        tracks = mos.draw(canvas, self.devices(), self.model)
-        for port in self.ports:
-            start, y, _ = tracks[port][0]
-            canvas.label(tech.METAL3, port, start + 100, y)

@@ -1,9 +1,9 @@
 from dataclasses import dataclass
 
-from gilvar import mos, tech
+from gilvar import mos
 from gilvar import pattern as patterns
-from gilvar.engine import Primitive, refuse
-from gilvar.mos import UnitNets
+from gilvar.engine import refuse
+from gilvar.mos import MosUnits, UnitNets
 
 PAIR_UNITS = range(2, 17, 2)
 
@@ -20,40 +20,10 @@ def pair_problems(primitive, letters="ABD"):
     if problem:
         refuse("w, l, ng", (primitive.w, primitive.l, primitive.ng), f"a unit the kit's PCell draws ({problem})")
     found = patterns.problems(primitive.pattern, {"A": primitive.units, "B": primitive.units}, letters=letters)
-    ends = "D" * primitive.dummies
-    rows = patterns.rows(str(primitive.pattern))
-    if sum(row.count("D") for row in rows) != 2 * primitive.dummies * len(rows) \
-            or not all(row.startswith(ends) and row.endswith(ends) for row in rows):
-        found.append(f"every row must hold exactly {primitive.dummies} dummies (D) at each end")
+    found += [problem for problem in [patterns.dummy_problem(primitive.pattern, primitive.dummies)] if problem]
     if found:
         refuse("pattern", primitive.pattern, f"{primitive.units} A and {primitive.units} B units, one row per slash, "
                f"with {primitive.dummies} D at each end of every row, A and B sharing a centroid ({'; '.join(found)})")
-
-
-class MosUnits(Primitive):
-    """Shared views of the MOS primitives drawn from a pattern on the MOS engine."""
-
-    @property
-    def bulk(self):
-        return mos.SUPPLY[self.model]
-
-    @property
-    def unit_pitch(self):
-        return mos.unit_pitch(self.model, self.w, self.l, self.ng)
-
-    @property
-    def row_pitch(self):
-        rows = sorted({device.y for device in self.devices()}, reverse=True)
-        return rows[0] - rows[1] if len(rows) > 1 else None
-
-    def devices(self):
-        return mos.units(self.pattern, self.nets(), self.model, self.w, self.l, self.ng)
-
-    def route(self, canvas):
-        tracks = mos.draw(canvas, self.devices(), self.model)
-        for port in self.ports:
-            start, y, _ = tracks[port][0]
-            canvas.label(tech.METAL3, port, start + 100, y)
 
 
 @dataclass(frozen=True)
