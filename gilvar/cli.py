@@ -36,9 +36,22 @@ def build(out, names=None, primitives=None):
         (out / "lef" / f"{primitive.name}.lef").write_text(lef.write(cell, primitive.ports))
         print(f"built {primitive.name}: {cell.bbox().width() / 1000:g} x {cell.bbox().height() / 1000:g} um")
     for block in library.BLOCKS if primitives is None else []:
-        if not names or block.name in names:
-            (out / "cells" / f"{block.name}.spice").write_text(block.spice())
-            print(f"wrote the netlist of {block.name}")
+        if names and block.name not in names:
+            continue
+        layout = db.Layout()
+        layout.dbu = 0.001
+        layout.technology_name = tech.TECHNOLOGY
+        try:
+            cell = block.draw(layout)
+        except (RuntimeError, ValueError) as problem:
+            print(f"build {block.name}: FAIL {problem}")
+            failed.append(block.name)
+            continue
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        layout.write(str(out / "gds" / f"{block.name}.gds"), options)
+        (out / "cells" / f"{block.name}.spice").write_text(block.spice())
+        print(f"built {block.name}: {cell.bbox().width() / 1000:g} x {cell.bbox().height() / 1000:g} um")
     return failed
 
 
@@ -54,7 +67,7 @@ def check(out, primitives=None):
     """The own layout checks on every built GDS."""
     from gilvar.checks import centroid, latchup, rings, routes, wide_metal
     failed = 0
-    for primitive in library.PRIMITIVES if primitives is None else primitives:
+    for primitive in library.PRIMITIVES + library.BLOCKS if primitives is None else primitives:
         gds = Path(out) / "gds" / f"{primitive.name}.gds"
         if not gds.exists():
             print(f"own checks {primitive.name}: FAIL no {gds}")

@@ -154,34 +154,50 @@ def units(pattern, nets, model, w, l, ng):
     return devices
 
 
-def draw(canvas, devices, model):
-    """Every placed unit's gate bar and landings, a tie strip under each row, the PMOS well, and the tracks."""
-    supply = SUPPLY[model]
+def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left", first=()):
+    """Every placed unit's gate bar and landings, a tie strip under each row, the PMOS wells, and the tracks.
+
+    models gives each row's model where rows differ (row 0 at the top); extra holds more terminals to route,
+    such as the ends of a route that join a net's track. cells are the devices' placed PCells (the canvas's
+    first ones by default), and straps the end beyond which straps join a net's tracks.
+    """
     origins = sorted({device.y for device in devices}, reverse=True)
-    terminals = []
-    for device, cell in zip(devices, canvas.placed):
-        terminals += draw_unit(canvas, device, cell, origins.index(device.y))
-    height = max(cell.bbox_per_layer(canvas.layer(tech.ACTIV)).height() for cell in canvas.placed)
-    activ = canvas.cell.bbox_per_layer(canvas.layer(tech.ACTIV))
-    left, right = activ.left, activ.right
+    models = models or {row: model for row in range(len(origins))}
+    cells = canvas.placed[:len(devices)] if cells is None else cells
+    terminals, heights = [], {}
+    for device, cell in zip(devices, cells):
+        row = origins.index(device.y)
+        terminals += draw_unit(canvas, device, cell, row)
+        heights[row] = max(heights.get(row, 0), cell.bbox_per_layer(canvas.layer(tech.ACTIV)).height())
+    left = min(device.x for device in devices)
+    right = max(device.x + cell.bbox_per_layer(canvas.layer(tech.ACTIV)).right for device, cell in zip(devices, cells))
 
     # TIES
     # A tie strip under every row keeps each diffusion within the LU.b distance of a tie. Its stubs run beyond
     # both ends of the row, where no unit's stub runs.
-    pcell, tie_height = TIES[model]
     rows = []
     for row, origin in enumerate(origins):
+        pcell, tie_height = TIES[models[row]]
         tie = routing.tie_strip(canvas, left - TIE_OVERHANG, right + TIE_OVERHANG, origin + LANDING[0] - TIE_GAP,
-                                tie_height, supply, pcell, row)
+                                tie_height, SUPPLY[models[row]], pcell, row)
         terminals += [replace(tie, x=left - TIE_STUB_INSET), replace(tie, x=right + TIE_STUB_INSET)]
-        rows.append((origin + gate_top(height), origin + tie_bottom(model)))
+        rows.append((origin + gate_top(heights[row]), origin + tie_bottom(models[row])))
 
-    # WELL
-    if model == "sg13_lv_pmos":
-        canvas.box(tech.NWELL, left - TIE_OVERHANG - WELL_MARGIN, origins[-1] + tie_bottom(model) - WELL_MARGIN,
-                   right + TIE_OVERHANG + WELL_MARGIN, origins[0] + height + GATE_BAR[1] + WELL_MARGIN)
+    # WELLS
+    # One NWell over each run of PMOS rows
+    run = []
+    for row in range(len(origins) + 1):
+        if row < len(origins) and models[row] == "sg13_lv_pmos":
+            run.append(row)
+            continue
+        if run:
+            top, bottom = origins[run[0]], origins[run[-1]]
+            canvas.box(tech.NWELL, left - TIE_OVERHANG - WELL_MARGIN, bottom + tie_bottom("sg13_lv_pmos") - WELL_MARGIN,
+                       right + TIE_OVERHANG + WELL_MARGIN, top + heights[run[0]] + GATE_BAR[1] + WELL_MARGIN)
+            run = []
 
-    return routing.route(canvas, terminals, left, rows)
+    return routing.route(canvas, terminals + list(extra), left, rows, right=right if straps == "right" else None,
+                         first=first)
 
 
 class MosUnits(Primitive):

@@ -26,6 +26,7 @@ class Terminal:
     side: str                 # ABOVE or BELOW
     width: int = STUB_WIDTH   # stub width
     row: int = 0
+    landing: bool = True      # a cut down to a Metal1 landing at (x, y)
 
 
 def cut_count(width):
@@ -44,12 +45,14 @@ def track_span(count):
     return TRACK_CLEARANCE + (count - 1) * TRACK_PITCH + TRACK_WIDTH // 2 if count else 0
 
 
-def route(canvas, terminals, left, rows, level=2):
+def route(canvas, terminals, left, rows, level=2, right=None, first=()):
     """Stubs from each terminal to a track of its net above or below its row.
 
     rows holds (top, bottom) of each row's devices, nm. Level 2 runs Metal2 stubs to Metal3 tracks, level 1
     runs Metal1 stubs straight off the landings to Metal2 tracks. A net with more than one track is joined
-    by a strap one layer up beyond the left end. Returns {net: [(x_left, y_centre, x_right) of each track]}.
+    by a strap one layer up beyond the left end, or beyond right where it is given; the nets in first get the
+    straps nearest the row.
+    Returns {net: [(x_left, y_centre, x_right) of each track]}.
     """
     stub_layer, track_layer, strap_layer, landing_cut, track_cut, strap_cut = LEVELS[level]
     order = {}
@@ -70,7 +73,11 @@ def route(canvas, terminals, left, rows, level=2):
     for row, side, net in centre:
         if net not in joined and sum(key[2] == net for key in centre) > 1:
             joined.append(net)
-    strap = {net: left - STRAP_CLEARANCE - index * STRAP_PITCH for index, net in enumerate(joined)}
+    joined.sort(key=lambda net: first.index(net) if net in first else len(first))
+    if right is None:
+        strap = {net: left - STRAP_CLEARANCE - index * STRAP_PITCH for index, net in enumerate(joined)}
+    else:
+        strap = {net: right + STRAP_CLEARANCE + index * STRAP_PITCH for index, net in enumerate(joined)}
 
     # STUBS
     for terminal in terminals:
@@ -79,7 +86,7 @@ def route(canvas, terminals, left, rows, level=2):
         low, high = sorted((terminal.y, track))
         half = terminal.width // 2
         canvas.box(stub_layer, terminal.x - half, low - reach, terminal.x + half, high + reach)
-        if landing_cut:
+        if landing_cut and terminal.landing:
             canvas.via(landing_cut, tech.VIA1_SIZE, terminal.x, terminal.y)
         via_row(canvas, track_cut, cut_count(terminal.width), terminal.x, track)
 
@@ -92,6 +99,7 @@ def route(canvas, terminals, left, rows, level=2):
         start, end = min(low for low, _ in ends) - 400, max(high for _, high in ends) + 400
         if net in strap:
             start = min(start, strap[net] - STRAP_WIDTH // 2)
+            end = max(end, strap[net] + STRAP_WIDTH // 2)
         canvas.box(track_layer, start, y - width, end, y + width)
         tracks.setdefault(net, []).append((start, y, end))
 

@@ -1,7 +1,10 @@
 """The clocked latch and its two output buffers, as instances of the primitives."""
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
-from gilvar.engine import GENERATOR
+from gilvar import mos, routing, tech
+from gilvar.engine import GENERATOR, Primitive
+from gilvar.primitives.diff_route import VIA, VIA_ENCLOSURE, DiffRoute
+from gilvar.routing import ABOVE, BELOW, Terminal
 from gilvar.primitives.mos_pair import LatchPair, MosPair
 from gilvar.primitives.mos_row import MosRow, RowDevice
 
@@ -35,6 +38,15 @@ BUFFER_PMOS = MosRow("buffer_pmos_row", model="sg13_lv_pmos", row=(
     RowDevice("second_p", 2.0, L, 1, "OUT", "MID", "VDD")))
 
 
+def route_nets(side):
+    """A buffer's nets as drawn: the latch nodes it takes reach it only through a route, under their own names."""
+    nets = buffer_nets(side)
+    return nets | {"INPLUS": f"{nets['INPLUS']}_{side}", "INMINUS": f"{nets['INMINUS']}_{side}",
+                   "RA": f"{nets['RA']}_{side}", "RB": f"{nets['RB']}_{side}", "OUT": f"OUT_{side}",
+                   "BIAS": f"BIAS_{side}", "AMP": f"AMP_{side}", "TN": f"TN_{side}", "TP": f"TP_{side}",
+                   "HOLD": f"HOLD_{side}", "MID": f"MID_{side}"}
+
+
 def buffer_nets(side):
     """Block nets of one buffer: OUTP's takes SB on its non-inverting input, OUTN's takes SA."""
     plus, minus = ("SB", "SA") if side == "P" else ("SA", "SB")
@@ -44,9 +56,7 @@ def buffer_nets(side):
 
 
 @dataclass(frozen=True)
-class LatchBuffer:
-    name: str = "latch_buffer"
-
+class LatchBuffer(Primitive):
     ports = ("INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS")
 
     def instances(self):
@@ -76,3 +86,168 @@ class LatchBuffer:
             lines.append(f"X{name} {' '.join(nets[port] for port in primitive.ports)} {primitive.name}")
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
+
+    # LAYOUT
+
+    def rows(self):
+        """(model, devices at y = 0) of each row, top first; the buffers' rows as (model, left devices, right devices)."""
+        nets = {name: mapping for name, _, mapping in self.instances()}
+        rows = []
+        for name, primitive in (("tail", TAIL), ("input", INPUT_PAIR), ("reset", RESET), ("cross_p", CROSS_PMOS),
+                                ("cross_n", CROSS_NMOS)):
+            devices = remap(primitive.devices(), nets[name])
+            left, right = span(devices)
+            shift = -((left + right) // 2) // 5 * 5
+            rows.append((primitive.model, [replace(device, x=device.x + shift) for device in devices], []))
+        for primitive in (BUFFER_NMOS, BUFFER_PMOS):
+            right_side = remap(primitive.devices(), route_nets("P"), dx=BUFFER_START, suffix="_p")
+            left_side = mirrored(remap(primitive.devices(), route_nets("N"), dx=BUFFER_START, suffix="_n"))
+            rows.append((primitive.model, left_side[::-1], right_side))
+        return rows
+
+    def layout_plan(self):
+        """Row origins, the three groups' devices as placed (latch, OUTN's buffer, OUTP's buffer) and the route x, nm."""
+        rows = self.rows()
+        origins, y = [], 0
+        for index, (model, *sides) in enumerate(rows):
+            devices = sides[0] + sides[1]
+            if index:
+                previous_model, *previous_sides = rows[index - 1]
+                previous = previous_sides[0] + previous_sides[1]
+                below = {net for device in previous for net in (device.nets[0], device.nets[2])} | {mos.SUPPLY[previous_model]}
+                above = {device.nets[1] for device in devices}
+                height = max(mos.unit_shape(model, *sizes(device))[1] for device in devices)
+                gap = ROUTE_GAP if index == 5 else mos.ROW_GAP
+                y -= (-mos.tie_bottom(previous_model) + routing.track_span(len(below)) + gap + mos.gate_top(height)
+                      + routing.track_span(len(above)))
+            origins.append(y)
+        latch = [replace(device, y=origin) for (_, devices, _), origin in zip(rows[:5], origins) for device in devices]
+        left = [replace(device, y=origin) for (_, devices, _), origin in zip(rows[5:], origins[5:]) for device in devices]
+        right = [replace(device, y=origin) for (_, _, devices), origin in zip(rows[5:], origins[5:]) for device in devices]
+
+        # ROUTE X
+        # Each half lands in a gap between the cross-coupled NMOS units, or beyond them, and between the buffers.
+        cross = sorted(rows[4][1], key=lambda device: device.x)
+        gaps = [(first.x + mos.unit_width(first.subcircuit, *sizes(first)) + second.x) // 2
+                for first, second in zip(cross, cross[1:])]
+        gaps.append(span(cross)[1] + mos.UNIT_GAP)
+        right_gaps = [gap // 5 * 5 for gap in gaps if gap > 0]
+        first = min(gap for gap in right_gaps if gap >= 1200)
+        second = min(gap for gap in right_gaps if gap >= first + 2100)
+        return rows, origins, (latch, left, right), (first, second)
+
+    def devices(self):
+        return [device for group in self.layout_plan()[2] for device in group]
+
+    def route(self, canvas):
+        rows, origins, (latch, left, right), (first, second) = self.layout_plan()
+        models = {index: model for index, (model, _, _) in enumerate(rows)}
+
+        # ROUTE ENDS
+        latch_bottom = origins[4] + mos.tie_bottom(models[4])
+        below = {net for device in rows[4][1] for net in (device.nets[0], device.nets[2])} | {"VSS"}
+        start = latch_bottom - routing.track_span(len(below)) - CLEARANCE
+        height = max(mos.unit_shape(models[5], *sizes(device))[1] for device in rows[5][2])
+        above = {device.nets[1] for device in rows[5][2]}
+        end = origins[5] + mos.gate_top(height) + routing.track_span(len(above)) + CLEARANCE
+        inset = VIA // 2 + VIA_ENCLOSURE
+        halves = [(first, "SA", "SA_P"), (-first, "SB", "SB_N"), (second, "SB", "SB_P"), (-second, "SA", "SA_N")]
+        starts = [Terminal(net, x, start - inset, BELOW, row=4, landing=False) for x, net, _ in halves]
+        ends = {side: [Terminal(net, x, end + inset, ABOVE, row=0, landing=False) for x, _, net in halves
+                       if (x > 0) == (side == "right")] for side in ("left", "right")}
+
+        # GROUPS
+        # The latch and each buffer are routed apart, so that their straps sit beside them: the latch's left
+        # of it, each buffer's on its outer side.
+        cells = iter(canvas.placed)
+        take = lambda devices: [next(cells) for _ in devices]
+        buffer_models = {0: models[5], 1: models[6]}
+        tracks = {"latch": mos.draw(canvas, latch, "sg13_lv_nmos", models=models, extra=starts, cells=take(latch)),
+                  "left": mos.draw(canvas, left, "sg13_lv_nmos", models=buffer_models, extra=ends["left"],
+                                   cells=take(left), first=("VSS",)),
+                  "right": mos.draw(canvas, right, "sg13_lv_nmos", models=buffer_models, extra=ends["right"],
+                                    cells=take(right), straps="right", first=("VSS",))}
+        for x, _, _ in halves:
+            for y in (start - inset, end + inset):
+                canvas.via(tech.VIA3, VIA, x, y)
+                canvas.box(tech.METAL3, x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
+                canvas.via(tech.VIA2, VIA, x, y)
+
+        # ROUTES
+        # Each shield strap reaches the latch's VSS strap beside the lowest VSS track.
+        vss_x = strap_x(tracks["latch"]["VSS"], "left")
+        vss_y = min(y for _, y, _ in tracks["latch"]["VSS"])
+        for x in (first, second):
+            route = DiffRoute(f"{self.name}_{x}", points=((x / 1000, start / 1000), (x / 1000, end / 1000)),
+                              layer="Metal4", strap="start")
+            strap = route.route(canvas, labels=False)
+            canvas.box(tech.METAL5, vss_x - PAD // 2, strap[1], strap[0] + PAD // 2, strap[3])
+        canvas.box(tech.METAL5, vss_x - PAD // 2, strap[1], vss_x + PAD // 2, vss_y + PAD // 2)
+        canvas.via(tech.VIA4, VIA, vss_x, vss_y)
+
+        # Each buffer's VSS strap, next to its rows, rises on Metal5 to the shields' strap.
+        for side in ("left", "right"):
+            x = strap_x(tracks[side]["VSS"], side)
+            y_buffer = max(y for _, y, _ in tracks[side]["VSS"])
+            canvas.via(tech.VIA4, VIA, x, y_buffer)
+            canvas.box(tech.METAL5, x - PAD // 2, y_buffer - PAD // 2, x + PAD // 2, strap[3])
+            canvas.box(tech.METAL5, min(x, vss_x, -strap[2]) - PAD // 2, strap[1], max(x, strap[2]) + PAD // 2, strap[3])
+
+        # SUPPLY OF THE BUFFERS
+        # VDD runs on Metal5 from the latch's strap over the latch to each buffer's outer strap. VSS needs no
+        # wire: every group's ties sit on the one substrate.
+        x_latch = strap_x(tracks["latch"]["VDD"], "left")
+        y = max(y for _, y, _ in tracks["latch"]["VDD"])
+        canvas.via(tech.VIA4, VIA, x_latch, y)
+        for side in ("left", "right"):
+            x = strap_x(tracks[side]["VDD"], side)
+            y_buffer = max(y for _, y, _ in tracks[side]["VDD"])
+            canvas.box(tech.METAL5, min(x, x_latch) - PAD // 2, y - PAD // 2, max(x, x_latch) + PAD // 2, y + PAD // 2)
+            canvas.box(tech.METAL5, x - PAD // 2, y_buffer - PAD // 2, x + PAD // 2, y + PAD // 2)
+            canvas.via(tech.VIA4, VIA, x, y_buffer)
+
+        # PORTS
+        for port, group, net in (("INP", "latch", "INP"), ("INN", "latch", "INN"), ("CLK", "latch", "CLK"),
+                                 ("OUTP", "right", "OUT_P"), ("OUTN", "left", "OUT_N"), ("VDD", "latch", "VDD"),
+                                 ("VSS", "latch", "VSS")):
+            x_left, y, _ = tracks[group][net][0]
+            canvas.label(tech.METAL3, port, x_left + 100, y)
+
+
+# LAYOUT
+
+ROUTE_GAP = 6000            # between the latch's lowest track and the buffers' highest, for the two routes
+BUFFER_START = 6000         # OUTP's buffer starts this far right of the axis, OUTN's is its mirror
+CLEARANCE = 700             # route ends beyond the tracks they join
+PAD = 400                   # Metal3 landing of a route end, over the Metal3 minimum area
+
+
+def remap(devices, nets, dx=0, y=0, suffix=""):
+    """Devices of a primitive moved by dx to row y, their nets renamed to the block's."""
+    return [replace(device, name=f"{device.name}{suffix}", nets=tuple(nets.get(net, net) for net in device.nets),
+                    x=device.x + dx, y=y) for device in devices]
+
+
+def span(devices):
+    left = min(device.x for device in devices)
+    right = max(device.x + mos.unit_width(device.subcircuit, *sizes(device)) for device in devices)
+    return left, right
+
+
+def sizes(device):
+    values = dict(device.sizes)
+    return float(values["w"][:-1]), float(values["l"][:-1]), int(values["ng"])
+
+
+def strap_x(tracks, side):
+    """x of the strap that joins a net's tracks, on the given side, nm."""
+    if len(tracks) < 2:
+        raise RuntimeError(f"a strap joins two tracks or more, not {len(tracks)}")
+    if side == "left":
+        return min(left for left, _, _ in tracks) + routing.STRAP_WIDTH // 2
+    return max(right for _, _, right in tracks) - routing.STRAP_WIDTH // 2
+
+
+def mirrored(devices):
+    """The devices' mirror image about x = 0, each PCell kept as it is."""
+    return [replace(device, x=-(device.x + mos.unit_width(device.subcircuit, *sizes(device)))) for device in devices]

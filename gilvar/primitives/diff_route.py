@@ -160,7 +160,7 @@ class DiffRoute(Primitive):
     def devices(self):
         return []
 
-    def route(self, canvas):
+    def route(self, canvas, labels=True):
         pair, cut, above, _, _ = LAYERS[self.layer]
         route, shield, vias = self.regions()
         for region, layer in ((route, pair), (shield, pair)):
@@ -179,9 +179,9 @@ class DiffRoute(Primitive):
         canvas.box(above, *strap)
 
         # PINS
-        for port, points in (("P", self.points_nm()), ("N", self.mirrored())):
+        for port, points in (("P", self.points_nm()), ("N", self.mirrored())) if labels else ():
             x, y = inward(points[0], points[1], GRID_NM)
             canvas.label(pair, port, x, y)
-        x, y = vias[0]
-        canvas.label(above, "VSS", x, y)
+        if labels:
+            canvas.label(above, "VSS", *vias[0])
         return strap
