@@ -75,7 +75,7 @@ def centroid_statements(primitive):
 
 def ring_statements(primitive, shift):
     """What the rings check is told about a cell's rings, in its drawn um; shift is how far drawing moved it."""
-    if isinstance(primitive, (Ring, RingedHbtPair)):
+    if isinstance(primitive, (Ring, RingedHbtPair, LatchBuffer)):
         return primitive.statements(shift)
     return []
 

@@ -154,12 +154,13 @@ def units(pattern, nets, model, w, l, ng):
     return devices
 
 
-def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left", first=()):
+def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left", first=(), local=(), merge=False):
     """Every placed unit's gate bar and landings, a tie strip under each row, the PMOS wells, and the tracks.
 
     models gives each row's model where rows differ (row 0 at the top); extra holds more terminals to route,
     such as the ends of a route that join a net's track. cells are the devices' placed PCells (the canvas's
-    first ones by default), and straps the end beyond which straps join a net's tracks.
+    first ones by default), and straps the end beyond which straps join a net's tracks; local and merge
+    are routing.route's.
     """
     origins = sorted({device.y for device in devices}, reverse=True)
     models = models or {row: model for row in range(len(origins))}
@@ -197,7 +198,7 @@ def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left
             run = []
 
     return routing.route(canvas, terminals + list(extra), left, rows, right=right if straps == "right" else None,
-                         first=first)
+                         first=first, local=local, merge=merge)
 
 
 class MosUnits(Primitive):

@@ -11,6 +11,7 @@ STRAP_WIDTH = 400
 STRAP_PITCH = 800
 STRAP_CLEARANCE = 1000    # from the row's end to the first strap centre
 ABOVE, BELOW = "above", "below"
+STUB_SPACE = tech.METAL2_MIN_SPACE   # between stubs of different nets
 VIA_PITCH = 410           # via and via space, side by side
 LEVELS = {                # stub, track, strap and the cuts between them
     1: (tech.METAL1, tech.METAL2, tech.METAL3, None, tech.VIA1, tech.VIA2),
@@ -45,14 +46,20 @@ def track_span(count):
     return TRACK_CLEARANCE + (count - 1) * TRACK_PITCH + TRACK_WIDTH // 2 if count else 0
 
 
-def route(canvas, terminals, left, rows, level=2, right=None, first=()):
+class Tracks(dict):
+    """{net: [(x_left, y_centre, x_right) of each track]}, with the x of each net's strap in straps."""
+    straps = {}
+
+
+def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=(), merge=False):
     """Stubs from each terminal to a track of its net above or below its row.
 
     rows holds (top, bottom) of each row's devices, nm. Level 2 runs Metal2 stubs to Metal3 tracks, level 1
     runs Metal1 stubs straight off the landings to Metal2 tracks. A net with more than one track is joined
     by a strap one layer up beyond the left end, or beyond right where it is given; the nets in first get the
-    straps nearest the row.
-    Returns {net: [(x_left, y_centre, x_right) of each track]}.
+    straps nearest the row. The nets in local get their strap among their own terminals instead. With merge,
+    one net that a row's gates and the row above's sources and drains share runs on one track between them,
+    the farthest of the upper row's (merged_net).
     """
     stub_layer, track_layer, strap_layer, landing_cut, track_cut, strap_cut = LEVELS[level]
     order = {}
@@ -62,6 +69,23 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=()):
         nets = order.setdefault((terminal.row, terminal.side), [])
         if terminal.net not in nets:
             nets.append(terminal.net)
+    if local:
+        # signal tracks nearest the row, so that their stubs are the short ones
+        order = {place: sorted(nets, key=lambda net: net not in local) for place, nets in order.items()}
+    alias = {}
+    if merge:
+        for row, side in list(order):
+            if side != ABOVE or (row - 1, BELOW) not in order:
+                continue
+            net = merged_net(order[row - 1, BELOW], order[row, ABOVE])
+            shared = [net] if net else []
+            below = order[row - 1, BELOW]
+            order[row - 1, BELOW] = [net for net in below if net not in shared] + [net for net in below if net in shared]
+            order[row, ABOVE] = [net for net in order[row, ABOVE] if net not in shared]
+            alias.update({(row, ABOVE, net): (row - 1, BELOW, net) for net in shared})
+            if not order[row, ABOVE]:
+                del order[row, ABOVE]
+    key = lambda terminal: alias.get((terminal.row, terminal.side, terminal.net), (terminal.row, terminal.side, terminal.net))
     centre = {}
     for (row, side), nets in order.items():
         top, bottom = rows[row]
@@ -74,28 +98,54 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=()):
         if net not in joined and sum(key[2] == net for key in centre) > 1:
             joined.append(net)
     joined.sort(key=lambda net: first.index(net) if net in first else len(first))
+    ends = [net for net in joined if net not in local]
     if right is None:
-        strap = {net: left - STRAP_CLEARANCE - index * STRAP_PITCH for index, net in enumerate(joined)}
+        strap = {net: left - STRAP_CLEARANCE - index * STRAP_PITCH for index, net in enumerate(ends)}
     else:
-        strap = {net: right + STRAP_CLEARANCE + index * STRAP_PITCH for index, net in enumerate(joined)}
+        strap = {net: right + STRAP_CLEARANCE + index * STRAP_PITCH for index, net in enumerate(ends)}
+    placed = []
+    for net in joined:
+        if net in local:
+            strap[net] = local_strap(net, terminals, [y for (_, _, name), y in centre.items() if name == net], placed)
 
     # STUBS
+    stubs, cuts = [], {}
     for terminal in terminals:
-        track = centre[terminal.row, terminal.side, terminal.net]
+        track = centre[key(terminal)]
         reach = tech.VIA1_SIZE // 2 + 60
         low, high = sorted((terminal.y, track))
         half = terminal.width // 2
-        canvas.box(stub_layer, terminal.x - half, low - reach, terminal.x + half, high + reach)
+        stub = (terminal.x - half, low - reach, terminal.x + half, high + reach)
+        for net, (left_x, bottom, right_x, top) in stubs:
+            near = stub[0] < right_x + STUB_SPACE and left_x < stub[2] + STUB_SPACE \
+                and stub[1] < top + STUB_SPACE and bottom < stub[3] + STUB_SPACE
+            if near and net != terminal.net:
+                raise RuntimeError(f"{canvas.cell.name}: the stubs of {net} and {terminal.net} meet near "
+                                   f"({terminal.x}, {terminal.y}) nm")
+            # Stubs of one net closer than the space are filled between, so that no notch is left.
+            if near and max(stub[1], bottom) < min(stub[3], top):
+                canvas.box(stub_layer, min(stub[0], left_x), max(stub[1], bottom), max(stub[2], right_x), min(stub[3], top))
+        stubs.append((terminal.net, stub))
+        canvas.box(stub_layer, *stub)
         if landing_cut and terminal.landing:
             canvas.via(landing_cut, tech.VIA1_SIZE, terminal.x, terminal.y)
-        via_row(canvas, track_cut, cut_count(terminal.width), terminal.x, track)
+        # A via row too close to one already on the track is left out: its stub is filled to that one's.
+        count = cut_count(terminal.width)
+        spread = (count - 1) * VIA_PITCH // 2 + tech.VIA1_SIZE // 2
+        row = (terminal.x - spread, terminal.x + spread)
+        drawn = cuts.setdefault(key(terminal), [])
+        if all(row[0] >= right_x + VIA_PITCH - tech.VIA1_SIZE or left_x >= row[1] + VIA_PITCH - tech.VIA1_SIZE
+               for left_x, right_x in drawn):
+            via_row(canvas, track_cut, count, terminal.x, track)
+            drawn.append(row)
 
     # TRACKS
-    tracks = {}
+    tracks = Tracks()
+    tracks.straps = strap
     width = TRACK_WIDTH // 2
     for (row, side, net), y in centre.items():
         ends = [(terminal.x - terminal.width // 2, terminal.x + terminal.width // 2) for terminal in terminals
-                if (terminal.row, terminal.side, terminal.net) == (row, side, net)]
+                if key(terminal) == (row, side, net)]
         start, end = min(low for low, _ in ends) - 400, max(high for _, high in ends) + 400
         if net in strap:
             start = min(start, strap[net] - STRAP_WIDTH // 2)
@@ -110,6 +160,27 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=()):
         for y in ys:
             canvas.via(strap_cut, tech.VIA1_SIZE, x, y)
     return tracks
+
+
+def merged_net(below, above):
+    """The one net that the tracks below a row and above the next row share, or None. Only one: the gate stubs
+    of a second shared net would cross the source and drain stubs of the first."""
+    return min(set(below) & set(above), default=None)
+
+
+def local_strap(net, terminals, ys, placed):
+    """x of a strap among the net's terminals, nearest their median that keeps a strap pitch from the straps
+    placed before it where their spans overlap; the new strap joins placed."""
+    xs = sorted(terminal.x for terminal in terminals if terminal.net == net)
+    middle = xs[len(xs) // 2] // 5 * 5
+    low, high = min(ys) - TRACK_WIDTH, max(ys) + TRACK_WIDTH
+    for step in range(200):
+        x = middle + (step + 1) // 2 * STRAP_PITCH // 2 * (1 if step % 2 else -1)
+        if all(abs(x - other) >= STRAP_PITCH or high < other_low or low > other_high
+               for other, other_low, other_high in placed):
+            placed.append((x, low, high))
+            return x
+    raise RuntimeError(f"no room for the strap of {net}")
 
 
 def tie_strip(canvas, left, right, top, height, net="VSS", pcell="ptap1", row=0):

@@ -1,12 +1,15 @@
 """The clocked latch and its two output buffers, as instances of the primitives."""
 from dataclasses import dataclass, replace
 
+import klayout.db as db
+
 from gilvar import mos, routing, tech
-from gilvar.engine import GENERATOR, Primitive
+from gilvar.engine import GENERATOR, Canvas, Primitive
 from gilvar.primitives.diff_route import VIA, VIA_ENCLOSURE, DiffRoute
 from gilvar.routing import ABOVE, BELOW, Terminal
 from gilvar.primitives.mos_pair import LatchPair, MosPair
 from gilvar.primitives.mos_row import MosRow, RowDevice
+from gilvar.primitives.rings import TIE_IMPLANT_MARGIN, draw_ring, grow, least_pitch, ring_statement
 
 L = 0.13
 
@@ -110,12 +113,14 @@ class LatchBuffer(Primitive):
         rows = self.rows()
         origins, y = [], 0
         for index, (model, *sides) in enumerate(rows):
-            devices = sides[0] + sides[1]
+            devices = sides[1] or sides[0]           # one buffer's, the other's is its mirror image
             if index:
                 previous_model, *previous_sides = rows[index - 1]
-                previous = previous_sides[0] + previous_sides[1]
+                previous = previous_sides[1] or previous_sides[0]
                 below = {net for device in previous for net in (device.nets[0], device.nets[2])} | {mos.SUPPLY[previous_model]}
                 above = {device.nets[1] for device in devices}
+                if index != 5:
+                    above -= {routing.merged_net(below, above)}
                 height = max(mos.unit_shape(model, *sizes(device))[1] for device in devices)
                 gap = ROUTE_GAP if index == 5 else mos.ROW_GAP
                 y -= (-mos.tie_bottom(previous_model) + routing.track_span(len(below)) + gap + mos.gate_top(height)
@@ -140,6 +145,43 @@ class LatchBuffer(Primitive):
         return [device for group in self.layout_plan()[2] for device in group]
 
     def route(self, canvas):
+        vss = self.route_core(canvas)
+        box = canvas.cell.bbox()
+        inner = self.ring_inner((box.left, box.bottom, box.right, box.top))
+        draw_ring(canvas, "tie", inner, RING_WIDTH, ring_pitch(inner), "VSS")
+
+        # One VSS track runs out on Metal3 to the ring's left side.
+        x_left, y, _ = vss
+        x = inner[0] - RING_WIDTH // 2
+        canvas.box(tech.METAL3, x - PAD // 2, y - routing.TRACK_WIDTH // 2, x_left + PAD // 2, y + routing.TRACK_WIDTH // 2)
+        canvas.via(tech.VIA2, VIA, x, y)
+        canvas.box(tech.METAL2, x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
+        canvas.via(tech.VIA1, VIA, x, y)
+
+    @staticmethod
+    def ring_inner(core):
+        return grow(core, RING_GAP)
+
+    def core_box(self):
+        """The block's box without its ring, nm, where route draws it."""
+        layout = db.Layout()
+        layout.dbu = 0.001
+        canvas = Canvas(layout, self.name)
+        for device in self.devices():
+            canvas.place(device)
+        self.route_core(canvas)
+        box = canvas.cell.bbox()
+        return (box.left, box.bottom, box.right, box.top)
+
+    def statements(self, shift=(0, 0)):
+        """Rings check statement: the tie ring guards the whole block."""
+        core = self.core_box()
+        inner = self.ring_inner(core)
+        return [ring_statement(f"{self.name}_tie", "tie", "VSS", ring_pitch(inner) / 1000, core,
+                               grow(inner, RING_WIDTH + TIE_IMPLANT_MARGIN), shift)]
+
+    def route_core(self, canvas):
+        """Rows, routes and supplies; returns the latch's top VSS track, which the ring's tap joins."""
         rows, origins, (latch, left, right), (first, second) = self.layout_plan()
         models = {index: model for index, (model, _, _) in enumerate(rows)}
 
@@ -162,11 +204,13 @@ class LatchBuffer(Primitive):
         cells = iter(canvas.placed)
         take = lambda devices: [next(cells) for _ in devices]
         buffer_models = {0: models[5], 1: models[6]}
-        tracks = {"latch": mos.draw(canvas, latch, "sg13_lv_nmos", models=models, extra=starts, cells=take(latch)),
+        signals = lambda devices: {net for device in devices for net in device.nets} - {"VDD", "VSS"}
+        tracks = {"latch": mos.draw(canvas, latch, "sg13_lv_nmos", models=models, extra=starts, cells=take(latch),
+                                    local=signals(latch), merge=True),
                   "left": mos.draw(canvas, left, "sg13_lv_nmos", models=buffer_models, extra=ends["left"],
-                                   cells=take(left), first=("VSS",)),
+                                   cells=take(left), first=("VSS",), local=signals(left), merge=True),
                   "right": mos.draw(canvas, right, "sg13_lv_nmos", models=buffer_models, extra=ends["right"],
-                                    cells=take(right), straps="right", first=("VSS",))}
+                                    cells=take(right), straps="right", first=("VSS",), local=signals(right), merge=True)}
         for x, _, _ in halves:
             for y in (start - inset, end + inset):
                 canvas.via(tech.VIA3, VIA, x, y)
@@ -175,7 +219,7 @@ class LatchBuffer(Primitive):
 
         # ROUTES
         # Each shield strap reaches the latch's VSS strap beside the lowest VSS track.
-        vss_x = strap_x(tracks["latch"]["VSS"], "left")
+        vss_x = tracks["latch"].straps["VSS"]
         vss_y = min(y for _, y, _ in tracks["latch"]["VSS"])
         for x in (first, second):
             route = DiffRoute(f"{self.name}_{x}", points=((x / 1000, start / 1000), (x / 1000, end / 1000)),
@@ -187,20 +231,19 @@ class LatchBuffer(Primitive):
 
         # Each buffer's VSS strap, next to its rows, rises on Metal5 to the shields' strap.
         for side in ("left", "right"):
-            x = strap_x(tracks[side]["VSS"], side)
+            x = tracks[side].straps["VSS"]
             y_buffer = max(y for _, y, _ in tracks[side]["VSS"])
             canvas.via(tech.VIA4, VIA, x, y_buffer)
             canvas.box(tech.METAL5, x - PAD // 2, y_buffer - PAD // 2, x + PAD // 2, strap[3])
             canvas.box(tech.METAL5, min(x, vss_x, -strap[2]) - PAD // 2, strap[1], max(x, strap[2]) + PAD // 2, strap[3])
 
         # SUPPLY OF THE BUFFERS
-        # VDD runs on Metal5 from the latch's strap over the latch to each buffer's outer strap. VSS needs no
-        # wire: every group's ties sit on the one substrate.
-        x_latch = strap_x(tracks["latch"]["VDD"], "left")
+        # VDD runs on Metal5 from the latch's strap over the latch to each buffer's outer strap.
+        x_latch = tracks["latch"].straps["VDD"]
         y = max(y for _, y, _ in tracks["latch"]["VDD"])
         canvas.via(tech.VIA4, VIA, x_latch, y)
         for side in ("left", "right"):
-            x = strap_x(tracks[side]["VDD"], side)
+            x = tracks[side].straps["VDD"]
             y_buffer = max(y for _, y, _ in tracks[side]["VDD"])
             canvas.box(tech.METAL5, min(x, x_latch) - PAD // 2, y - PAD // 2, max(x, x_latch) + PAD // 2, y + PAD // 2)
             canvas.box(tech.METAL5, x - PAD // 2, y_buffer - PAD // 2, x + PAD // 2, y + PAD // 2)
@@ -212,6 +255,7 @@ class LatchBuffer(Primitive):
                                  ("VSS", "latch", "VSS")):
             x_left, y, _ = tracks[group][net][0]
             canvas.label(tech.METAL3, port, x_left + 100, y)
+        return max(tracks["latch"]["VSS"], key=lambda track: track[1])
 
 
 # LAYOUT
@@ -220,6 +264,12 @@ ROUTE_GAP = 6000            # between the latch's lowest track and the buffers' 
 BUFFER_START = 6000         # OUTP's buffer starts this far right of the axis, OUTN's is its mirror
 CLEARANCE = 700             # route ends beyond the tracks they join
 PAD = 400                   # Metal3 landing of a route end, over the Metal3 minimum area
+RING_GAP = 1000             # block's box to the tie ring's Activ
+RING_WIDTH = 600
+
+
+def ring_pitch(inner):
+    return max(500, least_pitch(inner, RING_WIDTH))
 
 
 def remap(devices, nets, dx=0, y=0, suffix=""):
@@ -237,15 +287,6 @@ def span(devices):
 def sizes(device):
     values = dict(device.sizes)
     return float(values["w"][:-1]), float(values["l"][:-1]), int(values["ng"])
-
-
-def strap_x(tracks, side):
-    """x of the strap that joins a net's tracks, on the given side, nm."""
-    if len(tracks) < 2:
-        raise RuntimeError(f"a strap joins two tracks or more, not {len(tracks)}")
-    if side == "left":
-        return min(left for left, _, _ in tracks) + routing.STRAP_WIDTH // 2
-    return max(right for _, _, right in tracks) - routing.STRAP_WIDTH // 2
 
 
 def mirrored(devices):
