@@ -35,7 +35,7 @@ views: build/stamp $(VENV)/stamp
 	$(PY) -m gilvar views
 
 test: check
-	$(call private,pytest) $(PY) -m pytest -q tests
+	$(call private,pytest) $(PY) -m pytest -q -rx tests
 	$(call private,signoff) $(SIGNOFF) run signoff/primitives.toml
 	$(call private,signoff) $(SIGNOFF) run signoff/comparator.toml
 

@@ -31,12 +31,12 @@ Findings
      - Delay from CLK at the slow corner reaches 355 ps to 381 ps before extraction with a clock buffer (99 ps to 130 ps) and a self-biased amplifier with its inverters (142 ps to 167 ps). Regeneration starts from 22 mV rather than 108 mV and needs ln(49) tau.
      - blocks a binding row
      - No clock buffer. Delay is counted from the CLK pin with 280 ps budgeted before extraction, and tau and the buffer delay are fixed by a schematic bench before layout.
-     - Part 4: latch and buffer bench at the slow corner. Part 6: delay bench
+     - latch_buffer_delay in signoff/latch_buffer.toml, from the CLK pin, schematic and extracted at the three locked corners and at ss, 1.08 V, -20 C. Schematic 127.7 ps to 298.8 ps (2026-12-25 15:51 to 15:53 UTC). Extracted 218.8 ps to 557.4 ps against the 320 ps budget (2026-12-25 15:49 UTC), a listed miss in tests/test_latch_buffer_signoff.py. Part 6: delay bench
    * - DR4
      - Power at ff, 1.32 V and -20 C. Dynamic power simulates to 124 uW against 52 uW budgeted, which makes 256 uW in total with the 80 uA preamplifier.
      - blocks a binding row
      - Preamplifier current halved at the same Ic R, no clock buffer, dynamic power budgeted from simulated stage energies, and the CLK source counted in the power figure.
-     - Part 4: latch and buffer energy at the fast corner. Part 6: power bench
+     - latch_buffer_power at ff, 1.32 V, -20 C: 103.7 uW in schematic (30 uW of it CLK) and 148.5 uW extracted against 111 uW (same runs as DR3), a listed miss in tests/test_latch_buffer_signoff.py. Part 6: power bench
    * - DR5
      - CI time of the offset row. A 50 ns staircase on a stand-in extracted netlist took 14 core-s at a 5 ps step and 82 core-s at 1 ps, so 120 runs need 14 min to 82 min on two cores against 10 min budgeted.
      - breaks the flow
@@ -56,7 +56,7 @@ Findings
      - Each buffer takes both latch outputs, so a single mirrored route to the buffers crosses the axis, meets its own mirror image there and shorts the two nets.
      - breaks the flow
      - The latch brings each output out on both sides of the axis, and two DiffRoutes run from there, neither crossing it.
-     - LatchPair's A and B tracks run the length of the row above and below it, with A and B units at both ends (ABBA), so each output can be taken from either side of the pair's axis (latch_pair_nmos, 12.6 um wide, in every signoff run on signoff/primitives.toml). DiffRoute draws the N half as the mirror of the P half and refuses a P half whose route or shield reaches the axis (tests/test_diff_route.py), and the routes check proves equal halves with shields on every built route cell in `make` (diff_route_straight, diff_route_bent and diff_route_loaded, whose LVS passes with both halves on their loads). The two routes from the latch to the buffers and LVS on the comparator are still to come (parts 4 and 6).
+     - LatchPair's A and B tracks run the length of the row above and below it, with A and B units at both ends (ABBA), so each output can be taken from either side of the pair's axis (latch_pair_nmos, 12.6 um wide, in every signoff run on signoff/primitives.toml). DiffRoute draws the N half as the mirror of the P half and refuses a P half whose route or shield reaches the axis (tests/test_diff_route.py), and the routes check proves equal halves with shields on every built route cell in `make` (diff_route_straight, diff_route_bent and diff_route_loaded, whose LVS passes with both halves on their loads). In latch_buffer two DiffRoutes take SA and SB from the latch to the buffers, each half on its own side of the axis, through LVS in signoff/latch_buffer.toml and the routes check in `make` (halves found by a point on each, 2.1 um a half, difference 0 nm). LVS on the comparator is still to come (part 6).
    * - DR9
      - A two-row HbtPair drawn AABB over BBAA (the aabb bug) gives both sides a centroid of (1.5, 0.5) pitches, so a check of overall centroids passes it.
      - breaks the flow
@@ -66,7 +66,7 @@ Findings
      - The StrongARM latch did not fit the primitives. Its cross-coupled NMOS sources sit on two nets while LatchPair had one S port, and its matched input pair only fitted MosRow.
      - breaks the flow
      - LatchPair has SA and SB ports. A MosPair (ABBA, common source) carries the latch input pair and is included in the centroid check.
-     - latch_pair_nmos has separate SA and SB ports and mos_pair_latch carries the input pair, both through drc, lvs and pex in every signoff run on signoff/primitives.toml. The centroid check reads their rows and, for the latch pair, the net of every gate (tests/test_mos_pair.py, including a unit with its gate swapped). LVS of the whole latch is still to come (part 4, the latch and buffer cell).
+     - latch_pair_nmos has separate SA and SB ports and mos_pair_latch carries the input pair, both through drc, lvs and pex in every signoff run on signoff/primitives.toml. The centroid check reads their rows and, for the latch pair, the net of every gate (tests/test_mos_pair.py, including a unit with its gate swapped). LVS of the whole latch passes in latch_buffer (signoff/latch_buffer.toml), where the centroid check reads all three pairs, each boxed to its row (tests/test_latch_buffer.py, including a unit moved by 200 nm).
    * - DR11
      - A tie ring with the contacts of one side missing, or with none, still has one closed Activ annulus and one closed Metal1 annulus that reaches its label, so an annulus test alone passes a floating ring.
      - breaks the flow
@@ -97,8 +97,8 @@ A second review of the plan worked four more cases. The figures in the table com
      - The clock power integrates to almost zero. An ideal 500 MHz source with 30 ps edges into 20 fF at 1.32 V averages 0.058 uW of v x i over 32 cycles, while the charge it delivers costs 17.4 uW, so a power bench that integrates v x i at the CLK pin drops the clock.
      - blocks a binding row
      - Clock power is VDD times the positive charge delivered by the CLK source per cycle times 500 MHz. The power bench is checked against a known capacitor (20 fF at 1.32 V gives 17.4 uW).
-     - clock_power study. Part 6: power bench
-     - not built yet
+     - tests/test_measure.py::test_clock_into_20ff_simulated_by_ngspice_gives_17_4_uw (ngspice, within 2 %) and test_clock_source_power. gilvar.measure counts the CLK source this way in latch_buffer_power. Part 6: power bench
+     - built
    * - SR2
      - The input is checked at one common mode, but each comparator of a flash sits at its own ladder tap. With seven taps 40 mV apart about 0.95 V the lowest is 0.83 V. At hbt_wcs and -20 C one unit has a Vbe of 0.773 V at 5 uA, which leaves 57 mV across the tail at 0.83 V against 177 mV at 0.95 V.
      - blocks a binding row
@@ -109,8 +109,8 @@ A second review of the plan worked four more cases. The figures in the table com
      - The delay bench can time a common-mode glitch. Where both outputs move at the start of evaluation, a measurement to the first 50 % crossing reports the glitch and not the decision.
      - blocks a binding row
      - delay_ps runs from CLK at 50 % to the last 50 % crossing of either output. The correct final state (one output high, one low) is required, and the worse of the two input signs is printed.
-     - Part 6: delay bench
-     - not built yet
+     - gilvar.measure times each decision to the last output crossing and fails a cycle that ends in the wrong state or does not cross (tests/test_measure.py::test_glitch_gives_the_later_crossing, test_wrong_final_state_fails, test_worse_sign_is_reported). latch_buffer_delay prints the worse sign of 20 decisions, repeated and alternating. Part 6: delay bench
+     - built
    * - SR4
      - The LEF holds only the boundary and the port shapes, so a router sees no obstruction over the internal metal of the cell and can route through it.
      - breaks the flow
@@ -278,7 +278,7 @@ The review of change C3 (the latch and buffer chosen by a study) left five cases
      - Slow and cold: the first StrongARM took 712 ps at ss, 1.08 V, -20 C, and the bar was set at 80 C only.
      - blocks a binding row
      - Every sizing runs at both slow temperatures. The chosen StrongARM (s5) takes 258 ps at 80 C and 278 ps at -20 C with 70 mV at the latch input, and 311 ps and 346 ps with 28 mV.
-     - ``latch_study.py corners`` (14:52 UTC) and ``signal`` (14:52 and 14:53 UTC)
+     - ``latch_study.py corners`` (14:52 UTC) and ``signal`` (14:52 and 14:53 UTC). signoff/latch_buffer.toml runs the delay row at ss, -20 C as well (slow_cold)
    * - C3-2
      - The buffer was held fixed while it was most of the delay, and its NMOS tail was off in reset.
      - blocks a binding row
@@ -288,7 +288,7 @@ The review of change C3 (the latch and buffer chosen by a study) left five cases
      - A buffer that holds its state gives the latch a memory, and a delay bench that sees one history reports the better figure.
      - blocks a binding row
      - Every node that loads the latch returns to within 70 mV of its rail before each CLK rise. Decisions of one sign take the same time to 2.5 ps whether the sign repeats or changes. Alternating +-11 mV and eight of one sign then the other are decided right at both slow corners. The ramps show no memory but a metastable band of +-3.5 mV at ss and 80 C (listed miss).
-     - ``latch_study.py corners`` (14:52 UTC) and ``robust`` (14:53 and 14:54 UTC)
+     - ``latch_study.py corners`` (14:52 UTC) and ``robust`` (14:53 and 14:54 UTC). The block's delay bench repeats and alternates signs over 20 decisions and fails a wrong or missing decision (latch_buffer_delay, 2026-12-25 15:49 UTC)
    * - C3-4
      - Raising the preamplifier's gain lowers the latch's common mode if the loads carry all the current.
      - breaks the flow

@@ -77,9 +77,9 @@ def check(out, primitives=None):
         layout.dbu = 0.001
         layout.technology_name = tech.TECHNOLOGY
         shift = primitive.drawn(layout)[1]
-        runs = [("centroid", centroid, centroid.CentroidError, library.centroid_statements(primitive)),
+        runs = [("centroid", centroid, centroid.CentroidError, library.centroid_statements(primitive, shift)),
                 ("rings", rings, rings.RingsError, library.ring_statements(primitive, shift)),
-                ("routes", routes, routes.RoutesError, library.route_statements(primitive))]
+                ("routes", routes, routes.RoutesError, library.route_statements(primitive, shift))]
         for title, module, error, statements in runs:
             if not statements:
                 continue

@@ -52,8 +52,10 @@ PRIMITIVES = [
 BLOCKS = [LatchBuffer("latch_buffer")]
 
 
-def centroid_statements(primitive):
+def centroid_statements(primitive, shift=(0, 0)):
     """What the centroid check is told about a matched primitive: its sides' nets, its pattern and its unit and row pitches."""
+    if isinstance(primitive, LatchBuffer):
+        return primitive.centroid_statements(shift)
     if isinstance(primitive, (HbtPair, RingedHbtPair)):
         statement = {"kind": "npn", "sides": {"A": "CA", "B": "CB"}, "pattern": primitive.pattern}
     elif isinstance(primitive, MosPair):
@@ -80,8 +82,10 @@ def ring_statements(primitive, shift):
     return []
 
 
-def route_statements(primitive):
+def route_statements(primitive, shift=(0, 0)):
     """What the routes check is told about a cell's mirrored route: its layer, width, gap and the labels of its nets."""
+    if isinstance(primitive, LatchBuffer):
+        return primitive.route_statements(shift)
     route = primitive.route_primitive() if isinstance(primitive, LoadedRoute) else primitive
     if not isinstance(route, DiffRoute):
         return []

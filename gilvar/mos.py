@@ -126,6 +126,14 @@ def gate_top(height):
     return height + (GATE_PAD[0] + GATE_PAD[1]) // 2
 
 
+def landing_y():
+    return (LANDING[0] + LANDING[1]) // 2
+
+
+def gate_bar_top(height):
+    return height + GATE_BAR[1]
+
+
 def tie_bottom(model):
     return LANDING[0] - TIE_GAP - TIES[model][1]
 
@@ -154,13 +162,15 @@ def units(pattern, nets, model, w, l, ng):
     return devices
 
 
-def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left", first=(), local=(), merge=False):
+def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left", first=(), local=(), merge=False,
+         compact=False):
     """Every placed unit's gate bar and landings, a tie strip under each row, the PMOS wells, and the tracks.
 
     models gives each row's model where rows differ (row 0 at the top); extra holds more terminals to route,
     such as the ends of a route that join a net's track. cells are the devices' placed PCells (the canvas's
     first ones by default), and straps the end beyond which straps join a net's tracks; local and merge
-    are routing.route's.
+    are routing.route's. compact runs the first tracks over the gate pads and the landings, not beyond the
+    row and its tie.
     """
     origins = sorted({device.y for device in devices}, reverse=True)
     models = models or {row: model for row in range(len(origins))}
@@ -182,7 +192,7 @@ def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left
         tie = routing.tie_strip(canvas, left - TIE_OVERHANG, right + TIE_OVERHANG, origin + LANDING[0] - TIE_GAP,
                                 tie_height, SUPPLY[models[row]], pcell, row)
         terminals += [replace(tie, x=left - TIE_STUB_INSET), replace(tie, x=right + TIE_STUB_INSET)]
-        rows.append((origin + gate_top(heights[row]), origin + tie_bottom(models[row])))
+        rows.append((origin + gate_top(heights[row]), origin + (landing_y() if compact else tie_bottom(models[row]))))
 
     # WELLS
     # One NWell over each run of PMOS rows
@@ -198,7 +208,7 @@ def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left
             run = []
 
     return routing.route(canvas, terminals + list(extra), left, rows, right=right if straps == "right" else None,
-                         first=first, local=local, merge=merge)
+                         first=first, local=local, merge=merge, clearance=0 if compact else routing.TRACK_CLEARANCE)
 
 
 class MosUnits(Primitive):

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 from gilvar import tech
 from gilvar.engine import Device
+from gilvar.units import GRID_NM
 
 STUB_WIDTH = 300
 TRACK_WIDTH = 400
@@ -12,6 +13,7 @@ STRAP_PITCH = 800
 STRAP_CLEARANCE = 1000    # from the row's end to the first strap centre
 ABOVE, BELOW = "above", "below"
 STUB_SPACE = tech.METAL2_MIN_SPACE   # between stubs of different nets
+STUB_AREA = 144000        # nm2, M2.d
 VIA_PITCH = 410           # via and via space, side by side
 LEVELS = {                # stub, track, strap and the cuts between them
     1: (tech.METAL1, tech.METAL2, tech.METAL3, None, tech.VIA1, tech.VIA2),
@@ -51,7 +53,7 @@ class Tracks(dict):
     straps = {}
 
 
-def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=(), merge=False):
+def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=(), merge=False, clearance=TRACK_CLEARANCE):
     """Stubs from each terminal to a track of its net above or below its row.
 
     rows holds (top, bottom) of each row's devices, nm. Level 2 runs Metal2 stubs to Metal3 tracks, level 1
@@ -59,7 +61,7 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
     by a strap one layer up beyond the left end, or beyond right where it is given; the nets in first get the
     straps nearest the row. The nets in local get their strap among their own terminals instead. With merge,
     one net that a row's gates and the row above's sources and drains share runs on one track between them,
-    the farthest of the upper row's (merged_net).
+    the farthest of the upper row's (merged_net). clearance is from each row's edge to its first track.
     """
     stub_layer, track_layer, strap_layer, landing_cut, track_cut, strap_cut = LEVELS[level]
     order = {}
@@ -90,7 +92,7 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
     for (row, side), nets in order.items():
         top, bottom = rows[row]
         for index, net in enumerate(nets):
-            offset = TRACK_CLEARANCE + index * TRACK_PITCH
+            offset = clearance + index * TRACK_PITCH
             centre[row, side, net] = top + offset if side == ABOVE else bottom - offset
 
     joined = []
@@ -116,6 +118,10 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
         low, high = sorted((terminal.y, track))
         half = terminal.width // 2
         stub = (terminal.x - half, low - reach, terminal.x + half, high + reach)
+        short = -(-STUB_AREA // terminal.width) - (stub[3] - stub[1])
+        if short > 0:
+            grow = -(-short // (2 * GRID_NM)) * GRID_NM
+            stub = (stub[0], stub[1] - grow, stub[2], stub[3] + grow)
         for net, (left_x, bottom, right_x, top) in stubs:
             near = stub[0] < right_x + STUB_SPACE and left_x < stub[2] + STUB_SPACE \
                 and stub[1] < top + STUB_SPACE and bottom < stub[3] + STUB_SPACE

@@ -24,6 +24,7 @@ TRACK_PITCH_NM = 700
 TRACK_HEIGHT_NM = 400
 TRACK_CLEARANCE_NM = 800  # from the top of the device to the first track
 PITCHES = {"npn": PITCH_NM, "mos": MOS_PITCH_NM, "rppd": RPPD_PITCH_NM}
+SHAPES = {**tech.METALS, **tech.VIAS}  # layers a case adds shapes on by name
 
 
 # SYNTHETIC DRAWER
@@ -37,7 +38,7 @@ def statements_of(case):
     kind = case.get("kind", "npn")
     return [{"name": pair["name"], "sides": pair["sides"], "pattern": pair.get("stated", pair["drawn"]),
              "kind": kind, "dummy": pair.get("dummy"), "pitch_nm": PITCHES[kind], "row_pitch_nm": ROW_PITCH_NM,
-             "gates": pair.get("gates")}
+             "gates": pair.get("gates"), "box_nm": pair.get("box_nm"), "probes": pair.get("probes")}
             for pair in case["pair"]]
 
 
@@ -50,7 +51,8 @@ def draw_npn(case, path):
     """Units shaped like npn13G2 (Nx=1), collectors routed to one Metal3 bar per side and row.
 
     A mirrored row has its collectors and bars below the emitters. With hierarchy the
-    device shapes sit in a subcell placed once per unit, as the kit PCells are.
+    device shapes sit in a subcell placed once per unit, as the kit PCells are. The
+    case's own shapes go into the top cell as they are.
     """
     layout = db.Layout()
     layout.dbu = 0.001
@@ -157,6 +159,8 @@ def draw_npn(case, path):
                     box(top, tech.METAL2, x - 250, y - 1020 * sign, x + 250, y - 2000 * sign)
                     box(top, tech.VIA2, x - 95, y - 1845 * sign, x + 95, y - 1655 * sign)
 
+    for shape in case.get("shape", []):
+        box(top, SHAPES[shape["layer"]], *shape["box_nm"])
     layout.write(str(path))
     return str(path)
 
@@ -555,6 +559,189 @@ def test_kind_without_its_units_fails(name, kind, tmp_path):
     _, report = run_case(name, tmp_path, statements)
     assert not report.ok
     assert any(message.startswith(f"no {kind} units") for message in report.messages), report.messages
+
+
+# NETS BY PROBE
+
+def nets_of(statement):
+    return {*statement["sides"].values(), *(statement["gates"] or {}).values(), statement["dummy"]} - {None}
+
+
+def labels_to_probes(gds, names):
+    """Takes the named labels off the layout and gives each of those nets by a probe where its label was."""
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.top_cell()
+    probes = {}
+    for metal, (number, _) in tech.METALS.items():
+        shapes = top.shapes(layout.layer(number, tech.LABEL_DATATYPE))
+        for shape in [shape for shape in shapes.each() if shape.is_text() and shape.text_string in names]:
+            probes[shape.text_string] = {"layer": metal, "point_nm": [shape.text.x, shape.text.y]}
+            shapes.erase(shape)
+    layout.write(gds)
+    return probes
+
+
+@pytest.mark.parametrize("name", ["abba", "offset_6nm", "mos_mirror", "latch_abba", "latch_gate_swap", "rppd_dabbad"])
+def test_probes_where_the_labels_were_give_the_labels_result(name, tmp_path):
+    case = load_case(name)
+    statements = statements_of(case)
+    gds = draw(case, tmp_path / f"{name}.gds")
+    by_label = check(gds, statements)
+    probes = labels_to_probes(gds, set().union(*(nets_of(statement) for statement in statements)))
+    assert not check(gds, statements).ok
+
+    report = check(gds, [dict(statement, probes={net: probes[net] for net in nets_of(statement)})
+                         for statement in statements])
+    assert_expected(case, report)
+    assert report.worst_nm == by_label.worst_nm and report.messages == by_label.messages
+    for result, labelled in zip(report.statements, by_label.statements):
+        assert (result.ok, result.rows, result.centroids_um, result.messages) == \
+            (labelled.ok, labelled.rows, labelled.centroids_um, labelled.messages)
+
+
+def test_probe_and_label_mix(tmp_path):
+    gds = draw(load_case("abba"), tmp_path / "abba.gds")
+    probes = labels_to_probes(gds, {"CA"})
+    assert check(gds, [dict(statements_of(load_case("abba"))[0], probes=probes)]).ok
+
+
+@pytest.mark.parametrize(("layer", "point", "ok"), [
+    ("Metal3", [0, 1999], True),
+    ("Metal3", [0, 2001], False),
+    ("Metal5", [0, 1750], False),
+    ("Metal3", [-100000, -100000], False),
+], ids=["inside_the_bar", "just_past_the_bar", "no_metal5", "far_away"])
+def test_probe_on_no_shape_fails(layer, point, ok, tmp_path):
+    """The CA bar runs from y 1500 to 2000 nm; its label stays, so only the probe can find CA."""
+    gds = draw(load_case("abba"), tmp_path / "abba.gds")
+    probes = {"CA": {"layer": layer, "point_nm": point}}
+    report = check(gds, [dict(statements_of(load_case("abba"))[0], probes=probes)])
+    assert report.ok == ok
+    if not ok:
+        place = f"({point[0] / 1000:.3f}, {point[1] / 1000:.3f}) um"
+        assert f"net CA (side A): probe at {place} lies on no {layer} in centroid_case" in \
+            report.statements[0].messages
+
+
+ON_CA = {"layer": "Metal3", "point_nm": [0, 1750]}
+
+
+@pytest.mark.parametrize("probes", [
+    {"CA": dict(ON_CA, layer="Metal9")},
+    {"CA": dict(ON_CA, layer="metal3")},
+    {"CA": dict(ON_CA, layer="GatPoly")},
+    {"CA": dict(ON_CA, point_nm=[0])},
+    {"CA": dict(ON_CA, point_nm=[0, 1750, 0])},
+    {"CA": dict(ON_CA, point_nm=["0", "1750"])},
+    {"CA": dict(ON_CA, point_nm=[0, True])},
+    {"CA": dict(ON_CA, point_nm=[0, float("nan")])},
+    {"CA": dict(ON_CA, point_nm="0,1750")},
+    {"CA": {"layer": "Metal3"}},
+    {"CA": dict(ON_CA, net="CA")},
+    {"CA": [0, 1750]},
+    [("CA", ON_CA)],
+    {"CX": ON_CA},
+], ids=["unknown_layer", "lower_case_layer", "not_an_npn_conductor", "one_number", "three_numbers", "strings",
+        "boolean", "not_a_number", "point_text", "no_point", "extra_key", "not_a_table", "probes_not_a_table",
+        "not_a_net_of_the_statement"])
+def test_garbled_probe_is_refused(probes, tmp_path):
+    gds = draw(load_case("abba"), tmp_path / "abba.gds")
+    with pytest.raises(CentroidError, match="probe"):
+        check(gds, [dict(statements_of(load_case("abba"))[0], probes=probes)])
+
+
+# UNITS IN A BOX
+
+def test_box_takes_its_pair_alone(tmp_path):
+    case = load_case("two_pairs_same_nets")
+    good, misplaced = statements_of(case)
+    gds = draw(case, tmp_path / "two_pairs_same_nets.gds")
+
+    report = check(gds, [good])
+    assert report.ok and report.worst_nm == 0.0, report.statements[0].messages
+    assert report.statements[0].rows == ["ABBA"]
+
+    # CA reaches the other pair's A units too, and its B units reach neither side
+    assert not check(gds, [dict(good, box_nm=None)]).ok
+
+    report = check(gds, [misplaced])
+    assert not report.ok and report.worst_nm == 6.0
+    messages = report.statements[0].messages
+    assert len(messages) == 2 and all(message.startswith(wanted)
+                                      for message, wanted in zip(messages, case["expect"]["messages"]))
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["in_order", "reversed"])
+def test_boxed_pairs_on_the_same_nets_are_judged_apart(order, tmp_path):
+    case = load_case("two_pairs_same_nets")
+    case, report = run_case("two_pairs_same_nets", tmp_path, statements_of(case)[::order])
+    assert_expected(case, report)
+    assert {result.name: result.ok for result in report.statements} == {"P": True, "Q": False}
+
+
+@pytest.mark.parametrize(("edge", "value", "ok"), [
+    (0, 0, True), (0, 1, False), (1, 0, True), (1, 1, False),
+    (2, 17400, True), (2, 17399, False), (3, 0, True), (3, -1, False),
+], ids=["left_on_a1", "left_past_a1", "bottom_on_row", "bottom_past_row", "right_on_a2", "right_past_a2",
+        "top_on_row", "top_past_row"])
+def test_box_edge_through_a_unit_centre_takes_it(edge, value, ok, tmp_path):
+    """P's units are centred at y 0 and x 0 to 17400 nm."""
+    case = load_case("two_pairs_same_nets")
+    statement = statements_of(case)[0]
+    box = list(statement["box_nm"])
+    box[edge] = value
+    gds = draw(case, tmp_path / "two_pairs_same_nets.gds")
+    assert check(gds, [dict(statement, box_nm=box)]).ok == ok
+
+
+def test_empty_box_fails(tmp_path):
+    case = load_case("two_pairs_same_nets")
+    gds = draw(case, tmp_path / "two_pairs_same_nets.gds")
+    report = check(gds, [dict(statements_of(case)[0], box_nm=[50000, 50000, 60000, 60000])])
+    assert not report.ok
+    assert report.statements[0].messages[0] == \
+        "no npn units (EmWind 33/0) centred in box [50000, 50000, 60000, 60000] nm"
+
+
+def test_box_on_mos_units_takes_the_mirror_in_it(tmp_path):
+    case = load_case("mos_two_mirrors_6_2")
+    first, second = statements_of(case)
+    gds = draw(case, tmp_path / "mos_two_mirrors_6_2.gds")
+    report = check(gds, [dict(second, box_nm=[-5000, -15000, 30000, -5000])])
+    assert not report.ok and report.worst_nm == 2.0 and report.statements[0].rows == ["DROORD"]
+    report = check(gds, [dict(first, box_nm=[-5000, -5000, 50000, 5000])])
+    assert not report.ok and report.worst_nm == 6.0 and report.statements[0].rows == ["DOOROOOOROOD"]
+
+
+@pytest.mark.parametrize("box", [
+    [-1000, -1000, 18400], [-1000, -1000, 18400, 1000, 0], [], "-1000 -1000 18400 1000", {"left": -1000},
+    [-1000, -1000, "18400", 1000], [-1000, -1000, True, 1000], [-1000, float("nan"), 18400, 1000],
+    [18400, -1000, 18400, 1000], [18401, -1000, 18400, 1000], [-1000, 1000, 18400, 1000], [-1000, 1001, 18400, 1000],
+], ids=["three_numbers", "five_numbers", "empty", "text", "table", "string", "boolean", "not_a_number",
+        "left_on_right", "left_past_right", "bottom_on_top", "bottom_past_top"])
+def test_malformed_box_is_refused(box, tmp_path):
+    case = load_case("two_pairs_same_nets")
+    gds = draw(case, tmp_path / "two_pairs_same_nets.gds")
+    with pytest.raises(CentroidError, match="box"):
+        check(gds, [dict(statements_of(case)[0], box_nm=box)])
+
+
+@pytest.mark.parametrize("change", [{"sides": {"A": "CA", "B": "CA"}}, {"dummy": "CB"}],
+                         ids=["sides_on_one_net", "dummy_is_a_side"])
+def test_boxed_statement_with_repeated_nets_is_refused(change, tmp_path):
+    case = load_case("two_pairs_same_nets")
+    first, second = statements_of(case)
+    gds = draw(case, tmp_path / "two_pairs_same_nets.gds")
+    with pytest.raises(CentroidError, match="CA|CB"):
+        check(gds, [first, dict(second, **change)])
+
+
+def test_unboxed_pairs_on_the_same_nets_are_refused(tmp_path):
+    case = load_case("two_pairs_same_nets")
+    gds = draw(case, tmp_path / "two_pairs_same_nets.gds")
+    with pytest.raises(CentroidError, match="net CA is stated twice"):
+        check(gds, [dict(statement, box_nm=None) for statement in statements_of(case)])
 
 
 # UNREADABLE INPUT

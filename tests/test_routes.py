@@ -302,6 +302,98 @@ def test_label_not_on_the_half_fails(name, tmp_path):
     assert_expected(*run_case(name, tmp_path))
 
 
+# NETS BY PROBE
+
+def labels_to_probes(gds, names):
+    """Takes the named labels off the layout and gives each of those nets by a probe where its last label was."""
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.top_cell()
+    probes = {}
+    for metal, (number, _) in tech.METALS.items():
+        shapes = top.shapes(layout.layer(number, tech.LABEL_DATATYPE))
+        for shape in [shape for shape in shapes.each() if shape.is_text() and shape.text_string in names]:
+            probes[shape.text_string] = {"layer": metal, "point_nm": [shape.text.x, shape.text.y]}
+            shapes.erase(shape)
+    layout.write(gds)
+    return probes
+
+
+@pytest.mark.parametrize("names", [["P_START", "N_START", "VSS"], ["P_START", "N_START"], ["VSS"]],
+                         ids=["all", "halves", "shield"])
+def test_probes_where_the_labels_were_give_the_labels_result(names, tmp_path):
+    case = load_case("straight_shield_joined")
+    gds = draw(case, tmp_path / "straight_shield_joined.gds")
+    by_label = check(gds, statements_of(case))
+    probes = labels_to_probes(gds, names)
+    assert not check(gds, statements_of(case)).ok
+
+    report = check(gds, [dict(statement, probes=probes) for statement in statements_of(case)])
+    assert_expected(case, report)
+    assert report.worst_difference_nm == by_label.worst_difference_nm
+    [result], [labelled] = report.statements, by_label.statements
+    assert (result.lengths_nm, result.gdstk_nm, result.unshielded) == \
+        (labelled.lengths_nm, labelled.gdstk_nm, labelled.unshielded)
+
+
+def test_probed_half_still_finds_a_longer_half(tmp_path):
+    gds = draw(load_case("straight_n_longer"), tmp_path / "straight_n_longer.gds")
+    probes = labels_to_probes(gds, ["N_START"])
+    report = check(gds, [dict(statements_of(load_case("straight_n_longer"))[0], probes=probes)])
+    assert not report.ok and report.statements[0].longer == "N"
+
+
+@pytest.mark.parametrize(("net", "point", "ok"), [
+    ("P_START", [-501, 10000], True),
+    ("P_START", [-499, 10000], False),
+    ("VSS", [-1599, 10000], True),
+    ("VSS", [-1601, 10000], False),
+], ids=["half_inside", "half_just_past", "shield_inside", "shield_just_past"])
+def test_probe_on_no_shape_fails(net, point, ok, tmp_path):
+    """P runs from x -900 to -500 nm and its left shield from -1600 to -1200; the labels stay."""
+    case = load_case("straight_shield_joined")
+    gds = draw(case, tmp_path / "straight_shield_joined.gds")
+    report = check(gds, [dict(statements_of(case)[0], probes={net: {"layer": "Metal3", "point_nm": point}})])
+    assert report.ok == ok, report.statements[0].messages
+    if not ok:
+        place = f"({point[0] / 1000:.3f}, {point[1] / 1000:.3f}) um"
+        who = "half P" if net == "P_START" else "shield"
+        assert f"{who}: probe of {net} at {place} lies on no Metal3" in report.statements[0].messages
+
+
+def test_probed_nets_need_no_labels(tmp_path):
+    case = load_case("straight_shield_joined")
+    gds = draw(case, tmp_path / "straight_shield_joined.gds")
+    probes = labels_to_probes(gds, ["P_START", "N_START", "VSS"])
+    report = check(gds, [dict(statements_of(case)[0], probes=probes)])
+    assert report.ok and not report.messages
+
+
+ON_P = {"layer": "Metal3", "point_nm": [-700, 10000]}
+
+
+@pytest.mark.parametrize("probes", [
+    {"P_START": dict(ON_P, layer="Metal7")},
+    {"P_START": dict(ON_P, layer="Metal2")},
+    {"VSS": dict(ON_P, layer="Via2")},
+    {"P_START": dict(ON_P, point_nm=[-700])},
+    {"P_START": dict(ON_P, point_nm=[-700, 10000, 0])},
+    {"P_START": dict(ON_P, point_nm=["-700", "10000"])},
+    {"P_START": dict(ON_P, point_nm=[True, 10000])},
+    {"P_START": dict(ON_P, point_nm=[-700, float("inf")])},
+    {"P_START": {"point_nm": [-700, 10000]}},
+    {"P_START": dict(ON_P, net="P")},
+    {"P_START": "Metal3"},
+    [("P_START", ON_P)],
+    {"Q_START": ON_P},
+], ids=["unknown_layer", "half_off_the_route_layer", "shield_on_a_via", "one_number", "three_numbers", "strings",
+        "boolean", "infinite", "no_layer", "extra_key", "not_a_table", "probes_not_a_table", "not_a_net_of_the_route"])
+def test_garbled_probe_is_refused(probes, tmp_path):
+    gds = draw(load_case("straight"), tmp_path / "straight.gds")
+    with pytest.raises(RoutesError, match="probe"):
+        check(gds, [dict(statements_of(load_case("straight"))[0], probes=probes)])
+
+
 # UNREADABLE INPUT
 
 @pytest.mark.parametrize("head", [b"", GDS_HEADER], ids=["random", "header_then_random"])

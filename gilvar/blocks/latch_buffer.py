@@ -1,12 +1,15 @@
 """The clocked latch and its two output buffers, as instances of the primitives."""
 from dataclasses import dataclass, replace
 
+import functools
+
 import klayout.db as db
 
 from gilvar import mos, routing, tech
 from gilvar.engine import GENERATOR, Canvas, Primitive
 from gilvar.primitives.diff_route import VIA, VIA_ENCLOSURE, DiffRoute
 from gilvar.routing import ABOVE, BELOW, Terminal
+from gilvar.units import GRID_NM
 from gilvar.primitives.mos_pair import LatchPair, MosPair
 from gilvar.primitives.mos_row import MosRow, RowDevice
 from gilvar.primitives.rings import TIE_IMPLANT_MARGIN, draw_ring, grow, least_pitch, ring_statement
@@ -26,16 +29,16 @@ RESET = MosRow("latch_reset_row", model="sg13_lv_pmos", row=(
 
 # One self-biased amplifier and its inverter pair; the series pair RA, RB holds TN low while both latch nodes are high
 BUFFER_NMOS = MosRow("buffer_nmos_row", row=(
-    RowDevice("n_plus", 0.3, L, 1, "BIAS", "INPLUS", "TN"),
     RowDevice("n_minus", 0.3, L, 1, "AMP", "INMINUS", "TN"),
-    RowDevice("n_tail", 1.0, L, 1, "TN", "BIAS", "VSS"),
     RowDevice("hold_a", 0.3, L, 1, "TN", "RA", "HOLD"),
     RowDevice("hold_b", 0.3, L, 1, "HOLD", "RB", "VSS"),
+    RowDevice("n_plus", 0.3, L, 1, "BIAS", "INPLUS", "TN"),
+    RowDevice("n_tail", 1.0, L, 1, "TN", "BIAS", "VSS"),
     RowDevice("first_n", 1.0, L, 1, "MID", "AMP", "VSS"),
     RowDevice("second_n", 0.3, L, 1, "OUT", "MID", "VSS")))
 BUFFER_PMOS = MosRow("buffer_pmos_row", model="sg13_lv_pmos", row=(
-    RowDevice("p_plus", 2.0, L, 1, "BIAS", "INPLUS", "TP"),
     RowDevice("p_minus", 2.0, L, 1, "AMP", "INMINUS", "TP"),
+    RowDevice("p_plus", 2.0, L, 1, "BIAS", "INPLUS", "TP"),
     RowDevice("p_tail", 8.0, L, 4, "TP", "BIAS", "VDD"),
     RowDevice("first_p", 0.3, L, 1, "MID", "AMP", "VDD"),
     RowDevice("second_p", 2.0, L, 1, "OUT", "MID", "VDD")))
@@ -102,9 +105,10 @@ class LatchBuffer(Primitive):
             left, right = span(devices)
             shift = -((left + right) // 2) // 5 * 5
             rows.append((primitive.model, [replace(device, x=device.x + shift) for device in devices], []))
+        start = buffer_start(route_x(rows[4][1]))
         for primitive in (BUFFER_NMOS, BUFFER_PMOS):
-            right_side = remap(primitive.devices(), route_nets("P"), dx=BUFFER_START, suffix="_p")
-            left_side = mirrored(remap(primitive.devices(), route_nets("N"), dx=BUFFER_START, suffix="_n"))
+            right_side = remap(primitive.devices(), route_nets("P"), dx=start, suffix="_p")
+            left_side = mirrored(remap(primitive.devices(), route_nets("N"), dx=start, suffix="_n"))
             rows.append((primitive.model, left_side[::-1], right_side))
         return rows
 
@@ -122,30 +126,25 @@ class LatchBuffer(Primitive):
                 if index != 5:
                     above -= {routing.merged_net(below, above)}
                 height = max(mos.unit_shape(model, *sizes(device))[1] for device in devices)
-                gap = ROUTE_GAP if index == 5 else mos.ROW_GAP
-                y -= (-mos.tie_bottom(previous_model) + routing.track_span(len(below)) + gap + mos.gate_top(height)
-                      + routing.track_span(len(above)))
+                if index == 5:
+                    y = lowest(y, previous_model, len(below)) - ROUTE_GAP - (highest(0, model, height, len(above)))
+                else:
+                    tracks = -mos.landing_y() + mos.gate_top(height) + routing.TRACK_PITCH * (len(below) + max(len(above) - 1, 0))
+                    gap = mos.ROW_GAP if model == previous_model else WELL_GAP
+                    y -= max(tracks, -mos.tie_bottom(previous_model) + gap + mos.gate_bar_top(height))
             origins.append(y)
         latch = [replace(device, y=origin) for (_, devices, _), origin in zip(rows[:5], origins) for device in devices]
         left = [replace(device, y=origin) for (_, devices, _), origin in zip(rows[5:], origins[5:]) for device in devices]
         right = [replace(device, y=origin) for (_, _, devices), origin in zip(rows[5:], origins[5:]) for device in devices]
 
-        # ROUTE X
-        # Each half lands in a gap between the cross-coupled NMOS units, or beyond them, and between the buffers.
-        cross = sorted(rows[4][1], key=lambda device: device.x)
-        gaps = [(first.x + mos.unit_width(first.subcircuit, *sizes(first)) + second.x) // 2
-                for first, second in zip(cross, cross[1:])]
-        gaps.append(span(cross)[1] + mos.UNIT_GAP)
-        right_gaps = [gap // 5 * 5 for gap in gaps if gap > 0]
-        first = min(gap for gap in right_gaps if gap >= 1200)
-        second = min(gap for gap in right_gaps if gap >= first + 2100)
-        return rows, origins, (latch, left, right), (first, second)
+        return rows, origins, (latch, left, right), route_x(rows[4][1])
 
     def devices(self):
         return [device for group in self.layout_plan()[2] for device in group]
 
     def route(self, canvas):
-        vss = self.route_core(canvas)
+        tracks = self.route_core(canvas)
+        vss = max(tracks["latch"]["VSS"], key=lambda track: track[1])
         box = canvas.cell.bbox()
         inner = self.ring_inner((box.left, box.bottom, box.right, box.top))
         draw_ring(canvas, "tie", inner, RING_WIDTH, ring_pitch(inner), "VSS")
@@ -162,36 +161,70 @@ class LatchBuffer(Primitive):
     def ring_inner(core):
         return grow(core, RING_GAP)
 
-    def core_box(self):
-        """The block's box without its ring, nm, where route draws it."""
+    @functools.cache
+    def core(self):
+        """The block's box without its ring and its tracks, nm, where route draws them."""
         layout = db.Layout()
         layout.dbu = 0.001
         canvas = Canvas(layout, self.name)
         for device in self.devices():
             canvas.place(device)
-        self.route_core(canvas)
+        tracks = self.route_core(canvas)
         box = canvas.cell.bbox()
-        return (box.left, box.bottom, box.right, box.top)
+        return (box.left, box.bottom, box.right, box.top), tracks
 
     def statements(self, shift=(0, 0)):
         """Rings check statement: the tie ring guards the whole block."""
-        core = self.core_box()
+        core = self.core()[0]
         inner = self.ring_inner(core)
         return [ring_statement(f"{self.name}_tie", "tie", "VSS", ring_pitch(inner) / 1000, core,
                                grow(inner, RING_WIDTH + TIE_IMPLANT_MARGIN), shift)]
 
+    def centroid_statements(self, shift=(0, 0)):
+        """Centroid check statements of the latch's three pairs, each boxed to its row, with the latch nodes
+        found by a point on one of their tracks."""
+        rows, origins, (latch, _, _), _ = self.layout_plan()
+        tracks = self.core()[1]["latch"]
+        probes = {net: probe(tracks[net][0], shift) for net in ("PA", "PB", "SA", "SB")}
+        statements = []
+        for index, primitive, sides in ((1, INPUT_PAIR, {"A": "PA", "B": "PB"}), (3, CROSS_PMOS, {"A": "SA", "B": "SB"}),
+                                        (4, CROSS_NMOS, {"A": "SA", "B": "SB"})):
+            devices = [device for device in latch if device.y == origins[index]]
+            left, right = span(devices)
+            height = max(mos.unit_shape(primitive.model, *sizes(device))[1] for device in devices)
+            box = [left - 1000 + shift[0], origins[index] - 500 + shift[1], right + 1000 + shift[0],
+                   origins[index] + height + 500 + shift[1]]
+            gates = {"gates": {"A": "SB", "B": "SA"}} if isinstance(primitive, LatchPair) else {}
+            statements.append({"name": f"{self.name}_{primitive.name}", "kind": "mos", "sides": sides, "dummy": primitive.bulk,
+                               "pattern": primitive.pattern, "pitch_nm": primitive.unit_pitch, "box_nm": box,
+                               "probes": {net: probes[net] for net in sides.values()}} | gates)
+        return statements
+
+    def route_statements(self, shift=(0, 0)):
+        """Routes check statements of the two mirrored routes, each half found by a point on it."""
+        rows, origins, _, (first, second) = self.layout_plan()
+        tracks = self.core()[1]
+        start, end = tracks["routes"]
+        y = (start + end) // 2 + shift[1]
+        statements = []
+        for x, right, left in ((first, "SA", "SB"), (second, "SB", "SA")):
+            statements.append({"name": f"{self.name}_route_{right.lower()}_{left.lower()}", "layer": "Metal4",
+                               "width_nm": ROUTE_WIDTH, "gap_nm": ROUTE_SPACE, "halves": {"P": right, "N": left},
+                               "shield": "VSS", "probes": {right: {"layer": "Metal4", "point_nm": [x + shift[0], y]},
+                                                           left: {"layer": "Metal4", "point_nm": [-x + shift[0], y]}}})
+        return statements
+
     def route_core(self, canvas):
-        """Rows, routes and supplies; returns the latch's top VSS track, which the ring's tap joins."""
+        """Rows, routes and supplies; returns each group's tracks and the routes' (start, end) under routes."""
         rows, origins, (latch, left, right), (first, second) = self.layout_plan()
         models = {index: model for index, (model, _, _) in enumerate(rows)}
 
         # ROUTE ENDS
-        latch_bottom = origins[4] + mos.tie_bottom(models[4])
         below = {net for device in rows[4][1] for net in (device.nets[0], device.nets[2])} | {"VSS"}
-        start = latch_bottom - routing.track_span(len(below)) - CLEARANCE
+        start = lowest(origins[4], models[4], len(below)) - CLEARANCE
         height = max(mos.unit_shape(models[5], *sizes(device))[1] for device in rows[5][2])
         above = {device.nets[1] for device in rows[5][2]}
-        end = origins[5] + mos.gate_top(height) + routing.track_span(len(above)) + CLEARANCE
+        end = highest(origins[5], models[5], height, len(above)) + CLEARANCE
         inset = VIA // 2 + VIA_ENCLOSURE
         halves = [(first, "SA", "SA_P"), (-first, "SB", "SB_N"), (second, "SB", "SB_P"), (-second, "SA", "SA_N")]
         starts = [Terminal(net, x, start - inset, BELOW, row=4, landing=False) for x, net, _ in halves]
@@ -206,11 +239,12 @@ class LatchBuffer(Primitive):
         buffer_models = {0: models[5], 1: models[6]}
         signals = lambda devices: {net for device in devices for net in device.nets} - {"VDD", "VSS"}
         tracks = {"latch": mos.draw(canvas, latch, "sg13_lv_nmos", models=models, extra=starts, cells=take(latch),
-                                    local=signals(latch), merge=True),
+                                    local=signals(latch), merge=True, compact=True),
                   "left": mos.draw(canvas, left, "sg13_lv_nmos", models=buffer_models, extra=ends["left"],
-                                   cells=take(left), first=("VSS",), local=signals(left), merge=True),
+                                   cells=take(left), first=("VSS",), local=signals(left), merge=True, compact=True),
                   "right": mos.draw(canvas, right, "sg13_lv_nmos", models=buffer_models, extra=ends["right"],
-                                    cells=take(right), straps="right", first=("VSS",), local=signals(right), merge=True)}
+                                    cells=take(right), straps="right", first=("VSS",), local=signals(right), merge=True,
+                                    compact=True)}
         for x, _, _ in halves:
             for y in (start - inset, end + inset):
                 canvas.via(tech.VIA3, VIA, x, y)
@@ -223,7 +257,7 @@ class LatchBuffer(Primitive):
         vss_y = min(y for _, y, _ in tracks["latch"]["VSS"])
         for x in (first, second):
             route = DiffRoute(f"{self.name}_{x}", points=((x / 1000, start / 1000), (x / 1000, end / 1000)),
-                              layer="Metal4", strap="start")
+                              layer="Metal4", width=ROUTE_WIDTH / 1000, gap=ROUTE_SPACE / 1000, strap="start")
             strap = route.route(canvas, labels=False)
             canvas.box(tech.METAL5, vss_x - PAD // 2, strap[1], strap[0] + PAD // 2, strap[3])
         canvas.box(tech.METAL5, vss_x - PAD // 2, strap[1], vss_x + PAD // 2, vss_y + PAD // 2)
@@ -255,21 +289,79 @@ class LatchBuffer(Primitive):
                                  ("VSS", "latch", "VSS")):
             x_left, y, _ = tracks[group][net][0]
             canvas.label(tech.METAL3, port, x_left + 100, y)
-        return max(tracks["latch"]["VSS"], key=lambda track: track[1])
+        return tracks | {"routes": (start, end)}
 
 
 # LAYOUT
 
-ROUTE_GAP = 6000            # between the latch's lowest track and the buffers' highest, for the two routes
-BUFFER_START = 6000         # OUTP's buffer starts this far right of the axis, OUTN's is its mirror
+ROUTE_GAP = 3500            # between the latch's lowest track or tie and the buffers' highest, for the two routes
+WELL_GAP = 1400             # tie of one row to the gate bar of the next, where one is in an NWell
+BUFFER_CLEARANCE = 800     # OUTP's buffer's tie this far right of the axis at least, OUTN's is its mirror
+END_CLEARANCE = 600         # route end to a buffer gate's stub
 CLEARANCE = 700             # route ends beyond the tracks they join
 PAD = 400                   # Metal3 landing of a route end, over the Metal3 minimum area
+ROUTE_WIDTH = 400
+ROUTE_SPACE = 300           # route to its shields
 RING_GAP = 1000             # block's box to the tie ring's Activ
 RING_WIDTH = 600
 
 
 def ring_pitch(inner):
     return max(500, least_pitch(inner, RING_WIDTH))
+
+
+def route_x(cross):
+    """x of the two routes' right halves, nm: each starts in a gap between the cross-coupled NMOS units, or
+    beyond them."""
+    cross = sorted(cross, key=lambda device: device.x)
+    gaps = [(first.x + mos.unit_width(first.subcircuit, *sizes(first)) + second.x) // 2
+            for first, second in zip(cross, cross[1:])]
+    gaps.append(span(cross)[1] + mos.UNIT_GAP)
+    right_gaps = [gap // 5 * 5 for gap in gaps if gap > 0]
+    first = min(gap for gap in right_gaps if gap >= 1200)
+    return first, min(gap for gap in right_gaps if gap >= first + 2100)
+
+
+def buffer_start(routes):
+    """x of OUTP's buffer, nm: the one that keeps its input tracks shortest while each route ends clear of the
+    buffer's gate stubs and the two buffers' ties keep apart at the axis."""
+    devices = remap(BUFFER_NMOS.devices(), buffer_nets("P"))
+    gates = {net: [device.x + mos.unit_width(device.subcircuit, *sizes(device)) // 2
+                   for device in devices if device.nets[1] == net] for net in ("SA", "SB")}
+    inputs = dict(zip(("SA", "SB"), routes))      # OUTP's buffer takes SA on the first route and SB on the second
+    best = None
+    for start in range(BUFFER_CLEARANCE + mos.TIE_OVERHANG, 12000, GRID_NM):
+        stubs = [start + gate for net in gates for gate in gates[net]] + \
+                [start + device.x + mos.unit_width(device.subcircuit, *sizes(device)) // 2 for device in devices]
+        if any(abs(stub - x) < END_CLEARANCE for stub in stubs for x in routes):
+            continue
+        length = sum(max(inputs[net], *(start + gate for gate in gates[net])) - min(inputs[net], *(start + gate for gate in gates[net]))
+                     for net in gates)
+        if best is None or length < best[0]:
+            best = (length, start)
+    return best[1]
+
+
+def probe(track, shift):
+    """A routes or centroid check probe on a Metal3 track, in the cell's drawn coordinates."""
+    x_left, y, _ = track
+    return {"layer": "Metal3", "point_nm": [x_left + 100 + shift[0], y + shift[1]]}
+
+
+def edge(count):
+    """From a row's first track centre to the far edge of its last, nm."""
+    return (count - 1) * routing.TRACK_PITCH + routing.TRACK_WIDTH // 2 if count else 0
+
+
+def lowest(origin, model, count):
+    """Lowest edge of a row's tie or of the tracks below it, nm."""
+    return origin + min(mos.tie_bottom(model), mos.landing_y() - edge(count))
+
+
+def highest(origin, model, height, count):
+    """Highest edge of a row's gate bar, its NWell or the tracks above it, nm."""
+    well = mos.WELL_MARGIN if model == "sg13_lv_pmos" else 0
+    return origin + max(mos.gate_bar_top(height) + well, mos.gate_top(height) + edge(count))
 
 
 def remap(devices, nets, dx=0, y=0, suffix=""):

@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from collections import Counter
 from dataclasses import dataclass, field
@@ -27,6 +28,8 @@ class Statement:
     pitch_nm: int = None  # unit to unit in every row
     row_pitch_nm: int = None  # row to row, where the pattern has more than one
     gates: dict = None  # side letter -> net its gates must reach, mos only
+    box_nm: list = None  # [left, bottom, right, top], the statement takes the units whose active area is centred in it
+    probes: dict = None  # net name -> {"layer": conductor name, "point_nm": [x, y]}, for nets found by place
 
 
 @dataclass
@@ -35,6 +38,7 @@ class Unit:
     y_nm: Fraction
     probes: list  # (conductor name, DPoint in um) on the terminal that decides the side
     gate_probes: list = field(default_factory=list)  # (conductor name, DPoint in um) on each gate, mos only
+    active_nm: tuple = None  # (x, y) centre of its active area where that is not the unit's place
 
 
 @dataclass
@@ -129,7 +133,9 @@ def find_mos_units(layout, top):
         y = sum(Fraction(box.bottom + box.top, 2) for box in boxes) / len(boxes)
         probes = [("Diffusion", gds.interior_point(piece, dbu)) for piece in (diffusion & own).each()]
         gate_probes = [("GatPoly", gds.interior_point(finger, dbu)) for finger in fingers]
-        found.append(Unit(x * dbu_nm, y * dbu_nm, probes, gate_probes))
+        area = island.bbox()
+        active = (Fraction(area.left + area.right, 2) * dbu_nm, Fraction(area.bottom + area.top, 2) * dbu_nm)
+        found.append(Unit(x * dbu_nm, y * dbu_nm, probes, gate_probes, active))
     return found
 
 
@@ -174,6 +180,7 @@ def rppd_conductors(nets):
 class Nets:
     def __init__(self, layout, top, conductors):
         self.layout = layout
+        self.dbu = layout.dbu
         self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.layers = {}
         for name, layer in tech.STACK:
@@ -201,6 +208,14 @@ class Nets:
         net = self.netlist.probe_net(self.layers[conductor], point)
         return None if net is None else (net.circuit().name, net.cluster_id)
 
+    def covers(self, conductor, point):
+        """Whether the point in um lies on a shape of the conductor, edges included.
+
+        probe_net also finds a shape one database unit away, too far for a stated probe.
+        """
+        return any(polygon.bbox().to_dtype(self.dbu).contains(point) and polygon.to_dtype(self.dbu).inside(point)
+                   for polygon in self.layers[conductor].each())
+
 
 # UNIT KINDS
 
@@ -211,6 +226,7 @@ class Kind:
     marker: str  # what a unit is found by, for messages
     terminal: str  # what decides the side, for messages
     unprobed: str = ""  # why a unit has no probe, for messages
+    layers: tuple = ()  # its conductors under Metal1, by name
 
 
 KINDS = {
@@ -218,10 +234,11 @@ KINDS = {
                 f"no Metal1 on a collector contact within {COLLECTOR_REACH_NM} nm of its EmWind"),
     "mos": Kind(find_mos_units, mos_conductors,
                 f"GatPoly {tech.GATPOLY[0]}/{tech.GATPOLY[1]} over Activ {tech.ACTIV[0]}/{tech.ACTIV[1]}",
-                "diffusion", "no source or drain diffusion beside its gates"),
+                "diffusion", "no source or drain diffusion beside its gates",
+                layers=("Diffusion", "GatPoly", "Cont")),
     "rppd": Kind(find_rppd_units, rppd_conductors,
                  f"PolyRes {tech.POLYRES[0]}/{tech.POLYRES[1]} under SalBlock {tech.SALBLOCK[0]}/{tech.SALBLOCK[1]}",
-                 "body"),
+                 "body", layers=("Poly", "Cont")),
 }
 
 
@@ -248,6 +265,16 @@ def group_rows(members, window_nm):
 
 def whole_nm(value):
     return isinstance(value, int) and not isinstance(value, bool) and value > 0
+
+
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def within(box_nm, unit):
+    left, bottom, right, top = box_nm
+    x, y = unit.active_nm or (unit.x_nm, unit.y_nm)
+    return left <= x <= right and bottom <= y <= top
 
 
 def row_lines(rows):
@@ -297,7 +324,7 @@ def off_pitch(rows, pitch_nm):
 def off_gate(rows, gates, reached):
     """(name, row, column, unit, nets, stated) of every side unit whose gates reach more or other than the stated net.
 
-    reached: id of a unit -> the labelled nets its gates reach.
+    reached: id of a unit -> the named nets its gates reach.
     """
     found = []
     for name, row_number, column, unit, letter in reading_order(rows):
@@ -307,6 +334,48 @@ def off_gate(rows, gates, reached):
         if nets != {gates[letter]}:
             found.append((name, row_number, column, unit, nets, gates[letter]))
     return found
+
+
+def named_nets(names_on, probed):
+    """net id -> names: the labels on it less the names given by probe, and the probed names on their nets."""
+    scope = {net: names - set(probed) for net, names in names_on.items()}
+    for name, net in probed.items():
+        if net is not None:
+            scope.setdefault(net, set()).add(name)
+    return scope
+
+
+def validate_box(statement):
+    box = statement.box_nm
+    if box is None:
+        return
+    if (not isinstance(box, (list, tuple)) or len(box) != 4 or not all(number(value) for value in box)
+            or box[0] >= box[2] or box[1] >= box[3]):
+        raise CentroidError(f"{statement.name}: box {box!r} is not [left, bottom, right, top] in nm "
+                            "with left below right and bottom below top")
+
+
+def read_probes(statement):
+    """net name -> (conductor name, DPoint in um) of each net the statement gives by a point."""
+    probes = {} if statement.probes is None else statement.probes
+    if not isinstance(probes, dict):
+        raise CentroidError(f"{statement.name}: probes {probes!r} are not a table of net names")
+    nets = {*statement.sides.values(), *(statement.gates or {}).values(), statement.dummy} - {None}
+    layers = [name for name, _ in tech.STACK] + list(KINDS[statement.kind].layers)
+    read = {}
+    for net, probe in probes.items():
+        if net not in nets:
+            raise CentroidError(f"{statement.name}: probe of {net!r}, which is none of its nets")
+        if not isinstance(probe, dict) or set(probe) != {"layer", "point_nm"}:
+            raise CentroidError(f"{statement.name}: probe of net {net} {probe!r} is not a layer and a point_nm")
+        layer, point = probe["layer"], probe["point_nm"]
+        if layer not in layers:
+            raise CentroidError(f"{statement.name}: probe of net {net} is on {layer!r}, "
+                                f"not one of {', '.join(layers)}")
+        if not isinstance(point, (list, tuple)) or len(point) != 2 or not all(number(value) for value in point):
+            raise CentroidError(f"{statement.name}: probe of net {net} has point_nm {point!r}, not two numbers")
+        read[net] = (layer, db.DPoint(point[0] / units.NM_PER_UM, point[1] / units.NM_PER_UM))
+    return read
 
 
 def validate(statements):
@@ -340,10 +409,17 @@ def validate(statements):
         rows = statement.pattern.split("/")
         if any(not row for row in rows) or not set("".join(rows)) <= letters:
             raise CentroidError(f"{statement.name}: pattern {statement.pattern!r} does not fit sides {sorted(letters)}")
+        validate_box(statement)
+        read_probes(statement)
+
+        # A box holds its own units, so its nets need only differ within the statement.
+        scope = stated_nets if statement.box_nm is None else {}
         for letter, net in statement.sides.items():
-            if net in stated_nets:
-                raise CentroidError(f"net {net} is stated twice ({stated_nets[net]} and {statement.name} {letter})")
-            stated_nets[net] = f"{statement.name} {letter}"
+            if net in scope:
+                raise CentroidError(f"net {net} is stated twice ({scope[net]} and {statement.name} {letter})")
+            scope[net] = f"{statement.name} {letter}"
+        if statement.box_nm is not None and statement.dummy in statement.sides.values():
+            raise CentroidError(f"{statement.name}: dummy net {statement.dummy} is also a side")
         checked.append(statement)
     if not checked:
         raise CentroidError("no statements")
@@ -353,7 +429,7 @@ def validate(statements):
     # Dummy units carry no side net, so only their dummy net can tell which statement they belong to.
     dummy_owners = {}
     for statement in checked:
-        if not statement.dummy:
+        if not statement.dummy or statement.box_nm is not None:
             continue
         if statement.dummy in stated_nets:
             side = stated_nets[statement.dummy]
@@ -374,7 +450,7 @@ def check(gds_path, statements, cell=None):
     messages = []
     results = {statement.name: StatementResult(statement.name, True) for statement in statements}
     members = {statement.name: [] for statement in statements}
-    gates_reach = {}  # id of a unit -> labelled nets its gates reach
+    gates_reach = {statement.name: {} for statement in statements}  # id of a unit -> named nets its gates reach
 
     # Each kind has its own conductors under Metal1, so each kind extracts its own nets.
     for kind in sorted({statement.kind for statement in statements}):
@@ -390,54 +466,82 @@ def check(gds_path, statements, cell=None):
                 names_on.setdefault(net, set()).add(text)
                 pieces.setdefault(text, set()).add(net)
 
+        # nets by label or probe
         labelled = set().union(*names_on.values()) if names_on else set()
+        probed = {}  # statement name -> net name -> net id, None where the probe lands on nothing
         for statement in kind_statements:
             roles = {net: f"side {letter}" for letter, net in statement.sides.items()}
             if statement.dummy:
                 roles[statement.dummy] = "dummy"
             for letter, net in (statement.gates or {}).items():
                 roles.setdefault(net, f"gate {letter}")
+            probes = read_probes(statement)
+            probed[statement.name] = {}
             noted = results[statement.name].messages
             for net, role in roles.items():
-                if net not in labelled:
+                if net in probes:
+                    layer, point = probes[net]
+                    probed[statement.name][net] = nets.net_id(layer, point) if nets.covers(layer, point) else None
+                    if probed[statement.name][net] is None:
+                        noted.append(f"net {net} ({role}): probe at ({point.x:.3f}, {point.y:.3f}) um "
+                                     f"lies on no {layer} in {top.name}")
+                elif net not in labelled:
                     noted.append(f"net {net} ({role}) has no label on a metal shape in {top.name}")
                 elif len(pieces[net]) > 1:
                     # Two labels of one name would join an open net by name alone.
                     noted.append(f"net {net} ({role}) is labelled on {len(pieces[net])} unconnected pieces of metal")
+        scopes = {name: named_nets(names_on, own) for name, own in probed.items()}
 
-        # units and their stated nets
-        side_owner = {net: (statement, letter)
-                      for statement in kind_statements for letter, net in statement.sides.items()}
-        dummy_owner = {statement.dummy: statement for statement in kind_statements if statement.dummy}
+        def reach(scope, probes):
+            return set().union(*(scope.get(nets.net_id(conductor, point), set()) for conductor, point in probes))
+
+        def assign(units, group, scope, unplaced):
+            """Each unit to the side or the dummies of the statement in the group whose net it reaches."""
+            side_owner = {net: (statement, letter) for statement in group for letter, net in statement.sides.items()}
+            dummy_owner = {statement.dummy: statement for statement in group if statement.dummy}
+            for unit in units:
+                reached = reach(scope, unit.probes)
+                sides = reached & set(side_owner)
+                dummies = reached & set(dummy_owner)
+                if len(sides) == 1:
+                    statement, letter = side_owner[sides.pop()]
+                    members[statement.name].append((unit, letter))
+                    if statement.gates:
+                        gates_reach[statement.name][id(unit)] = reach(scopes[statement.name], unit.gate_probes)
+                elif len(sides) > 1:
+                    text = f"{kind} unit at {place(unit)}: {rules.terminal} reaches {', '.join(sorted(sides))}"
+                    for name in {side_owner[net][0].name for net in sides}:
+                        results[name].messages.append(text)
+                elif len(dummies) == 1:
+                    members[dummy_owner[dummies.pop()].name].append((unit, DUMMY))
+                elif dummies:
+                    text = (f"{kind} unit at {place(unit)}: {rules.terminal} reaches dummy nets "
+                            f"{', '.join(sorted(dummies))}")
+                    for name in {dummy_owner[net].name for net in dummies}:
+                        results[name].messages.append(text)
+                else:
+                    detail = f"{rules.terminal} reaches none of the stated nets" if unit.probes else rules.unprobed
+                    unplaced.append(f"{kind} unit at {place(unit)}: {detail}")
+
+        # units in each box
         found = rules.find(layout, top)
         if not found:
             messages.append(f"no {kind} units ({rules.marker}) in {top.name}")
-        for unit in found:
-            reached = set()
-            for conductor, point in unit.probes:
-                reached |= names_on.get(nets.net_id(conductor, point), set())
-            sides = reached & set(side_owner)
-            dummies = reached & set(dummy_owner)
-            if len(sides) == 1:
-                statement, letter = side_owner[sides.pop()]
-                members[statement.name].append((unit, letter))
-                if statement.gates:
-                    gates_reach[id(unit)] = set()
-                    for conductor, point in unit.gate_probes:
-                        gates_reach[id(unit)] |= names_on.get(nets.net_id(conductor, point), set())
-            elif len(sides) > 1:
-                text = f"{kind} unit at {place(unit)}: {rules.terminal} reaches {', '.join(sorted(sides))}"
-                for name in {side_owner[net][0].name for net in sides}:
-                    results[name].messages.append(text)
-            elif len(dummies) == 1:
-                members[dummy_owner[dummies.pop()].name].append((unit, DUMMY))
-            elif dummies:
-                text = f"{kind} unit at {place(unit)}: {rules.terminal} reaches dummy nets {', '.join(sorted(dummies))}"
-                for name in {dummy_owner[net].name for net in dummies}:
-                    results[name].messages.append(text)
-            else:
-                detail = f"{rules.terminal} reaches none of the stated nets" if unit.probes else rules.unprobed
-                messages.append(f"{kind} unit at {place(unit)}: {detail}")
+        boxed = [statement for statement in kind_statements if statement.box_nm is not None]
+        for statement in boxed:
+            inside = [unit for unit in found if within(statement.box_nm, unit)]
+            noted = results[statement.name].messages
+            if not inside:
+                noted.append(f"no {kind} units ({rules.marker}) centred in box {list(statement.box_nm)} nm")
+            assign(inside, [statement], scopes[statement.name], noted)
+
+        # A boxed statement owns the units in its box, so the other statements share the rest of the cell.
+        shared = [statement for statement in kind_statements if statement.box_nm is None]
+        if shared:
+            rest = [unit for unit in found if not any(within(statement.box_nm, unit) for statement in boxed)]
+            own = {net: identity for statement in shared for net, identity in probed[statement.name].items()
+                   if net in statement.sides.values() or net == statement.dummy}
+            assign(rest, shared, named_nets(names_on, own), messages)
 
     # centroids and rows
     for statement in statements:
@@ -474,7 +578,7 @@ def check(gds_path, statements, cell=None):
             result.off_pitch_nm = max(result.off_pitch_nm, float(abs(dy)))
             result.messages.append(f"row {row_number} at y {to_um(line):.3f} um is off the row pitch by dy {float(dy):.1f} nm, "
                                    f"row pitch {statement.row_pitch_nm} nm")
-        gated = off_gate(rows, statement.gates, gates_reach) if statement.gates else []
+        gated = off_gate(rows, statement.gates, gates_reach[statement.name]) if statement.gates else []
         for name, row_number, column, unit, nets, stated in gated:
             result.messages.append(f"unit {name} (row {row_number}, column {column}) at {place(unit)}: gate reaches "
                                    f"{', '.join(sorted(nets)) or 'no labelled net'}, stated {stated}")

@@ -1,6 +1,7 @@
 """Differential routes: two equal-length halves of one width, each shielded at a stated gap."""
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass, field
 from fractions import Fraction
@@ -27,6 +28,7 @@ class Statement:
     gap_nm: int  # half edge to shield edge
     halves: dict  # half name -> its label on the route layer, {"P": "P_START", "N": "N_START"}
     shield: str  # label of the shield net
+    probes: dict = None  # label -> {"layer": metal name, "point_nm": [x, y]}, for nets found by place instead
 
 
 @dataclass
@@ -88,6 +90,7 @@ class Nets:
     """Metal1 to Metal5 joined through their vias."""
 
     def __init__(self, layout, top):
+        self.dbu = layout.dbu
         self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         self.layers = {name: self.netlist.make_layer(gds.layer_index(layout, layer), name)
                        for name, layer in tech.STACK}
@@ -99,6 +102,14 @@ class Nets:
 
     def probe(self, conductor, point):
         return self.netlist.probe_net(self.layers[conductor], point)
+
+    def covers(self, conductor, point):
+        """Whether the point in um lies on a shape of the conductor, edges included.
+
+        probe_net also finds a shape one database unit away, too far for a stated probe.
+        """
+        return any(polygon.bbox().to_dtype(self.dbu).contains(point) and polygon.to_dtype(self.dbu).inside(point)
+                   for polygon in self.layers[conductor].each())
 
     def shapes(self, net, conductor):
         return self.netlist.shapes_of_net(net, self.layers[conductor], True)
@@ -191,6 +202,35 @@ def filled(value):
     return isinstance(value, str) and value != ""
 
 
+def number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_probes(statement):
+    """label -> (metal name, DPoint in um) of each net the statement gives by a point.
+
+    A half is found as the one route layer shape under its point, so its probe must be on the route layer.
+    """
+    probes = {} if statement.probes is None else statement.probes
+    if not isinstance(probes, dict):
+        raise RoutesError(f"{statement.name}: probes {probes!r} are not a table of labels")
+    layers = {label: [statement.layer] for label in statement.halves.values()} | {statement.shield: list(tech.METALS)}
+    read = {}
+    for net, probe in probes.items():
+        if net not in layers:
+            raise RoutesError(f"{statement.name}: probe of {net!r}, which is neither a half nor the shield")
+        if not isinstance(probe, dict) or set(probe) != {"layer", "point_nm"}:
+            raise RoutesError(f"{statement.name}: probe of net {net} {probe!r} is not a layer and a point_nm")
+        layer, point = probe["layer"], probe["point_nm"]
+        if layer not in layers[net]:
+            raise RoutesError(f"{statement.name}: probe of net {net} is on {layer!r}, "
+                              f"not on {' or '.join(layers[net])}")
+        if not isinstance(point, (list, tuple)) or len(point) != 2 or not all(number(value) for value in point):
+            raise RoutesError(f"{statement.name}: probe of net {net} has point_nm {point!r}, not two numbers")
+        read[net] = (layer, db.DPoint(point[0] / units.NM_PER_UM, point[1] / units.NM_PER_UM))
+    return read
+
+
 def validate(statements):
     checked = []
     for statement in statements:
@@ -216,6 +256,7 @@ def validate(statements):
             raise RoutesError(f"{name}: half labels {labels!r} are not two different labels")
         if not filled(statement.shield) or statement.shield in labels:
             raise RoutesError(f"{name}: shield label {statement.shield!r} is not a label apart from the halves'")
+        read_probes(statement)
         checked.append(statement)
     if not checked:
         raise RoutesError("no route statements")
@@ -240,11 +281,14 @@ def to_point(point, dbu):
     return db.Point(round(point.x / dbu), round(point.y / dbu))
 
 
-def find_half(half, label, statement, labels, pieces, dbu, messages):
-    """The one merged polygon of the route layer under the half's labels, or None with a message."""
+def find_half(half, label, statement, labels, pieces, dbu, messages, probe=None):
+    """The one merged polygon of the route layer under the half's labels or its probe, or None with a message."""
     layer = statement.layer
     points = [point for name, metal, point in labels if name == label and metal == layer]
-    if not points:
+    mark = f"label {label}"
+    if probe is not None:
+        points, mark = [probe[1]], f"probe of {label}"
+    elif not points:
         elsewhere = sorted({metal for name, metal, _ in labels if name == label})
         layer_name = f"{layer} ({named((tech.METALS[layer][0], tech.LABEL_DATATYPE))})"
         if elsewhere:
@@ -258,26 +302,29 @@ def find_half(half, label, statement, labels, pieces, dbu, messages):
         under = [index for index, piece in enumerate(pieces) if piece.bbox().contains(spot) and piece.inside(spot)]
         if not under:
             bare = True
-            messages.append(f"half {half}: label {label} at {at(point)} lies on no {layer}")
+            messages.append(f"half {half}: {mark} at {at(point)} lies on no {layer}")
         found.update(under)
     if len(found) > 1:
-        messages.append(f"half {half}: label {label} lies on {len(found)} separate {layer} shapes")
+        messages.append(f"half {half}: {mark} lies on {len(found)} separate {layer} shapes")
     if bare or len(found) != 1:
         return None
     return pieces[found.pop()]
 
 
-def find_shield(statement, labels, nets, messages):
+def find_shield(statement, labels, nets, messages, probe=None):
     """Shield nets by identity and their merged shapes on the route layer, in half database units."""
     shield = statement.shield
     points = [(metal, point) for name, metal, point in labels if name == shield]
-    if not points:
+    mark = f"label {shield}"
+    if probe is not None:
+        points, mark = [probe], f"probe of {shield}"
+    elif not points:
         messages.append(f"shield: no label {shield} on Metal1 to Metal5")
     found = {}
     for metal, point in points:
-        net = nets.probe(metal, point)
+        net = nets.probe(metal, point) if probe is None or nets.covers(metal, point) else None
         if net is None:
-            messages.append(f"shield: label {shield} at {at(point)} lies on no {metal}")
+            messages.append(f"shield: {mark} at {at(point)} lies on no {metal}")
         else:
             found[net_id(net)] = net
     shapes = db.Region()
@@ -333,10 +380,11 @@ def check_route(statement, labels, nets, areas, pieces, dbu):
     layer = tech.METALS[statement.layer]
 
     # halves and shield
-    shield_ids, shield = find_shield(statement, labels, nets, messages)
+    probes = read_probes(statement)
+    shield_ids, shield = find_shield(statement, labels, nets, messages, probes.get(statement.shield))
     found = {}
     for half, label in statement.halves.items():
-        polygon = find_half(half, label, statement, labels, pieces, dbu, messages)
+        polygon = find_half(half, label, statement, labels, pieces, dbu, messages, probes.get(label))
         if polygon is not None:
             found[half] = polygon
 
@@ -399,7 +447,9 @@ def check(gds_path, statements, cell=None):
     labels = gds.read_labels(layout, top)
     layout.flatten(top.cell_index(), -1, True)
     messages = []
-    if not labels:
+    by_label = [net for statement in statements for net in [*statement.halves.values(), statement.shield]
+                if net not in read_probes(statement)]
+    if not labels and by_label:
         messages.append(f"no labels on Metal1 to Metal5 (datatype {tech.LABEL_DATATYPE}) in {top.name}")
 
     nets = Nets(layout, top)

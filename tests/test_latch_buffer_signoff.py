@@ -1,0 +1,39 @@
+import json
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+
+# LISTED MISSES
+BUDGET_MISS = ("latch_buffer misses its budget rows after extraction: delay 557 ps at slow_cold (at most 320 ps) "
+               "and power 149 uW at fast_cold (at most 111 uW), out of reach at these sizes "
+               "(Latch and buffer note, section After extraction)")
+
+
+@pytest.fixture(scope="module")
+def report(tmp_path_factory):
+    out = tmp_path_factory.mktemp("latch_buffer")
+    subprocess.run(["signoff", "run", "signoff/latch_buffer.toml", "--out", str(out)], cwd=ROOT, capture_output=True,
+                   text=True, timeout=1800, env=os.environ | {"TMPDIR": str(out)})
+    path = out / "report.json"
+    assert path.exists(), f"signoff wrote no report in {out}"
+    return json.loads(path.read_text())
+
+
+def test_block_is_clean_in_drc_lvs_and_pex(report):
+    for check in ("lock", "rebuilt", "drc", "lvs", "pex"):
+        assert report["checks"][check]["status"] == "pass", (check, report["checks"][check])
+
+
+def test_every_bench_run_gives_its_figures(report):
+    spec = report["checks"]["spec"]
+    assert spec["status"] in ("pass", "fail"), spec
+    assert all(name in spec["figures"] for name in ("spec.latch_buffer_delay", "spec.latch_buffer_power", "spec.latch_buffer_tau"))
+
+
+@pytest.mark.xfail(reason=BUDGET_MISS, strict=True)
+def test_budget_rows_hold_after_extraction(report):
+    assert report["checks"]["spec"]["status"] == "pass", report["checks"]["spec"]["items"]

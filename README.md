@@ -69,7 +69,7 @@ The review of the plan is in doc/design_review.rst, and the changes to the plan 
 
 | Block | Ports | State | Note |
 | --- | --- | --- | --- |
-| latch_buffer | INP INN CLK OUTP OUTN VDD VSS | netlist and layout from the primitives' units (clean in DRC, LVS and PEX), its delay and power bench (signoff/latch_buffer.toml, met on the schematic, failed after extraction, not run by `make test`) | doc/latch_buffer.md |
+| latch_buffer | INP INN CLK OUTP OUTN VDD VSS | netlist and layout from the primitives' units inside a tie ring (clean in DRC, LVS, PEX and the own checks), its delay and power bench (signoff/latch_buffer.toml, run by `make test`: budget rows met on the schematic, missed after extraction and listed as a miss) | doc/latch_buffer.md |
 
 ## Studies
 
