@@ -288,7 +288,7 @@ The review of change C3 (the latch and buffer chosen by a study) left five cases
      - A buffer that holds its state gives the latch a memory, and a delay bench that sees one history reports the better figure.
      - blocks a binding row
      - Every node that loads the latch returns to within 70 mV of its rail before each CLK rise. Decisions of one sign take the same time to 2.5 ps whether the sign repeats or changes. Alternating +-11 mV and eight of one sign then the other are decided right at both slow corners. The ramps show no memory but a metastable band of +-3.5 mV at ss and 80 C (listed miss).
-     - ``latch_study.py corners`` (14:52 UTC) and ``robust`` (14:53 and 14:54 UTC). The block's delay bench repeats and alternates signs over 20 decisions and fails a wrong or missing decision (latch_buffer_delay, 2026-12-25 15:49 UTC)
+     - ``latch_study.py corners`` (14:52 UTC) and ``robust`` (14:53 and 14:54 UTC). The block's delay bench repeats and alternates signs over 20 decisions and fails a wrong or missing decision (latch_buffer_delay, 2026-12-25 15:49 UTC). After extraction an output that went high is still high before the next CLK rise at ss (1.12 V against 70 mV, rows latch_buffer_reset_outp and latch_buffer_reset_outn, 15:57 UTC), a listed miss in tests/test_latch_buffer_signoff.py
    * - C3-4
      - Raising the preamplifier's gain lowers the latch's common mode if the loads carry all the current.
      - breaks the flow

@@ -72,7 +72,16 @@ The own checks run in `make`. tests/test_latch_buffer.py moves one unit of the N
 | ss, 1.08 V, -20 C | 557.4 ps | 222.2 ps | 335.2 ps | 53.9 ps | 88.2 uW | delay at most 320 ps | no |
 | ff, 1.32 V, -20 C | 218.8 ps | 101.3 ps | 117.5 ps | 37.0 ps | 148.5 uW | power at most 111 uW, delay at most 320 ps | power no, delay yes |
 
-Every cycle is decided in the right sense at every corner. The worse sign is now the minus one by 5 ps to 18 ps, since the two halves' wiring is mirrored only in the routes and the buffers; the latch's local straps are not mirror images. Tau is 1.7 to 2.4 times its schematic value (50.5 ps against 24.2 ps at typical).
+Every cycle is decided in the right sense at every corner. The outputs do not always return low in reset, though. Both must be within 70 mV of VSS 20 ps before every CLK rise (rows latch_buffer_reset_outp and latch_buffer_reset_outn, added to the same configuration and run at 2026-12-25 15:57 UTC):
+
+| Corner | Highest OUTP before a rise | Highest OUTN before a rise | Schematic |
+| --- | --- | --- | --- |
+| tt, 1.2 V, 27 C | 2.3 mV | 2.7 mV | |
+| ss, 1.08 V, 80 C | 1.095 V | 1.112 V | 0.017 mV (15:58 UTC) |
+| ss, 1.08 V, -20 C | 1.105 V | 1.124 V | 0.012 mV (15:58 UTC) |
+| ff, 1.32 V, -20 C | 0.03 mV | 0.01 mV | |
+
+At ss an output that went high is still high when the next evaluation starts. Buffer C skews its inverters towards the decision, so reset runs through the weak devices (the 0.3 um NMOS pair and reset pair that pull AMP down, the 0.3 um PMOS of the first inverter and the 0.3 um NMOS of the second), and after extraction their wiring makes that path longer than the 1 ns reset phase. The delay bench still passes its decisions, because the measure takes the last crossing of the cycle, but a comparator output that carries the previous decision into the next cycle is not acceptable, and these rows are part of the listed miss. The worse sign is now the minus one by 5 ps to 18 ps, since the two halves' wiring is mirrored only in the routes and the buffers; the latch's local straps are not mirror images. Tau is 1.7 to 2.4 times its schematic value (50.5 ps against 24.2 ps at typical).
 
 The extracted delay at typical is 324.0 ps against 181.9 ps for the block in schematic with the same signal. The study ran s5 at typical with 28 mV only (198 ps), and the block's split into units explains the schematic difference at ss (section Schematic figures). The 142 ps that extraction adds are wiring capacitance on small devices' nodes. The extracted netlist puts 21.0 fF of wiring capacitance, to ground and to other nets, on SA and 23.0 fF on SB, 8.2 fF and 10.1 fF on PA and PB, and 4.7 fF to 9.2 fF on each buffer's AMP, BIAS and MID. We split the wiring between the two stages by deleting the extracted capacitors of one group of nets and running the same bench again (scratch runs 2026-12-25 15:52 UTC):
 
@@ -100,5 +109,5 @@ We judge both rows out of reach for this circuit at these sizes. Power and delay
 
 ## Open items
 
-- The delay and power rows stand as a listed miss in tests/test_latch_buffer_signoff.py, which runs the whole configuration in `make test` and requires DRC, LVS, PEX and every bench figure to be there. The pending list can't hold them, because it holds only rows of the locked list.
+- The delay, power and reset level rows stand as a listed miss in tests/test_latch_buffer_signoff.py, which runs the whole configuration in `make test` and requires DRC, LVS, PEX and every bench figure to be there. The pending list can't hold them, because it holds only rows of the locked list.
 - The tau stretch row (at most 60 ps) is missed at ss and 80 C (64.3 ps).
