@@ -8,10 +8,9 @@ import pytest
 ROOT = Path(__file__).parent.parent
 
 # LISTED MISSES
-BUDGET_MISS = ("latch_buffer misses its rows after extraction: delay 557 ps at slow_cold (at most 320 ps), "
-               "power 149 uW at fast_cold (at most 111 uW), and at ss an output still high before the next CLK rise "
-               "(1.12 V, at most 0.07 V); the first two out of reach at these sizes "
-               "(Latch and buffer note, section After extraction)")
+BUDGET_MISS = ("latch_buffer misses its budget rows after extraction: delay 571 ps at slow_cold (at most 320 ps) "
+               "and power 152.5 uW at fast_cold (at most 111 uW), out of reach for this circuit "
+               "(Latch and buffer note, section Attempts)")
 
 
 @pytest.fixture(scope="module")
@@ -35,6 +34,16 @@ def test_every_bench_run_gives_its_figures(report):
     assert all(f"spec.latch_buffer_{name}" in spec["figures"] for name in ("delay", "power", "reset_outp", "reset_outn", "tau"))
 
 
+def items(report):
+    return {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+
+
+def test_outputs_reset_before_every_decision(report):
+    assert items(report)["latch_buffer_reset_outp"] == "pass"
+    assert items(report)["latch_buffer_reset_outn"] == "pass"
+
+
 @pytest.mark.xfail(reason=BUDGET_MISS, strict=True)
 def test_budget_rows_hold_after_extraction(report):
-    assert report["checks"]["spec"]["status"] == "pass", report["checks"]["spec"]["items"]
+    assert items(report)["latch_buffer_delay"] == "pass"
+    assert items(report)["latch_buffer_power"] == "pass"

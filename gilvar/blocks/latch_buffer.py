@@ -29,18 +29,18 @@ RESET = MosRow("latch_reset_row", model="sg13_lv_pmos", row=(
 
 # One self-biased amplifier and its inverter pair; the series pair RA, RB holds TN low while both latch nodes are high
 BUFFER_NMOS = MosRow("buffer_nmos_row", row=(
-    RowDevice("n_minus", 0.3, L, 1, "AMP", "INMINUS", "TN"),
-    RowDevice("hold_a", 0.3, L, 1, "TN", "RA", "HOLD"),
-    RowDevice("hold_b", 0.3, L, 1, "HOLD", "RB", "VSS"),
-    RowDevice("n_plus", 0.3, L, 1, "BIAS", "INPLUS", "TN"),
+    RowDevice("n_minus", 0.6, L, 1, "AMP", "INMINUS", "TN"),
+    RowDevice("hold_a", 0.6, L, 1, "TN", "RA", "HOLD"),
+    RowDevice("hold_b", 0.6, L, 1, "HOLD", "RB", "VSS"),
+    RowDevice("n_plus", 0.6, L, 1, "BIAS", "INPLUS", "TN"),
     RowDevice("n_tail", 1.0, L, 1, "TN", "BIAS", "VSS"),
     RowDevice("first_n", 1.0, L, 1, "MID", "AMP", "VSS"),
-    RowDevice("second_n", 0.3, L, 1, "OUT", "MID", "VSS")))
+    RowDevice("second_n", 0.6, L, 1, "OUT", "MID", "VSS")))
 BUFFER_PMOS = MosRow("buffer_pmos_row", model="sg13_lv_pmos", row=(
     RowDevice("p_minus", 2.0, L, 1, "AMP", "INMINUS", "TP"),
     RowDevice("p_plus", 2.0, L, 1, "BIAS", "INPLUS", "TP"),
     RowDevice("p_tail", 8.0, L, 4, "TP", "BIAS", "VDD"),
-    RowDevice("first_p", 0.3, L, 1, "MID", "AMP", "VDD"),
+    RowDevice("first_p", 0.6, L, 1, "MID", "AMP", "VDD"),
     RowDevice("second_p", 2.0, L, 1, "OUT", "MID", "VDD")))
 
 
