@@ -36,7 +36,7 @@ Findings
      - Power at ff, 1.32 V and -20 C. Dynamic power simulates to 124 uW against 52 uW budgeted, which makes 256 uW in total with the 80 uA preamplifier.
      - blocks a binding row
      - Preamplifier current halved at the same Ic R, no clock buffer, dynamic power budgeted from simulated stage energies, and the CLK source counted in the power figure.
-     - latch_buffer_power at ff, 1.32 V, -20 C: 109.1 uW in schematic and 152.5 uW extracted against 111 uW (same runs as DR3). The CLK source alone draws 30 uW in schematic against 17 uW budgeted, a listed miss in tests/test_latch_buffer_signoff.py. Part 6: power bench
+     - latch_buffer_power at ff, 1.32 V, -20 C, over 32 alternating decisions: 109.1 uW in schematic and 152.5 uW extracted against 111 uW (2026-12-25 16:01 and 16:02 UTC). The CLK source alone draws 30 uW in schematic against 17 uW budgeted, a listed miss in tests/test_latch_buffer_signoff.py. Part 6: power bench
    * - DR5
      - CI time of the offset row. A 50 ns staircase on a stand-in extracted netlist took 14 core-s at a 5 ps step and 82 core-s at 1 ps, so 120 runs need 14 min to 82 min on two cores against 10 min budgeted.
      - breaks the flow

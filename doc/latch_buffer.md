@@ -25,7 +25,7 @@ OUTP's buffer takes SB on its non-inverting input and SA on its inverting input,
 
 ## Schematic figures
 
-benches/latch_buffer_delay.sp drives the latch inputs through 8.5 kohm at VDD - 0.17 V with 70 mV between them, the signal that the study asks of the preamplifier, over 20 decisions of both signs (+ + - - + - + + + - - - + - - + + - + -), with CLK at 500 MHz and 30 ps edges and 5 fF on each output. gilvar.measure reads the waveforms after each run (the bench's post command) and prints the worst delay, the latch and buffer times, tau and the power (every current from VDD plus VDD times the positive charge that the CLK source delivers per cycle times 500 MHz). A decision that does not cross or ends in the wrong state fails the run.
+benches/latch_buffer_delay.sp drives the latch inputs through 8.5 kohm at VDD - 0.17 V with 70 mV between them, the signal that the study asks of the preamplifier, over 20 decisions of both signs (+ + - - + - + + + - - - + - - + + - + -), with CLK at 500 MHz and 30 ps edges and 5 fF on each output. gilvar.measure reads the waveforms after each run (the bench's post command) and prints the worst delay, the latch and buffer times, tau and the power (every current from VDD plus VDD times the positive charge that the CLK source delivers per cycle times 500 MHz). A decision that does not cross or ends in the wrong state fails the run. The power row takes its figure from benches/latch_buffer_power.sp, the same circuit over 32 decisions of alternating sign. It gives the delay bench's power to 0.04 uW at ff (109.1 uW in schematic at 16:01 UTC, 152.5 uW extracted at 16:02 UTC), so the tables give the delay bench's figure.
 
 `signoff sim signoff/latch_buffer.toml latch_buffer_delay --corner NAME --schematic`, 2026-12-25 15:58 UTC:
 
