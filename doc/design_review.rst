@@ -21,12 +21,12 @@ Findings
      - Preamplifier gain with low resistors on a hot die (res_bcs, 80 C, 1.08 V). The first sizing (3.2 kohm loads, 80 uA tail) gave 11.2 dB to 11.6 dB in schematic, because the locked corners pair low R with cold, where R and VT cancel.
      - blocks a binding row
      - A 40 uA tail with 8.5 kohm loads gives 13.7 dB at that crossing and 16.1 dB typical. The crossing is locked as a fourth gain corner, res_low_hot.
-     - Part 5, preamplifier: preamp_ac at its four corners
+     - preamp_gain in signoff/preamp.toml at the four corners and at 0.95 V and 1.10 V, extracted: 13.96 dB at res_low_hot and 0.95 V at worst (2026-12-25 16:11 UTC)
    * - DR2
      - The 1:4 tail mirror delivers 65 uA to 78 uA instead of 80 uA, because its output sits at 0.16 V to 0.29 V while the reference sits at Vgs. The lowest emitter voltage comes with hbt_wcs and cold, not at the fast corner.
      - blocks a binding row
      - The tail is sized to hold its ratio within 3 % at 0.16 V, and the sizing module predicts the gain from the current actually delivered.
-     - Rows mos_mirror_tail_ratio and mos_mirror_unit_ratio (0.16 V and 0.3 V at the four corners, extracted). A plain mirror misses by 7.5 %, so the reference drain is servoed (change C1 in Changes to the plan). Part 5: the servo amplifier and the sizing test against preamp_ac
+     - Rows mos_mirror_tail_ratio and mos_mirror_unit_ratio (0.16 V and 0.3 V at the four corners, extracted). A plain mirror misses by 7.5 %. The servo of change C1 is withdrawn by change C2, so the diode-connected tail's real current is carried by the gain and power rows instead: gilvar.sizing predicts the gain from it, and preamp_ac prints it beside the gain (signoff/preamp.toml)
    * - DR3
      - Delay from CLK at the slow corner reaches 355 ps to 381 ps before extraction with a clock buffer (99 ps to 130 ps) and a self-biased amplifier with its inverters (142 ps to 167 ps). Regeneration starts from 22 mV rather than 108 mV and needs ln(49) tau.
      - blocks a binding row
@@ -103,8 +103,8 @@ A second review of the plan worked four more cases. The figures in the table com
      - The input is checked at one common mode, but each comparator of a flash sits at its own ladder tap. With seven taps 40 mV apart about 0.95 V the lowest is 0.83 V. At hbt_wcs and -20 C one unit has a Vbe of 0.773 V at 5 uA, which leaves 57 mV across the tail at 0.83 V against 177 mV at 0.95 V.
      - blocks a binding row
      - The port table states the lowest and highest tap that the comparator accepts, the tail is sized for that range, and gain, offset and delay run at both ends.
-     - vbe_unit study. Part 5: preamplifier
-     - not built yet
+     - vbe_unit study. Change C2 states the range as 0.95 V to 1.10 V (port table of the Preamplifier note), the tail is the diode-connected mirror sized for it, and preamp_gain runs at both ends (signoff/preamp.toml, 2026-12-25 16:11 UTC). Offset and delay at both ends come with the comparator (part 6)
+     - built for the gain
    * - SR3
      - The delay bench can time a common-mode glitch. Where both outputs move at the start of evaluation, a measurement to the first 50 % crossing reports the glitch and not the decision.
      - blocks a binding row
@@ -136,29 +136,59 @@ The servo of the tail mirror's reference drain (change C1 in Changes to the plan
      - The servo loop has two high-impedance nodes, GATE and IREF. Its phase margin is 6.6 degrees at typical with nothing on IREF and -3.3 degrees with 200 fF (-3.7 degrees at ff, bcs, 1.08 V, 80 C). Resizing the amplifier gives 34 degrees at best. With 200 fF on IREF a clocked run at +2 mV made 153 wrong decisions in 599 cycles, and with 1 pF the mean tail current reached 54 uA in one 100 ns window.
      - blocks a binding row
      - A 0.5 pF capacitor from GATE to IREF, which makes the reference diode-connected above the crossover (46 degrees or more at three corners with up to 200 fF on IREF, 0 wrong decisions in 599 cycles). It needs a capacitor primitive. The datasheet states the largest load on the IBIAS pin (26 to 29 degrees at 1 pF).
-     - Part 5: loop-gain bench at every corner on the extracted IREF net plus the stated pin load, 45 degrees or more (not built yet)
+     - Withdrawn with the servo by change C2: the tail is diode-connected, so there is no loop
    * - C1-2
      - No planned bench can see C1-1 or C1-5. The gain row is a small-signal AC run, the MosMirror benches emulate an ideal servo, and the transient benches start from the operating point and last about 64 ns, while the first wrong decision came after 300 ns to 500 ns.
      - breaks the flow
      - Three more benches with the preamplifier: the loop gain above, a step of IBIAS watched for at least 1 us, and a start-up from a 0 V supply at ss and -20 C.
-     - Part 5 (not built yet)
+     - Withdrawn with the servo by change C2
    * - C1-3
      - The 35 mV offset allowance holds only for a tail Vds of about 0.15 V or more. The ratio moves by 0.06 %/mV to 0.08 %/mV at 0.18 V to 0.30 V but by about 1 %/mV at the lowest flash tap (0.83 V inputs, ss, hbt_wcs, -20 C, 1.08 V, where the emitter sits at 57 mV). There, 18 of 40 mismatch samples of the amplifier put the ratio outside 3 %.
      - minor (it binds the flash slice, not the first release)
      - An offset budget that depends on the tail's Vds, about 1.5 mV at the lowest tap with the systematic offset included, or a wider ratio window there, where the gain moves by only about 0.3 dB. A Monte Carlo row at the lowest tap with the flash slice.
-     - Part 5: offset budget in the amplifier's description. Flash slice: lowest-tap Monte Carlo row
+     - Withdrawn with the servo by change C2. Flash slice: lowest-tap Monte Carlo row
    * - C1-4
      - The amplifier's input range is not written down. With a PMOS pair and an NMOS mirror load, the load's Vgs must stay below the lowest emitter voltage plus the PMOS threshold minus the input device's Vdsat at ss and -20 C. A 1/4 um load (Vgs 0.50 V) puts the input device in triode at the lowest tap, and the tail then carries 2.47 times its current (99 uA).
      - minor (flash slice)
      - State the inequality in the amplifier's description and check it in the lowest-tap bench.
-     - Part 5 (not built yet)
+     - Withdrawn with the servo by change C2
    * - C1-5
      - The plan names no bias for the amplifier's tail. Taken from GATE, the loop waits on leakage: after a 10 us supply ramp at ss, hbt_wcs, -20 C, 1.08 V, GATE sat at 0.077 V until about 30 us and crossed 0.2 V only at 39.7 us (7.4 us at typical).
      - minor
      - Bias the amplifier from a path that does not rest on GATE, or add a start-up device that feeds GATE while the amplifier's tail is off, and run the start-up bench of C1-2.
-     - Part 5 (not built yet)
+     - Withdrawn with the servo by change C2
 
 The reviewer's decks, scripts and logs were run outside the repository (schematic ngspice, 2026-12-25 between 10:33 and 11:17 UTC) and are not committed. The runs that give each figure are named by their scripts: lg.py, lg2.py and lg3.py for the loop gain, tr2.py for the step, clk.py for the clocked decisions, os.py and mc.py for the offset, hr.py for the input range and su2.py for the start-up.
+
+Change C2
+---------
+
+Change C2 (a diode-connected tail over a stated common-mode range, in Changes to the plan) was reviewed before it was built by one reviewer given only the brief, the second review's cases and the changed plan, who worked the preamplifier in schematic with the built cells at the locked corners and crossings, at 0.95 V and 1.10 V. No finding blocks a binding row. The gain held at 13.86 dB at res_low_hot and 0.95 V (14.52 dB at 1.10 V), the diode mirror cost at most 0.94 dB, and a base-collector forward bias of up to 0.44 V at 1.10 V cost under 0.6 % of collector current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C2-1
+     - The 150 ps output time-constant rule can't hold. The built cells alone give 135 ps at slow_hot with nothing on the outputs, 179 ps with a small latch stand-in and 295 ps with the 17 fF that the plan allowed.
+     - minor
+     - The rule is replaced by a measured settling figure. 1 ns after a 29 mV input step, the residual referred to the input is at most 0.25 mV at slow_hot and at both ends of the range.
+     - preamp_settle in signoff/preamp.toml, with the extracted latch and buffer on the extracted preamplifier's outputs
+   * - C2-2
+     - The tail draws most at 1.10 V (43.7 uA at slow_hot, 45.9 uA at ff, 80 C, 1.08 V), where the power row did not run. Preamplifier and bias take 68.9 uW at fast_cold and 1.10 V against 63.6 uW at 0.95 V.
+     - minor
+     - The power row also runs at 1.10 V, and the plan and the sizing module carry the real range of -10.4 % to +14.8 %.
+     - preamp_power at both ends (signoff/preamp.toml, printed beside the 66 uW share) and gilvar.sizing's prediction table. The block's power rows at both ends come with the comparator
+   * - C2-3
+     - A flash ladder inside 0.95 V to 1.10 V gives a 4-bit step of 10.7 mV (half a step is 2 sigma at the plan's 2.7 mV), and a 1.10 V top tap lies above the 1.08 V slow supply.
+     - minor (second release)
+     - Written into the flash items as open: the 4-bit step and the top reference are decided with the flash's own requirements. The 3-bit slice (25 mV step) is not affected.
+     - The flash4 row of the pending list
 
 Repairs
 -------

@@ -1,4 +1,5 @@
 from gilvar.blocks.latch_buffer import BUFFER_NMOS, BUFFER_PMOS, RESET, TAIL, LatchBuffer
+from gilvar.blocks.preamp import Preamp
 from gilvar.primitives.diff_route import DiffRoute
 from gilvar.primitives.hbt_pair import HbtPair
 from gilvar.primitives.loaded_route import LoadedRoute
@@ -48,13 +49,13 @@ PRIMITIVES = [
     LoadedRoute("diff_route_loaded"),
 ]
 
-# Blocks whose netlists are written; their layouts are not drawn yet.
-BLOCKS = [LatchBuffer("latch_buffer")]
+# Blocks of the comparator, drawn from the primitives
+BLOCKS = [LatchBuffer("latch_buffer"), Preamp("preamp")]
 
 
 def centroid_statements(primitive, shift=(0, 0)):
     """What the centroid check is told about a matched primitive: its sides' nets, its pattern and its unit and row pitches."""
-    if isinstance(primitive, LatchBuffer):
+    if isinstance(primitive, (LatchBuffer, Preamp)):
         return primitive.centroid_statements(shift)
     if isinstance(primitive, (HbtPair, RingedHbtPair)):
         statement = {"kind": "npn", "sides": {"A": "CA", "B": "CB"}, "pattern": primitive.pattern}
@@ -77,7 +78,7 @@ def centroid_statements(primitive, shift=(0, 0)):
 
 def ring_statements(primitive, shift):
     """What the rings check is told about a cell's rings, in its drawn um; shift is how far drawing moved it."""
-    if isinstance(primitive, (Ring, RingedHbtPair, LatchBuffer)):
+    if isinstance(primitive, (Ring, RingedHbtPair, LatchBuffer, Preamp)):
         return primitive.statements(shift)
     return []
 

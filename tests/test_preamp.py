@@ -1,0 +1,64 @@
+import klayout.db as db
+import pytest
+
+from gilvar import library, tech
+from gilvar.blocks.preamp import PAIR, Preamp
+from gilvar.checks import centroid, rings
+
+
+def test_netlist_holds_every_device_inside_a_primitive():
+    lines = Preamp("preamp").spice().splitlines()
+    top = lines[lines.index(".subckt preamp INP INN OUTP OUTN IBIAS VDD VSS") + 1:-1]
+    assert top == ["Xpair OUTN OUTP INP INN E VSS hbt_pair_n4",
+                   "Xload OUTN OUTP VDD VDD VSS VDD resistor_pair_load",
+                   "Xtail IBIAS IBIAS E VSS mos_mirror_tail"]
+
+
+def test_primitives_sit_on_the_axis_tail_pair_load_from_the_bottom():
+    core = Preamp("preamp").core()
+    boxes = {name: box for name, (box, _) in core.items()}
+    for left, bottom, right, top in boxes.values():
+        assert abs(left + right) <= 20
+    assert boxes["tail"][3] < boxes["pair"][1] and boxes["pair"][3] < boxes["load"][1]
+    # the mirrored load brings its terminals down to the pair
+    ports = core["load"][1]
+    assert all(ports[port][2] < (boxes["load"][1] + boxes["load"][3]) / 2 for port in ("TA", "TB", "BA", "BB"))
+
+
+def drawn(tmp_path):
+    block = Preamp("preamp")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, shift = block.drawn(layout)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(tmp_path / "preamp.gds"), options)
+    return block, layout, cell, shift
+
+
+def test_own_checks_find_the_pairs_and_rings_of_the_block(tmp_path):
+    block, _, _, shift = drawn(tmp_path)
+    gds = tmp_path / "preamp.gds"
+    pairs = centroid.check(gds, library.centroid_statements(block, shift), cell="preamp")
+    assert pairs.ok and len(pairs.statements) == 2
+    guarded = rings.check(gds, library.ring_statements(block, shift), cell="preamp")
+    assert guarded.ok
+
+
+def test_a_moved_npn_unit_is_found(tmp_path):
+    block, layout, cell, shift = drawn(tmp_path)
+    pair = next(instance for instance in cell.each_inst() if instance.cell.name == PAIR.name)
+    units = [instance for instance in pair.cell.each_inst() if instance.cell.name.startswith("npn13G2")]
+    assert len(units) == 8
+    units[0].transform(db.Trans(10, 0))
+    layout.write(str(tmp_path / "moved.gds"))
+    report = centroid.check(tmp_path / "moved.gds", library.centroid_statements(block, shift), cell="preamp")
+    assert not report.ok
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the centroid check lets an rppd body conduct, so with both "
+                   "loads' far ends on VDD it sees OUTN, VDD and OUTP as one net and can't assign the load's units")
+def test_load_centroid_in_the_block(tmp_path):
+    block, _, _, shift = drawn(tmp_path)
+    report = centroid.check(tmp_path / "preamp.gds", [block.load_statement(shift)], cell="preamp")
+    assert report.ok

@@ -70,9 +70,11 @@ The review of the plan is in doc/design_review.rst, and the changes to the plan 
 | Block | Ports | State | Note |
 | --- | --- | --- | --- |
 | latch_buffer | INP INN CLK OUTP OUTN VDD VSS | netlist and layout from the primitives' units inside a tie ring (clean in DRC, LVS, PEX and the own checks), its delay and power bench (signoff/latch_buffer.toml, run by `make test`: budget rows met on the schematic, missed after extraction and listed as a miss) | doc/latch_buffer.md |
+| preamp | INP INN OUTP OUTN IBIAS VDD VSS | hbt_pair_n4, resistor_pair_load and mos_mirror_tail as cells inside a tie ring and an isolation ring (clean in DRC, LVS, PEX and the own checks), its gain, settling and power benches with the extracted latch_buffer as the load (signoff/preamp.toml, run by `make test`: the 12 dB gain row holds at both ends of 0.95 V to 1.10 V, the gain target and settling rows are listed misses) | doc/preamp.md |
 
 ## Studies
 
 | Study | Run by | Note |
 | --- | --- | --- |
 | latch and buffer | `python3 scripts/latch_study.py corners`, `signal`, `robust` and `offset` (ngspice decks in benches/studies/latch, measured by gilvar/measure.py) | doc/latch_study.md |
+| preamplifier sizing | `build/venv/bin/python -m gilvar.sizing` (the thesis relations, the sizing and the predicted gain at the corners from an operating point of cells/preamp.spice) | doc/preamp.md |

@@ -2,7 +2,7 @@
 
 This note records where the block departs from the Gilvar architecture. Each change went through a design review before it was built, and the review's findings are in the Design review table.
 
-## C1. The tail mirror's reference drain is servoed to the tail's Vds
+## C1. The tail mirror's reference drain is servoed to the tail's Vds (withdrawn by C2)
 
 The architecture sizes the preamplifier's tail as a 1:4 sg13_lv_nmos mirror from IBIAS = 10 uA, which must hold its ratio within 3 % at an output Vds of 0.16 V and of 0.3 V at every locked corner (Gilvar architecture, section Headroom, and design review finding DR2). It names two ways: a long, low-overdrive mirror, or a reference whose drain is held at the tail's Vds.
 
@@ -30,3 +30,16 @@ The review of this change found the servo loop close to oscillation and four sma
 - benches for the loop gain (45 degrees or more at every corner on the extracted netlist), an IBIAS step watched for at least 1 us, and a start-up from a 0 V supply at ss and -20 C
 - an offset budget for the amplifier that depends on the tail's Vds, and its input-range inequality written into its description
 - a bias for the amplifier's tail that does not rest on GATE, or a start-up device
+
+## C2. A diode-connected tail over a stated common-mode range
+
+C1 is withdrawn before it was built. Its own review (Design review, section Change C1) found a loop with 6.6 degrees of phase margin, oscillation with 200 fF on IREF, a 0.5 pF compensation capacitor that no primitive provides, a start-up that waits about 30 us on leakage at ss and -20 C, and 11 uW more at the fast corner. What the servo bought was the mirror's ratio, while what the comparator needs is its gain and power, and the diode-connected mirror costs at most 0.94 dB of gain at its worst error.
+
+The change:
+
+- The tail is the plain 1:4 MosMirror with GATE tied to IREF in the preamplifier. MosMirror keeps its GATE port, and its 3 % rows, which measure the mirror with both drains at one voltage, stay as they are.
+- The comparator's input common-mode range is 0.95 V to 1.10 V. Below 0.95 V no NMOS tail holds its current at hbt_wcs and -20 C, so the range stops there, and every tap of a later flash ladder must lie inside it.
+- The gain, offset, delay and power rows run at both ends of the range. The locked rows run at 0.95 V, and the project adds its own rows at 1.10 V.
+- The sizing module predicts the gain from the tail current that the diode-connected mirror delivers at the tail's real Vds, which runs from -10.4 % at 0.18 V to +14.8 % at 0.46 V of the nominal 40 uA.
+
+Its review (Design review, section Change C2) replaced the output time-constant rule with a measured settling figure, added the power row at 1.10 V, and left two open items for the 4-bit flash.

@@ -1,0 +1,93 @@
+# Preamplifier
+
+preamp is the comparator's first stage: an npn13G2 pair with rppd loads and a diode-connected NMOS tail, the bipolar port of the thesis's preamplifier (Study and Design of Comparators for High-Speed ADCs, section 3.3.1). It is built only from primitives, each drawn as a cell of its own and centred on one vertical axis, inside a tie ring on VSS inside an isolation ring on VDD (gilvar/blocks/preamp.py, cells/preamp.spice).
+
+| Port | Direction | Level | Net |
+| --- | --- | --- | --- |
+| INP, INN | input | common mode 0.95 V to 1.10 V | bases of the pair; INP's collector is OUTN |
+| OUTP, OUTN | output | about VDD - 0.17 V | collectors and loads, into the latch's input pair; OUTP rises with INP |
+| IBIAS | input | 10 uA into the pin | drain and gate of the tail mirror's reference units |
+| VDD, VSS | supply | 1.08 V to 1.32 V | VDD on the loads' far ends, the load dummies and the isolation ring; VSS on the ties and the tie ring |
+
+| Instance | Cell | Devices |
+| --- | --- | --- |
+| pair | hbt_pair_n4 | npn13G2, 4 units a side (ABBA over BAAB), le = 0.9 um |
+| load | resistor_pair_load | rppd, two segments of 0.5 x 8.1 um a side in series (8.5 kohm at typical), ABBA with a VDD dummy at each end |
+| tail | mos_mirror_tail | sg13_lv_nmos 10 / 2 um, 2 fingers, 2 reference and 8 output units (DOOROOOOROOD), GATE tied to IREF |
+
+## Sizes
+
+gilvar/sizing.py holds the thesis's relations (resolution, regeneration time and Av = gm R with gm = Ic / VT) and sizes the stage. The latch study asks for a gain of 14 (22.9 dB) with the outputs no lower than VDD - 0.17 V. Gain is Ic R / VT while the outputs fall by the loads' share of Ic R, so the target needs 42.6 uA a side at 8.5 kohm, of which current sources would have to feed 22.6 uA. The loads can't be raised instead, because the settling row caps the output time constant near 210 ps. That sizing draws 95 uA against the 50 uA (66 uW) that the power budget gives the preamplifier and its bias, and the latch and buffer alone already take 152.5 uW of the comparator's 250 uW after extraction (Latch and buffer note). So the stage is built at the plan's sizes, 4 units and 2 segments a side with a 1:4 tail from IBIAS, and no feed sources. The target stands as a project row that is missed (section Gain target).
+
+`python -m gilvar.sizing` predicts the gain at each corner from one operating point of cells/preamp.spice: the tail current that the diode-connected mirror delivers at the tail's real Vds, and the loads' resistance at that corner (run 2026-12-25 16:09 UTC):
+
+| Corner | VCM | Tail | Load | Outputs | Predicted gain |
+| --- | --- | --- | --- | --- | --- |
+| tt, 1.2 V, 27 C | 0.95 V | 39.3 uA | 8.51 kohm | 1.033 V | 16.20 dB |
+| ss, 1.08 V, 80 C | 0.95 V | 40.5 uA | 9.41 kohm | 0.890 V | 15.90 dB |
+| ff, 1.32 V, -20 C | 0.95 V | 38.2 uA | 7.64 kohm | 1.174 V | 16.50 dB |
+| res_low_hot | 0.95 V | 40.5 uA | 7.75 kohm | 0.924 V | 14.21 dB |
+| tt, 1.2 V, 27 C | 1.10 V | 42.9 uA | 8.51 kohm | 1.018 V | 16.96 dB |
+| ss, 1.08 V, 80 C | 1.10 V | 43.7 uA | 9.41 kohm | 0.875 V | 16.57 dB |
+| ff, 1.32 V, -20 C | 1.10 V | 42.2 uA | 7.64 kohm | 1.159 V | 17.37 dB |
+| res_low_hot | 1.10 V | 43.7 uA | 7.75 kohm | 0.911 V | 14.88 dB |
+
+The outputs sit 0.19 V to 0.21 V below VDD at ss and 80 C, lower than the 0.17 V that the latch study assumed, because the loads are high there.
+
+## Layout
+
+From the bottom: the tail, the pair and the load, 1.5 um apart, each centred on the axis. The load's terminals all run on its top tracks, so it is mirrored to face the pair, and the outputs' Metal5 wires from the pair's collector tracks to the load are short. Every connection between primitives is a Metal5 wire on a via stack, landed on the port's net where nothing of another net lies above it: OUTN and OUTP between pair and load, E from the pair's emitters down to the tail's output track, IBIAS from the mirror's reference track to its gate track, VDD from the loads' far ends and dummies over the load to the isolation ring, and VSS from the load and the tail to the tie ring. The pair's own tie reaches the tie ring on Metal1.
+
+| Check | Result |
+| --- | --- |
+| DRC, LVS, PEX | pass (`signoff run signoff/preamp.toml`, 2026-12-25 16:11 UTC) |
+| centroid | pair and tail, each in a box around its cell, E found by a point on the tail's output track: offset 0.0 nm |
+| rings | tie ring (484 contacts) and isolation ring (522 contacts), worst contact gap 500 nm |
+| latchup, wide metal | pass, worst N+ to tie 5.96 um |
+| size | 81.07 x 53.0 um with the rings, 4297 um2; the tail mirror is 71.7 um wide |
+
+The load's centroid is not checked in the block. The centroid check lets an rppd body conduct, so that a series chain carries its terminal's net, and here both chains end on VDD, so OUTN, VDD and OUTP are one net to it (a listed miss in tests/test_preamp.py). The load cell itself passes the check in signoff/primitives.toml.
+
+## Measured
+
+The benches load the outputs with the latch and buffer block itself, extracted, with CLK low, so the input pair's gates and their wiring are the load (signoff/preamp.toml runs both cells). IBIAS is 10 uA from its own source at VDD.
+
+`signoff run signoff/preamp.toml`, 2026-12-25 16:11 UTC, extracted; `signoff sim ... --schematic`, 16:12 UTC:
+
+| Corner | VCM | Gain, schematic | Gain, extracted | Predicted | f3db, schematic | f3db, extracted | Tail |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 1.2 V, 27 C | 0.95 V | 15.91 dB | 16.00 dB | 16.20 dB | 1101 MHz | 502 MHz | 39.2 uA |
+| ss, 1.08 V, 80 C | 0.95 V | 15.54 dB | 15.62 dB | 15.90 dB | 908 MHz | 434 MHz | 40.4 uA |
+| ff, 1.32 V, -20 C | 0.95 V | 16.28 dB | 16.37 dB | 16.50 dB | 1330 MHz | 581 MHz | 38.1 uA |
+| res_low_hot | 0.95 V | 13.86 dB | 13.96 dB | 14.21 dB | 1111 MHz | 528 MHz | 40.4 uA |
+| tt, 1.2 V, 27 C | 1.10 V | 16.68 dB | 16.76 dB | 16.96 dB | 1087 MHz | 499 MHz | 42.8 uA |
+| ss, 1.08 V, 80 C | 1.10 V | 16.21 dB | 16.29 dB | 16.57 dB | 886 MHz | 429 MHz | 43.6 uA |
+| ff, 1.32 V, -20 C | 1.10 V | 17.14 dB | 17.24 dB | 17.37 dB | 1319 MHz | 578 MHz | 42.1 uA |
+| res_low_hot | 1.10 V | 14.52 dB | 14.62 dB | 14.88 dB | 1087 MHz | 522 MHz | 43.6 uA |
+
+The gain row (at least 12 dB at the four corners and both ends) holds with 1.96 dB to spare at res_low_hot and 0.95 V. The typical gain is 0.2 dB under the sizing module's prediction at both ends, within the 1 dB that tests/test_preamp_signoff.py allows. The prediction leaves out the pair's finite output resistance and the base current, which is why it reads a little high everywhere.
+
+| Figure | VCM 0.95 V | VCM 1.10 V | Bar |
+| --- | --- | --- | --- |
+| settle at ss, 80 C, schematic | 0.121 mV | 0.131 mV | at most 0.25 mV |
+| settle at ss, 80 C, extracted | 1.978 mV | 2.032 mV | at most 0.25 mV |
+| power at ff, -20 C, extracted | 63.4 uW | 68.7 uW | 66 uW share (printed, stretch row) |
+
+The power at 1.10 V is 8 % over the preamplifier's share, because the tail draws 42.1 uA there, as change C2 expected.
+
+## Gain target
+
+The project row preamp_gain_target (at least 22.9 dB) is missed by 5.7 dB to 8.9 dB. It stands as a listed miss in tests/test_preamp_signoff.py. Feed sources were tried in schematic with ideal tail and the extracted latch as the load (scratch runs 2026-12-25 16:04 and 16:05 UTC, not kept): 43 uA a side with ideal feed sources gave 22.0 dB and settled to 0.19 mV at ss and 80 C, and PMOS feed sources of 4 / 0.5 um to 16 / 2 um gave 20.1 dB to 21.3 dB and settled to 0.14 mV to 4.2 mV, larger ones worse. Those draw 86 uA and 96 uA of tail, which the power row can't carry.
+
+## Settling
+
+The settling row (C2-1) holds in schematic with half its margin left and is missed after extraction by a factor of 8. Extraction halves the bandwidth at every corner: the preamplifier's extracted wiring puts 12.9 fF on OUTP and 11.3 fF on OUTN, to ground and to other nets, 5.0 fF of it between the two outputs. Most of it lies in the pair's own collector tracks, which carry 11.3 fF (CB) and 9.6 fF (CA) when the pair is extracted alone in signoff/primitives.toml, against about 1 fF on each load terminal. The first floorplan, with the load facing up and 3 um between the cells, settled to 2.19 mV and 2.24 mV (16:10 UTC), and mirroring the load and halving the gaps took only 0.2 mV off.
+
+No choice of load meets both rows at this current. Scaling the loads by s scales the gain by s and the bandwidth by 1/s. The gain row needs s of at least 0.8 at res_low_hot, while settling needs the bandwidth at ss and 80 C to rise from 434 MHz to about 760 MHz, which is s of at most 0.57. More tail current raises both, but at the cost of the power that the latch and buffer have already spent. This is the same finding as the latch and buffer's: the stages were sized in schematic, and their wiring after extraction costs about a factor of two in speed.
+
+## Open items
+
+- preamp_gain_target and preamp_settle are listed misses in tests/test_preamp_signoff.py, which runs signoff/preamp.toml in `make test` and requires DRC, LVS, PEX, the gain row and the sizing test to pass.
+- preamp_power is a stretch row and prints its miss at 1.10 V.
+- The load's centroid in the block (above).
+- Not tried: a shorter or narrower tail unit to cut the 774 um2 of the tail mirror, and the base-collector forward bias check at 1.10 V.
