@@ -21,7 +21,7 @@ Findings
      - Preamplifier gain with low resistors on a hot die (res_bcs, 80 C, 1.08 V). The first sizing (3.2 kohm loads, 80 uA tail) gave 11.2 dB to 11.6 dB in schematic, because the locked corners pair low R with cold, where R and VT cancel.
      - blocks a binding row
      - A 40 uA tail with 8.5 kohm loads gives 13.7 dB at that crossing and 16.1 dB typical. The crossing is locked as a fourth gain corner, res_low_hot.
-     - preamp_gain in signoff/preamp.toml at the four corners and at 0.95 V and 1.10 V, extracted: 13.96 dB at res_low_hot and 0.95 V at worst (2026-12-25 16:11 UTC)
+     - preamp_gain in signoff/preamp.toml at the four corners and at 0.95 V and 1.10 V, extracted: 13.96 dB at res_low_hot and 0.95 V at worst (2026-12-25 16:15 UTC)
    * - DR2
      - The 1:4 tail mirror delivers 65 uA to 78 uA instead of 80 uA, because its output sits at 0.16 V to 0.29 V while the reference sits at Vgs. The lowest emitter voltage comes with hbt_wcs and cold, not at the fast corner.
      - blocks a binding row
@@ -103,7 +103,7 @@ A second review of the plan worked four more cases. The figures in the table com
      - The input is checked at one common mode, but each comparator of a flash sits at its own ladder tap. With seven taps 40 mV apart about 0.95 V the lowest is 0.83 V. At hbt_wcs and -20 C one unit has a Vbe of 0.773 V at 5 uA, which leaves 57 mV across the tail at 0.83 V against 177 mV at 0.95 V.
      - blocks a binding row
      - The port table states the lowest and highest tap that the comparator accepts, the tail is sized for that range, and gain, offset and delay run at both ends.
-     - vbe_unit study. Change C2 states the range as 0.95 V to 1.10 V (port table of the Preamplifier note), the tail is the diode-connected mirror sized for it, and preamp_gain runs at both ends (signoff/preamp.toml, 2026-12-25 16:11 UTC). Offset and delay at both ends come with the comparator (part 6)
+     - vbe_unit study. Change C2 states the range as 0.95 V to 1.10 V (port table of the Preamplifier note), the tail is the diode-connected mirror sized for it, and preamp_gain runs at both ends (signoff/preamp.toml, 2026-12-25 16:15 UTC). Offset and delay at both ends come with the comparator (part 6)
      - built for the gain
    * - SR3
      - The delay bench can time a common-mode glitch. Where both outputs move at the start of evaluation, a measurement to the first 50 % crossing reports the glitch and not the decision.
@@ -178,7 +178,7 @@ Change C2 (a diode-connected tail over a stated common-mode range, in Changes to
      - The 150 ps output time-constant rule can't hold. The built cells alone give 135 ps at slow_hot with nothing on the outputs, 179 ps with a small latch stand-in and 295 ps with the 17 fF that the plan allowed.
      - minor
      - The rule is replaced by a measured settling figure. 1 ns after a 29 mV input step, the residual referred to the input is at most 0.25 mV at slow_hot and at both ends of the range.
-     - preamp_settle in signoff/preamp.toml, with the extracted latch and buffer on the extracted preamplifier's outputs
+     - preamp_settle in signoff/preamp.toml, with the extracted latch and buffer on the extracted preamplifier's outputs: 0.121 mV and 0.131 mV in schematic, 1.947 mV and 2.001 mV extracted (2026-12-25 16:12 and 16:15 UTC), a listed miss in tests/test_preamp_signoff.py
    * - C2-2
      - The tail draws most at 1.10 V (43.7 uA at slow_hot, 45.9 uA at ff, 80 C, 1.08 V), where the power row did not run. Preamplifier and bias take 68.9 uW at fast_cold and 1.10 V against 63.6 uW at 0.95 V.
      - minor

@@ -13,7 +13,7 @@ ROOT = Path(__file__).parent.parent
 # LISTED MISSES
 TARGET_MISS = ("preamp gives 14.0 dB to 17.2 dB after extraction against the latch study's 22.9 dB; feeding the "
                "pair from current sources would break the comparator's power row (Preamplifier note, section Gain target)")
-SETTLE_MISS = ("preamp settles to 1.98 mV and 2.03 mV at slow_hot against 0.25 mV, because extraction halves its "
+SETTLE_MISS = ("preamp settles to 1.95 mV and 2.00 mV at slow_hot against 0.25 mV, because extraction halves its "
                "bandwidth (Preamplifier note, section Settling)")
 
 

@@ -146,9 +146,10 @@ class Preamp(Primitive):
         pair_box, load_box, tail_box = (box_of(placed[name]) for name in ("pair", "load", "tail"))
 
         # OUTPUTS
-        # Both collectors rise to the loads' tops beside each other; OUTN is INP's collector.
-        for net, pair_port, load_port in (("OUTN", "CA", "TA"), ("OUTP", "CB", "TB")):
-            top = land("load", load_port, (0, load_box[1]))
+        # Each collector rises straight to its load, the two wires mirror images about the axis where the
+        # tracks allow; OUTN is INP's collector.
+        for net, pair_port, load_port, side in (("OUTN", "CA", "TA", -1), ("OUTP", "CB", "TB", 1)):
+            top = land("load", load_port, (side * OUTPUT_X, load_box[1]))
             bottom = land("pair", pair_port, (top[0], pair_box[3]))
             wire(net, bottom, (top[0], bottom[1]), top)
             canvas.label(tech.METAL5, net, *bottom)
@@ -205,6 +206,7 @@ GAP = 1500                  # between the primitives' boxes
 WIRE = 400                  # Metal5
 WIRE_SPACE = 400
 PITCH = 800
+OUTPUT_X = 400              # the outputs' wires either side of the axis
 RING_GAP = 1000             # primitives' box to the tie ring's Activ
 RING_SPACING = 1000         # tie ring's pSD to the isolation ring's NWell
 RING_WIDTH = 600

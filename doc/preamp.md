@@ -36,11 +36,11 @@ The outputs sit 0.19 V to 0.21 V below VDD at ss and 80 C, lower than the 0.17 V
 
 ## Layout
 
-From the bottom: the tail, the pair and the load, 1.5 um apart, each centred on the axis. The load's terminals all run on its top tracks, so it is mirrored to face the pair, and the outputs' Metal5 wires from the pair's collector tracks to the load are short. Every connection between primitives is a Metal5 wire on a via stack, landed on the port's net where nothing of another net lies above it: OUTN and OUTP between pair and load, E from the pair's emitters down to the tail's output track, IBIAS from the mirror's reference track to its gate track, VDD from the loads' far ends and dummies over the load to the isolation ring, and VSS from the load and the tail to the tie ring. The pair's own tie reaches the tie ring on Metal1.
+From the bottom: the tail, the pair and the load, 1.5 um apart, each centred on the axis. The load's terminals all run on its top tracks, so it is mirrored to face the pair, and the outputs' Metal5 wires from the pair's collector tracks to the load are short. They are not mirror images: the load's terminal tracks reach the axis unevenly, so OUTN rises 1.11 um left of it and OUTP 0.39 um right of it, and the extraction gives OUTP 1.6 fF more than OUTN. Every connection between primitives is a Metal5 wire on a via stack, landed on the port's net where nothing of another net lies above it: OUTN and OUTP between pair and load, E from the pair's emitters down to the tail's output track, IBIAS from the mirror's reference track to its gate track, VDD from the loads' far ends and dummies over the load to the isolation ring, and VSS from the load and the tail to the tie ring. The pair's own tie reaches the tie ring on Metal1.
 
 | Check | Result |
 | --- | --- |
-| DRC, LVS, PEX | pass (`signoff run signoff/preamp.toml`, 2026-12-25 16:11 UTC) |
+| DRC, LVS, PEX | pass (`signoff run signoff/preamp.toml`, 2026-12-25 16:15 UTC) |
 | centroid | pair and tail, each in a box around its cell, E found by a point on the tail's output track: offset 0.0 nm |
 | rings | tie ring (484 contacts) and isolation ring (522 contacts), worst contact gap 500 nm |
 | latchup, wide metal | pass, worst N+ to tie 5.96 um |
@@ -52,25 +52,25 @@ The load's centroid is not checked in the block. The centroid check lets an rppd
 
 The benches load the outputs with the latch and buffer block itself, extracted, with CLK low, so the input pair's gates and their wiring are the load (signoff/preamp.toml runs both cells). IBIAS is 10 uA from its own source at VDD.
 
-`signoff run signoff/preamp.toml`, 2026-12-25 16:11 UTC, extracted; `signoff sim ... --schematic`, 16:12 UTC:
+`signoff run signoff/preamp.toml`, 2026-12-25 16:15 UTC, extracted; `signoff sim ... --schematic`, 16:12 UTC:
 
 | Corner | VCM | Gain, schematic | Gain, extracted | Predicted | f3db, schematic | f3db, extracted | Tail |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 1.2 V, 27 C | 0.95 V | 15.91 dB | 16.00 dB | 16.20 dB | 1101 MHz | 502 MHz | 39.2 uA |
-| ss, 1.08 V, 80 C | 0.95 V | 15.54 dB | 15.62 dB | 15.90 dB | 908 MHz | 434 MHz | 40.4 uA |
-| ff, 1.32 V, -20 C | 0.95 V | 16.28 dB | 16.37 dB | 16.50 dB | 1330 MHz | 581 MHz | 38.1 uA |
-| res_low_hot | 0.95 V | 13.86 dB | 13.96 dB | 14.21 dB | 1111 MHz | 528 MHz | 40.4 uA |
-| tt, 1.2 V, 27 C | 1.10 V | 16.68 dB | 16.76 dB | 16.96 dB | 1087 MHz | 499 MHz | 42.8 uA |
-| ss, 1.08 V, 80 C | 1.10 V | 16.21 dB | 16.29 dB | 16.57 dB | 886 MHz | 429 MHz | 43.6 uA |
-| ff, 1.32 V, -20 C | 1.10 V | 17.14 dB | 17.24 dB | 17.37 dB | 1319 MHz | 578 MHz | 42.1 uA |
-| res_low_hot | 1.10 V | 14.52 dB | 14.62 dB | 14.88 dB | 1087 MHz | 522 MHz | 43.6 uA |
+| tt, 1.2 V, 27 C | 0.95 V | 15.91 dB | 16.00 dB | 16.20 dB | 1101 MHz | 505 MHz | 39.2 uA |
+| ss, 1.08 V, 80 C | 0.95 V | 15.54 dB | 15.62 dB | 15.90 dB | 908 MHz | 437 MHz | 40.4 uA |
+| ff, 1.32 V, -20 C | 0.95 V | 16.28 dB | 16.37 dB | 16.50 dB | 1330 MHz | 584 MHz | 38.1 uA |
+| res_low_hot | 0.95 V | 13.86 dB | 13.96 dB | 14.21 dB | 1111 MHz | 531 MHz | 40.4 uA |
+| tt, 1.2 V, 27 C | 1.10 V | 16.68 dB | 16.76 dB | 16.96 dB | 1087 MHz | 502 MHz | 42.8 uA |
+| ss, 1.08 V, 80 C | 1.10 V | 16.21 dB | 16.29 dB | 16.57 dB | 886 MHz | 431 MHz | 43.6 uA |
+| ff, 1.32 V, -20 C | 1.10 V | 17.14 dB | 17.24 dB | 17.37 dB | 1319 MHz | 582 MHz | 42.1 uA |
+| res_low_hot | 1.10 V | 14.52 dB | 14.62 dB | 14.88 dB | 1087 MHz | 525 MHz | 43.6 uA |
 
 The gain row (at least 12 dB at the four corners and both ends) holds with 1.96 dB to spare at res_low_hot and 0.95 V. The typical gain is 0.2 dB under the sizing module's prediction at both ends, within the 1 dB that tests/test_preamp_signoff.py allows. The prediction leaves out the pair's finite output resistance and the base current, which is why it reads a little high everywhere.
 
 | Figure | VCM 0.95 V | VCM 1.10 V | Bar |
 | --- | --- | --- | --- |
 | settle at ss, 80 C, schematic | 0.121 mV | 0.131 mV | at most 0.25 mV |
-| settle at ss, 80 C, extracted | 1.978 mV | 2.032 mV | at most 0.25 mV |
+| settle at ss, 80 C, extracted | 1.947 mV | 2.001 mV | at most 0.25 mV |
 | power at ff, -20 C, extracted | 63.4 uW | 68.7 uW | 66 uW share (printed, stretch row) |
 
 The power at 1.10 V is 8 % over the preamplifier's share, because the tail draws 42.1 uA there, as change C2 expected.
@@ -81,13 +81,13 @@ The project row preamp_gain_target (at least 22.9 dB) is missed by 5.7 dB to 8.9
 
 ## Settling
 
-The settling row (C2-1) holds in schematic with half its margin left and is missed after extraction by a factor of 8. Extraction halves the bandwidth at every corner: the preamplifier's extracted wiring puts 12.9 fF on OUTP and 11.3 fF on OUTN, to ground and to other nets, 5.0 fF of it between the two outputs. Most of it lies in the pair's own collector tracks, which carry 11.3 fF (CB) and 9.6 fF (CA) when the pair is extracted alone in signoff/primitives.toml, against about 1 fF on each load terminal. The first floorplan, with the load facing up and 3 um between the cells, settled to 2.19 mV and 2.24 mV (16:10 UTC), and mirroring the load and halving the gaps took only 0.2 mV off.
+The settling row (C2-1) holds in schematic with half its margin left and is missed after extraction by a factor of 8. Extraction halves the bandwidth at every corner: the preamplifier's extracted wiring puts 12.8 fF on OUTP and 11.2 fF on OUTN, to ground and to other nets, 4.9 fF of it between the two outputs. Most of it lies in the pair's own collector tracks, which carry 11.3 fF (CB) and 9.6 fF (CA) when the pair is extracted alone in signoff/primitives.toml, against about 1 fF on each load terminal. The first floorplan, with the load facing up and 3 um between the cells, settled to 2.19 mV and 2.24 mV (16:10 UTC), and mirroring the load, halving the gaps and bringing the output wires to the axis took only 0.24 mV off.
 
-No choice of load meets both rows at this current. Scaling the loads by s scales the gain by s and the bandwidth by 1/s. The gain row needs s of at least 0.8 at res_low_hot, while settling needs the bandwidth at ss and 80 C to rise from 434 MHz to about 760 MHz, which is s of at most 0.57. More tail current raises both, but at the cost of the power that the latch and buffer have already spent. This is the same finding as the latch and buffer's: the stages were sized in schematic, and their wiring after extraction costs about a factor of two in speed.
+No choice of load meets both rows at this current. Scaling the loads by s scales the gain by s and the bandwidth by 1/s. The gain row needs s of at least 0.8 at res_low_hot, while settling needs the bandwidth at ss and 80 C to rise from 437 MHz to about 760 MHz, which is s of at most 0.57. More tail current raises both, but at the cost of the power that the latch and buffer have already spent. This is the same finding as the latch and buffer's: the stages were sized in schematic, and their wiring after extraction costs about a factor of two in speed.
 
 ## Open items
 
 - preamp_gain_target and preamp_settle are listed misses in tests/test_preamp_signoff.py, which runs signoff/preamp.toml in `make test` and requires DRC, LVS, PEX, the gain row and the sizing test to pass.
 - preamp_power is a stretch row and prints its miss at 1.10 V.
-- The load's centroid in the block (above).
+- The load's centroid in the block (above), and the outputs' uneven wiring, which the offset bench of the comparator will weigh.
 - Not tried: a shorter or narrower tail unit to cut the 774 um2 of the tail mirror, and the base-collector forward bias check at 1.10 V.
