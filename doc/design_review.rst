@@ -41,7 +41,7 @@ Findings
      - CI time of the offset row. A 50 ns staircase on a stand-in extracted netlist took 14 core-s at a 5 ps step and 82 core-s at 1 ps, so 120 runs need 14 min to 82 min on two cores against 10 min budgeted.
      - breaks the flow
      - Maximum step of 5 ps and a coarse plus fine ramp of 42 ns. The run time is measured on the extracted preamplifier and block, with bisection by alterparam as the fallback. Monte Carlo stays at all three corners because the row binds there.
-     - Part 5: one offset run timed on the extracted preamplifier. Part 6: CI wall time of the block, also on two pinned cores
+     - scripts/preamp_study.py offset on the extracted preamp and latch_buffer (2026-12-25 16:21 UTC): 28.3 and 28.4 core-s a run with the fine ramp, 20.0 and 21.9 core-s with the fine pass as a bisection by alterparam, at typical and slow_hot, both over the 12 core-s allowed. The 163 offset runs of the block would take about 30 minutes on two cores (Preamplifier note, section Offset staircase). Part 6: CI wall time of the block, also on two pinned cores
    * - DR6
      - An offset ramp of +-12 mV loses a sample in about 10 % of 40-sample sets at sigma = 4 mV, so a compliant block can fail the row.
      - blocks a binding row

@@ -34,7 +34,7 @@ FIGURES = ("load_current", "base_current", "supply", "outp", "outn")
 TIMEOUT = 300  # s, a hung run fails
 PROCESSES = ("tt", "ss", "ff")
 RESISTOR_CORNERS = ("typ", "wcs", "bcs")
-DIODE_CORNERS = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}
+DIODE_CORNERS = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}  # the kit has no mixed diode corners
 
 
 class SimulationError(RuntimeError):

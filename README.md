@@ -78,3 +78,4 @@ The review of the plan is in doc/design_review.rst, and the changes to the plan 
 | --- | --- | --- |
 | latch and buffer | `python3 scripts/latch_study.py corners`, `signal`, `robust` and `offset` (ngspice decks in benches/studies/latch, measured by gilvar/measure.py) | doc/latch_study.md |
 | preamplifier sizing | `build/venv/bin/python -m gilvar.sizing` (the thesis relations, the sizing and the predicted gain at the corners from an operating point of cells/preamp.spice) | doc/preamp.md |
+| preamplifier on extracted cells | `build/venv/bin/python scripts/preamp_study.py offset`, `crossings` and `resistors`, after `signoff run signoff/preamp.toml` (the offset staircase timed in core-seconds, the gain at the corner crossings, the wiring resistors on the npn13G2 nets) | doc/preamp.md |

@@ -85,6 +85,46 @@ The settling row (C2-1) holds in schematic with half its margin left and is miss
 
 No choice of load meets both rows at this current. Scaling the loads by s scales the gain by s and the bandwidth by 1/s. The gain row needs s of at least 0.8 at res_low_hot, while settling needs the bandwidth at ss and 80 C to rise from 437 MHz to about 760 MHz, which is s of at most 0.57. More tail current raises both, but at the cost of the power that the latch and buffer have already spent. This is the same finding as the latch and buffer's: the stages were sized in schematic, and their wiring after extraction costs about a factor of two in speed.
 
+## Offset staircase
+
+`build/venv/bin/python scripts/preamp_study.py offset` runs the offset bench's staircase once on the extracted preamp followed by the extracted latch_buffer (the netlists of the last `signoff run signoff/preamp.toml`), at 0.95 V, with CLK at 500 MHz and a 5 ps maximum step, no mismatch drawn. The coarse pass steps from -24 mV to +24 mV in 4 mV steps, one a cycle, and the fine pass runs across the bracket it found in the same ngspice run (alterparam and reset), either as a ramp of 0.5 mV steps or as three halvings of the bracket, one cycle each from the operating point. Each run's core-seconds are its own user and system time from wait4. Run 2026-12-25 16:21 UTC, four runs side by side:
+
+| Corner | Coarse decisions | Bracket | Offset, ramp | Offset, bisection | Core-s, ramp | Core-s, bisection |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 1.2 V, 27 C | - - - - - + + + + + + + + | -8 mV to -4 mV | -4.25 mV | -4.25 mV | 28.3 | 20.0 |
+| ss, 1.08 V, 80 C | - - - - - - + + + + + + + | -4 mV to 0 mV | -2.75 mV | -2.75 mV | 28.4 | 21.9 |
+
+Both forms of the fine pass are over the 12 core-s that design review DR5 allows a run, the bisection by 8 to 10 core-s. The coarse pass alone takes 27 ns of the ramp's 46 ns. At 22 core-s a run, the block's offset rows (40 samples at three corners at 0.95 V, three runs at 1.10 V and 40 samples at typical there, 163 runs) would take about 60 core-minutes, about 30 minutes on two cores, against the 10 minutes that DR5 budgeted. The span, the samples and the corners are not cut here, so the comparator's issue has to find the time elsewhere, in a shorter reset phase of the staircase or a cheaper extraction.
+
+The two forms agree to the 0.5 mV step at both corners, which checks the bisection against the ramp. The same staircase on the committed netlists settles on 0 mV to +0.5 mV (scratch run 16:20 UTC), so the -4.25 mV at typical is systematic and comes from the layouts, not from the circuit. Swapping one extracted netlist at a time for its schematic at typical (scratch runs 16:22 UTC) puts -2.75 mV of it on the latch and buffer and -0.75 mV on the preamplifier. The latch's own wiring is not mirrored (its local straps and tracks, Latch and buffer note), and OUTP carries 1.6 fF more than OUTN here. A systematic offset of this size leaves the locked sigma row alone but moves every decision threshold of a flash by about 4 mV, so the latch's layout needs mirrored wiring before the block.
+
+## Corner crossings
+
+`build/venv/bin/python scripts/preamp_study.py crossings` runs the preamp_ac bench on the extracted preamp and latch_buffer at the crossings that the specification's ranges allow and the locked corners do not run (run 2026-12-25 16:18 UTC):
+
+| Crossing | MOS | Resistors | npn | VDD | Temp | Gain at 0.95 V | Gain at 1.10 V | f3db at 0.95 V | Tail at 0.95 V |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | ss | wcs | wcs | 1.08 V | -20 C | 17.47 dB | 18.38 dB | 449 MHz | 35.8 uA |
+| ff_hot | ff | bcs | bcs | 1.08 V | 80 C | 14.46 dB | 15.08 dB | 564 MHz | 42.6 uA |
+| sf_hot | sf | typ | typ | 1.08 V | 80 C | 15.00 dB | 15.65 dB | 494 MHz | 41.1 uA |
+| fs_hot | fs | typ | typ | 1.08 V | 80 C | 15.19 dB | 15.82 dB | 493 MHz | 42.0 uA |
+| ff_res_high | ff | wcs | bcs | 1.32 V | -20 C | 18.04 dB | 18.90 dB | 482 MHz | 38.1 uA |
+| ss_res_low_cold | ss | bcs | wcs | 1.08 V | -20 C | 15.80 dB | 16.71 dB | 546 MHz | 35.8 uA |
+
+Every crossing holds 12 dB at both ends, the lowest being ff with low resistors on a hot die (14.46 dB), so no crossing becomes a row. The diode mirror's lowest current, 35.8 uA (-10.4 %), comes at ss and -20 C as change C2 expected, and costs no gain there because the loads are high.
+
+## Extraction of the npn13G2 nets
+
+`build/venv/bin/python scripts/preamp_study.py resistors` counts the wiring resistors that the extraction wrote on the nets of the pair's terminals (netlist of 2026-12-25 16:15 UTC):
+
+| Net | Wiring resistors | Where |
+| --- | --- | --- |
+| E | 15 | all between the tail mirror's drains and the one node on which all eight emitters sit |
+| OUTP | 1 | 47.8 ohm in the Metal5 wire to the load; all four collectors on one node |
+| OUTN | 1 | 48.1 ohm in the Metal5 wire to the load; all four collectors on one node |
+
+So, as on the bare pairs, the extraction writes no resistance in the wiring of the npn13G2 terminals themselves, and an asymmetry there can't show as an offset in any bench. The 'tool:' note stands beside the parasitics setting in signoff/preamp.toml. By hand, one square of Metal1 (110 mohm a square in the kit's Magic extraction rules) more in one side's common emitter path, at the built tail (20.2 uA a side at ss and 80 C), gives 20.2 uA x 0.110 ohm = 2.2 uV of offset, and one square in a single unit's lead a quarter of that. Both are three orders below the 4 mV limit.
+
 ## Open items
 
 - preamp_gain_target and preamp_settle are listed misses in tests/test_preamp_signoff.py, which runs signoff/preamp.toml in `make test` and requires DRC, LVS, PEX, the gain row and the sizing test to pass.
