@@ -31,17 +31,17 @@ Findings
      - Delay from CLK at the slow corner reaches 355 ps to 381 ps before extraction with a clock buffer (99 ps to 130 ps) and a self-biased amplifier with its inverters (142 ps to 167 ps). Regeneration starts from 22 mV rather than 108 mV and needs ln(49) tau.
      - blocks a binding row
      - No clock buffer. Delay is counted from the CLK pin with 280 ps budgeted before extraction, and tau and the buffer delay are fixed by a schematic bench before layout.
-     - latch_buffer_delay in signoff/latch_buffer.toml, from the CLK pin, schematic and extracted at the three locked corners and at ss, 1.08 V, -20 C. Schematic 139.7 ps to 319.8 ps (2026-12-25 15:58 UTC). Extracted 227.2 ps to 571.0 ps against the 320 ps budget (2026-12-25 15:58 UTC), a listed miss in tests/test_latch_buffer_signoff.py, out of reach for this circuit (Latch and buffer note, section Attempts). Part 6: delay bench
+     - latch_buffer_delay in signoff/latch_buffer.toml, from the CLK pin, schematic and extracted at the three locked corners and at ss, 1.08 V, -20 C. Schematic 139.7 ps to 319.8 ps (2026-12-25 15:58 UTC). Extracted 234.0 ps to 578.0 ps against the 320 ps budget (2026-12-25 16:29 UTC), a listed miss in tests/test_latch_buffer_signoff.py, out of reach for this circuit (Latch and buffer note, section Attempts). Part 6: delay bench
    * - DR4
      - Power at ff, 1.32 V and -20 C. Dynamic power simulates to 124 uW against 52 uW budgeted, which makes 256 uW in total with the 80 uA preamplifier.
      - blocks a binding row
      - Preamplifier current halved at the same Ic R, no clock buffer, dynamic power budgeted from simulated stage energies, and the CLK source counted in the power figure.
-     - latch_buffer_power at ff, 1.32 V, -20 C, over 32 alternating decisions: 109.1 uW in schematic and 152.5 uW extracted against 111 uW (2026-12-25 16:01 and 16:02 UTC). The CLK source alone draws 30 uW in schematic against 17 uW budgeted, a listed miss in tests/test_latch_buffer_signoff.py. Part 6: power bench
+     - latch_buffer_power at ff, 1.32 V, -20 C, over 32 alternating decisions: 109.1 uW in schematic and 151.7 uW extracted against 111 uW (2026-12-25 16:01 and 16:29 UTC). The CLK source alone draws 30 uW in schematic against 17 uW budgeted, a listed miss in tests/test_latch_buffer_signoff.py. Part 6: power bench
    * - DR5
      - CI time of the offset row. A 50 ns staircase on a stand-in extracted netlist took 14 core-s at a 5 ps step and 82 core-s at 1 ps, so 120 runs need 14 min to 82 min on two cores against 10 min budgeted.
      - breaks the flow
      - Maximum step of 5 ps and a coarse plus fine ramp of 42 ns. The run time is measured on the extracted preamplifier and block, with bisection by alterparam as the fallback. Monte Carlo stays at all three corners because the row binds there.
-     - scripts/preamp_study.py offset on the extracted preamp and latch_buffer (2026-12-25 16:21 UTC): 28.3 and 28.4 core-s a run with the fine ramp, 20.0 and 21.9 core-s with the fine pass as a bisection by alterparam, at typical and slow_hot, both over the 12 core-s allowed. The 163 offset runs of the block would take about 30 minutes on two cores (Preamplifier note, section Offset staircase). Part 6: CI wall time of the block, also on two pinned cores
+     - scripts/preamp_study.py offset on the extracted preamp and latch_buffer (2026-12-25 16:30 UTC): 29.5 and 31.9 core-s a run with the fine ramp, 21.7 and 24.3 core-s with the fine pass as a bisection by alterparam, at typical and slow_hot, both over the 12 core-s allowed. The 163 offset runs of the block would take about 33 minutes on two cores (Preamplifier note, section Offset staircase). Part 6: CI wall time of the block, also on two pinned cores
    * - DR6
      - An offset ramp of +-12 mV loses a sample in about 10 % of 40-sample sets at sigma = 4 mV, so a compliant block can fail the row.
      - blocks a binding row
@@ -318,7 +318,7 @@ The review of change C3 (the latch and buffer chosen by a study) left five cases
      - A buffer that holds its state gives the latch a memory, and a delay bench that sees one history reports the better figure.
      - blocks a binding row
      - Every node that loads the latch returns to within 70 mV of its rail before each CLK rise. Decisions of one sign take the same time to 2.5 ps whether the sign repeats or changes. Alternating +-11 mV and eight of one sign then the other are decided right at both slow corners. The ramps show no memory but a metastable band of +-3.5 mV at ss and 80 C (listed miss).
-     - ``latch_study.py corners`` (14:52 UTC) and ``robust`` (14:53 and 14:54 UTC). The block's delay bench repeats and alternates signs over 20 decisions and fails a wrong or missing decision (latch_buffer_delay, 2026-12-25 15:58 UTC). After extraction buffer C left an output high into the next evaluation at ss (1.12 V, 15:57 UTC). Its reset path is widened to 0.6 um in the block, and rows latch_buffer_reset_outp and latch_buffer_reset_outn hold both outputs within 70 mV of VSS before every CLK rise at every corner (1.24 mV at worst, 15:58 UTC)
+     - ``latch_study.py corners`` (14:52 UTC) and ``robust`` (14:53 and 14:54 UTC). The block's delay bench repeats and alternates signs over 20 decisions and fails a wrong or missing decision (latch_buffer_delay, 2026-12-25 16:29 UTC). After extraction buffer C left an output high into the next evaluation at ss (1.12 V, 15:57 UTC). Its reset path is widened to 0.6 um in the block, and rows latch_buffer_reset_outp and latch_buffer_reset_outn hold both outputs within 70 mV of VSS before every CLK rise at every corner (2.57 mV at worst, 16:29 UTC)
    * - C3-4
      - Raising the preamplifier's gain lowers the latch's common mode if the loads carry all the current.
      - breaks the flow

@@ -163,13 +163,13 @@ def units(pattern, nets, model, w, l, ng):
 
 
 def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left", first=(), local=(), merge=False,
-         compact=False):
+         compact=False, pairs=(), mirror=False):
     """Every placed unit's gate bar and landings, a tie strip under each row, the PMOS wells, and the tracks.
 
     models gives each row's model where rows differ (row 0 at the top); extra holds more terminals to route,
     such as the ends of a route that join a net's track. cells are the devices' placed PCells (the canvas's
     first ones by default), and straps the end beyond which straps join a net's tracks; local and merge
-    are routing.route's. compact runs the first tracks over the gate pads and the landings, not beyond the
+    and pairs and mirror are routing.route's. compact runs the first tracks over the gate pads and the landings, not beyond the
     row and its tie.
     """
     origins = sorted({device.y for device in devices}, reverse=True)
@@ -208,7 +208,8 @@ def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left
             run = []
 
     return routing.route(canvas, terminals + list(extra), left, rows, right=right if straps == "right" else None,
-                         first=first, local=local, merge=merge, clearance=0 if compact else routing.TRACK_CLEARANCE)
+                         first=first, local=local, merge=merge, clearance=0 if compact else routing.TRACK_CLEARANCE,
+                         pairs=pairs, mirror=mirror)
 
 
 class MosUnits(Primitive):

@@ -53,7 +53,8 @@ class Tracks(dict):
     straps = {}
 
 
-def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=(), merge=False, clearance=TRACK_CLEARANCE):
+def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=(), merge=False, clearance=TRACK_CLEARANCE,
+          pairs=(), mirror=False):
     """Stubs from each terminal to a track of its net above or below its row.
 
     rows holds (top, bottom) of each row's devices, nm. Level 2 runs Metal2 stubs to Metal3 tracks, level 1
@@ -62,6 +63,9 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
     straps nearest the row. The nets in local get their strap among their own terminals instead. With merge,
     one net that a row's gates and the row above's sources and drains share runs on one track between them,
     the farthest of the upper row's (merged_net). clearance is from each row's edge to its first track.
+    The two nets of each of pairs are drawn alike about x = 0: never merged, their straps at mirrored x, and
+    the one nearer the row taking turns from channel to channel. mirror draws a group that is the mirror image
+    of another, so that its local straps are the mirror images of that group's.
     """
     stub_layer, track_layer, strap_layer, landing_cut, track_cut, strap_cut = LEVELS[level]
     order = {}
@@ -74,12 +78,21 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
     if local:
         # signal tracks nearest the row, so that their stubs are the short ones
         order = {place: sorted(nets, key=lambda net: net not in local) for place, nets in order.items()}
+    for first_net, second_net in pairs:
+        turn = 0
+        for place in sorted(order, key=lambda place: (place[0], place[1] == BELOW)):
+            nets = order[place]
+            if first_net in nets and second_net in nets:
+                one, other = sorted((nets.index(first_net), nets.index(second_net)))
+                nets[one], nets[other] = (first_net, second_net) if turn % 2 == 0 else (second_net, first_net)
+                turn += 1
+    paired = {net for pair in pairs for net in pair}
     alias = {}
     if merge:
         for row, side in list(order):
             if side != ABOVE or (row - 1, BELOW) not in order:
                 continue
-            net = merged_net(order[row - 1, BELOW], order[row, ABOVE])
+            net = merged_net(order[row - 1, BELOW], order[row, ABOVE], paired)
             shared = [net] if net else []
             below = order[row - 1, BELOW]
             order[row - 1, BELOW] = [net for net in below if net not in shared] + [net for net in below if net in shared]
@@ -106,9 +119,13 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
     else:
         strap = {net: right + STRAP_CLEARANCE + index * STRAP_PITCH for index, net in enumerate(ends)}
     placed = []
+    spans = lambda net: [y for (_, _, name), y in centre.items() if name == net]
+    for first_net, second_net in pairs:
+        if first_net in joined and second_net in joined:
+            strap.update(paired_straps(first_net, second_net, terminals, spans, placed))
     for net in joined:
-        if net in local:
-            strap[net] = local_strap(net, terminals, [y for (_, _, name), y in centre.items() if name == net], placed)
+        if net in local and net not in strap:
+            strap[net] = local_strap(net, terminals, spans(net), placed, -1 if mirror else 1)
 
     # STUBS
     stubs, cuts = [], {}
@@ -168,22 +185,45 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
     return tracks
 
 
-def merged_net(below, above):
+def merged_net(below, above, keep=()):
     """The one net that the tracks below a row and above the next row share, or None. Only one: the gate stubs
-    of a second shared net would cross the source and drain stubs of the first."""
-    return min(set(below) & set(above), default=None)
+    of a second shared net would cross the source and drain stubs of the first. The nets in keep are never merged."""
+    return min(set(below) & set(above) - set(keep), default=None)
 
 
-def local_strap(net, terminals, ys, placed):
-    """x of a strap among the net's terminals, nearest their median that keeps a strap pitch from the straps
-    placed before it where their spans overlap; the new strap joins placed."""
+def middle(net, terminals):
+    """Median x of a net's terminals, the mean of the middle two for an even count, on the grid."""
     xs = sorted(terminal.x for terminal in terminals if terminal.net == net)
-    middle = xs[len(xs) // 2] // 5 * 5
+    centre = xs[len(xs) // 2] if len(xs) % 2 else (xs[len(xs) // 2 - 1] + xs[len(xs) // 2]) / 2
+    return round(centre / GRID_NM) * GRID_NM
+
+
+def free(x, low, high, placed):
+    return all(abs(x - other) >= STRAP_PITCH or high < other_low or low > other_high
+               for other, other_low, other_high in placed)
+
+
+def paired_straps(first, second, terminals, spans, placed):
+    """Straps of two nets at mirrored x about x = 0, as near their terminals as the straps placed before allow."""
+    side = -1 if middle(first, terminals) <= middle(second, terminals) else 1
+    reach = max(abs(middle(first, terminals)), abs(middle(second, terminals)), STRAP_PITCH // 2)
+    ranges = {net: (min(spans(net)) - TRACK_WIDTH, max(spans(net)) + TRACK_WIDTH) for net in (first, second)}
+    for step in range(200):
+        x = reach + step * STRAP_PITCH // 2
+        if free(side * x, *ranges[first], placed) and free(-side * x, *ranges[second], placed):
+            placed += [(side * x, *ranges[first]), (-side * x, *ranges[second])]
+            return {first: side * x, second: -side * x}
+    raise RuntimeError(f"no room for the straps of {first} and {second}")
+
+
+def local_strap(net, terminals, ys, placed, sense=1):
+    """x of a strap among the net's terminals, nearest their median that keeps a strap pitch from the straps
+    placed before it where their spans overlap, trying the side of sense first; the new strap joins placed."""
+    centre = middle(net, terminals)
     low, high = min(ys) - TRACK_WIDTH, max(ys) + TRACK_WIDTH
     for step in range(200):
-        x = middle + (step + 1) // 2 * STRAP_PITCH // 2 * (1 if step % 2 else -1)
-        if all(abs(x - other) >= STRAP_PITCH or high < other_low or low > other_high
-               for other, other_low, other_high in placed):
+        x = centre + sense * ((step + 1) // 2) * (STRAP_PITCH // 2) * (1 if step % 2 else -1)
+        if free(x, low, high, placed):
             placed.append((x, low, high))
             return x
     raise RuntimeError(f"no room for the strap of {net}")

@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).parent.parent
 
 # LISTED MISSES
-BUDGET_MISS = ("latch_buffer misses its budget rows after extraction: delay 571 ps at slow_cold (at most 320 ps) "
-               "and power 152.5 uW at fast_cold (at most 111 uW), out of reach for this circuit "
+BUDGET_MISS = ("latch_buffer misses its budget rows after extraction: delay 578 ps at slow_cold (at most 320 ps) "
+               "and power 151.7 uW at fast_cold (at most 111 uW), out of reach for this circuit "
                "(Latch and buffer note, section Attempts)")
 
 

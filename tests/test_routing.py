@@ -71,3 +71,44 @@ def test_close_stubs_of_one_net_share_their_vias_and_leave_no_notch():
     stubs = shapes(drawn, tech.METAL2).merged()
     assert stubs.count() == 2 and stubs.holes().is_empty()
     assert stubs.space_check(210).is_empty()
+
+
+def test_merged_net_leaves_the_kept_nets_apart():
+    assert routing.merged_net(["SA", "SB", "VDD"], ["SA", "SB", "VDD"], keep={"SA", "SB"}) == "VDD"
+    assert routing.merged_net(["SA", "SB"], ["SB", "SA"], keep={"SA", "SB"}) is None
+
+
+def test_middle_of_an_even_count_is_the_mean_of_the_middle_two():
+    terminals = [Terminal("A", x, 0, BELOW) for x in (-3000, -1000, 1000, 3000)]
+    assert routing.middle("A", terminals) == 0
+    assert routing.middle("A", terminals[:3]) == -1000
+
+
+def paired(first, second, xs_first, xs_second):
+    terminals = [Terminal(first, x, -500, BELOW, row=0) for x in xs_first] + \
+                [Terminal(first, x, 1500 - 5000, ABOVE, row=1) for x in xs_first] + \
+                [Terminal(second, x, -500, BELOW, row=0) for x in xs_second] + \
+                [Terminal(second, x, 1500 - 5000, ABOVE, row=1) for x in xs_second]
+    return routing.route(canvas(), terminals, -8000, ROWS, local=(first, second), pairs=((first, second),))
+
+
+def test_paired_straps_sit_at_mirrored_x():
+    for first, second in (("A", "B"), ("B", "A")):
+        tracks = paired(first, second, (-2000, -600), (600, 2000))
+        assert tracks.straps[first] == -tracks.straps[second] < 0
+        assert abs(tracks.straps[first] - tracks.straps[second]) >= STRAP_PITCH
+
+
+def test_paired_tracks_take_turns_nearest_the_row():
+    tracks = paired("A", "B", (-2000, -600), (600, 2000))
+    (_, a_below, _), (_, a_above, _) = sorted(tracks["A"], key=lambda track: -track[1])
+    (_, b_below, _), (_, b_above, _) = sorted(tracks["B"], key=lambda track: -track[1])
+    assert a_below > b_below          # below row 0, A first
+    assert b_above < a_above          # above row 1, B first: B's track is the nearer to row 1
+
+
+def test_mirrored_group_tries_the_other_side_first():
+    terminals = [Terminal("B", 0, -500, BELOW)]
+    plain = routing.local_strap("B", terminals, [-2000, -4000], [(0, -10000, 10000)])
+    mirrored = routing.local_strap("B", terminals, [-2000, -4000], [(0, -10000, 10000)], sense=-1)
+    assert plain == -mirrored == STRAP_PITCH

@@ -109,7 +109,7 @@ class LatchBuffer(Primitive):
         for primitive in (BUFFER_NMOS, BUFFER_PMOS):
             right_side = remap(primitive.devices(), route_nets("P"), dx=start, suffix="_p")
             left_side = mirrored(remap(primitive.devices(), route_nets("N"), dx=start, suffix="_n"))
-            rows.append((primitive.model, left_side[::-1], right_side))
+            rows.append((primitive.model, left_side, right_side))
         return rows
 
     def layout_plan(self):
@@ -124,7 +124,7 @@ class LatchBuffer(Primitive):
                 below = {net for device in previous for net in (device.nets[0], device.nets[2])} | {mos.SUPPLY[previous_model]}
                 above = {device.nets[1] for device in devices}
                 if index != 5:
-                    above -= {routing.merged_net(below, above)}
+                    above -= {routing.merged_net(below, above, PAIRED)}
                 height = max(mos.unit_shape(model, *sizes(device))[1] for device in devices)
                 if index == 5:
                     y = lowest(y, previous_model, len(below)) - ROUTE_GAP - (highest(0, model, height, len(above)))
@@ -239,9 +239,10 @@ class LatchBuffer(Primitive):
         buffer_models = {0: models[5], 1: models[6]}
         signals = lambda devices: {net for device in devices for net in device.nets} - {"VDD", "VSS"}
         tracks = {"latch": mos.draw(canvas, latch, "sg13_lv_nmos", models=models, extra=starts, cells=take(latch),
-                                    local=signals(latch), merge=True, compact=True),
+                                    local=signals(latch), merge=True, compact=True, pairs=PAIRS),
                   "left": mos.draw(canvas, left, "sg13_lv_nmos", models=buffer_models, extra=ends["left"],
-                                   cells=take(left), first=("VSS",), local=signals(left), merge=True, compact=True),
+                                   cells=take(left), first=("VSS",), local=signals(left), merge=True, compact=True,
+                                   mirror=True),
                   "right": mos.draw(canvas, right, "sg13_lv_nmos", models=buffer_models, extra=ends["right"],
                                     cells=take(right), straps="right", first=("VSS",), local=signals(right), merge=True,
                                     compact=True)}
@@ -294,6 +295,8 @@ class LatchBuffer(Primitive):
 
 # LAYOUT
 
+PAIRS = (("SA", "SB"), ("PA", "PB"))      # the latch's nets drawn as mirror images of each other
+PAIRED = {net for pair in PAIRS for net in pair}
 ROUTE_GAP = 3500            # between the latch's lowest track or tie and the buffers' highest, for the two routes
 WELL_GAP = 1400             # tie of one row to the gate bar of the next, where one is in an NWell
 BUFFER_CLEARANCE = 800     # OUTP's buffer's tie this far right of the axis at least, OUTN's is its mirror

@@ -25,7 +25,7 @@ OUTP's buffer takes SB on its non-inverting input and SA on its inverting input,
 
 ## Schematic figures
 
-benches/latch_buffer_delay.sp drives the latch inputs through 8.5 kohm at VDD - 0.17 V with 70 mV between them, the signal that the study asks of the preamplifier, over 20 decisions of both signs (+ + - - + - + + + - - - + - - + + - + -), with CLK at 500 MHz and 30 ps edges and 5 fF on each output. gilvar.measure reads the waveforms after each run (the bench's post command) and prints the worst delay, the latch and buffer times, tau and the power (every current from VDD plus VDD times the positive charge that the CLK source delivers per cycle times 500 MHz). A decision that does not cross or ends in the wrong state fails the run. The power row takes its figure from benches/latch_buffer_power.sp, the same circuit over 32 decisions of alternating sign. It gives the delay bench's power to 0.04 uW at ff (109.1 uW in schematic at 16:01 UTC, 152.5 uW extracted at 16:02 UTC), so the tables give the delay bench's figure.
+benches/latch_buffer_delay.sp drives the latch inputs through 8.5 kohm at VDD - 0.17 V with 70 mV between them, the signal that the study asks of the preamplifier, over 20 decisions of both signs (+ + - - + - + + + - - - + - - + + - + -), with CLK at 500 MHz and 30 ps edges and 5 fF on each output. gilvar.measure reads the waveforms after each run (the bench's post command) and prints the worst delay, the latch and buffer times, tau and the power (every current from VDD plus VDD times the positive charge that the CLK source delivers per cycle times 500 MHz). A decision that does not cross or ends in the wrong state fails the run. The power row takes its figure from benches/latch_buffer_power.sp, the same circuit over 32 decisions of alternating sign. It gives the delay bench's power to 0.05 uW at ff (109.1 uW in schematic at 16:01 UTC, 151.7 uW extracted at 16:29 UTC), so the tables give the delay bench's figure.
 
 `signoff sim signoff/latch_buffer.toml latch_buffer_delay --corner NAME --schematic`, 2026-12-25 15:58 UTC:
 
@@ -50,47 +50,52 @@ The latch's rows are routed as one group by the MOS engine and each buffer as a 
 
 - The first track above a row runs over its gate pads and the first track below it over its landings, so a stub to it is only a via stack.
 - Signal nets get the tracks nearest their row and a strap among their own terminals (a local strap). Only VDD and VSS keep their straps beyond the group's end.
-- Where a row's gates and the sources and drains of the row above share a net, one track between them serves both (VSS between the tail and the input pair, SA between the reset row and the PMOS latch pair and again between the two latch pairs, AMP in each buffer). Only one net a channel is merged, because the gate stubs of a second shared net would cross the first one's source and drain stubs.
+- Where a row's gates and the sources and drains of the row above share a net, one track between them serves both (VSS between the tail and the input pair and again between the reset row and the PMOS latch pair, AMP in each buffer). Only one net a channel is merged, because the gate stubs of a second shared net would cross the first one's source and drain stubs.
+- SA and SB, and PA and PB, are drawn as pairs: neither is merged, their straps stand at mirrored x about the axis, and the one whose track lies nearer the row takes turns from channel to channel. OUTN's buffer is routed as the mirror image of OUTP's, its local straps tried on the mirrored side first.
 
 Two DiffRoutes on Metal4, 2.1 um long, take the latch's outputs down to the buffers, neither crossing the axis: one carries SA right of the axis to OUTP's buffer and SB left of it to OUTN's, the other SB right and SA left. Each half starts in a gap between the NMOS latch pair's units. The buffers sit as close to the axis as their ties allow (2.2 um), placed so that each route ends between the buffer's gate stubs, and each buffer's row starts with the two inputs' devices so that its input tracks stay short. The routes' shields end on a Metal5 strap that joins the latch's and both buffers' VSS straps, and a Metal5 line takes VDD from the latch's strap to each buffer's strap.
 
 | Check | Result |
 | --- | --- |
-| DRC, LVS, PEX | pass (`signoff run signoff/latch_buffer.toml`, 2026-12-25 15:58 UTC) |
+| DRC, LVS, PEX | pass (`signoff run signoff/latch_buffer.toml`, 2026-12-25 16:29 UTC) |
 | centroid | the input pair and both latch pairs, each in a box around its row, with PA, PB, SA and SB found by a point on their tracks: offset 0.0 nm |
 | routes | both routes, halves found by a point on each: 2100.0 nm a half, difference 0.0 nm |
 | rings | the tie ring closed, 366 contacts, worst contact gap 500 nm |
 | latchup, wide metal | pass, worst N+ to tie 2.595 um |
-| size | 39.19 x 53.75 um with the ring, 2106 um2 |
+| size | 39.19 x 54.15 um with the ring, 2122 um2 |
 
 The own checks run in `make`. tests/test_latch_buffer.py moves one unit of the NMOS latch pair by 200 nm and lengthens one route half by 0.6 um in copies of the GDS, and the centroid and routes checks must fail on each.
 
 ## After extraction
 
-`signoff run signoff/latch_buffer.toml`, 2026-12-25 15:58 UTC, the same bench on the extracted netlist (133 fF of wiring in all):
+`signoff run signoff/latch_buffer.toml`, 2026-12-25 16:29 UTC, the same bench on the extracted netlist (132 fF of wiring in all):
 
 | Corner | Delay | Latch | Buffer | Tau | Power | OUTP, OUTN before a rise | Budget row | Met |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 1.2 V, 27 C | 335.5 ps | 141.3 ps | 194.2 ps | 50.8 ps | 120.6 uW | 0.007 mV, 0.005 mV | delay at most 320 ps | no |
-| ss, 1.08 V, 80 C | 539.1 ps | 207.7 ps | 331.3 ps | 65.9 ps | 93.8 uW | 0.87 mV, 1.24 mV | delay at most 320 ps | no |
-| ss, 1.08 V, -20 C | 571.0 ps | 226.9 ps | 344.0 ps | 54.5 ps | 91.9 uW | 0.55 mV, 0.85 mV | delay at most 320 ps | no |
-| ff, 1.32 V, -20 C | 227.2 ps | 104.1 ps | 123.1 ps | 37.2 ps | 152.5 uW | 0.001 mV, 0.001 mV | power at most 111 uW, delay at most 320 ps | power no, delay yes |
+| tt, 1.2 V, 27 C | 341.5 ps | 144.2 ps | 197.3 ps | 50.3 ps | 120.0 uW | 0.007 mV, 0.007 mV | delay at most 320 ps | no |
+| ss, 1.08 V, 80 C | 539.2 ps | 209.2 ps | 330.1 ps | 60.6 ps | 93.3 uW | 1.65 mV, 2.57 mV | delay at most 320 ps | no |
+| ss, 1.08 V, -20 C | 578.0 ps | 232.7 ps | 345.3 ps | 51.8 ps | 91.4 uW | 1.08 mV, 1.72 mV | delay at most 320 ps | no |
+| ff, 1.32 V, -20 C | 234.0 ps | 106.8 ps | 127.3 ps | 40.1 ps | 151.7 uW | 0.001 mV, 0.001 mV | power at most 111 uW, delay at most 320 ps | power no, delay yes |
 
-Every cycle is decided in the right sense, and both outputs are back within 70 mV of VSS before every CLK rise, at every corner. The worse sign is the minus one by up to 20 ps, since the two halves' wiring is mirrored only in the routes and the buffers, and the latch's local straps are not mirror images. Tau is 1.5 to 2.3 times its schematic value (50.8 ps against 25.6 ps at typical).
+Every cycle is decided in the right sense, and both outputs are back within 70 mV of VSS before every CLK rise, at every corner. The worse sign is the plus one by 7 ps to 11 ps. Tau is 1.7 to 2.1 times its schematic value (50.3 ps against 25.6 ps at typical).
 
-The extracted delay at typical is 335.5 ps against 197.6 ps for the block in schematic with the same signal. The study ran s5 at typical with 28 mV only (198 ps), and section Schematic figures accounts for the schematic difference. The 138 ps that extraction adds are wiring capacitance on the nodes of small devices. The extracted netlist puts 21.0 fF of wiring capacitance, to ground and to other nets, on SA and 23.0 fF on SB, 8.2 fF and 10.1 fF on PA and PB, and 4.7 fF to 9.2 fF on each buffer's AMP, BIAS and MID. We split the wiring between the two stages by deleting the extracted capacitors of one group of nets and running the same bench again (scratch runs 2026-12-25 15:59 UTC):
+The extracted delay at typical is 341.5 ps against 197.6 ps for the block in schematic with the same signal. The study ran s5 at typical with 28 mV only (198 ps), and section Schematic figures accounts for the schematic difference. The 144 ps that extraction adds are wiring capacitance on the nodes of small devices. The extracted netlist puts 19.9 fF of wiring capacitance, to ground and to other nets, on SA and 21.1 fF on SB, 9.4 fF and 9.1 fF on PA and PB, and 6.1 fF to 10.5 fF on each buffer's AMP, BIAS and MID. We split the wiring between the two stages by deleting the extracted capacitors of one group of nets and running the same bench again (scratch runs 2026-12-25 16:31 UTC):
 
 | Wiring kept | tt delay | ss, -20 C delay | ff delay | ff power |
 | --- | --- | --- | --- | --- |
-| all | 335.5 ps | 571.0 ps | 227.2 ps | 152.5 uW |
-| buffers only (latch nets SA, SB, PA, PB, TAIL, CLK cleared) | 240.0 ps | 382.9 ps | 168.0 ps | 110.2 uW |
-| latch only (the buffers' nets cleared) | 234.9 ps | 409.0 ps | 163.2 ps | 126.9 uW |
+| all | 341.5 ps | 578.0 ps | 234.0 ps | 151.7 uW |
+| buffers only (latch nets SA, SB, PA, PB, TAIL, CLK cleared) | 238.8 ps | 380.7 ps | 167.2 ps | 111.9 uW |
+| latch only (the buffers' nets cleared) | 237.4 ps | 418.1 ps | 164.0 ps | 125.6 uW |
 
 Each stage's wiring alone breaks the delay row at the slow corners, and the latch's alone breaks the power row.
 
+## Systematic offset
+
+Wiring that is not mirrored gives the comparator an offset without any mismatch. The preamplifier's offset staircase on the extracted preamp and latch_buffer (Preamplifier note, section Offset staircase) switched at -4.25 mV at typical and -2.75 mV at ss and 80 C while SA's and SB's tracks were stacked in one order and SA alone was merged between rows, against 0 mV to +0.5 mV on the committed netlists. Swapping one extracted netlist at a time for its schematic put -2.75 mV of it on this block. With the pairs drawn as above it switches at -1.75 mV and -0.75 mV (2026-12-25 16:30 UTC), and the same layout with the pairs' turns the other way round gave +4.25 mV and +3.25 mV (scratch run before the one at 16:29 UTC). The order of the pairs' tracks is therefore the lever, and what is left comes from the channels where the turns can't balance.
+
 ## Attempts
 
-The first five attempts are the same circuit at the study's sizes, the last is the block as built. All run the same bench, extracted at the same corners.
+The first five attempts are the same circuit at the study's sizes, the last two the block with its reset path widened. All run the same bench, extracted at the same corners.
 
 | Layout | ss, -20 C delay | ff power | Run (2026-12-25 UTC) |
 | --- | --- | --- | --- |
@@ -100,10 +105,12 @@ The first five attempts are the same circuit at the study's sizes, the last is t
 | first tracks over the pads and landings | 574.5 ps | 151.9 uW | 15:47 |
 | buffers close to the axis, inputs first in each buffer row | 557.4 ps (outputs not reset at ss) | 148.5 uW | 15:49 |
 | the same with the buffers' reset path at 0.6 um | 571.0 ps | 152.5 uW | 15:58 |
+| the latch's SA, SB, PA and PB drawn as pairs, OUTN's buffer as the mirror of OUTP's | 578.0 ps | 151.7 uW | 16:29 |
 
-We judge both budget rows out of reach for this circuit. Power and delay trade against each other through the device widths, and their product is what the layout sets. The rows allow 320 ps times 111 uW, while the block gives 571 ps times 152.5 uW at the two corners that bind, 2.45 times as much. Scaling the devices up raises the power almost in proportion and scaling them down raises the delay, so no sizing of this circuit closes that factor, and no further compaction is in sight that halves 133 fF of wiring, of which SA and SB alone carry 44 fF. What would close it is a change to the circuit or the budget, both outside this issue. The latch study would have to be run again with the extracted wiring as a load, and the CLK share of the power (30 uW in schematic at ff against 17 uW budgeted) taken up with it.
+We judge both budget rows out of reach for this circuit. Power and delay trade against each other through the device widths, and their product is what the layout sets. The rows allow 320 ps times 111 uW, while the block gives 578 ps times 151.7 uW at the two corners that bind, 2.47 times as much. Scaling the devices up raises the power almost in proportion and scaling them down raises the delay, so no sizing of this circuit closes that factor, and no further compaction is in sight that halves 132 fF of wiring, of which SA and SB alone carry 41 fF. What would close it is a change to the circuit or the budget, both outside this issue. The latch study would have to be run again with the extracted wiring as a load, and the CLK share of the power (30 uW in schematic at ff against 17 uW budgeted) taken up with it.
 
 ## Open items
 
 - The delay and power rows stand as a listed miss in tests/test_latch_buffer_signoff.py, which runs the whole configuration in `make test` and requires DRC, LVS, PEX and every bench figure to be there. The pending list can't hold them, because it holds only rows of the locked list.
-- The tau stretch row (at most 60 ps) is missed at ss and 80 C (65.9 ps).
+- The tau stretch row (at most 60 ps) is missed at ss and 80 C (60.6 ps).
+- A systematic offset of -1.75 mV at typical is left from the latch's wiring and the preamplifier's (section Systematic offset).

@@ -87,16 +87,16 @@ No choice of load meets both rows at this current. Scaling the loads by s scales
 
 ## Offset staircase
 
-`build/venv/bin/python scripts/preamp_study.py offset` runs the offset bench's staircase once on the extracted preamp followed by the extracted latch_buffer (the netlists of the last `signoff run signoff/preamp.toml`), at 0.95 V, with CLK at 500 MHz and a 5 ps maximum step, no mismatch drawn. The coarse pass steps from -24 mV to +24 mV in 4 mV steps, one a cycle, and the fine pass runs across the bracket it found in the same ngspice run (alterparam and reset), either as a ramp of 0.5 mV steps or as three halvings of the bracket, one cycle each from the operating point. Each run's core-seconds are its own user and system time from wait4. Run 2026-12-25 16:21 UTC, four runs side by side:
+`build/venv/bin/python scripts/preamp_study.py offset` runs the offset bench's staircase once on the extracted preamp followed by the extracted latch_buffer (the netlists of the last `signoff run signoff/preamp.toml`), at 0.95 V, with CLK at 500 MHz and a 5 ps maximum step, no mismatch drawn. The coarse pass steps from -24 mV to +24 mV in 4 mV steps, one a cycle, and the fine pass runs across the bracket it found in the same ngspice run (alterparam and reset), either as a ramp of 0.5 mV steps or as three halvings of the bracket, one cycle each from the operating point. Each run's core-seconds are its own user and system time from wait4. Run 2026-12-25 16:30 UTC, four runs side by side:
 
 | Corner | Coarse decisions | Bracket | Offset, ramp | Offset, bisection | Core-s, ramp | Core-s, bisection |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt, 1.2 V, 27 C | - - - - - + + + + + + + + | -8 mV to -4 mV | -4.25 mV | -4.25 mV | 28.3 | 20.0 |
-| ss, 1.08 V, 80 C | - - - - - - + + + + + + + | -4 mV to 0 mV | -2.75 mV | -2.75 mV | 28.4 | 21.9 |
+| tt, 1.2 V, 27 C | - - - - - - + + + + + + + | -4 mV to 0 mV | -1.75 mV | -1.75 mV | 29.5 | 21.7 |
+| ss, 1.08 V, 80 C | - - - - - - + + + + + + + | -4 mV to 0 mV | -0.75 mV | -0.75 mV | 31.9 | 24.3 |
 
-Both forms of the fine pass are over the 12 core-s that design review DR5 allows a run, the bisection by 8 to 10 core-s. The coarse pass alone takes 27 ns of the ramp's 46 ns. At 22 core-s a run, the block's offset rows (40 samples at three corners at 0.95 V, three runs at 1.10 V and 40 samples at typical there, 163 runs) would take about 60 core-minutes, about 30 minutes on two cores, against the 10 minutes that DR5 budgeted. The span, the samples and the corners are not cut here, so the comparator's issue has to find the time elsewhere, in a shorter reset phase of the staircase or a cheaper extraction.
+Both forms of the fine pass are over the 12 core-s that design review DR5 allows a run, the bisection by 10 to 12 core-s. The coarse pass alone takes 27 ns of the ramp's 46 ns. At 24 core-s a run, the block's offset rows (40 samples at three corners at 0.95 V, three runs at 1.10 V and 40 samples at typical there, 163 runs) would take about 65 core-minutes, about 33 minutes on two cores, against the 10 minutes that DR5 budgeted. The span, the samples and the corners are not cut here, so the comparator's issue has to find the time elsewhere, in a shorter reset phase of the staircase or a cheaper extraction.
 
-The two forms agree to the 0.5 mV step at both corners, which checks the bisection against the ramp. The same staircase on the committed netlists settles on 0 mV to +0.5 mV (scratch run 16:20 UTC), so the -4.25 mV at typical is systematic and comes from the layouts, not from the circuit. Swapping one extracted netlist at a time for its schematic at typical (scratch runs 16:22 UTC) puts -2.75 mV of it on the latch and buffer and -0.75 mV on the preamplifier. The latch's own wiring is not mirrored (its local straps and tracks, Latch and buffer note), and OUTP carries 1.6 fF more than OUTN here. A systematic offset of this size leaves the locked sigma row alone but moves every decision threshold of a flash by about 4 mV, so the latch's layout needs mirrored wiring before the block.
+The two forms agree at both corners, which checks the bisection against the ramp. The same staircase on the committed netlists settles on 0 mV to +0.5 mV (scratch run 16:20 UTC), so the offset is systematic and comes from the layouts. Before the latch's pairs were drawn alike (Latch and buffer note, section Systematic offset) the runs gave -4.25 mV and -2.75 mV (16:21 UTC), and swapping one extracted netlist at a time for its schematic at typical (scratch runs 16:22 UTC) put -2.75 mV of it on the latch and buffer and -0.75 mV on the preamplifier, whose OUTP carries 1.6 fF more than OUTN. A systematic offset leaves the locked sigma row alone but moves every decision threshold of a flash by as much.
 
 ## Corner crossings
 
