@@ -16,42 +16,28 @@ def build(out, names=None, primitives=None):
     for folder in ("gds", "cells", "lef"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     failed = []
-    for primitive in library.PRIMITIVES if primitives is None else primitives:
-        if names and primitive.name not in names:
+    blocks = library.BLOCKS if primitives is None else []
+    for item in (library.PRIMITIVES if primitives is None else primitives) + blocks:
+        if names and item.name not in names:
             continue
         layout = db.Layout()
         layout.dbu = 0.001
         layout.technology_name = tech.TECHNOLOGY
         try:
-            cell = primitive.draw(layout)
+            cell = item.draw(layout)
         except (RuntimeError, ValueError) as problem:
-            print(f"build {primitive.name}: FAIL {problem}")
-            failed.append(primitive.name)
+            print(f"build {item.name}: FAIL {problem}")
+            failed.append(item.name)
             continue
         # Without KLayout's PCell context the GDS holds one top cell, as other tools expect.
         options = db.SaveLayoutOptions()
         options.write_context_info = False
-        layout.write(str(out / "gds" / f"{primitive.name}.gds"), options)
-        (out / "cells" / f"{primitive.name}.spice").write_text(primitive.spice())
-        (out / "lef" / f"{primitive.name}.lef").write_text(lef.write(cell, primitive.ports))
-        print(f"built {primitive.name}: {cell.bbox().width() / 1000:g} x {cell.bbox().height() / 1000:g} um")
-    for block in library.BLOCKS if primitives is None else []:
-        if names and block.name not in names:
-            continue
-        layout = db.Layout()
-        layout.dbu = 0.001
-        layout.technology_name = tech.TECHNOLOGY
-        try:
-            cell = block.draw(layout)
-        except (RuntimeError, ValueError) as problem:
-            print(f"build {block.name}: FAIL {problem}")
-            failed.append(block.name)
-            continue
-        options = db.SaveLayoutOptions()
-        options.write_context_info = False
-        layout.write(str(out / "gds" / f"{block.name}.gds"), options)
-        (out / "cells" / f"{block.name}.spice").write_text(block.spice())
-        print(f"built {block.name}: {cell.bbox().width() / 1000:g} x {cell.bbox().height() / 1000:g} um")
+        layout.write(str(out / "gds" / f"{item.name}.gds"), options)
+        (out / "cells" / f"{item.name}.spice").write_text(item.spice())
+        # The blocks are not handed over yet, so they get no abstract.
+        if item not in blocks:
+            (out / "lef" / f"{item.name}.lef").write_text(lef.write(cell, item.ports))
+        print(f"built {item.name}: {cell.bbox().width() / 1000:g} x {cell.bbox().height() / 1000:g} um")
     return failed
 
 

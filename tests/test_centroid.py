@@ -10,6 +10,8 @@ from gilvar.checks.gds import GDS_HEADER
 from gilvar.checks.centroid import CentroidError, check, main
 from gilvar.engine import pcell_library
 
+from probes import labels_to_probes
+
 CASES = Path(__file__).parent / "cases" / "centroid"
 PITCH_NM = 5800
 ROW_PITCH_NM = 8000
@@ -565,21 +567,6 @@ def test_kind_without_its_units_fails(name, kind, tmp_path):
 
 def nets_of(statement):
     return {*statement["sides"].values(), *(statement["gates"] or {}).values(), statement["dummy"]} - {None}
-
-
-def labels_to_probes(gds, names):
-    """Takes the named labels off the layout and gives each of those nets by a probe where its label was."""
-    layout = db.Layout()
-    layout.read(gds)
-    top = layout.top_cell()
-    probes = {}
-    for metal, (number, _) in tech.METALS.items():
-        shapes = top.shapes(layout.layer(number, tech.LABEL_DATATYPE))
-        for shape in [shape for shape in shapes.each() if shape.is_text() and shape.text_string in names]:
-            probes[shape.text_string] = {"layer": metal, "point_nm": [shape.text.x, shape.text.y]}
-            shapes.erase(shape)
-    layout.write(gds)
-    return probes
 
 
 @pytest.mark.parametrize("name", ["abba", "offset_6nm", "mos_mirror", "latch_abba", "latch_gate_swap", "rppd_dabbad"])

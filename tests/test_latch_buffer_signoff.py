@@ -1,11 +1,6 @@
-import json
-import os
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).parent.parent
+from signoff_runs import items, signoff_run
 
 # LISTED MISSES
 BUDGET_MISS = ("latch_buffer misses its budget rows after extraction: delay 578 ps at slow_cold (at most 320 ps) "
@@ -15,12 +10,7 @@ BUDGET_MISS = ("latch_buffer misses its budget rows after extraction: delay 578 
 
 @pytest.fixture(scope="module")
 def report(tmp_path_factory):
-    out = tmp_path_factory.mktemp("latch_buffer")
-    subprocess.run(["signoff", "run", "signoff/latch_buffer.toml", "--out", str(out)], cwd=ROOT, capture_output=True,
-                   text=True, timeout=1800, env=os.environ | {"TMPDIR": str(out)})
-    path = out / "report.json"
-    assert path.exists(), f"signoff wrote no report in {out}"
-    return json.loads(path.read_text())
+    return signoff_run("signoff/latch_buffer.toml", tmp_path_factory.mktemp("latch_buffer"))[0]
 
 
 def test_block_is_clean_in_drc_lvs_and_pex(report):
@@ -32,10 +22,6 @@ def test_every_bench_run_gives_its_figures(report):
     spec = report["checks"]["spec"]
     assert spec["status"] in ("pass", "fail"), spec
     assert all(f"spec.latch_buffer_{name}" in spec["figures"] for name in ("delay", "power", "reset_outp", "reset_outn", "tau"))
-
-
-def items(report):
-    return {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
 
 
 def test_outputs_reset_before_every_decision(report):

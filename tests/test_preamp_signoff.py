@@ -1,14 +1,7 @@
-import csv
-import json
-import os
-import subprocess
-from pathlib import Path
-
 import pytest
 
 from gilvar import sizing
-
-ROOT = Path(__file__).parent.parent
+from signoff_runs import items, signoff_run
 
 # LISTED MISSES
 TARGET_MISS = ("preamp gives 14.0 dB to 17.2 dB after extraction against the latch study's 22.9 dB; feeding the "
@@ -19,18 +12,7 @@ SETTLE_MISS = ("preamp settles to 1.95 mV and 2.00 mV at slow_hot against 0.25 m
 
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
-    out = tmp_path_factory.mktemp("preamp")
-    subprocess.run(["signoff", "run", "signoff/preamp.toml", "--out", str(out)], cwd=ROOT, capture_output=True,
-                   text=True, timeout=1800, env=os.environ | {"TMPDIR": str(out)})
-    path = out / "report.json"
-    assert path.exists(), f"signoff wrote no report in {out}"
-    with open(out / "spec" / "values.csv") as table:
-        values = {(row["row"], row["where"]): float(row["value"]) for row in csv.DictReader(table)}
-    return json.loads(path.read_text()), values
-
-
-def items(report):
-    return {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+    return signoff_run("signoff/preamp.toml", tmp_path_factory.mktemp("preamp"))
 
 
 def test_block_is_clean_in_drc_lvs_and_pex(run):

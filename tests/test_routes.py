@@ -10,6 +10,8 @@ from gilvar.checks import routes
 from gilvar.checks.gds import GDS_HEADER
 from gilvar.checks.routes import RoutesError, check, main
 
+from probes import labels_to_probes
+
 CASES = Path(__file__).parent / "cases" / "routes"
 LAYERS = {"Metal2": tech.METAL2, "Via2": tech.VIA2, "Metal3": tech.METAL3}
 ROUTE_LAYER = "Metal3"
@@ -303,21 +305,6 @@ def test_label_not_on_the_half_fails(name, tmp_path):
 
 
 # NETS BY PROBE
-
-def labels_to_probes(gds, names):
-    """Takes the named labels off the layout and gives each of those nets by a probe where its last label was."""
-    layout = db.Layout()
-    layout.read(gds)
-    top = layout.top_cell()
-    probes = {}
-    for metal, (number, _) in tech.METALS.items():
-        shapes = top.shapes(layout.layer(number, tech.LABEL_DATATYPE))
-        for shape in [shape for shape in shapes.each() if shape.is_text() and shape.text_string in names]:
-            probes[shape.text_string] = {"layer": metal, "point_nm": [shape.text.x, shape.text.y]}
-            shapes.erase(shape)
-    layout.write(gds)
-    return probes
-
 
 @pytest.mark.parametrize("names", [["P_START", "N_START", "VSS"], ["P_START", "N_START"], ["VSS"]],
                          ids=["all", "halves", "shield"])
