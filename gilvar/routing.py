@@ -50,7 +50,10 @@ def track_span(count):
 
 class Tracks(dict):
     """{net: [(x_left, y_centre, x_right) of each track]}, with the x of each net's strap in straps."""
-    straps = {}
+
+    def __init__(self, straps):
+        super().__init__()
+        self.straps = straps
 
 
 def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=(), merge=False, clearance=TRACK_CLEARANCE,
@@ -118,8 +121,8 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
         strap = {net: left - STRAP_CLEARANCE - index * STRAP_PITCH for index, net in enumerate(ends)}
     else:
         strap = {net: right + STRAP_CLEARANCE + index * STRAP_PITCH for index, net in enumerate(ends)}
-    placed = []
     spans = lambda net: [y for (_, _, name), y in centre.items() if name == net]
+    placed = [(x, min(spans(net)) - TRACK_WIDTH, max(spans(net)) + TRACK_WIDTH) for net, x in strap.items()]
     for first_net, second_net in pairs:
         if first_net in joined and second_net in joined:
             strap.update(paired_straps(first_net, second_net, terminals, spans, placed))
@@ -163,8 +166,7 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
             drawn.append(row)
 
     # TRACKS
-    tracks = Tracks()
-    tracks.straps = strap
+    tracks = Tracks(strap)
     width = TRACK_WIDTH // 2
     for (row, side, net), y in centre.items():
         ends = [(terminal.x - terminal.width // 2, terminal.x + terminal.width // 2) for terminal in terminals
