@@ -5,10 +5,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from gilvar import tech
+from gilvar import library, tech
 from gilvar.checks.gds import GDS_HEADER
 from gilvar.checks.centroid import CentroidError, check, main
 from gilvar.engine import pcell_library
+from gilvar.primitives.resistor_pair import HEAD_OFFSET
 
 from probes import labels_to_probes
 
@@ -38,9 +39,11 @@ def load_case(name):
 
 def statements_of(case):
     kind = case.get("kind", "npn")
-    return [{"name": pair["name"], "sides": pair["sides"], "pattern": pair.get("stated", pair["drawn"]),
-             "kind": kind, "dummy": pair.get("dummy"), "pitch_nm": PITCHES[kind], "row_pitch_nm": ROW_PITCH_NM,
-             "gates": pair.get("gates"), "box_nm": pair.get("box_nm"), "probes": pair.get("probes")}
+    return [{"name": pair["name"], "sides": pair.get("stated_sides", pair["sides"]),
+             "pattern": pair.get("stated", pair["drawn"]), "kind": kind, "dummy": pair.get("dummy"),
+             "pitch_nm": PITCHES[kind], "row_pitch_nm": ROW_PITCH_NM, "gates": pair.get("gates"),
+             "box_nm": pair.get("box_nm"), "probes": pair.get("probes")}
+            | ({"bodies": pair["bodies"]} if "bodies" in pair else {})
             for pair in case["pair"]]
 
 
@@ -292,9 +295,12 @@ def draw_rppd(case, path):
     """Kit rppd segments wired as one series chain per side, from the side net to the side's end net.
 
     The chain enters its first segment at the top head and alternates heads, so the inner
-    segments of a longer chain have no labelled head. Dummy segments have both heads on
-    the dummy net. Fault "short" also puts the top head of a segment on the other side
-    net, fault "float" leaves both heads unconnected.
+    segments of a longer chain have no labelled head. A side's inner net, the link after
+    its first segment, is labelled where the pair names it (inner, as A1 and B1 in the
+    primitive). Dummy segments have both heads on the dummy net. Fault "short" also puts
+    the top head of a segment on the other side net, fault "cross" puts it on the other
+    side's inner net instead of its own net, fault "half" leaves the top head unconnected
+    and fault "float" leaves both heads unconnected.
     """
     pcell_library()
     layout = db.Layout()
@@ -306,8 +312,11 @@ def draw_rppd(case, path):
         bottom_pad, top_pad = sorted(merged_boxes(layout, variant, tech.METAL1), key=lambda box: box.bottom)
         lanes = {"top": (top_pad.left + top_pad.width() // 4, top_pad.center().y),
                  "bottom": (bottom_pad.right - bottom_pad.width() // 4, bottom_pad.center().y)}
-        sides, ends = pair["sides"], pair.get("ends", {})
+        sides, ends, inner = pair["sides"], pair.get("ends", {}), pair.get("inner", {})
         chains = {letter: [column for column, drawn in enumerate(pair["drawn"]) if drawn == letter] for letter in sides}
+
+        def link(letter, place):
+            return inner[letter] if place == 0 and letter in inner else f"{letter}.link{place}"
 
         def terminals(letter, column, fault):
             if fault == "float":
@@ -318,13 +327,19 @@ def draw_rppd(case, path):
                 place = chains[letter].index(column)
                 entry, leave = ("top", "bottom") if place % 2 == 0 else ("bottom", "top")
                 last = place == len(chains[letter]) - 1
-                heads = {entry: [sides[letter] if place == 0 else f"{letter}.link{place - 1}"],
-                         leave: [ends[letter] if last else f"{letter}.link{place}"]}
+                heads = {entry: [sides[letter] if place == 0 else link(letter, place - 1)],
+                         leave: [ends[letter] if last else link(letter, place)]}
+            other = next(other for other in sides if other != letter)
             if fault == "short":
-                heads["top"].append(next(net for other, net in sides.items() if other != letter))
+                heads["top"].append(sides[other])
+            if fault == "cross":
+                heads["top"] = [link(other, 0)]
+            if fault == "half":
+                del heads["top"]
             return [(*lanes[head], nets) for head, nets in heads.items()]
 
-        labels = [*sides.values(), *ends.values()] + ([pair["dummy_net"]] if "dummy_net" in pair else [])
+        labels = [*sides.values(), *ends.values(), *inner.values()]
+        labels = list(dict.fromkeys(labels + ([pair["dummy_net"]] if "dummy_net" in pair else [])))
         omitted = case.get("omit_labels", [])
         place_row(layout, top, dict(pair, labels=labels), variant, RPPD_PITCH_NM, terminals, omitted)
 
@@ -483,6 +498,127 @@ def test_rppd_centroid_matches_hand_calculation(tmp_path):
 @pytest.mark.parametrize("name", ["rppd_short", "rppd_dummy_floating", "rppd_dummy_label_missing"])
 def test_rppd_connectivity_fault_fails(name, tmp_path):
     assert_expected(*run_case(name, tmp_path))
+
+
+# RPPD UNITS WITH OPEN BODIES
+
+LOAD = next(primitive for primitive in library.PRIMITIVES if primitive.name == "resistor_pair_load")
+
+
+def built_load(tmp_path, moved=None):
+    """The built resistor_pair_load, with its segment moved (an index in x order) 10 nm to the right, and probes
+    on its inner nets A1 and B1: the Metal1 over the head that the netlist puts on each, where route lands its stub."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, (dx, dy) = LOAD.drawn(layout)
+    if moved is not None:
+        segments = sorted((instance for instance in cell.each_inst() if instance.cell.name.startswith("rppd")),
+                          key=lambda instance: instance.trans.disp.x)
+        segments[moved].transform(db.Trans(10, 0))
+    gds = str(tmp_path / f"{LOAD.name}.gds")
+    layout.write(gds)
+    probes = {}
+    for net in ("A1", "B1"):
+        device = next(device for device in LOAD.devices() if net in device.nets[:2])
+        y = round(LOAD.l * 1000) + HEAD_OFFSET if device.nets.index(net) == 0 else -HEAD_OFFSET
+        probes[net] = {"layer": "Metal1", "point_nm": [device.x + round(LOAD.w * 1000) // 2 + dx, y + dy]}
+    return gds, probes
+
+
+def open_load(probes):
+    return dict(library.centroid_statements(LOAD)[0], bodies="open", sides={"A": "A1", "B": "B1"}, probes=probes)
+
+
+def test_built_load_passes_with_open_bodies_by_inner_nets_and_conducting_by_labels(tmp_path):
+    gds, probes = built_load(tmp_path)
+    report = check(gds, [open_load(probes)])
+    assert report.ok and report.worst_nm == 0.0, report.statements[0].messages
+    assert report.statements[0].rows == ["DABBAD"]
+
+    conducting = library.centroid_statements(LOAD)[0]
+    assert "bodies" not in conducting and conducting["sides"] == {"A": "TA", "B": "TB"}
+    report = check(gds, [conducting])
+    assert report.ok and report.statements[0].rows == ["DABBAD"]
+
+
+def test_built_load_with_open_bodies_by_outer_labels_fails(tmp_path):
+    """The far segments reach BA or BB and A1 or B1, none of them stated."""
+    gds, _ = built_load(tmp_path)
+    report = check(gds, [dict(library.centroid_statements(LOAD)[0], bodies="open")])
+    assert not report.ok and report.statements[0].rows == ["DABD"]
+    assert sum("ends reach none of the stated nets" in message for message in report.messages) == 2
+
+
+@pytest.mark.parametrize("moved", [1, 2], ids=["side_a", "side_b"])
+def test_built_load_segment_moved_10nm_fails_with_open_bodies(moved, tmp_path):
+    gds, probes = built_load(tmp_path, moved)
+    report = check(gds, [open_load(probes)])
+    assert not report.ok and report.worst_nm == 5.0
+    assert report.statements[0].off_pitch_nm == 10.0
+
+
+@pytest.mark.parametrize("probe", [{"layer": "Metal1", "point_nm": [0, 0]}, {"layer": "Metal2"}],
+                         ids=["on_no_metal1", "on_no_metal2"])
+def test_built_load_inner_net_probe_on_nothing_fails(probe, tmp_path):
+    gds, probes = built_load(tmp_path)
+    probes["A1"] = dict(probes["A1"], **probe)
+    report = check(gds, [open_load(probes)])
+    assert not report.ok
+    assert any(message.startswith("net A1 (side A): probe at") for message in report.statements[0].messages)
+
+
+def test_far_ends_tied_need_open_bodies(tmp_path):
+    """Both far ends and the dummies on VDD, as in the preamplifier: conducting bodies join every net."""
+    case = load_case("rppd_open_far_ends_tied")
+    statement = statements_of(case)[0]
+    gds = draw(case, tmp_path / "rppd_open_far_ends_tied.gds")
+    assert_expected(case, check(gds, [statement]))
+
+    for sides in ({"A": "A1", "B": "B1"}, {"A": "TA", "B": "TB"}):
+        report = check(gds, [dict(statement, bodies="conduct", sides=sides)])
+        assert not report.ok and report.statements[0].rows == []
+        assert f"rppd unit at (3.500, 1.000) um: body reaches {sides['A']}, {sides['B']}" in \
+            report.statements[0].messages
+
+    probes = labels_to_probes(gds, {"A1", "B1"})
+    assert not check(gds, [statement]).ok
+    assert_expected(case, check(gds, [dict(statement, probes=probes)]))
+
+
+@pytest.mark.parametrize("name", ["rppd_open_cross", "rppd_open_dummy_one_end", "rppd_open_floating"])
+def test_open_bodies_fault_fails(name, tmp_path):
+    assert_expected(*run_case(name, tmp_path))
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["in_order", "reversed"])
+def test_open_and_conducting_statements_in_one_cell(order, tmp_path):
+    case = load_case("rppd_open_and_conduct_6_2")
+    case, report = run_case("rppd_open_and_conduct_6_2", tmp_path, statements_of(case)[::order])
+    assert_expected(case, report)
+    assert {result.name: result.worst_nm for result in report.statements} == pytest.approx({"R": 6.0, "S": 2.0})
+
+
+@pytest.mark.parametrize("bodies", ["opened", "Open", "", None, True, 1, ["open"]],
+                         ids=["misspelt", "capitalised", "empty", "none", "boolean", "number", "list"])
+def test_malformed_bodies_is_refused(bodies, tmp_path):
+    case = load_case("rppd_open_far_ends_tied")
+    gds = draw(case, tmp_path / "rppd_open_far_ends_tied.gds")
+    with pytest.raises(CentroidError, match="bodies"):
+        check(gds, [dict(statements_of(case)[0], bodies=bodies)])
+
+
+@pytest.mark.parametrize(("name", "kind"), [("abba", "npn"), ("mos_mirror", "mos")])
+def test_open_bodies_of_units_without_bodies_are_refused(name, kind, tmp_path):
+    gds = draw(load_case(name), tmp_path / f"{name}.gds")
+    with pytest.raises(CentroidError, match=f"open bodies stated for {kind} units"):
+        check(gds, [dict(statements_of(load_case(name))[0], bodies="open")])
+
+
+def test_unboxed_statements_of_both_bodies_are_refused(tmp_path):
+    case = load_case("rppd_open_and_conduct_6_2")
+    gds = draw(case, tmp_path / "rppd_open_and_conduct_6_2.gds")
+    with pytest.raises(CentroidError, match="box them"):
+        check(gds, [dict(statement, box_nm=None) for statement in statements_of(case)])
 
 
 # EXACT COINCIDENCE AND PITCH
@@ -807,6 +943,18 @@ def test_command_line_reads_kind_and_dummy(tmp_path, capsys):
     assert capsys.readouterr().out.splitlines()[-1].startswith("centroid: FAIL")
     with pytest.raises(SystemExit):
         main([gds, "--pitch-nm", "4000", "--pair", "M:R=IREF,O=IOUT,D=VSS:DOOROOOOROOD:mos:extra"])
+
+
+def test_command_line_reads_bodies(tmp_path, capsys):
+    gds = draw(load_case("rppd_open_far_ends_tied"), tmp_path / "rppd_open_far_ends_tied.gds")
+    arguments = ["--kind", "rppd", "--pitch-nm", "3000", "--pair", "R:A=A1,B=B1,D=VDD:DABBAD"]
+    assert main([gds, *arguments, "--bodies", "open"]) == 0
+    assert capsys.readouterr().out.splitlines()[-1].startswith("centroid: PASS")
+    assert main([gds, *arguments]) == 1
+    assert main([gds, *arguments, "--bodies", "conduct"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith("centroid: FAIL")
+    with pytest.raises(SystemExit):
+        main([gds, *arguments, "--bodies", "opened"])
 
 
 def test_command_line_reads_gates(tmp_path, capsys):

@@ -1,8 +1,7 @@
 import klayout.db as db
-import pytest
 
 from gilvar import library, tech
-from gilvar.blocks.preamp import PAIR, Preamp
+from gilvar.blocks.preamp import LOAD, PAIR, Preamp
 from gilvar.checks import centroid, rings
 
 
@@ -40,7 +39,7 @@ def test_own_checks_find_the_pairs_and_rings_of_the_block(tmp_path):
     block, _, _, shift = drawn(tmp_path)
     gds = tmp_path / "preamp.gds"
     pairs = centroid.check(gds, library.centroid_statements(block, shift), cell="preamp")
-    assert pairs.ok and len(pairs.statements) == 2
+    assert pairs.ok and len(pairs.statements) == 3
     guarded = rings.check(gds, library.ring_statements(block, shift), cell="preamp")
     assert guarded.ok
 
@@ -56,9 +55,17 @@ def test_a_moved_npn_unit_is_found(tmp_path):
     assert not report.ok
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the centroid check lets an rppd body conduct, so with both "
-                   "loads' far ends on VDD it sees OUTN, VDD and OUTP as one net and can't assign the load's units")
 def test_load_centroid_in_the_block(tmp_path):
-    block, _, _, shift = drawn(tmp_path)
+    block, layout, cell, shift = drawn(tmp_path)
     report = centroid.check(tmp_path / "preamp.gds", [block.load_statement(shift)], cell="preamp")
-    assert report.ok
+    assert report.ok and report.statements[0].rows == ["DABBAD"]
+
+    # the second A segment moved by 10 nm
+    load = next(instance for instance in cell.each_inst() if instance.cell.name == LOAD.name)
+    segments = sorted((instance for instance in load.cell.each_inst() if instance.cell.name.startswith("rppd")),
+                      key=lambda instance: instance.trans.disp.x)
+    assert len(segments) == 6
+    segments[4].transform(db.Trans(10, 0))
+    layout.write(str(tmp_path / "moved.gds"))
+    report = centroid.check(tmp_path / "moved.gds", [block.load_statement(shift)], cell="preamp")
+    assert not report.ok and report.worst_nm == 5.0

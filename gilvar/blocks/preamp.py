@@ -58,8 +58,8 @@ class Preamp(Block):
                                isolation_outer, shift)]
 
     def centroid_statements(self, shift=(0, 0)):
-        """Centroid check statements of the pair and the tail, each boxed to its primitive; the emitter node,
-        which has no label, is found by a point on the tail's output track. The load is left out (load_statement)."""
+        """Centroid check statements of the pair, the tail and the load, each boxed to its primitive; the emitter
+        node, which has no label, is found by a point on the tail's output track."""
         core = self.core()
         def box(name):
             left, bottom, right, top = core[name][0]
@@ -72,14 +72,38 @@ class Preamp(Block):
              "pitch_nm": PAIR.unit_pitch, "row_pitch_nm": PAIR.row_pitch, "box_nm": box("pair")},
             {"name": f"{self.name}_tail", "kind": "mos", "sides": {"R": "IBIAS", "O": "E"}, "dummy": "VSS",
              "pattern": TAIL.pattern, "pitch_nm": TAIL.unit_pitch, "box_nm": box("tail"), "probes": {"E": emitter}},
+            self.load_statement(shift),
         ]
 
     def load_statement(self, shift=(0, 0)):
-        """The load's statement. The check lets a resistor body conduct, and both loads' far ends are on VDD
-        here, so OUTN, VDD and OUTP are one net to it and it can't tell the sides apart."""
+        """The load's statement. Both far ends of the load and its dummies are on VDD here, so a conducting body
+        would join OUTN, VDD and OUTP; the bodies are held open and each side is found by its inner net, A1 or B1,
+        which joins its two segments and has no label."""
         left, bottom, right, top = self.core()["load"][0]
-        return {"name": f"{self.name}_load", "kind": "rppd", "sides": {"A": "OUTN", "B": "OUTP"}, "dummy": "VDD",
-                "pattern": LOAD.row, "pitch_nm": LOAD.unit_pitch,
+        layout = db.Layout()
+        layout.dbu = 0.001
+        _, cell, trans = self.placed(layout)["load"]
+        def drawn(layer):
+            return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+        bodies = sorted((body.bbox() for body in drawn(tech.POLYRES).merged().each()), key=lambda body: body.left)
+        contacts = [contact.bbox().center() for contact in drawn(tech.CONT).each()]
+        devices = sorted(LOAD.devices(), key=lambda device: device.x)
+        if len(bodies) != len(devices):
+            raise RuntimeError(f"{self.name}: the load has {len(bodies)} rppd bodies for {len(devices)} segments")
+        probes = {}
+        for net in ("A1", "B1"):
+            # A point on an inner net: the contact beyond the end of a segment that the netlist puts on that net.
+            device = next(device for device in devices if net in device.nets[:2])
+            body = bodies[devices.index(device)]
+            end, sign = (body.top, 1) if device.nets.index(net) == 0 else (body.bottom, -1)
+            beyond = [contact for contact in contacts
+                      if body.left <= contact.x <= body.right and (contact.y - end) * sign > 0]
+            if not beyond:
+                raise RuntimeError(f"{self.name}: no contact beyond the {net} end of the load's segment {device.name}")
+            point = trans * min(beyond, key=lambda contact: abs(contact.y - end))
+            probes[net] = {"layer": "Cont", "point_nm": [point.x + shift[0], point.y + shift[1]]}
+        return {"name": f"{self.name}_load", "kind": "rppd", "bodies": "open", "sides": {"A": "A1", "B": "B1"},
+                "dummy": "VDD", "pattern": LOAD.row, "pitch_nm": LOAD.unit_pitch, "probes": probes,
                 "box_nm": [left - 500 + shift[0], bottom - 500 + shift[1], right + 500 + shift[0], top + 500 + shift[1]]}
 
     def placed(self, layout):

@@ -12,6 +12,7 @@ from gilvar.checks import gds
 
 COLLECTOR_REACH_NM = 1000  # EmWind edge to collector contact, 600 nm in npn13G2
 DUMMY = "D"  # pattern letter of a unit on the dummy net
+BODIES = ("conduct", "open")  # what a resistor body does in the extraction, rppd only
 
 
 class CentroidError(Exception):
@@ -30,6 +31,7 @@ class Statement:
     gates: dict = None  # side letter -> net its gates must reach, mos only
     box_nm: list = None  # [left, bottom, right, top], the statement takes the units whose active area is centred in it
     probes: dict = None  # net name -> {"layer": conductor name, "point_nm": [x, y]}, for nets found by place
+    bodies: str = "conduct"  # "open" reads each resistor body at its two ends, rppd only
 
 
 @dataclass
@@ -39,6 +41,7 @@ class Unit:
     probes: list  # (conductor name, DPoint in um) on the terminal that decides the side
     gate_probes: list = field(default_factory=list)  # (conductor name, DPoint in um) on each gate, mos only
     active_nm: tuple = None  # (x, y) centre of its active area where that is not the unit's place
+    ends: list = field(default_factory=list)  # (conductor name, DPoint in um) on each head of its body, rppd only
 
 
 @dataclass
@@ -140,20 +143,24 @@ def find_mos_units(layout, top):
 
 
 def find_rppd_units(layout, top):
-    """One unit per PolyRes body under SalBlock, probed on the body itself.
+    """One unit per PolyRes body under SalBlock, probed on the body itself and on each head, the GatPoly that
+    touches the body.
 
     Bodies under nSD are rhigh and are left out.
     """
     dbu = layout.dbu
     dbu_nm = Fraction(str(dbu)) * units.NM_PER_UM
-    bodies = region(layout, top, tech.POLYRES).merged().inside(region(layout, top, tech.SALBLOCK))
+    resistor = region(layout, top, tech.POLYRES)
+    bodies = resistor.merged().inside(region(layout, top, tech.SALBLOCK))
     bodies = bodies.not_overlapping(region(layout, top, tech.NSD))
+    heads = (region(layout, top, tech.GATPOLY) - resistor).merged()
 
     found = []
     for body in bodies.each():
         box = body.bbox()
+        ends = [("Poly", gds.interior_point(head, dbu)) for head in heads.interacting(db.Region(body)).each()]
         found.append(Unit(Fraction(box.left + box.right, 2) * dbu_nm, Fraction(box.bottom + box.top, 2) * dbu_nm,
-                          [("Poly", gds.interior_point(body, dbu))]))
+                          [("Poly", gds.interior_point(body, dbu))], ends=ends))
     return found
 
 
@@ -173,6 +180,13 @@ def mos_conductors(nets):
 def rppd_conductors(nets):
     # The resistor body conducts here, so every segment of a series chain carries the chain's net.
     nets.derive("Poly", nets.drawn(tech.GATPOLY) | nets.drawn(tech.POLYRES))
+    nets.drawn(tech.CONT, "Cont")
+    return [("Poly", "Cont"), ("Cont", "Metal1")]
+
+
+def rppd_open_conductors(nets):
+    # Only the heads conduct here, so each end of a body keeps the net of what it is wired to.
+    nets.derive("Poly", nets.drawn(tech.GATPOLY) - nets.drawn(tech.POLYRES))
     nets.drawn(tech.CONT, "Cont")
     return [("Poly", "Cont"), ("Cont", "Metal1")]
 
@@ -227,6 +241,7 @@ class Kind:
     terminal: str  # what decides the side, for messages
     unprobed: str = ""  # why a unit has no probe, for messages
     layers: tuple = ()  # its conductors under Metal1, by name
+    open_conductors: object = None  # the same with its bodies open, for kinds that have resistor bodies
 
 
 KINDS = {
@@ -238,7 +253,7 @@ KINDS = {
                 layers=("Diffusion", "GatPoly", "Cont")),
     "rppd": Kind(find_rppd_units, rppd_conductors,
                  f"PolyRes {tech.POLYRES[0]}/{tech.POLYRES[1]} under SalBlock {tech.SALBLOCK[0]}/{tech.SALBLOCK[1]}",
-                 "body", layers=("Poly", "Cont")),
+                 "body", layers=("Poly", "Cont"), open_conductors=rppd_open_conductors),
 }
 
 
@@ -391,6 +406,11 @@ def validate(statements):
                                 "is not a whole number of nm above 0")
         if statement.kind not in KINDS:
             raise CentroidError(f"{statement.name}: unknown unit kind {statement.kind}")
+        if statement.bodies not in BODIES:
+            raise CentroidError(f"{statement.name}: bodies {statement.bodies!r} is not one of {', '.join(BODIES)}")
+        if statement.bodies == "open" and KINDS[statement.kind].open_conductors is None:
+            raise CentroidError(f"{statement.name}: open bodies stated for {statement.kind} units, "
+                                "only rppd units have resistor bodies")
         if statement.gates is not None:
             if statement.kind != "mos":
                 raise CentroidError(f"{statement.name}: gates stated for {statement.kind} units, "
@@ -426,6 +446,13 @@ def validate(statements):
     if len({statement.name for statement in checked}) != len(checked):
         raise CentroidError("statement names repeat")
 
+    # The units outside every box are shared, so they are read with one extraction.
+    for kind in sorted({statement.kind for statement in checked}):
+        unboxed = [statement for statement in checked if statement.kind == kind and statement.box_nm is None]
+        if len({statement.bodies for statement in unboxed}) > 1:
+            raise CentroidError(f"{kind} statements without a box state both bodies conduct and open "
+                                f"({', '.join(statement.name for statement in unboxed)}); box them")
+
     # Dummy units carry no side net, so only their dummy net can tell which statement they belong to.
     dummy_owners = {}
     for statement in checked:
@@ -456,92 +483,117 @@ def check(gds_path, statements, cell=None):
     for kind in sorted({statement.kind for statement in statements}):
         rules = KINDS[kind]
         kind_statements = [statement for statement in statements if statement.kind == kind]
-
-        # labels and nets
-        nets = Nets(layout, top, rules.conductors)
-        names_on, pieces = {}, {}
-        for text, metal, point in labels:
-            net = nets.net_id(metal, point)
-            if net is not None:
-                names_on.setdefault(net, set()).add(text)
-                pieces.setdefault(text, set()).add(net)
-
-        # nets by label or probe
-        labelled = set().union(*names_on.values()) if names_on else set()
-        probed = {}  # statement name -> net name -> net id, None where the probe lands on nothing
-        for statement in kind_statements:
-            roles = {net: f"side {letter}" for letter, net in statement.sides.items()}
-            if statement.dummy:
-                roles[statement.dummy] = "dummy"
-            for letter, net in (statement.gates or {}).items():
-                roles.setdefault(net, f"gate {letter}")
-            probes = read_probes(statement)
-            probed[statement.name] = {}
-            noted = results[statement.name].messages
-            for net, role in roles.items():
-                if net in probes:
-                    layer, point = probes[net]
-                    probed[statement.name][net] = nets.net_id(layer, point) if nets.covers(layer, point) else None
-                    if probed[statement.name][net] is None:
-                        noted.append(f"net {net} ({role}): probe at ({point.x:.3f}, {point.y:.3f}) um "
-                                     f"lies on no {layer} in {top.name}")
-                elif net not in labelled:
-                    noted.append(f"net {net} ({role}) has no label on a metal shape in {top.name}")
-                elif len(pieces[net]) > 1:
-                    # Two labels of one name would join an open net by name alone.
-                    noted.append(f"net {net} ({role}) is labelled on {len(pieces[net])} unconnected pieces of metal")
-        scopes = {name: named_nets(names_on, own) for name, own in probed.items()}
-
-        def reach(scope, probes):
-            return set().union(*(scope.get(nets.net_id(conductor, point), set()) for conductor, point in probes))
-
-        def assign(units, group, scope, unplaced):
-            """Each unit to the side or the dummies of the statement in the group whose net it reaches."""
-            side_owner = {net: (statement, letter) for statement in group for letter, net in statement.sides.items()}
-            dummy_owner = {statement.dummy: statement for statement in group if statement.dummy}
-            for unit in units:
-                reached = reach(scope, unit.probes)
-                sides = reached & set(side_owner)
-                dummies = reached & set(dummy_owner)
-                if len(sides) == 1:
-                    statement, letter = side_owner[sides.pop()]
-                    members[statement.name].append((unit, letter))
-                    if statement.gates:
-                        gates_reach[statement.name][id(unit)] = reach(scopes[statement.name], unit.gate_probes)
-                elif len(sides) > 1:
-                    text = f"{kind} unit at {place(unit)}: {rules.terminal} reaches {', '.join(sorted(sides))}"
-                    for name in {side_owner[net][0].name for net in sides}:
-                        results[name].messages.append(text)
-                elif len(dummies) == 1:
-                    members[dummy_owner[dummies.pop()].name].append((unit, DUMMY))
-                elif dummies:
-                    text = (f"{kind} unit at {place(unit)}: {rules.terminal} reaches dummy nets "
-                            f"{', '.join(sorted(dummies))}")
-                    for name in {dummy_owner[net].name for net in dummies}:
-                        results[name].messages.append(text)
-                else:
-                    detail = f"{rules.terminal} reaches none of the stated nets" if unit.probes else rules.unprobed
-                    unplaced.append(f"{kind} unit at {place(unit)}: {detail}")
-
-        # units in each box
         found = rules.find(layout, top)
         if not found:
             messages.append(f"no {kind} units ({rules.marker}) in {top.name}")
         boxed = [statement for statement in kind_statements if statement.box_nm is not None]
-        for statement in boxed:
-            inside = [unit for unit in found if within(statement.box_nm, unit)]
-            noted = results[statement.name].messages
-            if not inside:
-                noted.append(f"no {kind} units ({rules.marker}) centred in box {list(statement.box_nm)} nm")
-            assign(inside, [statement], scopes[statement.name], noted)
 
-        # A boxed statement owns the units in its box, so the other statements share the rest of the cell.
-        shared = [statement for statement in kind_statements if statement.box_nm is None]
-        if shared:
-            rest = [unit for unit in found if not any(within(statement.box_nm, unit) for statement in boxed)]
-            own = {net: identity for statement in shared for net, identity in probed[statement.name].items()
-                   if net in statement.sides.values() or net == statement.dummy}
-            assign(rest, shared, named_nets(names_on, own), messages)
+        # Open bodies take an extraction of their own, in which each head of a body keeps its own net.
+        for bodies in sorted({statement.bodies for statement in kind_statements}):
+            opened = bodies == "open"
+            same_bodies = [statement for statement in kind_statements if statement.bodies == bodies]
+
+            # labels and nets
+            nets = Nets(layout, top, rules.open_conductors if opened else rules.conductors)
+            names_on, pieces = {}, {}
+            for text, metal, point in labels:
+                net = nets.net_id(metal, point)
+                if net is not None:
+                    names_on.setdefault(net, set()).add(text)
+                    pieces.setdefault(text, set()).add(net)
+
+            # nets by label or probe
+            labelled = set().union(*names_on.values()) if names_on else set()
+            probed = {}  # statement name -> net name -> net id, None where the probe lands on nothing
+            for statement in same_bodies:
+                roles = {net: f"side {letter}" for letter, net in statement.sides.items()}
+                if statement.dummy:
+                    roles[statement.dummy] = "dummy"
+                for letter, net in (statement.gates or {}).items():
+                    roles.setdefault(net, f"gate {letter}")
+                probes = read_probes(statement)
+                probed[statement.name] = {}
+                noted = results[statement.name].messages
+                for net, role in roles.items():
+                    if net in probes:
+                        layer, point = probes[net]
+                        probed[statement.name][net] = nets.net_id(layer, point) if nets.covers(layer, point) else None
+                        if probed[statement.name][net] is None:
+                            noted.append(f"net {net} ({role}): probe at ({point.x:.3f}, {point.y:.3f}) um "
+                                         f"lies on no {layer} in {top.name}")
+                    elif net not in labelled:
+                        noted.append(f"net {net} ({role}) has no label on a metal shape in {top.name}")
+                    elif len(pieces[net]) > 1:
+                        # Two labels of one name would join an open net by name alone.
+                        noted.append(f"net {net} ({role}) is labelled on {len(pieces[net])} "
+                                     "unconnected pieces of metal")
+            scopes = {name: named_nets(names_on, own) for name, own in probed.items()}
+
+            def reach(scope, probes):
+                return set().union(*(scope.get(nets.net_id(conductor, point), set()) for conductor, point in probes))
+
+            def assign(units, group, scope, unplaced):
+                """Each unit to the side or the dummies of the statement in the group whose net it reaches.
+
+                With open bodies a unit takes the side that either end reaches, and is a dummy where
+                both ends reach the dummy net.
+                """
+                side_owner = {net: (statement, letter)
+                              for statement in group for letter, net in statement.sides.items()}
+                dummy_owner = {statement.dummy: statement for statement in group if statement.dummy}
+                stated = set(side_owner) | set(dummy_owner)
+                terminal = "ends reach" if opened else f"{rules.terminal} reaches"
+                for unit in units:
+                    if opened:
+                        ends = [reach(scope, [probe]) for probe in unit.ends]
+                        reached = set().union(*ends)
+                        dummies = set(dummy_owner).intersection(*ends) if len(ends) > 1 else set()
+                    else:
+                        reached = reach(scope, unit.probes)
+                        dummies = reached & set(dummy_owner)
+                    sides = reached & set(side_owner)
+                    if len(sides) == 1:
+                        statement, letter = side_owner[sides.pop()]
+                        members[statement.name].append((unit, letter))
+                        if statement.gates:
+                            gates_reach[statement.name][id(unit)] = reach(scopes[statement.name], unit.gate_probes)
+                    elif len(sides) > 1:
+                        text = f"{kind} unit at {place(unit)}: {terminal} {', '.join(sorted(sides))}"
+                        for name in {side_owner[net][0].name for net in sides}:
+                            results[name].messages.append(text)
+                    elif len(dummies) == 1:
+                        members[dummy_owner[dummies.pop()].name].append((unit, DUMMY))
+                    elif dummies:
+                        text = f"{kind} unit at {place(unit)}: {terminal} dummy nets {', '.join(sorted(dummies))}"
+                        for name in {dummy_owner[net].name for net in dummies}:
+                            results[name].messages.append(text)
+                    elif opened and not unit.ends:
+                        unplaced.append(f"{kind} unit at {place(unit)}: no GatPoly head touches its body")
+                    elif opened and reached & stated:
+                        each = " and ".join(sorted(", ".join(sorted(end & stated)) or "no stated net" for end in ends))
+                        unplaced.append(f"{kind} unit at {place(unit)}: ends reach {each}; a dummy has its net "
+                                        "at both ends")
+                    else:
+                        detail = f"{terminal} none of the stated nets" if unit.probes else rules.unprobed
+                        unplaced.append(f"{kind} unit at {place(unit)}: {detail}")
+
+            # units in each box
+            for statement in boxed:
+                if statement.bodies != bodies:
+                    continue
+                inside = [unit for unit in found if within(statement.box_nm, unit)]
+                noted = results[statement.name].messages
+                if not inside:
+                    noted.append(f"no {kind} units ({rules.marker}) centred in box {list(statement.box_nm)} nm")
+                assign(inside, [statement], scopes[statement.name], noted)
+
+            # A boxed statement owns the units in its box, so the other statements share the rest of the cell.
+            shared = [statement for statement in same_bodies if statement.box_nm is None]
+            if shared:
+                rest = [unit for unit in found if not any(within(statement.box_nm, unit) for statement in boxed)]
+                own = {net: identity for statement in shared for net, identity in probed[statement.name].items()
+                       if net in statement.sides.values() or net == statement.dummy}
+                assign(rest, shared, named_nets(names_on, own), messages)
 
     # centroids and rows
     for statement in statements:
@@ -637,6 +689,8 @@ def main(argv=None):
     parser.add_argument("--row-pitch-nm", type=int, help="row to row, for patterns of several rows")
     parser.add_argument("--gates", type=parse_gates, metavar="A=NET,B=NET",
                         help="the net each side's gates must reach, for every mos pair")
+    parser.add_argument("--bodies", default="conduct", choices=BODIES,
+                        help="whether a resistor body conducts or each is read at its two ends, for every rppd pair")
     parser.add_argument("--cell")
     arguments = parser.parse_args(argv)
     for statement in arguments.pair:
@@ -644,6 +698,7 @@ def main(argv=None):
         statement.pitch_nm = arguments.pitch_nm
         statement.row_pitch_nm = arguments.row_pitch_nm
         statement.gates = None if arguments.gates is None else dict(arguments.gates)
+        statement.bodies = arguments.bodies if statement.kind == "rppd" else "conduct"
 
     try:
         report = check(arguments.gds, arguments.pair, arguments.cell)

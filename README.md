@@ -57,7 +57,7 @@ signoff can't see rings, centroids or route lengths, and two of the kit's rules 
 
 | Check | Proves |
 | --- | --- |
-| centroid (gilvar/checks/centroid.py) | the two sides of each matched primitive share a centroid exactly (the sums of the unit centres agree in database units, with no tolerance), every unit sits on its row's line at the primitive's unit pitch, every row lies at the primitive's row pitch, and each row read from the GDS spells the stated pattern |
+| centroid (gilvar/checks/centroid.py) | the two sides of each matched primitive share a centroid exactly (the sums of the unit centres agree in database units, with no tolerance), every unit sits on its row's line at the primitive's unit pitch, every row lies at the primitive's row pitch, and each row read from the GDS spells the stated pattern; a statement may name a net by a point on it and take only the units inside a box, and an rppd statement may hold the resistor bodies open so that a side is found by the net between its segments |
 | rings (gilvar/checks/rings.py) | each ring is closed on every continuous layer around its cell, has contacts on every side at no more than its pitch, and reaches the label of its stated net |
 | latchup (gilvar/checks/latchup.py) | every N+ area outside NWell lies within 20 um of a substrate tie (the kit's rule LU.b) |
 | routes (gilvar/checks/routes.py) | the two halves of every mirrored route are paths of the stated width whose centre-line lengths (perimeter / 2 - W, cross-checked by area over width with gdstk) differ by one grid step at most, with shield metal beside every segment at the stated gap, and no half touches the shield net |

@@ -41,12 +41,12 @@ From the bottom: the tail, the pair and the load, 1.5 um apart, each centred on 
 | Check | Result |
 | --- | --- |
 | DRC, LVS, PEX | pass (`signoff run signoff/preamp.toml`, 2026-12-25 16:15 UTC) |
-| centroid | pair and tail, each in a box around its cell, E found by a point on the tail's output track: offset 0.0 nm |
+| centroid | pair, tail and load, each in a box around its cell, E and the load's inner nets found by points on them: offset 0.0 nm |
 | rings | tie ring (484 contacts) and isolation ring (522 contacts), worst contact gap 500 nm |
 | latchup, wide metal | pass, worst N+ to tie 5.96 um |
 | size | 81.07 x 53.0 um with the rings, 4297 um2; the tail mirror is 71.7 um wide |
 
-The load's centroid is not checked in the block. The centroid check lets an rppd body conduct, so that a series chain carries its terminal's net, and here both chains end on VDD, so OUTN, VDD and OUTP are one net to it (a listed miss in tests/test_preamp.py). The load cell itself passes the check in signoff/primitives.toml.
+The centroid check normally lets an rppd body conduct, so that a series chain carries its terminal's net. Here both chains end on VDD, so OUTN, VDD and OUTP would be one net to it. The load's statement therefore holds the bodies open and finds each side by its inner net, the one between its two segments, through a point on that net's contact (tests/test_preamp.py moves one load segment by 10 nm in the block and the check reports it).
 
 ## Measured
 
@@ -129,5 +129,5 @@ So, as on the bare pairs, the extraction writes no resistance in the wiring of t
 
 - preamp_gain_target and preamp_settle are listed misses in tests/test_preamp_signoff.py, which runs signoff/preamp.toml in `make test` and requires DRC, LVS, PEX, the gain row and the sizing test to pass.
 - preamp_power is a stretch row and prints its miss at 1.10 V.
-- The load's centroid in the block (above), and the outputs' uneven wiring, which the offset bench of the comparator will weigh.
+- The outputs' uneven wiring, which the offset bench of the comparator will weigh.
 - Not tried: a shorter or narrower tail unit to cut the 774 um2 of the tail mirror, and the base-collector forward bias check at 1.10 V.
