@@ -323,7 +323,7 @@ The review of change C3 (the latch and buffer chosen by a study) left five cases
      - Raising the preamplifier's gain lowers the latch's common mode if the loads carry all the current.
      - breaks the flow
      - The delay was measured against signal at VDD - 0.17 V, 0.26 V and 0.34 V. Only VDD - 0.17 V reaches the bar with a signal the preamplifier can give (70 mV); at VDD - 0.26 V it takes 140 mV to 168 mV. The preamplifier must give a gain of 14 at a common mode held by current sources that feed the pair.
-     - ``latch_study.py signal`` (14:52 and 14:53 UTC); the preamplifier issue for the current sources' headroom
+     - ``latch_study.py signal`` (14:52 and 14:53 UTC). The preamplifier was built without feed sources, because the current they need breaks the power row (Preamplifier note, section Gain target), so their headroom is not at stake
    * - C3-5
      - A candidate could win with a clock the block can't have.
      - breaks the flow

@@ -46,11 +46,11 @@ Buffer C skews its inverters towards the decision, so reset runs through its wea
 
 The rows are, from the top: the tail, the input pair, the reset row, the PMOS latch pair and the NMOS latch pair, each centred on the axis, then the two buffers' NMOS row and their PMOS row, OUTN's buffer left of the axis as the mirror image of OUTP's. A tie ring on VSS, 0.6 um wide and 1 um clear of the rest, surrounds the block and is tapped by the latch's top VSS track.
 
-The latch's rows are routed as one group by the MOS engine and each buffer as a group of its own. In the block the engine runs three options that the primitives do not use:
+The latch's rows are routed as one group by the MOS engine and each buffer as a group of its own. In the block the engine runs four options that the primitives do not use:
 
 - The first track above a row runs over its gate pads and the first track below it over its landings, so a stub to it is only a via stack.
 - Signal nets get the tracks nearest their row and a strap among their own terminals (a local strap). Only VDD and VSS keep their straps beyond the group's end.
-- Where a row's gates and the sources and drains of the row above share a net, one track between them serves both (VSS between the tail and the input pair and again between the reset row and the PMOS latch pair, AMP in each buffer). Only one net a channel is merged, because the gate stubs of a second shared net would cross the first one's source and drain stubs.
+- Where a row's gates and the sources and drains of the row above share a net, one track between them serves both (VSS between the tail and the input pair, VDD between the reset row and the PMOS latch pair, AMP in each buffer). Only one net a channel is merged, because the gate stubs of a second shared net would cross the first one's source and drain stubs.
 - SA and SB, and PA and PB, are drawn as pairs: neither is merged, their straps stand at mirrored x about the axis, and the one whose track lies nearer the row takes turns from channel to channel. OUTN's buffer is routed as the mirror image of OUTP's, its local straps tried on the mirrored side first.
 
 Two DiffRoutes on Metal4, 2.1 um long, take the latch's outputs down to the buffers, neither crossing the axis: one carries SA right of the axis to OUTP's buffer and SB left of it to OUTN's, the other SB right and SA left. Each half starts in a gap between the NMOS latch pair's units. The buffers sit as close to the axis as their ties allow (2.2 um), placed so that each route ends between the buffer's gate stubs, and each buffer's row starts with the two inputs' devices so that its input tracks stay short. The routes' shields end on a Metal5 strap that joins the latch's and both buffers' VSS straps, and a Metal5 line takes VDD from the latch's strap to each buffer's strap.
@@ -60,7 +60,7 @@ Two DiffRoutes on Metal4, 2.1 um long, take the latch's outputs down to the buff
 | DRC, LVS, PEX | pass (`signoff run signoff/latch_buffer.toml`, 2026-12-25 16:29 UTC) |
 | centroid | the input pair and both latch pairs, each in a box around its row, with PA, PB, SA and SB found by a point on their tracks: offset 0.0 nm |
 | routes | both routes, halves found by a point on each: 2100.0 nm a half, difference 0.0 nm |
-| rings | the tie ring closed, 366 contacts, worst contact gap 500 nm |
+| rings | the tie ring closed, 368 contacts, worst contact gap 500 nm |
 | latchup, wide metal | pass, worst N+ to tie 2.595 um |
 | size | 39.19 x 54.15 um with the ring, 2122 um2 |
 
@@ -107,7 +107,7 @@ The first five attempts are the same circuit at the study's sizes, the last two 
 | the same with the buffers' reset path at 0.6 um | 571.0 ps | 152.5 uW | 15:58 |
 | the latch's SA, SB, PA and PB drawn as pairs, OUTN's buffer as the mirror of OUTP's | 578.0 ps | 151.7 uW | 16:29 |
 
-We judge both budget rows out of reach for this circuit. Power and delay trade against each other through the device widths, and their product is what the layout sets. The rows allow 320 ps times 111 uW, while the block gives 578 ps times 151.7 uW at the two corners that bind, 2.47 times as much. Scaling the devices up raises the power almost in proportion and scaling them down raises the delay, so no sizing of this circuit closes that factor, and no further compaction is in sight that halves 132 fF of wiring, of which SA and SB alone carry 41 fF. What would close it is a change to the circuit or the budget, both outside this issue. The latch study would have to be run again with the extracted wiring as a load, and the CLK share of the power (30 uW in schematic at ff against 17 uW budgeted) taken up with it.
+We judge both budget rows out of reach for this circuit. Power and delay trade against each other through the device widths, and their product is what the layout sets. The rows allow 320 ps times 111 uW, while the block gives 578 ps times 151.7 uW at the two corners that bind, 2.47 times as much. Scaling the devices up raises the power almost in proportion and scaling them down raises the delay, so no sizing of this circuit closes that factor, and no further compaction is in sight that halves 132 fF of wiring, of which SA and SB alone carry 41 fF. What would close it is a change to the circuit or to the budget, not to this layout. The latch study would have to be run again with the extracted wiring as a load, and the CLK share of the power (30 uW in schematic at ff against 17 uW budgeted) taken up with it.
 
 ## Open items
 

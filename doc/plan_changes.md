@@ -24,7 +24,7 @@ The change:
 - The MosMirror benches emulate the servo: the reference drain is held at the output's Vds and the gate is swept until the reference sinks 10 uA. The real amplifier is designed, laid out and checked with the preamplifier, and the preamplifier's gain row covers it after extraction.
 - The power budget grows by the amplifier's current, about 7 uA at 1.32 V (9 uW) at the fast corner, which still leaves about 60 uW against the 250 uW limit.
 
-The review of this change found the servo loop close to oscillation and four smaller gaps (Design review, section Change C1). The change stands with these conditions, which the preamplifier's issue builds and checks:
+The review of this change found the servo loop close to oscillation and four smaller gaps (Design review, section Change C1). The change stood with these conditions until change C2 withdrew it:
 
 - a 0.5 pF capacitor from GATE to IREF, drawn as a capacitor primitive, and the largest load on the IBIAS pin stated in the datasheet
 - benches for the loop gain (45 degrees or more at every corner on the extracted netlist), an IBIAS step watched for at least 1 us, and a start-up from a 0 V supply at ss and -20 C

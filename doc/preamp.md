@@ -17,7 +17,7 @@ preamp is the comparator's first stage: an npn13G2 pair with rppd loads and a di
 
 ## Sizes
 
-gilvar/sizing.py holds the thesis's relations (resolution, regeneration time and Av = gm R with gm = Ic / VT) and sizes the stage. The latch study asks for a gain of 14 (22.9 dB) with the outputs no lower than VDD - 0.17 V. Gain is Ic R / VT while the outputs fall by the loads' share of Ic R, so the target needs 42.6 uA a side at 8.5 kohm, of which current sources would have to feed 22.6 uA. The loads can't be raised instead, because the settling row caps the output time constant near 210 ps. That sizing draws 95 uA against the 50 uA (66 uW) that the power budget gives the preamplifier and its bias, and the latch and buffer alone already take 152.5 uW of the comparator's 250 uW after extraction (Latch and buffer note). So the stage is built at the plan's sizes, 4 units and 2 segments a side with a 1:4 tail from IBIAS, and no feed sources. The target stands as a project row that is missed (section Gain target).
+gilvar/sizing.py holds the thesis's relations (resolution, regeneration time and Av = gm R with gm = Ic / VT) and sizes the stage. The latch study asks for a gain of 14 (22.9 dB) with the outputs no lower than VDD - 0.17 V. Gain is Ic R / VT while the outputs fall by the loads' share of Ic R, so the target needs 42.6 uA a side at 8.5 kohm, of which current sources would have to feed 22.6 uA. The loads can't be raised instead, because the settling row caps the output time constant near 210 ps. That sizing draws 95 uA against the 50 uA (66 uW) that the power budget gives the preamplifier and its bias, and the latch and buffer alone already take 151.7 uW of the comparator's 250 uW after extraction (Latch and buffer note). So the stage is built at the plan's sizes, 4 units and 2 segments a side with a 1:4 tail from IBIAS, and no feed sources. The target stands as a project row that is missed (section Gain target).
 
 `python -m gilvar.sizing` predicts the gain at each corner from one operating point of cells/preamp.spice: the tail current that the diode-connected mirror delivers at the tail's real Vds, and the loads' resistance at that corner (run 2026-12-25 16:09 UTC):
 
@@ -94,7 +94,7 @@ No choice of load meets both rows at this current. Scaling the loads by s scales
 | tt, 1.2 V, 27 C | - - - - - - + + + + + + + | -4 mV to 0 mV | -1.75 mV | -1.75 mV | 29.5 | 21.7 |
 | ss, 1.08 V, 80 C | - - - - - - + + + + + + + | -4 mV to 0 mV | -0.75 mV | -0.75 mV | 31.9 | 24.3 |
 
-Both forms of the fine pass are over the 12 core-s that design review DR5 allows a run, the bisection by 10 to 12 core-s. The coarse pass alone takes 27 ns of the ramp's 46 ns. At 24 core-s a run, the block's offset rows (40 samples at three corners at 0.95 V, three runs at 1.10 V and 40 samples at typical there, 163 runs) would take about 65 core-minutes, about 33 minutes on two cores, against the 10 minutes that DR5 budgeted. The span, the samples and the corners are not cut here, so the comparator's issue has to find the time elsewhere, in a shorter reset phase of the staircase or a cheaper extraction.
+Both forms of the fine pass are over the 12 core-s that design review DR5 allows a run, the bisection by 10 to 12 core-s. The coarse pass alone takes 27 ns of the ramp's 46 ns. At 24 core-s a run, the block's offset rows (40 samples at three corners at 0.95 V, three runs at 1.10 V and 40 samples at typical there, 163 runs) would take about 65 core-minutes, about 33 minutes on two cores, against the 10 minutes that DR5 budgeted. The span, the samples and the corners are not cut here, so the comparator's offset bench has to find the time elsewhere, in a shorter reset phase of the staircase or a cheaper extraction.
 
 The two forms agree at both corners, which checks the bisection against the ramp. The same staircase on the committed netlists settles on 0 mV to +0.5 mV (scratch run 16:20 UTC), so the offset is systematic and comes from the layouts. Before the latch's pairs were drawn alike (Latch and buffer note, section Systematic offset) the runs gave -4.25 mV and -2.75 mV (16:21 UTC), and swapping one extracted netlist at a time for its schematic at typical (scratch runs 16:22 UTC) put -2.75 mV of it on the latch and buffer and -0.75 mV on the preamplifier, whose OUTP carries 1.6 fF more than OUTN. A systematic offset leaves the locked sigma row alone but moves every decision threshold of a flash by as much.
 
