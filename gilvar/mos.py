@@ -168,9 +168,9 @@ def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left
 
     models gives each row's model where rows differ (row 0 at the top); extra holds more terminals to route,
     such as the ends of a route that join a net's track. cells are the devices' placed PCells (the canvas's
-    first ones by default), and straps the end beyond which straps join a net's tracks; local and merge
-    and pairs and mirror are routing.route's. compact runs the first tracks over the gate pads and the landings, not beyond the
-    row and its tie.
+    first ones by default), and straps the end beyond which straps join a net's tracks. local, merge, pairs
+    and mirror are routing.route's. compact runs the first tracks over the gate pads and the landings, not
+    beyond the row and its tie.
     """
     origins = sorted({device.y for device in devices}, reverse=True)
     models = models or {row: model for row in range(len(origins))}

@@ -43,9 +43,9 @@ def via_row(canvas, layer, count, x, y):
         canvas.via(layer, tech.VIA1_SIZE, x - spread + cut * VIA_PITCH, y)
 
 
-def track_span(count):
+def track_span(count, clearance=TRACK_CLEARANCE):
     """Height from a row's edge to the far edge of its outermost track."""
-    return TRACK_CLEARANCE + (count - 1) * TRACK_PITCH + TRACK_WIDTH // 2 if count else 0
+    return clearance + (count - 1) * TRACK_PITCH + TRACK_WIDTH // 2 if count else 0
 
 
 class Tracks(dict):

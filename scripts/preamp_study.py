@@ -25,7 +25,6 @@ COARSE = [round(-0.024 + 0.004 * step, 4) for step in range(13)]
 FINE_STEPS = 9
 FINE_STEP = 0.0005
 BISECTIONS = 3              # 4 mV to 0.5 mV
-PERIOD = 2e-9
 LIMIT_CORE_SECONDS = 12
 
 # Crossings that the specification's ranges allow and the locked corners do not run

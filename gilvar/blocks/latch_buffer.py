@@ -11,7 +11,7 @@ from gilvar.engine import Canvas
 from gilvar.primitives.diff_route import VIA, VIA_ENCLOSURE, DiffRoute
 from gilvar.primitives.mos_pair import LatchPair, MosPair
 from gilvar.primitives.mos_row import MosRow, RowDevice
-from gilvar.primitives.rings import TIE_IMPLANT_MARGIN, draw_ring, grow, least_pitch, ring_statement
+from gilvar.primitives.rings import TIE_IMPLANT_MARGIN, contact_pitch, draw_ring, grow, ring_statement
 from gilvar.routing import ABOVE, BELOW, Terminal
 from gilvar.units import GRID_NM
 
@@ -298,7 +298,7 @@ RING_WIDTH = 600
 
 
 def ring_pitch(inner):
-    return max(500, least_pitch(inner, RING_WIDTH))
+    return contact_pitch(inner, RING_WIDTH)
 
 
 def route_x(cross):
@@ -339,20 +339,15 @@ def probe(track, shift):
     return {"layer": "Metal3", "point_nm": [x_left + 100 + shift[0], y + shift[1]]}
 
 
-def edge(count):
-    """From a row's first track centre to the far edge of its last, nm."""
-    return (count - 1) * routing.TRACK_PITCH + routing.TRACK_WIDTH // 2 if count else 0
-
-
 def lowest(origin, model, count):
     """Lowest edge of a row's tie or of the tracks below it, nm."""
-    return origin + min(mos.tie_bottom(model), mos.landing_y() - edge(count))
+    return origin + min(mos.tie_bottom(model), mos.landing_y() - routing.track_span(count, clearance=0))
 
 
 def highest(origin, model, height, count):
     """Highest edge of a row's gate bar, its NWell or the tracks above it, nm."""
     well = mos.WELL_MARGIN if model == "sg13_lv_pmos" else 0
-    return origin + max(mos.gate_bar_top(height) + well, mos.gate_top(height) + edge(count))
+    return origin + max(mos.gate_bar_top(height) + well, mos.gate_top(height) + routing.track_span(count, clearance=0))
 
 
 def remap(devices, nets, dx=0, y=0, suffix=""):

@@ -10,7 +10,8 @@ from gilvar.primitives.diff_route import VIA
 from gilvar.primitives.hbt_pair import HbtPair
 from gilvar.primitives.mos_mirror import MosMirror
 from gilvar.primitives.resistor_pair import ResistorPair
-from gilvar.primitives.rings import TIE_IMPLANT_MARGIN, WELL_MARGIN, draw_ring, grow, least_pitch, ring_statement
+from gilvar.primitives.rings import (TIE_IMPLANT_MARGIN, WELL_MARGIN, contact_pitch, draw_ring, grow, nested_boxes,
+                                     ring_statement)
 
 PAIR = HbtPair("hbt_pair_n4", units=4, pattern="ABBA/BAAB")
 LOAD = ResistorPair("resistor_pair_load", w=0.5, l=8.1, segments=2, dummies=1, dummy_net="VDD", pattern="ABBA")
@@ -36,12 +37,16 @@ class Preamp(Block):
     # LAYOUT
 
     @functools.cache
-    def core(self):
-        """The primitives' boxes as placed, and their port points, nm, where route draws them."""
+    def drawn_primitives(self):
+        """The primitives drawn once in a layout of their own, as placed: (layout, placed())."""
         layout = db.Layout()
         layout.dbu = 0.001
+        return layout, self.placed(layout)
+
+    def core(self):
+        """The primitives' boxes as placed, and their port points, nm, where route draws them."""
         found = {}
-        for name, (ports, cell, trans) in self.placed(layout).items():
+        for name, (ports, cell, trans) in self.drawn_primitives()[1].items():
             moved = {port: (metal, (trans * db.Point(x, y)).x, (trans * db.Point(x, y)).y) for port, (metal, x, y) in ports.items()}
             found[name] = (box_of((ports, cell, trans)), moved)
         return found
@@ -80,9 +85,8 @@ class Preamp(Block):
         would join OUTN, VDD and OUTP; the bodies are held open and each side is found by its inner net, A1 or B1,
         which joins its two segments and has no label."""
         left, bottom, right, top = self.core()["load"][0]
-        layout = db.Layout()
-        layout.dbu = 0.001
-        _, cell, trans = self.placed(layout)["load"]
+        layout, placed = self.drawn_primitives()
+        _, cell, trans = placed["load"]
         def drawn(layer):
             return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
         bodies = sorted((body.bbox() for body in drawn(tech.POLYRES).merged().each()), key=lambda body: body.left)
@@ -229,13 +233,11 @@ CLEAR = 300                 # a landing's pads from the shapes of other nets
 
 
 def ring_pitch(inner):
-    return max(500, least_pitch(inner, RING_WIDTH))
+    return contact_pitch(inner, RING_WIDTH)
 
 
 def ring_boxes(core):
-    tie_inner = grow(core, RING_GAP)
-    reach = RING_WIDTH + TIE_IMPLANT_MARGIN + RING_SPACING + WELL_MARGIN
-    return tie_inner, grow(tie_inner, reach)
+    return nested_boxes(core, RING_GAP, RING_WIDTH, RING_SPACING)
 
 
 def box_of(placed):
@@ -256,8 +258,8 @@ def stack(canvas, x, y, level):
 
 
 def landing(layout, cell, port, prefer):
-    """The point on a port's net, on its highest metal, nearest prefer, over which a via stack to Metal5 keeps
-    clear of every other net; returns ((x, y), level) in the cell's coordinates."""
+    """The point on a port's net nearest prefer, over which a via stack to Metal5 keeps clear of every other net,
+    a lower metal counting half a micron further a level; returns ((x, y), level) in the cell's coordinates."""
     metal, x, y = port
     # a flat copy, so that every net is found in the cell's own coordinates and not inside a PCell
     flat = db.Layout()

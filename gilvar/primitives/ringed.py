@@ -5,8 +5,8 @@ import klayout.db as db
 from gilvar import tech
 from gilvar.engine import Primitive, refuse
 from gilvar.primitives.hbt_pair import HbtPair
-from gilvar.primitives.rings import (TIE_IMPLANT_MARGIN, WELL_MARGIN, draw_ring, grow, pitch_problem, ring_problems,
-                                     ring_statement)
+from gilvar.primitives.rings import (TIE_IMPLANT_MARGIN, WELL_MARGIN, draw_ring, grow, nested_boxes, pitch_problem,
+                                     ring_problems, ring_statement)
 
 
 @dataclass(frozen=True)
@@ -70,11 +70,7 @@ class RingedHbtPair(Primitive):
 
     def boxes(self, pair_box):
         """Activ inner boxes of the tie ring and the isolation ring around the pair's box, nm."""
-        gap, spacing = round(self.gap * 1000), round(self.spacing * 1000)
-        tie_inner = (pair_box[0] - gap, pair_box[1] - gap, pair_box[2] + gap, pair_box[3] + gap)
-        reach = round(self.tie_width * 1000) + 100 + spacing + WELL_MARGIN
-        isolation_inner = (tie_inner[0] - reach, tie_inner[1] - reach, tie_inner[2] + reach, tie_inner[3] + reach)
-        return tie_inner, isolation_inner
+        return nested_boxes(pair_box, round(self.gap * 1000), round(self.tie_width * 1000), round(self.spacing * 1000))
 
     def route(self, canvas):
         self.pair().route(canvas)

@@ -187,6 +187,17 @@ def grow(box, amount):
     return (box[0] - amount, box[1] - amount, box[2] + amount, box[3] + amount)
 
 
+def nested_boxes(core, gap, tie_width, spacing):
+    """Activ inner boxes, nm, of a tie ring gap beyond core and of an isolation ring spacing beyond the tie ring's pSD."""
+    tie_inner = grow(core, gap)
+    return tie_inner, grow(tie_inner, tie_width + TIE_IMPLANT_MARGIN + spacing + WELL_MARGIN)
+
+
+def contact_pitch(inner, width, pitch=500):
+    """pitch, nm, or the least pitch that the ring's sides allow where that is larger."""
+    return max(pitch, least_pitch(inner, width))
+
+
 def ring_statement(name, kind, net, pitch, guarded, outer, shift):
     """A rings check statement from nm boxes before the cell was moved by shift."""
     def um(box):
