@@ -8,6 +8,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 VENV := build/venv
 PY := $(VENV)/bin/python
 SOURCES := $(wildcard gilvar/*.py gilvar/*/*.py) scripts/build_layout.py
+CONFIGS := primitives latch_buffer preamp comparator
 
 # The kit's PCell loader writes a module of a fixed name into the temp folder, so each step gets its own.
 private = mkdir -p build/tmp/$(1) && TMPDIR=$(CURDIR)/build/tmp/$(1)
@@ -34,12 +35,19 @@ check: build/stamp $(VENV)/stamp
 views: build/stamp $(VENV)/stamp
 	$(PY) -m gilvar views
 
+# Every configuration runs whole even when one before it fails; make test fails on any FAIL or ERROR.
 test: check
 	$(call private,pytest) $(PY) -m pytest -q -rx tests
-	$(call private,signoff) $(SIGNOFF) run signoff/primitives.toml
-	$(call private,signoff) $(SIGNOFF) run signoff/comparator.toml
+	$(MAKE) -k $(addprefix signoff-,$(CONFIGS)) prediction
+
+signoff-%: build/stamp
+	$(call private,signoff-$*) $(SIGNOFF) run signoff/$*.toml
+
+# The typical gain of the extracted preamplifier against the sizing module's prediction
+prediction: signoff-preamp
+	$(call private,prediction) $(PY) -m gilvar.prediction build/signoff/preamp
 
 clean:
 	rm -rf build
 
-.PHONY: all venv layout check views test clean
+.PHONY: all venv layout check views test prediction clean

@@ -31,12 +31,12 @@ Findings
      - Delay from CLK at the slow corner reaches 355 ps to 381 ps before extraction with a clock buffer (99 ps to 130 ps) and a self-biased amplifier with its inverters (142 ps to 167 ps). Regeneration starts from 22 mV rather than 108 mV and needs ln(49) tau.
      - blocks a binding row
      - No clock buffer. Delay is counted from the CLK pin with 280 ps budgeted before extraction, and tau and the buffer delay are fixed by a schematic bench before layout.
-     - latch_buffer_delay in signoff/latch_buffer.toml, from the CLK pin, schematic and extracted at the three locked corners and at ss, 1.08 V, -20 C. Schematic 139.7 ps to 319.8 ps (2026-12-25 15:58 UTC). Extracted 234.0 ps to 578.0 ps against the 320 ps budget (2026-12-25 16:29 UTC), a listed miss in tests/test_latch_buffer_signoff.py, out of reach for this circuit (Latch and buffer note, section Attempts). Part 6: delay bench
+     - latch_buffer_delay in signoff/latch_buffer.toml, from the CLK pin, schematic and extracted at the three locked corners and at ss, 1.08 V, -20 C. Schematic 139.7 ps to 319.8 ps (2026-12-25 15:58 UTC). Extracted 234.0 ps to 578.0 ps against the 320 ps budget (2026-12-25 16:29 UTC), the pending row latch_buffer:spec:latch_buffer_delay, out of reach for this circuit (Latch and buffer note, section Attempts). Part 6: delay bench
    * - DR4
      - Power at ff, 1.32 V and -20 C. Dynamic power simulates to 124 uW against 52 uW budgeted, which makes 256 uW in total with the 80 uA preamplifier.
      - blocks a binding row
      - Preamplifier current halved at the same Ic R, no clock buffer, dynamic power budgeted from simulated stage energies, and the CLK source counted in the power figure.
-     - latch_buffer_power at ff, 1.32 V, -20 C, over 32 alternating decisions: 109.1 uW in schematic and 151.7 uW extracted against 111 uW (2026-12-25 16:01 and 16:29 UTC). The CLK source alone draws 30 uW in schematic against 17 uW budgeted, a listed miss in tests/test_latch_buffer_signoff.py. Part 6: power bench
+     - latch_buffer_power at ff, 1.32 V, -20 C, over 32 alternating decisions: 109.1 uW in schematic and 151.7 uW extracted against 111 uW (2026-12-25 16:01 and 16:29 UTC). The CLK source alone draws 30 uW in schematic against 17 uW budgeted, the pending row latch_buffer:spec:latch_buffer_power. Part 6: power bench
    * - DR5
      - CI time of the offset row. A 50 ns staircase on a stand-in extracted netlist took 14 core-s at a 5 ps step and 82 core-s at 1 ps, so 120 runs need 14 min to 82 min on two cores against 10 min budgeted.
      - breaks the flow
@@ -178,7 +178,7 @@ Change C2 (a diode-connected tail over a stated common-mode range, in Changes to
      - The 150 ps output time-constant rule can't hold. The built cells alone give 135 ps at slow_hot with nothing on the outputs, 179 ps with a small latch stand-in and 295 ps with the 17 fF that the plan allowed.
      - minor
      - The rule is replaced by a measured settling figure. 1 ns after a 29 mV input step, the residual referred to the input is at most 0.25 mV at slow_hot and at both ends of the range.
-     - preamp_settle in signoff/preamp.toml, with the extracted latch and buffer on the extracted preamplifier's outputs: 0.121 mV and 0.131 mV in schematic, 1.947 mV and 2.001 mV extracted (2026-12-25 16:12 and 16:15 UTC), a listed miss in tests/test_preamp_signoff.py
+     - preamp_settle in signoff/preamp.toml, with the extracted latch and buffer on the extracted preamplifier's outputs: 0.121 mV and 0.131 mV in schematic, 1.947 mV and 2.001 mV extracted (2026-12-25 16:12 and 16:15 UTC), the pending row preamp:spec:preamp_settle
    * - C2-2
      - The tail draws most at 1.10 V (43.7 uA at slow_hot, 45.9 uA at ff, 80 C, 1.08 V), where the power row did not run. Preamplifier and bias take 68.9 uW at fast_cold and 1.10 V against 63.6 uW at 0.95 V.
      - minor
@@ -329,3 +329,35 @@ The review of change C3 (the latch and buffer chosen by a study) left five cases
      - breaks the flow
      - The chosen latch needs CLK alone. The double-tail latch derived its CLKB inside the block with an inverter counted in delay and power, and no sizing of it decided every cycle.
      - ``latch_study.py corners`` (14:52 UTC), sizings d1 to d3
+
+Third review of what was built
+------------------------------
+
+A review of what had landed (the latch and buffer and the preamplifier) found three faults in the flow and the checks. The runs named below are on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The locked pending list let the project add only 'tool:' rows, so the unmet budget rows of latch_buffer and preamp could not be listed. Their configurations were run from pytest, whose tests asserted on signoff's lock, drc, lvs and pex statuses and on its spec items.
+     - breaks the flow
+     - The lock now holds latch_buffer:* and preamp:*. signoff/pending narrows them to the four rows that fail, each with its best figure, and ``make test`` runs all four configurations whole with ``make -k``, so one that fails does not stop the others and any FAIL or ERROR fails ``make test``. No test starts signoff. The typical gain against the sizing module's prediction is our own analysis and runs after the sign-off run as ``make prediction`` (gilvar/prediction.py).
+     - ``make test``: latch_buffer and preamp end in SIGNOFF OPEN on their pending rows (19:15 UTC), prediction 16.00 dB and 16.76 dB extracted against 16.20 dB and 16.96 dB predicted. tests/test_prediction.py: a missing or garbled report, a report without its spec section, a missing table, a missing or garbled figure, a difference just past 1 dB of either sign, one end outside in either order
+   * - R21
+     - A shield missing over the last 450 nm of a latch route passed every check. The routes check left out a zone of the route's width plus twice its gap around each flush end, about half of each 2.1 um half.
+     - breaks the flow
+     - The shield is checked along the whole half up to the line of each flush end. Only the box beyond an end, where the half's net goes on in other metal, is left out.
+     - tests/test_routes.py::test_shield_short_of_an_end_fails (the outer shield 450 nm short of the far end, and 5 nm short of the start), tests/test_latch_buffer.py::test_a_shield_short_of_the_route_end_is_found (latch_buffer's route with its shield cut 450 nm short), and the routes check on every built route cell in ``make``
+   * - R22
+     - DiffRoute accepted a straight route of any length, because it judged the end segments only where the path bends. A 5 nm route (draw_route_01) is a sliver whose shield vias land on no metal (M2.d, V2.c1, M2.a), and straight routes under 0.72 um at the least width, gap and shield fail M2.d.
+     - minor
+     - A straight route must be long enough for the least metal area (0.144 um2) under the route and under each shield, and for a shield via's landing (0.3 um). The constructor names that length in its refusal.
+     - tests/test_diff_route.py::test_straight_route_just_under_its_least_length_refused (5 nm under and at the least, along and across, at three widths), tests/test_cases.py::test_drawn_case[draw_route_01]. Straight routes at the least length (0.72 um on Metal2 along, across and strapped at the end, 0.3 um at 0.8 um width on Metal3, 0.36 um at 0.4 um on Metal4) built clean in DRC and in the own checks (``signoff run --only drc,lvs`` on a case folder, 19:15 UTC; LVS refuses a cell without devices, as the 'tool:' rows of the bare routes say)
+
+A random draw of ten MosRow sets (seed 20261225) built clean in DRC, LVS and the own checks in the same run. MosRow now has a place in the committed cases (draw_row_03).

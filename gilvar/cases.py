@@ -1,17 +1,19 @@
-"""Committed parameter sets of the primitives (tests/cases/*_draw), read into primitives."""
+"""Committed parameter sets of the primitives (tests/cases/draw), read into primitives."""
 import tomllib
 from pathlib import Path
 
-from gilvar.primitives.hbt_pair import HbtPair
+from gilvar.engine import refuse
 from gilvar.primitives.diff_route import DiffRoute
+from gilvar.primitives.hbt_pair import HbtPair
 from gilvar.primitives.mos_mirror import MosMirror
 from gilvar.primitives.mos_pair import LatchPair, MosPair
+from gilvar.primitives.mos_row import MosRow, RowDevice
 from gilvar.primitives.resistor_pair import ResistorPair
 from gilvar.primitives.ringed import RingedHbtPair
 from gilvar.primitives.rings import IsolationRing, TieRing
 
-CLASSES = {kind.__name__: kind for kind in (HbtPair, MosMirror, MosPair, LatchPair, DiffRoute, ResistorPair, RingedHbtPair,
-                                             IsolationRing, TieRing)}
+CLASSES = {kind.__name__: kind for kind in (HbtPair, MosMirror, MosPair, LatchPair, MosRow, DiffRoute, ResistorPair,
+                                             RingedHbtPair, IsolationRing, TieRing)}
 EXPECTED = ("clean", "refused")
 
 
@@ -44,6 +46,11 @@ def make(record):
         parameters["inner"] = tuple(parameters["inner"])
     if "points" in parameters:
         parameters["points"] = tuple(tuple(point) for point in parameters["points"])
+    if "row" in parameters:
+        try:
+            parameters["row"] = tuple(RowDevice(**device) for device in parameters["row"])
+        except TypeError:
+            refuse("row", parameters["row"], "[[parameters.row]] tables of name, w, l, ng, drain, gate and source")
     return CLASSES[record["primitive"]](**parameters)
 
 

@@ -13,7 +13,7 @@ STRAP_PITCH = 800
 STRAP_CLEARANCE = 1000    # from the row's end to the first strap centre
 ABOVE, BELOW = "above", "below"
 STUB_SPACE = tech.METAL2_MIN_SPACE   # between stubs of different nets
-STUB_AREA = 144000        # nm2, M2.d
+STUB_AREA = tech.METAL_MIN_AREA
 VIA_PITCH = 410           # via and via space, side by side
 LEVELS = {                # stub, track, strap and the cuts between them
     1: (tech.METAL1, tech.METAL2, tech.METAL3, None, tech.VIA1, tech.VIA2),

@@ -38,6 +38,7 @@ STACK = [("Metal1", METAL1), ("Via1", VIA1), ("Metal2", METAL2), ("Via2", VIA2),
 # Kit rules the generators use, in nm
 METAL1_MIN_SPACE = 180
 METAL2_MIN_SPACE = 210
+METAL_MIN_AREA = 144000    # nm2, Metal2 to Metal5 (M2.d to M5.d)
 METAL3_MIN_SPACE = 210
 VIA1_SIZE = 190
 VIA2_SIZE = 190

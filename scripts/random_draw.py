@@ -127,6 +127,25 @@ def mos_pair(kind):
     return draw
 
 
+def mos_row(rng, index):
+    while True:
+        model = rng.choice(["sg13_lv_nmos", "sg13_lv_pmos"])
+        bulk = "VSS" if model == "sg13_lv_nmos" else "VDD"
+        nets = ["A", "B", "C", "D", bulk]
+        row = []
+        for number in range(rng.randint(1, 4)):
+            ng = rng.randint(1, 8)
+            finger = rng.choice([rng.randint(15, 30), rng.randint(15, 500)]) / 100
+            row.append(dict(name=f"m{number + 1}", w=round(finger * ng, 2), l=round(rng.randint(26, 400) * 0.005, 3),
+                            ng=ng, drain=rng.choice(nets), gate=rng.choice(nets), source=rng.choice(nets)))
+        parameters = dict(name=f"draw_row_{index:02d}", row=row, dummies=rng.randint(0, 4), model=model)
+        try:
+            cases.make({"primitive": "MosRow", "parameters": parameters})
+        except ValueError:
+            continue
+        return parameters
+
+
 def diff_route(rng, index):
     while True:
         x, y = grid(rng, 1.2, 8), 0.0
@@ -151,7 +170,7 @@ def diff_route(rng, index):
 
 
 DRAWERS = {"MosMirror": mos_mirror, "MosPair": mos_pair("MosPair"), "LatchPair": mos_pair("LatchPair"),
-           "DiffRoute": diff_route, "TieRing": ring("TieRing", "VSS"), "IsolationRing": ring("IsolationRing", "VDD"),
+           "MosRow": mos_row, "DiffRoute": diff_route, "TieRing": ring("TieRing", "VSS"), "IsolationRing": ring("IsolationRing", "VDD"),
            "ResistorPair": resistor_pair, "HbtPair": hbt_pair}
 
 
@@ -160,6 +179,8 @@ def toml_value(value):
         return f'"{value}"'
     if isinstance(value, list):
         return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{ " + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + " }"
     return repr(value).lower() if isinstance(value, bool) else repr(value)
 
 

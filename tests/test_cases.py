@@ -62,7 +62,7 @@ def test_clean_keeps_order_and_leaves_refused_out(tmp_path):
     assert [primitive.name for primitive in cases.clean(tmp_path)] == ["a", "b"]
 
 
-@pytest.mark.parametrize("kind", ["MosMirror", "TieRing", "IsolationRing", "ResistorPair", "HbtPair"])
+@pytest.mark.parametrize("kind", ["MosMirror", "MosRow", "DiffRoute", "TieRing", "IsolationRing", "ResistorPair", "HbtPair"])
 def test_random_draw_writes_accepted_sets(kind, tmp_path):
     import importlib.util
     script = Path(__file__).parent.parent / "scripts" / "random_draw.py"

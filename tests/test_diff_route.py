@@ -40,6 +40,27 @@ def test_route_parameters_past_the_limits_refused(change, parameter):
         DiffRoute("route", **change)
 
 
+LEAST = dict(layer="Metal2", width=0.2, gap=0.21, shield_width=0.31)
+
+
+@pytest.mark.parametrize("points, parameters, accepted", [
+    (((2.0, 0.0), (2.0, 0.715)), LEAST, False),        # the route under the least area
+    (((2.0, 0.0), (2.0, 0.72)), LEAST, True),
+    (((2.0, 0.0), (2.715, 0.0)), LEAST, False),        # the same across
+    (((2.0, 0.0), (2.72, 0.0)), LEAST, True),
+    (((2.0, 0.0), (2.0, 0.295)), dict(layer="Metal3", width=0.8, gap=0.24, shield_width=0.8), False),   # no via landing
+    (((2.0, 0.0), (2.0, 0.3)), dict(layer="Metal3", width=0.8, gap=0.24, shield_width=0.8), True),
+    (((2.0, 0.0), (2.0, 0.355)), dict(layer="Metal4", width=0.4, gap=0.3, shield_width=0.4), False),    # 0.144 um2 over 0.4 um
+    (((2.0, 0.0), (2.0, 0.36)), dict(layer="Metal4", width=0.4, gap=0.3, shield_width=0.4), True),
+])
+def test_straight_route_just_under_its_least_length_refused(points, parameters, accepted):
+    if accepted:
+        assert DiffRoute("route", points=points, **parameters).ports
+        return
+    with pytest.raises(ValueError, match=r"points = .* is refused: legal a straight route at least"):
+        DiffRoute("route", points=points, **parameters)
+
+
 def test_end_segment_just_long_enough_accepted():
     assert DiffRoute("route", points=((2.0, 0.0), (2.0, 1.2), (6.0, 1.2), (6.0, 20.0))).ports
 

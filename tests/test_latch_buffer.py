@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from gilvar import library, mos, tech
-from gilvar.blocks.latch_buffer import BUFFER_CLEARANCE, END_CLEARANCE, LatchBuffer, sizes
+from gilvar.blocks.latch_buffer import BUFFER_CLEARANCE, END_CLEARANCE, ROUTE_SPACE, ROUTE_WIDTH, LatchBuffer, sizes
 from gilvar.checks import centroid, routes
 
 
@@ -70,3 +70,19 @@ def test_a_longer_route_half_is_found(tmp_path):
     layout.write(str(tmp_path / "longer.gds"))
     report = routes.check(tmp_path / "longer.gds", library.route_statements(block, shift), cell="latch_buffer")
     assert not report.ok
+
+
+def test_a_shield_short_of_the_route_end_is_found(tmp_path):
+    block, layout, cell, shift = drawn(tmp_path)
+    _, _, _, (first, _) = block.layout_plan()
+    start, end = block.core()[1]["routes"]
+    outer = first + ROUTE_WIDTH // 2 + ROUTE_SPACE
+    inward = 1 if start > end else -1
+    cut = db.Box(outer, end - 100 * inward, outer + 400, end + 450 * inward).moved(*shift)
+    shortened = db.Region(cell.begin_shapes_rec(layout.layer(*tech.METAL4))) - db.Region(cut)
+    layout.clear_layer(layout.layer(*tech.METAL4))
+    cell.shapes(layout.layer(*tech.METAL4)).insert(shortened)
+    layout.write(str(tmp_path / "short.gds"))
+    report = routes.check(tmp_path / "short.gds", library.route_statements(block, shift), cell="latch_buffer")
+    assert not report.ok
+    assert any("450.0 nm" in message for result in report.statements for message in result.messages)

@@ -287,6 +287,11 @@ def test_missing_shield_segment_fails_with_its_place(tmp_path):
     assert half == "P" and place == pytest.approx((-5.9, 9.499, -1.9, 9.5), abs=1e-9)
 
 
+@pytest.mark.parametrize("name", ["straight_shield_short_end", "straight_shield_short_start"])
+def test_shield_short_of_an_end_fails(name, tmp_path):
+    assert_expected(*run_case(name, tmp_path))
+
+
 @pytest.mark.parametrize("name", ["shield_closer", "shield_farther", "shield_label_missing"])
 def test_shield_off_the_gap_fails(name, tmp_path):
     assert_expected(*run_case(name, tmp_path))

@@ -335,21 +335,40 @@ def find_shield(statement, labels, nets, messages, probe=None):
     return set(found), shapes.merged().transformed(DOUBLED)
 
 
-def shield_beside(half, polygon, ends, shield, width, gap, band, dbu_nm, result):
+def beyond_end(cap, outline, reach):
+    """The box past a flush end, reach deep and as wide as the cap plus reach on both sides, half database units.
+
+    The cap is the end edge of the half. Outward is the side of the cap that the half's
+    outline does not cover.
+    """
+    a, b = (db.Point(2 * point.x, 2 * point.y) for point in cap)
+    middle = db.Point((a.x + b.x) // 2, (a.y + b.y) // 2)
+    if a.y == b.y:
+        outward = -1 if outline.inside(db.Point(middle.x, middle.y + 1)) else 1
+        low, high = min(a.x, b.x) - reach, max(a.x, b.x) + reach
+        return db.Box(low, a.y, high, a.y + outward * reach)
+    outward = -1 if outline.inside(db.Point(middle.x + 1, middle.y)) else 1
+    low, high = min(a.y, b.y) - reach, max(a.y, b.y) + reach
+    return db.Box(a.x, low, a.x + outward * reach, high)
+
+
+def shield_beside(half, polygon, ends, shield, gap, band, dbu_nm, result):
     """Stretches of the band from the gap to the gap plus one band off the half's edges not on shield metal, and
-    shield metal inside the gap, all but near the flush ends.
+    shield metal inside the gap, along the whole half up to the lines of its flush ends.
 
     Everything is in half database units. The band is the half grown by the gap and by
     the gap plus a band with square corners, so at an outer corner it wraps around the
     corner square and at an inner corner it stops where the bands of the two edges meet.
+    Past a flush end the half's net goes on in other metal, so the band is cut there.
     """
-    outline = db.Region(polygon).transformed(DOUBLED)
-    near = outline.sized(2 * gap)
-    reach = width + 2 * gap
+    outline = polygon.transformed(DOUBLED)
+    drawn = db.Region(outline)
+    near = drawn.sized(2 * gap)
+    reach = 2 * (gap + band) + 1
     zones = db.Region()
-    for a, b in ends:
-        zones.insert(db.Box(db.Point(2 * a.x, 2 * a.y), db.Point(2 * b.x, 2 * b.y)).enlarged(reach, reach))
-    ring = outline.sized(2 * (gap + band)) - near - zones
+    for cap in ends:
+        zones.insert(beyond_end(cap, outline, reach))
+    ring = drawn.sized(2 * (gap + band)) - near - zones
     scale = float(dbu_nm) / 2 / units.NM_PER_UM
 
     for piece in (ring - shield).merged().each():
@@ -359,7 +378,7 @@ def shield_beside(half, polygon, ends, shield, width, gap, band, dbu_nm, result)
         result.unshielded.append((half, x1, y1, x2, y2))
         result.messages.append(f"half {half}: no shield at the gap from ({x1:.3f}, {y1:.3f}) to "
                                f"({x2:.3f}, {y2:.3f}) um, {length:.1f} nm")
-    for piece in ((near - outline - zones) & shield).merged().each():
+    for piece in ((near - drawn - zones) & shield).merged().each():
         box = piece.bbox()
         x1, y1, x2, y2 = (value * scale for value in (box.left, box.bottom, box.right, box.top))
         result.messages.append(f"half {half}: shield inside the gap from ({x1:.3f}, {y1:.3f}) to "
@@ -432,7 +451,7 @@ def check_route(statement, labels, nets, areas, pieces, dbu):
 
     # shield beside each half
     for half, ends in ends_of.items():
-        shield_beside(half, found[half], ends, shield, width, gap, band, dbu_nm, result)
+        shield_beside(half, found[half], ends, shield, gap, band, dbu_nm, result)
 
     result.ok = not messages
     return result

@@ -18,6 +18,12 @@ VIA_ENCLOSURE = 55              # metal beyond the cut on every side
 MIN_SHIELD = VIA + 2 * VIA_ENCLOSURE + 10
 
 
+def straight_least(width, shield_width):
+    """Least length in nm of a straight route: route and shield over the least metal area, the shield via's landing."""
+    area = max(-(-tech.METAL_MIN_AREA // width), -(-tech.METAL_MIN_AREA // shield_width), VIA + 2 * VIA_ENCLOSURE)
+    return -(-area // GRID_NM) * GRID_NM
+
+
 def nm(value):
     return round(value * 1000)
 
@@ -103,6 +109,12 @@ class DiffRoute(Primitive):
                 refuse("points", points, "a bend at every inner point, not a straight or a turn back")
         axis = nm(self.axis)
         reach = nm(self.width) // 2 + nm(self.gap) + nm(self.shield_width)
+        if len(grid) == 2:
+            least = straight_least(nm(self.width), nm(self.shield_width))
+            (x1, y1), (x2, y2) = grid
+            if abs(x2 - x1) + abs(y2 - y1) < least:
+                refuse("points", points, f"a straight route at least {least / 1000:g} um long at width {self.width:g} um "
+                       f"and shield {self.shield_width:g} um (the metal's least area under both, a shield via beside the end)")
         # The shield band around a bend must not wrap past a flush end, where it is cut.
         for (x1, y1), (x2, y2) in ((grid[0], grid[1]), (grid[-1], grid[-2])):
             if len(grid) > 2 and abs(x2 - x1) + abs(y2 - y1) < reach + VIA + 2 * VIA_ENCLOSURE:

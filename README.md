@@ -7,14 +7,14 @@ Gilvar draws matched BiCMOS layout primitives for IHP SG13G2 as typed Python obj
 | Command | What it does |
 | --- | --- |
 | `make` | builds every layout and netlist from source into build/ (`klayout -zz -r scripts/build_layout.py`) and runs the own layout checks on the built GDS |
-| `make test` | `make`, then pytest, then `signoff run` on signoff/primitives.toml and signoff/comparator.toml |
+| `make test` | `make`, then pytest, then `signoff run` on each of signoff/primitives.toml, latch_buffer.toml, preamp.toml and comparator.toml (every one runs whole, and `make test` fails when any ends in FAIL or ERROR), then `make prediction`, which compares the extracted preamplifier's typical gain in that run with gilvar.sizing |
 | `make views` | copies the built SPICE and LEF views into cells/ and lef/, where they are committed |
 
 On first use, `make` creates a virtual environment in build/venv with the machine's `python3 -m venv` and fetches into it from PyPI the packages that pyproject.toml lists with its test extra (klayout, gdstk and pytest with their dependencies, about 45 MB to fetch and 310 MB installed). Every Python step runs in it, so the machine's python3 needs no package of its own. The environment is made again when pyproject.toml changes, and `make clean` removes it.
 
 Each step that starts KLayout, pytest or signoff gets its own temp folder under build/tmp. The kit's PCell loader writes a module of a fixed name into the temp folder, so two builds that shared one could collide.
 
-CI runs `.ci/run`, which checks the machine's tools, calls `make test`, prints signoff/pending and fails when a sign-off run ends in FAIL or ERROR.
+CI runs `.ci/run`, which checks the machine's tools, calls `make test`, prints the verdict of each sign-off run and signoff/pending, and fails when `make test` fails.
 
 ## Sign-off
 
@@ -60,7 +60,7 @@ signoff can't see rings, centroids or route lengths, and two of the kit's rules 
 | centroid (gilvar/checks/centroid.py) | the two sides of each matched primitive share a centroid exactly (the sums of the unit centres agree in database units, with no tolerance), every unit sits on its row's line at the primitive's unit pitch, every row lies at the primitive's row pitch, and each row read from the GDS spells the stated pattern; a statement may name a net by a point on it and take only the units inside a box, and an rppd statement may hold the resistor bodies open so that a side is found by the net between its segments |
 | rings (gilvar/checks/rings.py) | each ring is closed on every continuous layer around its cell, has contacts on every side at no more than its pitch, and reaches the label of its stated net |
 | latchup (gilvar/checks/latchup.py) | every N+ area outside NWell lies within 20 um of a substrate tie (the kit's rule LU.b) |
-| routes (gilvar/checks/routes.py) | the two halves of every mirrored route are paths of the stated width whose centre-line lengths (perimeter / 2 - W, cross-checked by area over width with gdstk) differ by one grid step at most, with shield metal beside every segment at the stated gap, and no half touches the shield net |
+| routes (gilvar/checks/routes.py) | the two halves of every mirrored route are paths of the stated width whose centre-line lengths (perimeter / 2 - W, cross-checked by area over width with gdstk) differ by one grid step at most, with shield metal beside every segment at the stated gap up to both ends, and no half touches the shield net |
 | wide_metal (gilvar/checks/wide_metal.py) | the space beside wide lines: 0.22 um on Metal1 wider than 0.3 um and 0.24 um on Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 wider than 5 um over a run above 50 um |
 
 The review of the plan is in doc/design_review.rst, and the changes to the plan in doc/plan_changes.md.
@@ -69,8 +69,8 @@ The review of the plan is in doc/design_review.rst, and the changes to the plan 
 
 | Block | Ports | State | Note |
 | --- | --- | --- | --- |
-| latch_buffer | INP INN CLK OUTP OUTN VDD VSS | netlist and layout from the primitives' units inside a tie ring (clean in DRC, LVS, PEX and the own checks), its delay and power bench (signoff/latch_buffer.toml, run by `make test`: budget rows met on the schematic, missed after extraction and listed as a miss) | doc/latch_buffer.md |
-| preamp | INP INN OUTP OUTN IBIAS VDD VSS | hbt_pair_n4, resistor_pair_load and mos_mirror_tail as cells inside a tie ring and an isolation ring (clean in DRC, LVS, PEX and the own checks), its gain, settling and power benches with the extracted latch_buffer as the load (signoff/preamp.toml, run by `make test`: the 12 dB gain row holds at both ends of 0.95 V to 1.10 V, the gain target and settling rows are listed misses) | doc/preamp.md |
+| latch_buffer | INP INN CLK OUTP OUTN VDD VSS | netlist and layout from the primitives' units inside a tie ring (clean in DRC, LVS, PEX and the own checks), its delay and power bench (signoff/latch_buffer.toml, run by `make test`: budget rows met on the schematic, missed after extraction and open in signoff/pending) | doc/latch_buffer.md |
+| preamp | INP INN OUTP OUTN IBIAS VDD VSS | hbt_pair_n4, resistor_pair_load and mos_mirror_tail as cells inside a tie ring and an isolation ring (clean in DRC, LVS, PEX and the own checks), its gain, settling and power benches with the extracted latch_buffer as the load (signoff/preamp.toml, run by `make test`: the 12 dB gain row holds at both ends of 0.95 V to 1.10 V, the gain target and settling rows are open in signoff/pending) | doc/preamp.md |
 
 ## Studies
 

@@ -10,7 +10,7 @@ DiffRoute carries a differential pair of nets between two blocks that sit on one
 
 A half has one port rather than one at each end, because signoff's extraction refuses a cell with two ports on one net.
 
-The constructor refuses a P half that touches or crosses the axis or whose shield comes within 0.105 um of it (so that the two halves' shields keep the 0.21 um space), a diagonal segment, a point off the grid, a point where the path runs straight on or turns back, a width under the layer's minimum or not on a 10 nm step, a gap under the minimum space (0.24 um beside a route wider than 0.39 um), a shield under 0.3 um (a via and its enclosure), and two segments that run side by side closer than their shields need.
+The constructor refuses a P half that touches or crosses the axis or whose shield comes within 0.105 um of it (so that the two halves' shields keep the 0.21 um space), a diagonal segment, a point off the grid, a point where the path runs straight on or turns back, a width under the layer's minimum or not on a 10 nm step, a gap under the minimum space (0.24 um beside a route wider than 0.39 um), a shield under 0.3 um (a via and its enclosure), two segments that run side by side closer than their shields need, and a straight route too short for the metal's least area (0.144 um2) under the route and under each shield or for a shield via's landing (0.72 um at the least width, gap and shield on Metal2).
 
 ## Cells
 
@@ -38,7 +38,7 @@ Both sets are kept in tests/cases/draw and are now refused by the constructor, n
 
 ## Routes check
 
-The routes check (gilvar/checks/routes.py) reads each half from the GDS as the shape of the route layer under its label, requires it to be a path of the stated width with two flush ends, and measures its centre-line length twice: as half its perimeter less its width, and, with gdstk, as its area over its width. The two readings must agree within one grid step, the two halves' lengths must differ by one grid step at most, shield metal of the shield net must lie beside every side at the stated gap (within one database unit), and no half may reach the shield net or the other half. It runs in `make` on every cell with a DiffRoute, and its tests cover a 5 nm difference (passes), a 10 nm jog (fails), either half longer, a missing shield stretch, a short and missing or garbled files.
+The routes check (gilvar/checks/routes.py) reads each half from the GDS as the shape of the route layer under its label, requires it to be a path of the stated width with two flush ends, and measures its centre-line length twice: as half its perimeter less its width, and, with gdstk, as its area over its width. The two readings must agree within one grid step, the two halves' lengths must differ by one grid step at most, shield metal of the shield net must lie beside every side at the stated gap (within one database unit) along the whole half up to the line of each flush end, and no half may reach the shield net or the other half. It runs in `make` on every cell with a DiffRoute, and its tests cover a 5 nm difference (passes), a 10 nm jog (fails), either half longer, a missing shield stretch, a shield that stops 450 nm or 5 nm short of an end, a short and missing or garbled files.
 
 ## Wide-metal spaces
 

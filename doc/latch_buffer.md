@@ -111,6 +111,6 @@ We judge both budget rows out of reach for this circuit. Power and delay trade a
 
 ## Open items
 
-- The delay and power rows stand as a listed miss in tests/test_latch_buffer_signoff.py, which runs the whole configuration in `make test` and requires DRC, LVS, PEX and every bench figure to be there. The pending list can't hold them, because it holds only rows of the locked list.
+- The delay and power rows stand as pending rows (latch_buffer:spec:latch_buffer_delay and latch_buffer:spec:latch_buffer_power). `make test` runs signoff/latch_buffer.toml whole, so it ends in SIGNOFF OPEN while they stand, and in FAIL on any other miss.
 - The tau stretch row (at most 60 ps) is missed at ss and 80 C (60.6 ps).
 - A systematic offset of -1.75 mV at typical is left from the latch's wiring and the preamplifier's (section Systematic offset).

@@ -65,7 +65,7 @@ The benches load the outputs with the latch and buffer block itself, extracted, 
 | ff, 1.32 V, -20 C | 1.10 V | 17.14 dB | 17.24 dB | 17.37 dB | 1319 MHz | 582 MHz | 42.1 uA |
 | res_low_hot | 1.10 V | 14.52 dB | 14.62 dB | 14.88 dB | 1087 MHz | 525 MHz | 43.6 uA |
 
-The gain row (at least 12 dB at the four corners and both ends) holds with 1.96 dB to spare at res_low_hot and 0.95 V. The typical gain is 0.2 dB under the sizing module's prediction at both ends, within the 1 dB that tests/test_preamp_signoff.py allows. The prediction leaves out the pair's finite output resistance and the base current, which is why it reads a little high everywhere.
+The gain row (at least 12 dB at the four corners and both ends) holds with 1.96 dB to spare at res_low_hot and 0.95 V. The typical gain is 0.2 dB under the sizing module's prediction at both ends, within the 1 dB that `make prediction` allows. That target runs after the sign-off run in `make test` and reads the typical figures from its report (gilvar/prediction.py). The prediction leaves out the pair's finite output resistance and the base current, which is why it reads a little high everywhere.
 
 | Figure | VCM 0.95 V | VCM 1.10 V | Bar |
 | --- | --- | --- | --- |
@@ -77,7 +77,7 @@ The power at 1.10 V is 8 % over the preamplifier's share, because the tail draws
 
 ## Gain target
 
-The project row preamp_gain_target (at least 22.9 dB) is missed by 5.7 dB to 8.9 dB. It stands as a listed miss in tests/test_preamp_signoff.py. Feed sources were tried in schematic with ideal tail and the extracted latch as the load (scratch runs 2026-12-25 16:04 and 16:05 UTC, not kept): 43 uA a side with ideal feed sources gave 22.0 dB and settled to 0.19 mV at ss and 80 C, and PMOS feed sources of 4 / 0.5 um to 16 / 2 um gave 20.1 dB to 21.3 dB and settled to 0.14 mV to 4.2 mV, larger ones worse. Those draw 86 uA and 96 uA of tail, which the power row can't carry.
+The project row preamp_gain_target (at least 22.9 dB) is missed by 5.7 dB to 8.9 dB. It stands as the pending row preamp:spec:preamp_gain_target. Feed sources were tried in schematic with ideal tail and the extracted latch as the load (scratch runs 2026-12-25 16:04 and 16:05 UTC, not kept): 43 uA a side with ideal feed sources gave 22.0 dB and settled to 0.19 mV at ss and 80 C, and PMOS feed sources of 4 / 0.5 um to 16 / 2 um gave 20.1 dB to 21.3 dB and settled to 0.14 mV to 4.2 mV, larger ones worse. Those draw 86 uA and 96 uA of tail, which the power row can't carry.
 
 ## Settling
 
@@ -127,7 +127,7 @@ So, as on the bare pairs, the extraction writes no resistance in the wiring of t
 
 ## Open items
 
-- preamp_gain_target and preamp_settle are listed misses in tests/test_preamp_signoff.py, which runs signoff/preamp.toml in `make test` and requires DRC, LVS, PEX, the gain row and the sizing test to pass.
+- preamp_gain_target and preamp_settle stand as pending rows. `make test` runs signoff/preamp.toml whole, so it ends in SIGNOFF OPEN while they stand, and in FAIL on any other miss.
 - preamp_power is a stretch row and prints its miss at 1.10 V.
 - The outputs' uneven wiring, which the offset bench of the comparator will weigh.
 - Not tried: a shorter or narrower tail unit to cut the 774 um2 of the tail mirror, and the base-collector forward bias check at 1.10 V.
