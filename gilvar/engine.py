@@ -22,6 +22,7 @@ class Device:
     pcell_params: tuple     # (key, value) pairs for the PCell
     x: int = 0              # nm, PCell origin
     y: int = 0
+    mirror: bool = False    # drawn mirrored about the vertical axis of its Activ
 
 
 def refuse(parameter, value, legal):
@@ -79,7 +80,13 @@ class Canvas:
             if variant is None:
                 raise RuntimeError(f"the kit has no PCell {device.pcell}")
             self.variants[key] = variant
-        self.cell.insert(db.CellInstArray(self.variants[key].cell_index(), db.Trans(device.x, device.y)))
+        variant = self.variants[key]
+        if device.mirror:
+            activ = variant.bbox_per_layer(self.layer(tech.ACTIV))
+            placement = db.Trans(db.Trans.M90, device.x + activ.left + activ.right, device.y)
+        else:
+            placement = db.Trans(device.x, device.y)
+        self.cell.insert(db.CellInstArray(variant.cell_index(), placement))
         self.placed.append(self.variants[key])
         return self.variants[key]
 

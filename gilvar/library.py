@@ -73,7 +73,11 @@ def centroid_statements(primitive, shift=(0, 0)):
     else:
         return []
     rows = {"row_pitch_nm": primitive.row_pitch} if "/" in statement["pattern"] else {}
-    return [{"name": primitive.name, "pitch_nm": primitive.unit_pitch} | rows | statement]
+    if statement["kind"] == "mos":
+        places = {"columns_nm": primitive.columns_nm(), "fingers": primitive.ng}
+    else:
+        places = {"pitch_nm": primitive.unit_pitch}
+    return [{"name": primitive.name} | places | rows | statement]
 
 
 def ring_statements(primitive, shift):

@@ -1,4 +1,5 @@
 from dataclasses import dataclass, replace
+from fractions import Fraction
 
 import klayout.db as db
 
@@ -11,18 +12,21 @@ from gilvar.units import GRID_NM, snap
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 SUPPLY = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
 TIES = {"sg13_lv_nmos": ("ptap1", 700), "sg13_lv_pmos": ("ntap1", 1000)}   # PCell, height; an ntap1 under 1 um breaks NBL.a
-UNIT_GAP = 800            # Activ to Activ between neighbouring units
-TIE_GAP = 400             # landing pads to the tie strip
-ROW_GAP = 600             # between one row's lowest track and the next row's highest
+COLUMN = 300              # a unit's end column of contact diffusion, which two abutting units share
+BREAK = 210               # Activ space between neighbours that share no column (Act.b)
+TIE_SPACE = 500           # row's Activ to its tie strip's Activ
+ROW_GAP = 600             # between one row's lowest track or tie and the next row's highest track or gate bar
 WELL_MARGIN = 400         # NWell beyond a PMOS row and its tie
 GATE_BAR = (180, 480)     # poly bar above the fingers, from the Activ top
 GATE_CONTACT = (250, 410)
-GATE_PAD = (200, 460)     # Metal1 over the gate contacts
-GATE_PAD_MIN_WIDTH = 350  # 350 x 260 nm clears the Metal1 minimum area of 0.09 um2 (M1.d)
+GATE_PAD = (200, 500)     # Metal1 over the gate contacts
+GATE_PAD_MIN_WIDTH = 300  # 300 x 300 nm clears the Metal1 minimum area of 0.09 um2 (M1.d)
 TIE_OVERHANG = 800        # tie strip beyond the row's Activ at each end, where its stubs run
 TIE_STUB_INSET = 400      # tie stub centre from the row's Activ end
-LANDING = (-560, -250)    # Metal1 pad under each source or drain column
-LANDING_WIDTH = 300
+LANDING = (430, 210)      # Metal1 under a column's Via1, height and width: V1.c, V1.c1 and the 0.09 um2 of M1.d
+LANDING_DROP = 30         # landing top under the Activ top, so that its stub keeps the Metal2 space from the gate stubs
+TRACK_WIDTH = 200         # Metal3 tracks over and beside the rows, at the least width and space
+TRACK_PITCH = 420
 CONTACT = 160
 POLY_ENCLOSURE = 70
 MIN_FINGER_UM = 0.15
@@ -51,10 +55,16 @@ def finger_problem(w, l, ng):
     return None
 
 
-def unit_device(name, model, nets, w, l, ng, x=0, y=0):
+def unit_device(name, model, nets, w, l, ng, x=0, y=0, mirror=False):
     return Device(name=name, subcircuit=model, nets=(nets.drain, nets.gate, nets.source, nets.bulk),
                   sizes=(("w", f"{w:g}u"), ("l", f"{l:g}u"), ("ng", str(ng))),
-                  pcell=PCELLS[model], pcell_params=(("w", f"{w:g}u"), ("l", f"{l:g}u"), ("ng", str(ng))), x=x, y=y)
+                  pcell=PCELLS[model], pcell_params=(("w", f"{w:g}u"), ("l", f"{l:g}u"), ("ng", str(ng))), x=x, y=y,
+                  mirror=mirror)
+
+
+def sizes(device):
+    values = dict(device.sizes)
+    return float(values["w"][:-1]), float(values["l"][:-1]), int(values["ng"])
 
 
 _SHAPES = {}   # (Activ width, Activ height) of a unit by (model, w, l, ng)
@@ -77,57 +87,145 @@ def unit_width(model, w, l, ng):
     return unit_shape(model, w, l, ng)[0]
 
 
-def unit_pitch(model, w, l, ng):
-    return unit_width(model, w, l, ng) + UNIT_GAP
+def device_width(device):
+    return unit_width(device.subcircuit, *sizes(device))
 
 
-def draw_unit(canvas, device, pcell, row=0):
-    """Gate bar, gate pad and source and drain landings of one placed unit; returns its terminals."""
-    layout = canvas.layout
-    base = pcell.bbox_per_layer(layout.layer(*tech.ACTIV)).top
-    fingers = sorted(db.Region(pcell.begin_shapes_rec(layout.layer(*tech.GATPOLY))).merged().each(), key=lambda polygon: polygon.bbox().left)
-    columns = sorted(db.Region(pcell.begin_shapes_rec(layout.layer(*tech.METAL1))).merged().each(), key=lambda polygon: polygon.bbox().left)
-    x0, y0 = device.x, device.y
-    drain, gate, source = device.nets[0], device.nets[1], device.nets[2]
-    first, last = fingers[0].bbox(), fingers[-1].bbox()
-    terminals = []
-
-    # GATE
-    centres = [snap((finger.bbox().left + finger.bbox().right) / 2) for finger in fingers]
-    reach = CONTACT // 2 + POLY_ENCLOSURE
-    start, end = min(first.left, centres[0] - reach), max(last.right, centres[-1] + reach)
-    # Under 0.3 um a finger's contacts sit in diffusion wider than its channel, and its end falls short of
-    # GATE_BAR[0] above the Activ, so the bar reaches down to the fingers' own ends.
-    reach_down = min(base + GATE_BAR[0], min(finger.bbox().top for finger in fingers))
-    canvas.box(tech.GATPOLY, x0 + start, y0 + reach_down - GRID_NM, x0 + end, y0 + base + GATE_BAR[1])
-    middle = snap((start + end) / 2)
-    pad = (start, end) if end - start >= GATE_PAD_MIN_WIDTH else (middle - GATE_PAD_MIN_WIDTH // 2, middle + GATE_PAD_MIN_WIDTH // 2)
-    canvas.box(tech.METAL1, x0 + pad[0], y0 + base + GATE_PAD[0], x0 + pad[1], y0 + base + GATE_PAD[1])
-    for centre in centres:
-        half = CONTACT // 2
-        canvas.box(tech.CONT, x0 + centre - half, y0 + base + GATE_CONTACT[0], x0 + centre + half, y0 + base + GATE_CONTACT[1])
-    terminals.append(Terminal(gate, x0 + middle, y0 + base + (GATE_PAD[0] + GATE_PAD[1]) // 2, ABOVE, row=row))
-
-    # SOURCE AND DRAIN
-    for index, column in enumerate(columns):
-        box = column.bbox()
-        centre = snap((box.left + box.right) / 2)
-        half = LANDING_WIDTH // 2
-        canvas.box(tech.METAL1, x0 + box.left, y0 + LANDING[1], x0 + box.right, y0 + box.bottom + GRID_NM)
-        canvas.box(tech.METAL1, x0 + centre - half, y0 + LANDING[0], x0 + centre + half, y0 + LANDING[1])
-        net = source if index % 2 == 0 else drain
-        terminals.append(Terminal(net, x0 + centre, y0 + (LANDING[0] + LANDING[1]) // 2, BELOW, row=row))
-    return terminals
+def device_height(device):
+    return unit_shape(device.subcircuit, *sizes(device))[1]
 
 
-# ROWS OF UNITS
+# ROWS ON ONE STRIP
+
+def column_nets(nets, ng, mirror=False):
+    """Nets of a unit's source and drain columns from left to right: source first, then every other one."""
+    order = [nets[2] if index % 2 == 0 else nets[0] for index in range(ng + 1)]
+    return order[::-1] if mirror else order
+
+
+def finger_width(device):
+    w, _, ng = sizes(device)
+    return round(w * 1000) // ng
+
+
+def abut(left, right, shareable):
+    """Whether two neighbouring units can share the column between them: one model, one finger width, and the
+    touching columns on one net that may be shared. A dummy shares only its supply."""
+    if left.subcircuit != right.subcircuit or finger_width(left) != finger_width(right):
+        return False
+    net = column_nets(left.nets, sizes(left)[2], left.mirror)[-1]
+    if net != column_nets(right.nets, sizes(right)[2], right.mirror)[0]:
+        return False
+    supply = SUPPLY[left.subcircuit]
+    if is_dummy(left) or is_dummy(right):
+        return net == supply
+    return shareable is None or net in shareable or net == supply
+
+
+def is_dummy(device):
+    return device.name.startswith(("D", "dummy"))
+
+
+def orient(row, shareable):
+    """Each unit's mirror flag for the most shared columns, earliest units unmirrored on a tie; a unit of an even
+    finger count has the same net on both ends, so it is never mirrored."""
+    options = [(False,) if is_dummy(device) or sizes(device)[2] % 2 == 0 else (False, True) for device in row]
+    best = {flag: (0, (flag,)) for flag in options[0]}
+    for index in range(1, len(row)):
+        step = {}
+        for flag in options[index]:
+            here = replace(row[index], mirror=flag)
+            choices = [(score + abut(replace(row[index - 1], mirror=previous), here, shareable), path + (flag,))
+                       for previous, (score, path) in best.items()]
+            step[flag] = max(choices, key=lambda choice: (choice[0], [not value for value in choice[1]]))
+        best = step
+    _, flags = max(best.values(), key=lambda choice: (choice[0], [not value for value in choice[1]]))
+    return [replace(device, mirror=flag) for device, flag in zip(row, flags)]
+
+
+def strip(row, shareable=None, symmetric=False, share=True):
+    """A row of units from left to right, abutting on each shared column and a BREAK apart elsewhere.
+
+    With symmetric, a column is shared only where the column at its mirror place is shared too, so that
+    the gaps read alike from both ends.
+    """
+    row = orient(row, shareable)
+    shared = [share and abut(left, right, shareable) for left, right in zip(row, row[1:])]
+    if symmetric:
+        shared = [here and there for here, there in zip(shared, shared[::-1])]
+    placed, x = [], 0
+    for index, device in enumerate(row):
+        placed.append(replace(device, x=x))
+        if index < len(shared):
+            x += device_width(device) + (-COLUMN if shared[index] else BREAK)
+    return placed
+
+
+def centre_x(device):
+    return Fraction(2 * device.x + device_width(device), 2)
+
+
+def centroids_meet(devices, sides):
+    """Whether the units of each side letter (their names' first letter) share one centroid exactly."""
+    spots = {}
+    for device in devices:
+        if device.name[0] in sides:
+            spots.setdefault(device.name[0], []).append((centre_x(device), device.y))
+    centres = {(sum(x for x, _ in points) / len(points), Fraction(sum(y for _, y in points), len(points)))
+               for points in spots.values()}
+    return len(centres) == 1
+
+
+def units(pattern, nets, model, w, l, ng, shareable=None, sides="AB"):
+    """Devices of a pattern, one unit per letter, each row one strip, rows stacked downwards at one pitch.
+
+    nets maps each letter to its UnitNets. Columns are shared on the nets of shareable where the drawn sides
+    still share a centroid: first as the planner finds them, then only in mirrored pairs, and at the last none.
+    """
+    slots = place(pattern, 1, 0)
+    rows = {}
+    counts = {}
+    for slot in slots:
+        counts[slot.side] = counts.get(slot.side, 0) + 1
+        device = unit_device(f"{slot.side}{counts[slot.side]}", model, nets[slot.side], w, l, ng)
+        rows.setdefault(slot.row, []).append(device)
+    height = unit_shape(model, w, l, ng)[1]
+    above = {row: {device.nets[1] for device in devices} for row, devices in rows.items()}
+    below = {row: {device.nets[0] for device in devices} | {device.nets[2] for device in devices} | {SUPPLY[model]}
+             for row, devices in rows.items()}
+    pitch = max((row_pitch(model, height, len(below[row - 1]), model, height, len(above[row]))
+                 for row in range(1, len(rows))), default=0)
+    for symmetric, share in ((False, True), (True, True), (True, False)):
+        devices = [replace(device, y=-row * pitch) for row in sorted(rows)
+                   for device in strip(rows[row], shareable, symmetric, share)]
+        if centroids_meet(devices, sides):
+            break
+    return devices
+
+
+def columns_nm(devices):
+    """x of each unit's centre from its row's first unit's, row by row from the top, nm."""
+    rows = {}
+    for device in devices:
+        rows.setdefault(device.y, []).append(device)
+    offsets = []
+    for y in sorted(rows, reverse=True):
+        row = sorted(rows[y], key=lambda device: device.x)
+        first = centre_x(row[0])
+        offsets.append([int(centre_x(device) - first) if (centre_x(device) - first).denominator == 1
+                         else float(centre_x(device) - first) for device in row])
+    return offsets
+
+
+# ROW GEOMETRY, nm from the row's origin (its Activ bottom)
+
+def landing_y(height):
+    """Centre of the Via1 on each source and drain column, near the Activ top."""
+    return height - LANDING_DROP - LANDING[0] // 2
+
 
 def gate_top(height):
     return height + (GATE_PAD[0] + GATE_PAD[1]) // 2
-
-
-def landing_y():
-    return (LANDING[0] + LANDING[1]) // 2
 
 
 def gate_bar_top(height):
@@ -135,64 +233,138 @@ def gate_bar_top(height):
 
 
 def tie_bottom(model):
-    return LANDING[0] - TIE_GAP - TIES[model][1]
+    return -TIE_SPACE - TIES[model][1]
 
 
-def units(pattern, nets, model, w, l, ng):
-    """Devices of a pattern, one unit per letter, rows stacked downwards at one pitch with room for their tracks.
+def lowest(model, height, below):
+    """Lowest edge of a row's tie or of the tracks over and below it."""
+    return min(tie_bottom(model), landing_y(height) - (below - 1) * TRACK_PITCH - TRACK_WIDTH // 2)
 
-    nets maps each letter to its UnitNets. Every row gets the pitch of the row pair that needs most room, so that
-    the drawn centroids are the pattern's centroids in unit pitches.
-    """
-    width, height = unit_shape(model, w, l, ng)
-    slots = place(pattern, width + UNIT_GAP, 0)
-    above, below = {}, {}
-    for slot in slots:
-        unit = nets[slot.side]
-        above.setdefault(slot.row, set()).add(unit.gate)
-        below.setdefault(slot.row, {SUPPLY[model]}).update((unit.drain, unit.source))
-    pitch = max((-tie_bottom(model) + routing.track_span(len(below[row - 1])) + ROW_GAP
-                 + gate_top(height) + routing.track_span(len(above[row])) for row in range(1, max(above) + 1)),
-                default=0)
-    devices, counts = [], {}
-    for slot in slots:
-        counts[slot.side] = counts.get(slot.side, 0) + 1
-        devices.append(unit_device(f"{slot.side}{counts[slot.side]}", model, nets[slot.side], w, l, ng,
-                                   x=slot.x, y=-slot.row * pitch))
-    return devices
+
+def highest(model, height, above):
+    """Highest edge of a row's gate bar, its NWell or its gate tracks."""
+    well = WELL_MARGIN if model == "sg13_lv_pmos" else 0
+    return max(gate_bar_top(height) + well, gate_top(height) + (above - 1) * TRACK_PITCH + TRACK_WIDTH // 2)
+
+
+def row_pitch(upper_model, upper_height, below, lower_model, lower_height, above, gap=ROW_GAP):
+    return -lowest(upper_model, upper_height, below) + gap + highest(lower_model, lower_height, above)
+
+
+# DRAWING
+
+def unit_geometry(canvas, device, cell):
+    """Fingers as (left, right, top) and columns as (left, right, net) of a placed unit, in the canvas's nm."""
+    layout = canvas.layout
+    activ = cell.bbox_per_layer(layout.layer(*tech.ACTIV))
+    fingers = [polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(layout.layer(*tech.GATPOLY))).merged().each()]
+    metal = [polygon.bbox() for polygon in db.Region(cell.begin_shapes_rec(layout.layer(*tech.METAL1))).merged().each()]
+    fingers.sort(key=lambda box: box.left)
+    metal.sort(key=lambda box: box.left)
+    nets = column_nets(device.nets, len(fingers))
+    across = activ.left + activ.right
+
+    def placed(left, right):
+        if device.mirror:
+            left, right = across - right, across - left
+        return device.x + left, device.x + right
+
+    finger_boxes = sorted((*placed(box.left, box.right), device.y + box.top) for box in fingers)
+    column_boxes = sorted((*placed(box.left, box.right), net) for box, net in zip(metal, nets))
+    return finger_boxes, column_boxes
+
+
+def draw_gates(canvas, group, top, row):
+    """One poly bar over the fingers of a run of neighbouring units of one gate net, its contacts and its pad."""
+    fingers = [finger for _, fingers in group for finger in fingers]
+    net = group[0][0].nets[1]
+    centres = [snap((left + right) / 2) for left, right, _ in fingers]
+    reach = CONTACT // 2 + POLY_ENCLOSURE
+    start, end = min(fingers[0][0], centres[0] - reach), max(fingers[-1][1], centres[-1] + reach)
+    # Under 0.3 um a finger's contacts sit in diffusion wider than its channel, and its end falls short of
+    # GATE_BAR[0] above the Activ, so the bar reaches down to the fingers' own ends.
+    reach_down = min(top + GATE_BAR[0], min(finger_top for _, _, finger_top in fingers))
+    canvas.box(tech.GATPOLY, start, reach_down - GRID_NM, end, top + GATE_BAR[1])
+    middle = snap((start + end) / 2)
+    pad = (start, end) if end - start >= GATE_PAD_MIN_WIDTH else (middle - GATE_PAD_MIN_WIDTH // 2, middle + GATE_PAD_MIN_WIDTH // 2)
+    canvas.box(tech.METAL1, pad[0], top + GATE_PAD[0], pad[1], top + GATE_PAD[1])
+    for centre in centres:
+        half = CONTACT // 2
+        canvas.box(tech.CONT, centre - half, top + GATE_CONTACT[0], centre + half, top + GATE_CONTACT[1])
+    return Terminal(net, middle, top + (GATE_PAD[0] + GATE_PAD[1]) // 2, ABOVE, row=row)
+
+
+def draw_row(canvas, devices, cells, row):
+    """Gate bars and pads of each run of one gate net and a landing on every source and drain column;
+    returns the row's terminals and the top and bottom its tracks start from."""
+    placed = sorted(zip(devices, cells), key=lambda pair: pair[0].x)
+    geometry = [(device, *unit_geometry(canvas, device, cell)) for device, cell in placed]
+    origin = devices[0].y
+    top = origin + max(device_height(device) for device in devices)
+    terminals = []
+
+    # GATES
+    # A run of neighbours on one gate net shares one bar, which stands at the tallest of their Activ tops.
+    runs = []
+    for device, fingers, _ in geometry:
+        if runs and runs[-1][-1][0].nets[1] == device.nets[1] and device_height(runs[-1][-1][0]) == device_height(device):
+            runs[-1].append((device, fingers))
+        else:
+            runs.append([(device, fingers)])
+    for run in runs:
+        terminals.append(draw_gates(canvas, run, origin + device_height(run[0][0]), row))
+
+    # SOURCE AND DRAIN
+    seen = set()
+    width, height = LANDING[1], LANDING[0]
+    landings = []
+    for device, _, columns in geometry:
+        for left, right, net in columns:
+            centre = snap((left + right) / 2)
+            if (centre, net) in seen:
+                continue
+            seen.add((centre, net))
+            y = origin + landing_y(device_height(device))
+            canvas.box(tech.METAL1, centre - width // 2, y - height // 2, centre + width // 2, y + height // 2)
+            landings.append(y)
+            terminals.append(Terminal(net, centre, y, BELOW, row=row))
+    gate_level = max(terminal.y for terminal in terminals if terminal.side == ABOVE)
+    return terminals, (gate_level, min(landings)), top
 
 
 def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left", first=(), local=(), merge=False,
-         compact=False, pairs=(), mirror=False):
-    """Every placed unit's gate bar and landings, a tie strip under each row, the PMOS wells, and the tracks.
+         compact=True, pairs=(), mirror=False):
+    """Every row's gates and landings, a tie strip under each row, the PMOS wells, and the tracks.
 
+    Source and drain tracks run over the row from its landings down, gate tracks from its gate pads up.
     models gives each row's model where rows differ (row 0 at the top); extra holds more terminals to route,
     such as the ends of a route that join a net's track. cells are the devices' placed PCells (the canvas's
     first ones by default), and straps the end beyond which straps join a net's tracks. local, merge, pairs
-    and mirror are routing.route's. compact runs the first tracks over the gate pads and the landings, not
-    beyond the row and its tie.
+    and mirror are routing.route's.
     """
     origins = sorted({device.y for device in devices}, reverse=True)
     models = models or {row: model for row in range(len(origins))}
     cells = canvas.placed[:len(devices)] if cells is None else cells
-    terminals, heights = [], {}
-    for device, cell in zip(devices, cells):
-        row = origins.index(device.y)
-        terminals += draw_unit(canvas, device, cell, row)
-        heights[row] = max(heights.get(row, 0), cell.bbox_per_layer(canvas.layer(tech.ACTIV)).height())
+    terminals, rows, tops = [], [], {}
+    for row, origin in enumerate(origins):
+        members = [(device, cell) for device, cell in zip(devices, cells) if device.y == origin]
+        found, levels, tops[row] = draw_row(canvas, [device for device, _ in members], [cell for _, cell in members], row)
+        terminals += found
+        rows.append(levels)
     left = min(device.x for device in devices)
-    right = max(device.x + cell.bbox_per_layer(canvas.layer(tech.ACTIV)).right for device, cell in zip(devices, cells))
+    right = max(device.x + device_width(device) for device in devices)
 
     # TIES
     # A tie strip under every row keeps each diffusion within the LU.b distance of a tie. Its stubs run beyond
     # both ends of the row, where no unit's stub runs.
-    rows = []
     for row, origin in enumerate(origins):
+        members = [device for device in devices if device.y == origin]
+        row_left = min(device.x for device in members)
+        row_right = max(device.x + device_width(device) for device in members)
         pcell, tie_height = TIES[models[row]]
-        tie = routing.tie_strip(canvas, left - TIE_OVERHANG, right + TIE_OVERHANG, origin + LANDING[0] - TIE_GAP,
+        tie = routing.tie_strip(canvas, row_left - TIE_OVERHANG, row_right + TIE_OVERHANG, origin - TIE_SPACE,
                                 tie_height, SUPPLY[models[row]], pcell, row)
-        terminals += [replace(tie, x=left - TIE_STUB_INSET), replace(tie, x=right + TIE_STUB_INSET)]
-        rows.append((origin + gate_top(heights[row]), origin + (landing_y() if compact else tie_bottom(models[row]))))
+        terminals += [replace(tie, x=row_left - TIE_STUB_INSET), replace(tie, x=row_right + TIE_STUB_INSET)]
 
     # WELLS
     # One NWell over each run of PMOS rows
@@ -202,34 +374,42 @@ def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left
             run.append(row)
             continue
         if run:
-            top, bottom = origins[run[0]], origins[run[-1]]
+            top, bottom = tops[run[0]], origins[run[-1]]
             canvas.box(tech.NWELL, left - TIE_OVERHANG - WELL_MARGIN, bottom + tie_bottom("sg13_lv_pmos") - WELL_MARGIN,
-                       right + TIE_OVERHANG + WELL_MARGIN, top + heights[run[0]] + GATE_BAR[1] + WELL_MARGIN)
+                       right + TIE_OVERHANG + WELL_MARGIN, top + GATE_BAR[1] + WELL_MARGIN)
             run = []
 
     return routing.route(canvas, terminals + list(extra), left, rows, right=right if straps == "right" else None,
-                         first=first, local=local, merge=merge, clearance=0 if compact else routing.TRACK_CLEARANCE,
-                         pairs=pairs, mirror=mirror)
+                         first=first, local=local, merge=merge, clearance=0, pairs=pairs, mirror=mirror,
+                         width=TRACK_WIDTH, pitch=TRACK_PITCH)
 
 
 class MosUnits(Primitive):
     """Shared views of the MOS primitives drawn from a pattern on the MOS engine."""
+
+    sides = "AB"
 
     @property
     def bulk(self):
         return SUPPLY[self.model]
 
     @property
-    def unit_pitch(self):
-        return unit_pitch(self.model, self.w, self.l, self.ng)
-
-    @property
     def row_pitch(self):
         rows = sorted({device.y for device in self.devices()}, reverse=True)
         return rows[0] - rows[1] if len(rows) > 1 else None
 
+    def shareable(self):
+        """Nets that both sides' units carry: the only columns two units may share, so that neither side
+        gains or loses a column on its own nets."""
+        nets = self.nets()
+        first, second = ({nets[side].drain, nets[side].source} for side in self.sides)
+        return (first & second) | {self.bulk}
+
     def devices(self):
-        return units(self.pattern, self.nets(), self.model, self.w, self.l, self.ng)
+        return units(self.pattern, self.nets(), self.model, self.w, self.l, self.ng, self.shareable(), self.sides)
+
+    def columns_nm(self):
+        return columns_nm(self.devices())
 
     def route(self, canvas):
         tracks = draw(canvas, self.devices(), self.model)

@@ -57,7 +57,7 @@ class Tracks(dict):
 
 
 def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=(), merge=False, clearance=TRACK_CLEARANCE,
-          pairs=(), mirror=False):
+          pairs=(), mirror=False, width=TRACK_WIDTH, pitch=TRACK_PITCH):
     """Stubs from each terminal to a track of its net above or below its row.
 
     rows holds (top, bottom) of each row's devices, nm. Level 2 runs Metal2 stubs to Metal3 tracks, level 1
@@ -108,7 +108,7 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
     for (row, side), nets in order.items():
         top, bottom = rows[row]
         for index, net in enumerate(nets):
-            offset = clearance + index * TRACK_PITCH
+            offset = clearance + index * pitch
             centre[row, side, net] = top + offset if side == ABOVE else bottom - offset
 
     joined = []
@@ -122,7 +122,7 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
     else:
         strap = {net: right + STRAP_CLEARANCE + index * STRAP_PITCH for index, net in enumerate(ends)}
     spans = lambda net: [y for (_, _, name), y in centre.items() if name == net]
-    placed = [(x, min(spans(net)) - TRACK_WIDTH, max(spans(net)) + TRACK_WIDTH) for net, x in strap.items()]
+    placed = [(x, min(spans(net)) - width, max(spans(net)) + width) for net, x in strap.items()]
     for first_net, second_net in pairs:
         if first_net in joined and second_net in joined:
             strap.update(paired_straps(first_net, second_net, terminals, spans, placed))
@@ -138,10 +138,12 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
         low, high = sorted((terminal.y, track))
         half = terminal.width // 2
         stub = (terminal.x - half, low - reach, terminal.x + half, high + reach)
+        # A short stub grows away from its row, where no stub of the row's other side runs.
         short = -(-STUB_AREA // terminal.width) - (stub[3] - stub[1])
         if short > 0:
-            grow = -(-short // (2 * GRID_NM)) * GRID_NM
-            stub = (stub[0], stub[1] - grow, stub[2], stub[3] + grow)
+            grow = -(-short // GRID_NM) * GRID_NM
+            stub = (stub[0], stub[1] - grow, stub[2], stub[3]) if terminal.side == BELOW else \
+                (stub[0], stub[1], stub[2], stub[3] + grow)
         for net, (left_x, bottom, right_x, top) in stubs:
             near = stub[0] < right_x + STUB_SPACE and left_x < stub[2] + STUB_SPACE \
                 and stub[1] < top + STUB_SPACE and bottom < stub[3] + STUB_SPACE
@@ -167,7 +169,7 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
 
     # TRACKS
     tracks = Tracks(strap)
-    width = TRACK_WIDTH // 2
+    half = width // 2
     for (row, side, net), y in centre.items():
         ends = [(terminal.x - terminal.width // 2, terminal.x + terminal.width // 2) for terminal in terminals
                 if key(terminal) == (row, side, net)]
@@ -175,13 +177,13 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
         if net in strap:
             start = min(start, strap[net] - STRAP_WIDTH // 2)
             end = max(end, strap[net] + STRAP_WIDTH // 2)
-        canvas.box(track_layer, start, y - width, end, y + width)
+        canvas.box(track_layer, start, y - half, end, y + half)
         tracks.setdefault(net, []).append((start, y, end))
 
     # STRAPS
     for net, x in strap.items():
         ys = [y for _, y, _ in tracks[net]]
-        canvas.box(strap_layer, x - STRAP_WIDTH // 2, min(ys) - width, x + STRAP_WIDTH // 2, max(ys) + width)
+        canvas.box(strap_layer, x - STRAP_WIDTH // 2, min(ys) - half, x + STRAP_WIDTH // 2, max(ys) + half)
         for y in ys:
             canvas.via(strap_cut, tech.VIA1_SIZE, x, y)
     return tracks

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from gilvar import library, mos, tech
-from gilvar.blocks.latch_buffer import BUFFER_CLEARANCE, END_CLEARANCE, ROUTE_SPACE, ROUTE_WIDTH, LatchBuffer, sizes
+from gilvar.blocks.latch_buffer import BUFFER_CLEARANCE, END_CLEARANCE, ROUTE_SPACE, ROUTE_WIDTH, LatchBuffer
 from gilvar.checks import centroid, routes
 
 
@@ -19,11 +19,13 @@ def test_routes_keep_off_the_axis_and_the_buffers_mirror_each_other():
     rows, origins, (latch, left, right), (first, second) = block.layout_plan()
     assert 0 < first < second and second - first >= 2100
     def centres(devices, sign):
-        return sorted((sign * (2 * device.x + mos.unit_width(device.subcircuit, *sizes(device))), device.y)
+        return sorted((sign * (2 * device.x + mos.device_width(device)), device.y)
                       for device in devices)
     assert centres(left, -1) == centres(right, 1)
+    assert all(one.mirror != other.mirror for one, other in zip(sorted(left, key=lambda device: (device.y, -device.x)),
+                                                                 sorted(right, key=lambda device: (device.y, device.x))))
     assert all(device.x >= BUFFER_CLEARANCE + mos.TIE_OVERHANG for device in right)
-    gates = [device.x + mos.unit_width(device.subcircuit, *sizes(device)) // 2 for device in right if device.y == origins[5]]
+    gates = [device.x + mos.device_width(device) // 2 for device in right if device.y == origins[5]]
     assert all(abs(gate - x) >= END_CLEARANCE for gate in gates for x in (first, second))
     layout = db.Layout()
     cell = block.draw(layout)

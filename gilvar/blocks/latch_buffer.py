@@ -113,13 +113,14 @@ class LatchBuffer(Block):
                 above = {device.nets[1] for device in devices}
                 if index != 5:
                     above -= {routing.merged_net(below, above, PAIRED)}
-                height = max(mos.unit_shape(model, *sizes(device))[1] for device in devices)
+                height = max(mos.device_height(device) for device in devices)
+                previous_height = max(mos.device_height(device) for device in previous)
                 if index == 5:
-                    y = lowest(y, previous_model, len(below)) - ROUTE_GAP - (highest(0, model, height, len(above)))
+                    y += mos.lowest(previous_model, previous_height, len(below)) - ROUTE_GAP \
+                        - mos.highest(model, height, len(above))
                 else:
-                    tracks = -mos.landing_y() + mos.gate_top(height) + routing.TRACK_PITCH * (len(below) + max(len(above) - 1, 0))
                     gap = mos.ROW_GAP if model == previous_model else WELL_GAP
-                    y -= max(tracks, -mos.tie_bottom(previous_model) + gap + mos.gate_bar_top(height))
+                    y -= mos.row_pitch(previous_model, previous_height, len(below), model, height, len(above), gap)
             origins.append(y)
         latch = [replace(device, y=origin) for (_, devices, _), origin in zip(rows[:5], origins) for device in devices]
         left = [replace(device, y=origin) for (_, devices, _), origin in zip(rows[5:], origins[5:]) for device in devices]
@@ -140,7 +141,7 @@ class LatchBuffer(Block):
         # One VSS track runs out on Metal3 to the ring's left side.
         x_left, y, _ = vss
         x = inner[0] - RING_WIDTH // 2
-        canvas.box(tech.METAL3, x - PAD // 2, y - routing.TRACK_WIDTH // 2, x_left + PAD // 2, y + routing.TRACK_WIDTH // 2)
+        canvas.box(tech.METAL3, x - PAD // 2, y - mos.TRACK_WIDTH // 2, x_left + PAD // 2, y + mos.TRACK_WIDTH // 2)
         canvas.via(tech.VIA2, VIA, x, y)
         canvas.box(tech.METAL2, x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
         canvas.via(tech.VIA1, VIA, x, y)
@@ -179,12 +180,13 @@ class LatchBuffer(Block):
                                         (4, CROSS_NMOS, {"A": "SA", "B": "SB"})):
             devices = [device for device in latch if device.y == origins[index]]
             left, right = span(devices)
-            height = max(mos.unit_shape(primitive.model, *sizes(device))[1] for device in devices)
-            box = [left - 1000 + shift[0], origins[index] - 500 + shift[1], right + 1000 + shift[0],
-                   origins[index] + height + 500 + shift[1]]
+            height = max(mos.device_height(device) for device in devices)
+            box = [left - 1000 + shift[0], origins[index] - 100 + shift[1], right + 1000 + shift[0],
+                   origins[index] + height + 100 + shift[1]]
             gates = {"gates": {"A": "SB", "B": "SA"}} if isinstance(primitive, LatchPair) else {}
             statements.append({"name": f"{self.name}_{primitive.name}", "kind": "mos", "sides": sides, "dummy": primitive.bulk,
-                               "pattern": primitive.pattern, "pitch_nm": primitive.unit_pitch, "box_nm": box,
+                               "pattern": primitive.pattern, "columns_nm": mos.columns_nm(devices),
+                               "fingers": primitive.ng, "box_nm": box,
                                "probes": {net: probes[net] for net in sides.values()}} | gates)
         return statements
 
@@ -209,10 +211,11 @@ class LatchBuffer(Block):
 
         # ROUTE ENDS
         below = {net for device in rows[4][1] for net in (device.nets[0], device.nets[2])} | {"VSS"}
-        start = lowest(origins[4], models[4], len(below)) - CLEARANCE
-        height = max(mos.unit_shape(models[5], *sizes(device))[1] for device in rows[5][2])
+        cross_height = max(mos.device_height(device) for device in rows[4][1])
+        start = origins[4] + mos.lowest(models[4], cross_height, len(below)) - CLEARANCE
+        height = max(mos.device_height(device) for device in rows[5][2])
         above = {device.nets[1] for device in rows[5][2]}
-        end = highest(origins[5], models[5], height, len(above)) + CLEARANCE
+        end = origins[5] + mos.highest(models[5], height, len(above)) + CLEARANCE
         inset = VIA // 2 + VIA_ENCLOSURE
         halves = [(first, "SA", "SA_P"), (-first, "SB", "SB_N"), (second, "SB", "SB_P"), (-second, "SA", "SA_N")]
         starts = [Terminal(net, x, start - inset, BELOW, row=4, landing=False) for x, net, _ in halves]
@@ -302,28 +305,23 @@ def ring_pitch(inner):
 
 
 def route_x(cross):
-    """x of the two routes' right halves, nm: each starts in a gap between the cross-coupled NMOS units, or
-    beyond them."""
-    cross = sorted(cross, key=lambda device: device.x)
-    gaps = [(first.x + mos.unit_width(first.subcircuit, *sizes(first)) + second.x) // 2
-            for first, second in zip(cross, cross[1:])]
-    gaps.append(span(cross)[1] + mos.UNIT_GAP)
-    right_gaps = [gap // 5 * 5 for gap in gaps if gap > 0]
-    first = min(gap for gap in right_gaps if gap >= 1200)
-    return first, min(gap for gap in right_gaps if gap >= first + 2100)
+    """x of the two routes' right halves, nm: beyond the right end of the cross-coupled NMOS row, clear of its
+    tie stub, where no column's stub runs."""
+    first = (span(cross)[1] + mos.TIE_STUB_INSET + routing.STUB_WIDTH + routing.STUB_SPACE) // 100 * 100 + 100
+    return first, first + 2100
 
 
 def buffer_start(routes):
     """x of OUTP's buffer, nm: the one that keeps its input tracks shortest while each route ends clear of the
     buffer's gate stubs and the two buffers' ties keep apart at the axis."""
     devices = remap(BUFFER_NMOS.devices(), buffer_nets("P"))
-    gates = {net: [device.x + mos.unit_width(device.subcircuit, *sizes(device)) // 2
+    gates = {net: [device.x + mos.device_width(device) // 2
                    for device in devices if device.nets[1] == net] for net in ("SA", "SB")}
     inputs = dict(zip(("SA", "SB"), routes))      # OUTP's buffer takes SA on the first route and SB on the second
     best = None
     for start in range(BUFFER_CLEARANCE + mos.TIE_OVERHANG, 12000, GRID_NM):
         stubs = [start + gate for net in gates for gate in gates[net]] + \
-                [start + device.x + mos.unit_width(device.subcircuit, *sizes(device)) // 2 for device in devices]
+                [start + device.x + mos.device_width(device) // 2 for device in devices]
         if any(abs(stub - x) < END_CLEARANCE for stub in stubs for x in routes):
             continue
         length = sum(max(inputs[net], *(start + gate for gate in gates[net])) - min(inputs[net], *(start + gate for gate in gates[net]))
@@ -339,17 +337,6 @@ def probe(track, shift):
     return {"layer": "Metal3", "point_nm": [x_left + 100 + shift[0], y + shift[1]]}
 
 
-def lowest(origin, model, count):
-    """Lowest edge of a row's tie or of the tracks below it, nm."""
-    return origin + min(mos.tie_bottom(model), mos.landing_y() - routing.track_span(count, clearance=0))
-
-
-def highest(origin, model, height, count):
-    """Highest edge of a row's gate bar, its NWell or the tracks above it, nm."""
-    well = mos.WELL_MARGIN if model == "sg13_lv_pmos" else 0
-    return origin + max(mos.gate_bar_top(height) + well, mos.gate_top(height) + routing.track_span(count, clearance=0))
-
-
 def remap(devices, nets, dx=0, y=0, suffix=""):
     """Devices of a primitive moved by dx to row y, their nets renamed to the block's."""
     return [replace(device, name=f"{device.name}{suffix}", nets=tuple(nets.get(net, net) for net in device.nets),
@@ -358,15 +345,10 @@ def remap(devices, nets, dx=0, y=0, suffix=""):
 
 def span(devices):
     left = min(device.x for device in devices)
-    right = max(device.x + mos.unit_width(device.subcircuit, *sizes(device)) for device in devices)
+    right = max(device.x + mos.device_width(device) for device in devices)
     return left, right
 
 
-def sizes(device):
-    values = dict(device.sizes)
-    return float(values["w"][:-1]), float(values["l"][:-1]), int(values["ng"])
-
-
 def mirrored(devices):
-    """The devices' mirror image about x = 0, each PCell kept as it is."""
-    return [replace(device, x=-(device.x + mos.unit_width(device.subcircuit, *sizes(device)))) for device in devices]
+    """The devices' mirror image about x = 0, each unit mirrored too, so that shared columns still meet."""
+    return [replace(device, x=-(device.x + mos.device_width(device)), mirror=not device.mirror) for device in devices]

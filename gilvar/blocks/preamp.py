@@ -12,6 +12,7 @@ from gilvar.primitives.mos_mirror import MosMirror
 from gilvar.primitives.resistor_pair import ResistorPair
 from gilvar.primitives.rings import (TIE_IMPLANT_MARGIN, WELL_MARGIN, contact_pitch, draw_ring, grow, nested_boxes,
                                      ring_statement)
+from gilvar.units import GRID_NM
 
 PAIR = HbtPair("hbt_pair_n4", units=4, pattern="ABBA/BAAB")
 LOAD = ResistorPair("resistor_pair_load", w=0.5, l=8.1, segments=2, dummies=1, dummy_net="VDD", pattern="ABBA")
@@ -76,7 +77,8 @@ class Preamp(Block):
             {"name": f"{self.name}_pair", "kind": "npn", "sides": {"A": "OUTN", "B": "OUTP"}, "pattern": PAIR.pattern,
              "pitch_nm": PAIR.unit_pitch, "row_pitch_nm": PAIR.row_pitch, "box_nm": box("pair")},
             {"name": f"{self.name}_tail", "kind": "mos", "sides": {"R": "IBIAS", "O": "E"}, "dummy": "VSS",
-             "pattern": TAIL.pattern, "pitch_nm": TAIL.unit_pitch, "box_nm": box("tail"), "probes": {"E": emitter}},
+             "pattern": TAIL.pattern, "columns_nm": TAIL.columns_nm(), "fingers": TAIL.ng, "box_nm": box("tail"),
+             "probes": {"E": emitter}},
             self.load_statement(shift),
         ]
 
@@ -286,15 +288,22 @@ def landing(layout, cell, port, prefer):
     every = [db.Region(cell.begin_shapes_rec(layout.layer(*pair))) for pair in LEVELS[:4]]
     best = None
     for level in (4, 3, 2, 1):
-        # Metal1 wants its endcap all round, so a cut there sits a whole pad inside
-        inside = own[level - 1].merged().sized(-(PAD // 2 if level == 1 else VIA // 2 + 55))
+        # Metal1 wants its endcap all round, so a cut there sits a whole pad inside; above it a cut wants the
+        # endcap at two opposite sides only, so it fits a track at the least width along either axis
+        shapes = own[level - 1].merged()
+        if level == 1:
+            inside = shapes.sized(-(PAD // 2))
+        else:
+            across, along = -(VIA // 2 + 4), -(VIA // 2 + 55)   # 1 nm short of the 5 nm each side, so a centre line stays
+            inside = shapes.sized(along, across, 2) + shapes.sized(across, along, 2)
         blocked = db.Region()
         for above in range(level, 4):
             blocked += (every[above] - own[above]).sized(PAD // 2 + CLEAR)
         for polygon in (inside - blocked).each():
             box = polygon.bbox()
-            for px in range(box.left // 10 * 10, box.right + 1, 50):
-                for py in range(box.bottom // 10 * 10, box.top + 1, 50):
+            step_x, step_y = (GRID_NM if size < 50 else 50 for size in (box.width(), box.height()))
+            for px in range(-(-box.left // GRID_NM) * GRID_NM, box.right + 1, step_x):
+                for py in range(-(-box.bottom // GRID_NM) * GRID_NM, box.top + 1, step_y):
                     if polygon.inside(db.Point(px, py)):
                         # a lower landing costs a stack of vias, so it has to be nearer by half a micron a level
                         distance = abs(px - prefer[0]) + abs(py - prefer[1]) + (4 - level) * 500

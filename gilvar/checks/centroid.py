@@ -32,6 +32,8 @@ class Statement:
     box_nm: list = None  # [left, bottom, right, top], the statement takes the units whose active area is centred in it
     probes: dict = None  # net name -> {"layer": conductor name, "point_nm": [x, y]}, for nets found by place
     bodies: str = "conduct"  # "open" reads each resistor body at its two ends, rppd only
+    columns_nm: list = None  # each row's unit centres from its first unit's, where they stand at no single pitch
+    fingers: int = None  # fingers of one unit, where units share diffusion, mos only
 
 
 @dataclass
@@ -42,6 +44,7 @@ class Unit:
     gate_probes: list = field(default_factory=list)  # (conductor name, DPoint in um) on each gate, mos only
     active_nm: tuple = None  # (x, y) centre of its active area where that is not the unit's place
     ends: list = field(default_factory=list)  # (conductor name, DPoint in um) on each head of its body, rppd only
+    island: int = None  # the Activ region it lies on, mos only: one finger a unit until fingers are joined
 
 
 @dataclass
@@ -113,10 +116,10 @@ def find_npn_units(layout, top):
 
 
 def find_mos_units(layout, top):
-    """One unit per connected Activ region with gates on it, probed on its source and drain diffusion and its gates.
+    """One unit per gate finger (GatPoly over Activ), probed on the source and drain diffusion beside it and on
+    its gate, and told its Activ region.
 
-    A gate is GatPoly over Activ, so every finger of a transistor falls in one unit
-    and the unit sits at the mean of its gate centres.
+    Fingers are joined into units once each has its side (join_fingers).
     """
     dbu = layout.dbu
     dbu_nm = Fraction(str(dbu)) * units.NM_PER_UM
@@ -126,20 +129,44 @@ def find_mos_units(layout, top):
     diffusion = active - poly
 
     found = []
-    for island in active.each():
+    for island_number, island in enumerate(active.each()):
         own = db.Region(island)
-        fingers = list((gates & own).each())
-        if not fingers:
-            continue
-        boxes = [finger.bbox() for finger in fingers]
-        x = sum(Fraction(box.left + box.right, 2) for box in boxes) / len(boxes)
-        y = sum(Fraction(box.bottom + box.top, 2) for box in boxes) / len(boxes)
-        probes = [("Diffusion", gds.interior_point(piece, dbu)) for piece in (diffusion & own).each()]
-        gate_probes = [("GatPoly", gds.interior_point(finger, dbu)) for finger in fingers]
-        area = island.bbox()
-        active = (Fraction(area.left + area.right, 2) * dbu_nm, Fraction(area.bottom + area.top, 2) * dbu_nm)
-        found.append(Unit(x * dbu_nm, y * dbu_nm, probes, gate_probes, active))
+        beside = diffusion & own
+        for finger in (gates & own).each():
+            box = finger.bbox()
+            x, y = Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2)
+            probes = [("Diffusion", gds.interior_point(piece, dbu)) for piece in beside.interacting(db.Region(finger)).each()]
+            found.append(Unit(x * dbu_nm, y * dbu_nm, probes, [("GatPoly", gds.interior_point(finger, dbu))],
+                              (x * dbu_nm, y * dbu_nm), island=island_number))
     return found
+
+
+def join_fingers(members, fingers, window_nm):
+    """Fingers of one letter side by side on one Activ region joined into units, fingers at a time where that is
+    stated and all of them otherwise; (units, messages). A unit sits at the mean of its fingers."""
+    joined, messages = [], []
+    for row in group_rows(members, window_nm):
+        runs = []
+        for unit, letter in row:
+            if runs and runs[-1][1] == letter and runs[-1][0][-1].island == unit.island:
+                runs[-1][0].append(unit)
+            else:
+                runs.append(([unit], letter))
+        for run, letter in runs:
+            size = fingers or len(run)
+            if len(run) % size:
+                messages.append(f"{len(run)} fingers of {letter} side by side at {place(run[0])}, "
+                                f"not a whole number of units of {size}")
+                continue
+            for start in range(0, len(run), size):
+                part = run[start:start + size]
+                x = sum(unit.x_nm for unit in part) / len(part)
+                y = sum(unit.y_nm for unit in part) / len(part)
+                unit = Unit(x, y, [probe for unit in part for probe in unit.probes],
+                            [probe for unit in part for probe in unit.gate_probes], (x, y), island=part[0].island)
+                unit.parts = part
+                joined.append((unit, letter))
+    return joined, messages
 
 
 def find_rppd_units(layout, top):
@@ -267,6 +294,15 @@ def place(unit):
     return f"({to_um(unit.x_nm):.3f}, {to_um(unit.y_nm):.3f}) um"
 
 
+def row_window(statement):
+    """How far below a row's top unit a unit still belongs to the row: half the smaller pitch, or anywhere in a
+    single row whose units stand at stated columns."""
+    several = "/" in statement.pattern
+    if statement.columns_nm is not None:
+        return Fraction(statement.row_pitch_nm, 2) if several else Fraction(10 ** 12)
+    return Fraction(min(statement.pitch_nm, statement.row_pitch_nm) if several else statement.pitch_nm, 2)
+
+
 def group_rows(members, window_nm):
     """members: (unit, letter). Rows top first, each left to right, a row taking the units within window_nm of its top unit."""
     rows = []
@@ -317,20 +353,36 @@ def reading_order(rows):
             yield f"{letter}{counts[letter]}", row_number, column, unit, letter
 
 
-def off_pitch(rows, pitch_nm):
-    """(name, row, column, unit, dx, dy) of every unit off its row's pitch or line.
+def stated_offsets(rows, pitch_nm, columns_nm=None):
+    """Each row's unit centres from its first unit's, from the columns where they are stated and at the pitch
+    otherwise; None for a row whose stated columns count other than its units."""
+    if columns_nm is None:
+        return [[column * pitch_nm for column in range(len(row))] for row in rows]
+    return [[Fraction(str(value)) for value in columns_nm[number]]
+            if number < len(columns_nm) and len(columns_nm[number]) == len(row) else None
+            for number, row in enumerate(rows)]
+
+
+def off_pitch(rows, pitch_nm, columns_nm=None):
+    """(name, row, column, unit, dx, dy) of every unit off its row's stated place or line.
 
     A row's origin and line are those that most of its units share, the leftmost
-    unit's on a tie.
+    unit's on a tie. A row whose stated columns do not fit it is left to the pattern's reading.
     """
+    offsets = stated_offsets(rows, pitch_nm, columns_nm)
     origins = []
-    for row in rows:
-        spots = [(unit.x_nm - column * pitch_nm, unit.y_nm) for column, (unit, _) in enumerate(row)]
+    for row, own in zip(rows, offsets):
+        if own is None:
+            origins.append(None)
+            continue
+        spots = [(unit.x_nm - own[column], unit.y_nm) for column, (unit, _) in enumerate(row)]
         origins.append(Counter(spots).most_common(1)[0][0])
     found = []
     for name, row_number, column, unit, _ in reading_order(rows):
+        if origins[row_number - 1] is None:
+            continue
         origin_x, line_y = origins[row_number - 1]
-        x, y = unit.x_nm - (column - 1) * pitch_nm, unit.y_nm
+        x, y = unit.x_nm - offsets[row_number - 1][column - 1], unit.y_nm
         if (x, y) != (origin_x, line_y):
             found.append((name, row_number, column, unit, x - origin_x, y - line_y))
     return found
@@ -370,6 +422,20 @@ def validate_box(statement):
                             "with left below right and bottom below top")
 
 
+def validate_columns(statement):
+    columns, rows = statement.columns_nm, str(statement.pattern).split("/")
+    if columns is not None and (
+            not isinstance(columns, (list, tuple)) or len(columns) != len(rows)
+            or not all(isinstance(row, (list, tuple)) and len(row) == len(text) and row and row[0] == 0
+                       and all(number(value) for value in row) and list(row) == sorted(row)
+                       for row, text in zip(columns, rows))):
+        raise CentroidError(f"{statement.name}: columns {columns!r} are not one rising list of unit centres a "
+                            f"pattern row, each from 0 and as long as its row")
+    fingers = statement.fingers
+    if fingers is not None and (statement.kind != "mos" or not whole_nm(fingers)):
+        raise CentroidError(f"{statement.name}: fingers {fingers!r} are not a whole number above 0 of a mos unit")
+
+
 def read_probes(statement):
     """net name -> (conductor name, DPoint in um) of each net the statement gives by a point."""
     probes = {} if statement.probes is None else statement.probes
@@ -399,8 +465,9 @@ def validate(statements):
     for statement in statements:
         if isinstance(statement, dict):
             statement = Statement(**statement)
-        if not whole_nm(statement.pitch_nm):
+        if statement.columns_nm is None and not whole_nm(statement.pitch_nm):
             raise CentroidError(f"{statement.name}: pitch {statement.pitch_nm!r} is not a whole number of nm above 0")
+        validate_columns(statement)
         if "/" in str(statement.pattern) and not whole_nm(statement.row_pitch_nm):
             raise CentroidError(f"{statement.name}: row pitch {statement.row_pitch_nm!r} of a pattern of several rows "
                                 "is not a whole number of nm above 0")
@@ -598,6 +665,13 @@ def check(gds_path, statements, cell=None):
     # centroids and rows
     for statement in statements:
         result = results[statement.name]
+        if statement.kind == "mos":
+            joined, problems = join_fingers(members[statement.name], statement.fingers, row_window(statement))
+            result.messages += problems
+            reach = gates_reach[statement.name]
+            for unit, _ in joined:
+                reach[id(unit)] = set().union(*(reach.get(id(part), set()) for part in unit.parts))
+            members[statement.name] = joined
         centroids = {}
         for letter, net in statement.sides.items():
             side = [unit for unit, member_letter in members[statement.name] if member_letter == letter]
@@ -618,14 +692,14 @@ def check(gds_path, statements, cell=None):
                                        "they must coincide")
 
         several = "/" in statement.pattern
-        window = min(statement.pitch_nm, statement.row_pitch_nm) if several else statement.pitch_nm
-        rows = group_rows(members[statement.name], Fraction(window, 2))
+        rows = group_rows(members[statement.name], row_window(statement))
         result.rows = ["".join(letter for _, letter in row) for row in rows]
         result.off_pitch_nm = 0.0
-        for name, row_number, column, unit, dx, dy in off_pitch(rows, statement.pitch_nm):
+        stated = "its stated column" if statement.columns_nm is not None else f"pitch {statement.pitch_nm} nm"
+        for name, row_number, column, unit, dx, dy in off_pitch(rows, statement.pitch_nm, statement.columns_nm):
             result.off_pitch_nm = max(result.off_pitch_nm, float(abs(dx)), float(abs(dy)))
             result.messages.append(f"unit {name} (row {row_number}, column {column}) at {place(unit)} is off its row "
-                                   f"by dx {float(dx):.1f} dy {float(dy):.1f} nm, pitch {statement.pitch_nm} nm")
+                                   f"by dx {float(dx):.1f} dy {float(dy):.1f} nm, {stated}")
         for row_number, line, dy in off_row_pitch(rows, statement.row_pitch_nm) if several else []:
             result.off_pitch_nm = max(result.off_pitch_nm, float(abs(dy)))
             result.messages.append(f"row {row_number} at y {to_um(line):.3f} um is off the row pitch by dy {float(dy):.1f} nm, "

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from gilvar import tech
 from gilvar.engine import GENERATOR, Primitive, refuse
-from gilvar.units import GRID_NM
+from gilvar.units import GRID_NM, snap
 from gilvar.primitives.diff_route import VIA, VIA_ENCLOSURE, DiffRoute
 from gilvar.primitives.mos_pair import MosPair
 from gilvar.primitives.resistor_pair import ResistorPair
@@ -45,7 +45,7 @@ class LoadedRoute(Primitive):
     pair: MosPair = MosPair("mos_pair_latch", w=2.0, l=0.13, ng=2, units=2, dummies=1, pattern="DABBAD")
     start: float = 1.2      # um, |x| of each half's start, over the load's top tracks
     bend: float = 2.4       # um, |x| of each half's end, beside the pair
-    tap: float = 0.4        # um, |x| of the stubs that rise to the pair's gate tracks
+    tap: float = 0.8        # um, |x| of the stubs that rise to the pair's gate tracks
 
     ports = ("P", "N", "BA", "BB", "DA", "DB", "S", "VDD", "VSS")
 
@@ -127,8 +127,10 @@ class LoadedRoute(Primitive):
             y = shift_y(y)
             left, right = left + pair_at.disp.x, right + pair_at.disp.x
             x_end = sign * bend
-            # The tap moves inside a track that does not reach it; LVS and DRC judge what that draws.
-            x_tap = min(max(sign * tap, left + half + GRID_NM), right - half - GRID_NM) // GRID_NM * GRID_NM
+            # A track too short for the tap takes it at its middle, over the pair's own stub to that track.
+            x_tap = sign * tap
+            if not left + half + GRID_NM <= x_tap <= right - half - GRID_NM:
+                x_tap = snap((left + right) / 2)
             via_y = route_end - VIA // 2 - VIA_ENCLOSURE - PAD
             canvas.via(tech.VIA3, VIA, x_end, via_y)
             canvas.box(tech.METAL3, x_end - PAD // 2, via_y - PAD // 2, x_end + PAD // 2, via_y + PAD // 2)
@@ -143,7 +145,7 @@ class LoadedRoute(Primitive):
         if vss.count() != 1:
             raise RuntimeError(f"{self.name}: the pair holds {vss.count()} Metal4 shapes, its VSS strap alone expected")
         box = vss.transformed(pair_at).bbox()
-        x_vss, y_vss = (box.left + box.right) // 2, (box.bottom + box.top) // 2
+        x_vss, y_vss = snap((box.left + box.right) / 2), snap((box.bottom + box.top) / 2)
         canvas.box(tech.METAL5, x_vss - PAD // 2, strap[1], strap[2], strap[3])
         canvas.box(tech.METAL5, x_vss - PAD // 2, strap[1], x_vss + PAD // 2, y_vss + PAD // 2)
         canvas.via(tech.VIA4, VIA, x_vss, y_vss)

@@ -17,6 +17,8 @@ class MosMirror(MosUnits):
     pattern: str = "DOOROOOOROOD"
     model: str = "sg13_lv_nmos"
 
+    sides = "RO"
+
     @property
     def supply(self):
         return self.bulk

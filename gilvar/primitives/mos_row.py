@@ -59,14 +59,13 @@ class MosRow(Primitive):
         dummy = UnitNets(bulk, bulk, bulk, bulk)
         ends = [("dummy_left", self.row[0])] * self.dummies
         placed = ends + [(device.name, device) for device in self.row] + [("dummy_right", self.row[-1])] * self.dummies
-        devices, x, count = [], 0, {}
+        devices, count = [], {}
         for name, device in placed:
             nets = dummy if name.startswith("dummy") else UnitNets(device.drain, device.gate, device.source, bulk)
             count[name] = count.get(name, 0) + 1
             label = f"{name}{count[name]}" if name.startswith("dummy") else name
-            devices.append(mos.unit_device(label, self.model, nets, device.w, device.l, device.ng, x=x, y=0))
-            x += mos.unit_pitch(self.model, device.w, device.l, device.ng)
-        return devices
+            devices.append(mos.unit_device(label, self.model, nets, device.w, device.l, device.ng))
+        return mos.strip(devices)
 
     def route(self, canvas):
         tracks = mos.draw(canvas, self.devices(), self.model)

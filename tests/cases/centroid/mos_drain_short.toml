@@ -15,4 +15,4 @@ fault = "short"
 
 [expect]
 ok = false
-messages = ["mos unit at (13.530, 0.500) um: diffusion reaches IOUT, IREF"]
+messages = ["mos unit at (12.840, 0.500) um: diffusion reaches IOUT, IREF", "mos unit at (14.220, 0.500) um: diffusion reaches IOUT, IREF"]

@@ -16,4 +16,4 @@ fault = "float"
 [expect]
 ok = false
 rows = { M = ["OOROOOOROOD"] }
-messages = ["mos unit at (1.530, 0.500) um: diffusion reaches none of the stated nets"]
+messages = ["mos unit at (0.840, 0.500) um: diffusion reaches none of the stated nets", "mos unit at (2.220, 0.500) um: diffusion reaches none of the stated nets"]

@@ -12,5 +12,5 @@ stated = "OOROOOOROO"
 [expect]
 ok = false
 rows = { M = ["OOROOOOROO"] }
-messages = ["mos unit at (1.530, 0.500) um: diffusion reaches none of the stated nets",
-            "mos unit at (45.530, 0.500) um: diffusion reaches none of the stated nets"]
+messages = ["mos unit at (0.840, 0.500) um: diffusion reaches none of the stated nets",
+            "mos unit at (46.220, 0.500) um: diffusion reaches none of the stated nets"]
