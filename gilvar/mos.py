@@ -21,12 +21,19 @@ GATE_BAR = (180, 480)     # poly bar above the fingers, from the Activ top
 GATE_CONTACT = (250, 410)
 GATE_PAD = (200, 500)     # Metal1 over the gate contacts
 GATE_PAD_MIN_WIDTH = 300  # 300 x 300 nm clears the Metal1 minimum area of 0.09 um2 (M1.d)
-TIE_OVERHANG = 800        # tie strip beyond the row's Activ at each end, where its stubs run
+GATE_PAD_MAX_WIDTH = 1000 # a longer bar is contacted over its middle 1 um alone
+TIE_OVERHANG = 800        # tie strip beyond the row's Activ at the end where its stub runs
+TIE_END = 300             # tie strip beyond the row's Activ at its other end
 TIE_STUB_INSET = 400      # tie stub centre from the row's Activ end
 LANDING = (430, 210)      # Metal1 under a column's Via1, height and width: V1.c, V1.c1 and the 0.09 um2 of M1.d
+COLUMN_METAL = 160        # Metal1 of a PCell's source or drain column
+METAL1_MIN_AREA = 90000   # nm2 (M1.d)
+VIA1_LANDING = 290        # Via1 and its endcaps (V1.c1)
+TIE_METAL_INSET = 100     # a supply column's Metal1 ends this far under the tie strip's Activ top, inside its Metal1
 LANDING_DROP = 30         # landing top under the Activ top, so that its stub keeps the Metal2 space from the gate stubs
 TRACK_WIDTH = 200         # Metal3 tracks over and beside the rows, at the least width and space
 TRACK_PITCH = 420
+TRACK_OVERHANG = 0        # flush with the outermost stubs, which keeps the Via2 endcap
 CONTACT = 160
 POLY_ENCLOSURE = 70
 MIN_FINGER_UM = 0.15
@@ -274,23 +281,39 @@ def unit_geometry(canvas, device, cell):
     return finger_boxes, column_boxes
 
 
-def draw_gates(canvas, group, top, row):
-    """One poly bar over the fingers of a run of neighbouring units of one gate net, its contacts and its pad."""
+def draw_gates(canvas, group, top, row, tie=None):
+    """One poly bar over the fingers of a run of neighbouring units of one gate net, its contacts and its pad;
+    returns the pad's terminal. With tie, the x of a supply column under the run, the pad reaches over that
+    column and drops onto it on Metal1 instead, and there is no terminal."""
     fingers = [finger for _, fingers in group for finger in fingers]
     net = group[0][0].nets[1]
     centres = [snap((left + right) / 2) for left, right, _ in fingers]
     reach = CONTACT // 2 + POLY_ENCLOSURE
     start, end = min(fingers[0][0], centres[0] - reach), max(fingers[-1][1], centres[-1] + reach)
-    # Under 0.3 um a finger's contacts sit in diffusion wider than its channel, and its end falls short of
-    # GATE_BAR[0] above the Activ, so the bar reaches down to the fingers' own ends.
-    reach_down = min(top + GATE_BAR[0], min(finger_top for _, _, finger_top in fingers))
-    canvas.box(tech.GATPOLY, start, reach_down - GRID_NM, end, top + GATE_BAR[1])
+    # A finger that ends short of the bar, under 0.3 um wide or on a lower Activ than the run's tallest,
+    # rises to it on its own width.
+    canvas.box(tech.GATPOLY, start, top + GATE_BAR[0], end, top + GATE_BAR[1])
+    for left, right, finger_top in fingers:
+        if finger_top < top + GATE_BAR[0] + GRID_NM:
+            canvas.box(tech.GATPOLY, left, finger_top - GRID_NM, right, top + GATE_BAR[0] + GRID_NM)
     middle = snap((start + end) / 2)
     pad = (start, end) if end - start >= GATE_PAD_MIN_WIDTH else (middle - GATE_PAD_MIN_WIDTH // 2, middle + GATE_PAD_MIN_WIDTH // 2)
+    # A long bar is contacted near its middle alone: its Metal1 would cost more than the poly's resistance.
+    if pad[1] - pad[0] > GATE_PAD_MAX_WIDTH:
+        nearest = sorted(centres, key=lambda centre: abs(centre - middle))[:max(1, len([
+            centre for centre in centres if abs(centre - middle) <= GATE_PAD_MAX_WIDTH // 2]))]
+        centres = sorted(nearest)
+        reach = CONTACT // 2 + POLY_ENCLOSURE
+        pad = (min(centres[0] - reach, middle - GATE_PAD_MIN_WIDTH // 2), max(centres[-1] + reach, middle + GATE_PAD_MIN_WIDTH // 2))
+    if tie is not None:
+        pad = (min(pad[0], tie - COLUMN_METAL // 2), max(pad[1], tie + COLUMN_METAL // 2))
+        canvas.box(tech.METAL1, tie - COLUMN_METAL // 2, top - COLUMN_METAL, tie + COLUMN_METAL // 2, top + GATE_PAD[0])
     canvas.box(tech.METAL1, pad[0], top + GATE_PAD[0], pad[1], top + GATE_PAD[1])
     for centre in centres:
         half = CONTACT // 2
         canvas.box(tech.CONT, centre - half, top + GATE_CONTACT[0], centre + half, top + GATE_CONTACT[1])
+    if tie is not None:
+        return None
     return Terminal(net, middle, top + (GATE_PAD[0] + GATE_PAD[1]) // 2, ABOVE, row=row)
 
 
@@ -307,14 +330,24 @@ def draw_row(canvas, devices, cells, row):
     # A run of neighbours on one gate net shares one bar, which stands at the tallest of their Activ tops.
     runs = []
     for device, fingers, _ in geometry:
-        if runs and runs[-1][-1][0].nets[1] == device.nets[1] and device_height(runs[-1][-1][0]) == device_height(device):
+        if runs and runs[-1][-1][0].nets[1] == device.nets[1]:
             runs[-1].append((device, fingers))
         else:
             runs.append([(device, fingers)])
+    # A run whose gates are on the supply drops onto its outermost supply column, on the side away from the row.
+    supply = SUPPLY[devices[0].subcircuit]
+    middle = (placed[0][0].x + placed[-1][0].x + device_width(placed[-1][0])) / 2
+    columns_of = {id(device): columns for device, _, columns in geometry}
     for run in runs:
-        terminals.append(draw_gates(canvas, run, origin + device_height(run[0][0]), row))
+        ties = [snap((left + right) / 2) for device, _ in run for left, right, net in columns_of[id(device)]
+                if net == supply and device.nets[1] == supply]
+        tie = max(ties, key=lambda x: abs(x - middle)) if ties else None
+        terminal = draw_gates(canvas, run, origin + max(device_height(device) for device, _ in run), row, tie)
+        if terminal is not None:
+            terminals.append(terminal)
 
     # SOURCE AND DRAIN
+    # Supply columns drop onto the tie strip on Metal1; every other column lands a Via1 near its top.
     seen = set()
     width, height = LANDING[1], LANDING[0]
     landings = []
@@ -324,12 +357,20 @@ def draw_row(canvas, devices, cells, row):
             if (centre, net) in seen:
                 continue
             seen.add((centre, net))
+            if net == supply:
+                canvas.box(tech.METAL1, centre - COLUMN_METAL // 2, origin - TIE_SPACE - TIE_METAL_INSET,
+                           centre + COLUMN_METAL // 2, origin + COLUMN_METAL)
+                continue
             y = origin + landing_y(device_height(device))
-            canvas.box(tech.METAL1, centre - width // 2, y - height // 2, centre + width // 2, y + height // 2)
+            # A column of 0.09 um2 of Metal1 by itself needs the cut's endcaps alone.
+            tall = device_height(device) * COLUMN_METAL >= METAL1_MIN_AREA
+            half = (VIA1_LANDING if tall else height) // 2
+            canvas.box(tech.METAL1, centre - width // 2, y - half, centre + width // 2, y + half)
             landings.append(y)
             terminals.append(Terminal(net, centre, y, BELOW, row=row))
-    gate_level = max(terminal.y for terminal in terminals if terminal.side == ABOVE)
-    return terminals, (gate_level, min(landings)), top
+    height = max(device_height(device) for device in devices)
+    gate_level = max([terminal.y for terminal in terminals if terminal.side == ABOVE], default=origin + gate_top(height))
+    return terminals, (gate_level, min(landings, default=origin + landing_y(height))), top
 
 
 def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left", first=(), local=(), merge=False,
@@ -349,22 +390,26 @@ def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left
     for row, origin in enumerate(origins):
         members = [(device, cell) for device, cell in zip(devices, cells) if device.y == origin]
         found, levels, tops[row] = draw_row(canvas, [device for device, _ in members], [cell for _, cell in members], row)
-        terminals += found
+        # A mirrored group meets its nets from the other end, so that its tracks stack as its image's do.
+        terminals += found[::-1] if mirror else found
         rows.append(levels)
     left = min(device.x for device in devices)
     right = max(device.x + device_width(device) for device in devices)
 
     # TIES
-    # A tie strip under every row keeps each diffusion within the LU.b distance of a tie. Its stubs run beyond
-    # both ends of the row, where no unit's stub runs.
+    # A tie strip under every row keeps each diffusion within the LU.b distance of a tie. The supply columns
+    # drop onto it, and its one stub runs beyond the row's end on the straps' side, where no unit's stub runs.
     for row, origin in enumerate(origins):
         members = [device for device in devices if device.y == origin]
         row_left = min(device.x for device in members)
         row_right = max(device.x + device_width(device) for device in members)
         pcell, tie_height = TIES[models[row]]
-        tie = routing.tie_strip(canvas, row_left - TIE_OVERHANG, row_right + TIE_OVERHANG, origin - TIE_SPACE,
-                                tie_height, SUPPLY[models[row]], pcell, row)
-        terminals += [replace(tie, x=row_left - TIE_STUB_INSET), replace(tie, x=row_right + TIE_STUB_INSET)]
+        if straps == "right":
+            ends, stub = (row_left - TIE_END, row_right + TIE_OVERHANG), row_right + TIE_STUB_INSET
+        else:
+            ends, stub = (row_left - TIE_OVERHANG, row_right + TIE_END), row_left - TIE_STUB_INSET
+        tie = routing.tie_strip(canvas, *ends, origin - TIE_SPACE, tie_height, SUPPLY[models[row]], pcell, row)
+        terminals.append(replace(tie, x=stub))
 
     # WELLS
     # One NWell over each run of PMOS rows
@@ -375,13 +420,14 @@ def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left
             continue
         if run:
             top, bottom = tops[run[0]], origins[run[-1]]
-            canvas.box(tech.NWELL, left - TIE_OVERHANG - WELL_MARGIN, bottom + tie_bottom("sg13_lv_pmos") - WELL_MARGIN,
-                       right + TIE_OVERHANG + WELL_MARGIN, top + GATE_BAR[1] + WELL_MARGIN)
+            near, far = (TIE_END, TIE_OVERHANG) if straps == "right" else (TIE_OVERHANG, TIE_END)
+            canvas.box(tech.NWELL, left - near - WELL_MARGIN, bottom + tie_bottom("sg13_lv_pmos") - WELL_MARGIN,
+                       right + far + WELL_MARGIN, top + GATE_BAR[1] + WELL_MARGIN)
             run = []
 
     return routing.route(canvas, terminals + list(extra), left, rows, right=right if straps == "right" else None,
                          first=first, local=local, merge=merge, clearance=0, pairs=pairs, mirror=mirror,
-                         width=TRACK_WIDTH, pitch=TRACK_PITCH)
+                         width=TRACK_WIDTH, pitch=TRACK_PITCH, overhang=TRACK_OVERHANG)
 
 
 class MosUnits(Primitive):
@@ -412,7 +458,7 @@ class MosUnits(Primitive):
         return columns_nm(self.devices())
 
     def route(self, canvas):
-        tracks = draw(canvas, self.devices(), self.model)
+        tracks = draw(canvas, self.devices(), self.model, local=set(self.ports) - {self.bulk})
         for port in self.ports:
             start, y, _ = tracks[port][0]
             canvas.label(tech.METAL3, port, start + 100, y)

@@ -57,7 +57,7 @@ class Tracks(dict):
 
 
 def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=(), merge=False, clearance=TRACK_CLEARANCE,
-          pairs=(), mirror=False, width=TRACK_WIDTH, pitch=TRACK_PITCH):
+          pairs=(), mirror=False, width=TRACK_WIDTH, pitch=TRACK_PITCH, overhang=400):
     """Stubs from each terminal to a track of its net above or below its row.
 
     rows holds (top, bottom) of each row's devices, nm. Level 2 runs Metal2 stubs to Metal3 tracks, level 1
@@ -173,10 +173,14 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
     for (row, side, net), y in centre.items():
         ends = [(terminal.x - terminal.width // 2, terminal.x + terminal.width // 2) for terminal in terminals
                 if key(terminal) == (row, side, net)]
-        start, end = min(low for low, _ in ends) - 400, max(high for _, high in ends) + 400
+        start, end = min(low for low, _ in ends) - overhang, max(high for _, high in ends) + overhang
         if net in strap:
             start = min(start, strap[net] - STRAP_WIDTH // 2)
             end = max(end, strap[net] + STRAP_WIDTH // 2)
+        short = -(-STUB_AREA // width) - (end - start)
+        if short > 0:
+            grow = -(-short // (2 * GRID_NM)) * GRID_NM
+            start, end = start - grow, end + grow
         canvas.box(track_layer, start, y - half, end, y + half)
         tracks.setdefault(net, []).append((start, y, end))
 

@@ -1,7 +1,7 @@
 import pytest
 import klayout.db as db
 
-from gilvar import library, tech
+from gilvar import library, mos, tech
 from gilvar.checks import centroid
 from gilvar.mos import UnitNets
 from gilvar.primitives.mos_pair import LatchPair, MosPair
@@ -70,13 +70,22 @@ def test_latch_pair_refuses_unknown_sources():
 ROW = (RowDevice("tail", 4.0, 0.13, 2, "TAIL", "CLK", "VSS"), RowDevice("hold", 0.3, 0.13, 1, "TN", "SA", "VSS"))
 
 
-def test_row_places_each_device_at_its_own_size_with_dummies_of_its_neighbours():
+def test_row_places_each_device_at_its_own_size_with_one_finger_dummies_of_its_neighbours():
     row = MosRow("row", row=ROW)
-    assert [device.name for device in row.devices()] == ["dummy_left1", "tail", "hold", "dummy_right1"]
-    assert [device.sizes[0][1] for device in row.devices()] == ["4u", "4u", "0.3u", "0.3u"]
+    devices = row.devices()
+    assert [device.name for device in devices] == ["dummy_left1", "tail", "hold", "dummy_right1"]
+    assert [dict(device.sizes)["w"] for device in devices] == ["2u", "4u", "0.3u", "0.3u"]
+    assert [dict(device.sizes)["ng"] for device in devices] == ["1", "2", "1", "1"]
     assert row.ports == ("TAIL", "CLK", "TN", "SA", "VSS")
-    xs = [device.x for device in row.devices()]
-    assert xs == sorted(xs) and len(set(xs)) == 4
+
+
+def test_row_shares_columns_of_one_net_and_finger_width_and_breaks_elsewhere():
+    dummy, tail, hold, last = MosRow("row", row=ROW).devices()
+    width = mos.device_width
+    assert tail.x == dummy.x + width(dummy) - mos.COLUMN                 # VSS, 2 um fingers
+    assert hold.x == tail.x + width(tail) + mos.BREAK                    # VSS, but 2 um against 0.3 um
+    assert hold.mirror and last.x == hold.x + width(hold) - mos.COLUMN   # turned so that VSS meets the dummy
+    assert mos.column_nets(hold.nets, 1, hold.mirror) == ["TN", "VSS"]
 
 
 @pytest.mark.parametrize("change, parameter", [
@@ -127,6 +136,24 @@ def test_aabb_drawn_where_abba_is_stated_fails(tmp_path):
     assert any("rows read DAABBD, stated DABBAD" in message for message in report.statements[0].messages)
 
 
+@pytest.mark.parametrize("step", [5, -5])
+def test_unit_moved_one_grid_step_on_the_shared_strip_fails(step, tmp_path):
+    pair = MosPair("pair", **PAIR)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = tech.TECHNOLOGY
+    cell, shift = pair.drawn(layout)
+    b2 = next(device for device in pair.devices() if device.name == "B2")
+    moved = [instance for instance in cell.each_inst() if instance.trans.disp.x == b2.x + shift[0]]
+    assert len(moved) == 1
+    moved[0].transform(db.Trans(step, 0))
+    layout.write(str(tmp_path / "moved.gds"))
+    report = centroid.check(tmp_path / "moved.gds", statement(pair))
+    result = report.statements[0]
+    assert not report.ok and result.offset_nm == (step / 2, 0.0)
+    assert any(message.startswith("unit B2 (row 1, column 4)") for message in result.messages)
+
+
 def test_two_row_aabb_over_bbaa_fails_on_its_rows_though_the_centroids_coincide(tmp_path):
     drawn = MosPair("pair", **(PAIR | dict(units=4, pattern="DAABBD/DBBAAD")))
     stated = MosPair("pair", **(PAIR | dict(units=4, pattern="DABBAD/DBAABD")))
@@ -154,3 +181,44 @@ def test_missing_and_garbled_gds_fail(tmp_path):
     garbled.write_bytes(b"not a gds file")
     with pytest.raises(centroid.CentroidError):
         centroid.check(garbled, statement(pair))
+
+
+# STATED COLUMNS AND FINGERS
+
+def test_columns_stated_one_grid_step_off_name_the_unit(tmp_path):
+    pair = MosPair("pair", **PAIR)
+    gds = write(pair, tmp_path / "pair.gds")
+    columns = pair.columns_nm()
+    assert centroid.check(gds, statement(pair, columns_nm=columns)).ok
+    columns[0][3] += 5
+    result = centroid.check(gds, statement(pair, columns_nm=columns)).statements[0]
+    assert [message.split(" at ")[0] for message in result.messages] == ["unit B2 (row 1, column 4)"]
+
+
+def test_fingers_that_do_not_make_whole_units_fail(tmp_path):
+    pair = MosPair("pair", **PAIR)
+    result = centroid.check(write(pair, tmp_path / "pair.gds"), statement(pair, fingers=3)).statements[0]
+    assert not result.ok
+    assert any("not a whole number of units of 3" in message for message in result.messages)
+
+
+@pytest.mark.parametrize("change", [
+    dict(columns_nm=[[0, 1020, 2040, 3060, 4080]]),            # one short of the row
+    dict(columns_nm=[[5, 1530, 2550, 3570, 4590, 6120]]),      # not from 0
+    dict(columns_nm=[[0, 2550, 1530, 3570, 4590, 6120]]),      # not rising
+    dict(columns_nm=[[0, "1530", 2550, 3570, 4590, 6120]]),
+    dict(columns_nm=[0, 1530, 2550, 3570, 4590, 6120]),        # not a list a row
+    dict(fingers=0),
+    dict(fingers="2"),
+])
+def test_garbled_columns_or_fingers_are_refused(change, tmp_path):
+    pair = MosPair("pair", **PAIR)
+    with pytest.raises(centroid.CentroidError, match="columns|fingers"):
+        centroid.check(write(pair, tmp_path / "pair.gds"), statement(pair, **change))
+
+
+def test_fingers_of_npn_units_are_refused(tmp_path):
+    pair = MosPair("pair", **PAIR)
+    wrong = statement(pair)[0] | {"kind": "npn", "fingers": 2, "dummy": None, "sides": {"A": "DA", "B": "DB"}}
+    with pytest.raises(centroid.CentroidError, match="fingers"):
+        centroid.check(write(pair, tmp_path / "pair.gds"), [wrong])

@@ -251,26 +251,26 @@ class LatchBuffer(Block):
             route = DiffRoute(f"{self.name}_{x}", points=((x / 1000, start / 1000), (x / 1000, end / 1000)),
                               layer="Metal4", width=ROUTE_WIDTH / 1000, gap=ROUTE_SPACE / 1000, strap="start")
             strap = route.route(canvas, labels=False)
-            canvas.box(tech.METAL5, vss_x - PAD // 2, strap[1], strap[0] + PAD // 2, strap[3])
+            canvas.box(tech.METAL5, min(vss_x, strap[0]) - PAD // 2, strap[1], max(vss_x, strap[0]) + PAD // 2, strap[3])
         canvas.box(tech.METAL5, vss_x - PAD // 2, strap[1], vss_x + PAD // 2, vss_y + PAD // 2)
         canvas.via(tech.VIA4, VIA, vss_x, vss_y)
 
         # Each buffer's VSS strap, next to its rows, rises on Metal5 to the shields' strap.
+        risers = {}
         for side in ("left", "right"):
-            x = tracks[side].straps["VSS"]
-            y_buffer = max(y for _, y, _ in tracks[side]["VSS"])
+            x, y_buffer = metal4(canvas, tracks[side], "VSS", side)
+            risers[side] = x
             canvas.via(tech.VIA4, VIA, x, y_buffer)
             canvas.box(tech.METAL5, x - PAD // 2, y_buffer - PAD // 2, x + PAD // 2, strap[3])
             canvas.box(tech.METAL5, min(x, vss_x, -strap[2]) - PAD // 2, strap[1], max(x, strap[2]) + PAD // 2, strap[3])
 
         # SUPPLY OF THE BUFFERS
         # VDD runs on Metal5 from the latch's strap over the latch to each buffer's outer strap.
-        x_latch = tracks["latch"].straps["VDD"]
-        y = max(y for _, y, _ in tracks["latch"]["VDD"])
+        x_latch, y = metal4(canvas, tracks["latch"], "VDD", "left")
         canvas.via(tech.VIA4, VIA, x_latch, y)
         for side in ("left", "right"):
-            x = tracks[side].straps["VDD"]
-            y_buffer = max(y for _, y, _ in tracks[side]["VDD"])
+            outward = -SUPPLY_SPACE if side == "left" else SUPPLY_SPACE
+            x, y_buffer = metal4(canvas, tracks[side], "VDD", side, x=risers[side] + outward)
             canvas.box(tech.METAL5, min(x, x_latch) - PAD // 2, y - PAD // 2, max(x, x_latch) + PAD // 2, y + PAD // 2)
             canvas.box(tech.METAL5, x - PAD // 2, y_buffer - PAD // 2, x + PAD // 2, y + PAD // 2)
             canvas.via(tech.VIA4, VIA, x, y_buffer)
@@ -294,6 +294,7 @@ BUFFER_CLEARANCE = 800     # OUTP's buffer's tie this far right of the axis at l
 END_CLEARANCE = 600         # route end to a buffer gate's stub
 CLEARANCE = 700             # route ends beyond the tracks they join
 PAD = 400                   # Metal3 landing of a route end, over the Metal3 minimum area
+SUPPLY_SPACE = 700          # a buffer's VDD riser on Metal5 outside its VSS riser, centre to centre
 ROUTE_WIDTH = 400
 ROUTE_SPACE = 300           # route to its shields
 RING_GAP = 1000             # block's box to the tie ring's Activ
@@ -329,6 +330,22 @@ def buffer_start(routes):
         if best is None or length < best[0]:
             best = (length, start)
     return best[1]
+
+
+def metal4(canvas, tracks, net, side, x=None):
+    """A point on Metal4 over a net's highest track: on its strap, or on a pad over a Via3 at x (by default
+    at the track's outer end) where the net has one track alone, the track drawn on to x where it is shorter."""
+    y = max(y for _, y, _ in tracks[net])
+    if net in tracks.straps:
+        return tracks.straps[net], y
+    x_left, _, x_right = max(tracks[net], key=lambda track: track[1])
+    if x is None:
+        x = x_left + PAD // 2 if side == "left" else x_right - PAD // 2
+    half = mos.TRACK_WIDTH // 2
+    canvas.box(tech.METAL3, min(x - PAD // 2, x_left), y - half, max(x + PAD // 2, x_right), y + half)
+    canvas.via(tech.VIA3, VIA, x, y)
+    canvas.box(tech.METAL4, x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
+    return x, y
 
 
 def probe(track, shift):

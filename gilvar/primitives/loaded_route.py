@@ -140,14 +140,13 @@ class LoadedRoute(Primitive):
             canvas.box(tech.METAL2, x_tap - half, via_y - half, x_tap + half, y + half)
             canvas.via(tech.VIA2, VIA, x_tap, y)
 
-        # SHIELD STRAP TO THE PAIR'S VSS STRAP
-        vss = db.Region(pair.begin_shapes_rec(layout.layer(*tech.METAL4))).merged()
-        if vss.count() != 1:
-            raise RuntimeError(f"{self.name}: the pair holds {vss.count()} Metal4 shapes, its VSS strap alone expected")
-        box = vss.transformed(pair_at).bbox()
-        x_vss, y_vss = snap((box.left + box.right) / 2), snap((box.bottom + box.top) / 2)
-        canvas.box(tech.METAL5, x_vss - PAD // 2, strap[1], strap[2], strap[3])
-        canvas.box(tech.METAL5, x_vss - PAD // 2, strap[1], x_vss + PAD // 2, y_vss + PAD // 2)
+        # SHIELD STRAP TO THE PAIR'S VSS TRACK
+        y, left, right = tracks(pair, tech.METAL3, ("VSS",))["VSS"]
+        x_vss, y_vss = snap((left + right) / 2) + pair_at.disp.x, shift_y(y)
+        canvas.via(tech.VIA3, VIA, x_vss, y_vss)
+        canvas.box(tech.METAL4, x_vss - PAD // 2, y_vss - PAD // 2, x_vss + PAD // 2, y_vss + PAD // 2)
+        canvas.box(tech.METAL5, min(x_vss, strap[0]) - PAD // 2, strap[1], max(x_vss, strap[2]), strap[3])
+        canvas.box(tech.METAL5, x_vss - PAD // 2, min(strap[1], y_vss - PAD // 2), x_vss + PAD // 2, max(strap[3], y_vss + PAD // 2))
         canvas.via(tech.VIA4, VIA, x_vss, y_vss)
 
         # PORTS OF THE LOADS

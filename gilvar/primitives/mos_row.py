@@ -19,7 +19,7 @@ class RowDevice:
 @dataclass(frozen=True)
 class MosRow(Primitive):
     row: tuple = (RowDevice("tail", 4.0, 0.13, 2, "TAIL", "CLK", "VSS"),)
-    dummies: int = 1               # at each end, the size of the device beside it
+    dummies: int = 1               # at each end, each one finger of the device beside it
     model: str = "sg13_lv_nmos"
 
     @property
@@ -64,11 +64,13 @@ class MosRow(Primitive):
             nets = dummy if name.startswith("dummy") else UnitNets(device.drain, device.gate, device.source, bulk)
             count[name] = count.get(name, 0) + 1
             label = f"{name}{count[name]}" if name.startswith("dummy") else name
-            devices.append(mos.unit_device(label, self.model, nets, device.w, device.l, device.ng))
+            # A dummy is one finger of its neighbour's width and length.
+            w, ng = (round(device.w / device.ng, 3), 1) if name.startswith("dummy") else (device.w, device.ng)
+            devices.append(mos.unit_device(label, self.model, nets, w, device.l, ng))
         return mos.strip(devices)
 
     def route(self, canvas):
-        tracks = mos.draw(canvas, self.devices(), self.model)
+        tracks = mos.draw(canvas, self.devices(), self.model, local=set(self.ports) - {self.bulk})
         for port in self.ports:
             start, y, _ = tracks[port][0]
             canvas.label(tech.METAL3, port, start + 100, y)

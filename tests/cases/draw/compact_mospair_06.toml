@@ -1,0 +1,14 @@
+# MosPair set that the constructor accepted in a random draw, seed 20261232
+primitive = "MosPair"
+seed = 20261232
+expect = "clean"
+
+[parameters]
+name = "compact_mospair_06"
+w = 27.16
+l = 1.915
+ng = 7
+units = 12
+dummies = 3
+pattern = "DDDAABBAADDD/DDDBBBABADDD/DDDABABBBDDD/DDDAABBAADDD"
+model = "sg13_lv_nmos"
