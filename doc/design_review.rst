@@ -333,7 +333,7 @@ The review of change C3 (the latch and buffer chosen by a study) left five cases
 Third review of what was built
 ------------------------------
 
-A review of what had landed (the latch and buffer and the preamplifier) found three faults in the flow and the checks. The runs named below are on 2026-12-25.
+A review of what had landed (the latch and buffer and the preamplifier) found that the drawing, not the circuit, set the extracted figures (R18), and three faults in the flow and the checks. The runs named below are on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -344,6 +344,11 @@ A review of what had landed (the latch and buffer and the preamplifier) found th
      - Severity
      - Fix
      - Covered by
+   * - R18
+     - The extracted latch_buffer carried 132 fF of wiring, 19.9 fF on SA and 21.1 fF on SB, against about 12 fF of device capacitance on each. Scaling only its wiring capacitors at ss, 1.08 V, -20 C gave 578 ps as drawn, 424 ps at half, 364 ps at 0.3 and 275 ps at none. Each MOS unit was its own PCell island 0.8 um from the next, with every net on tracks in channels beside the rows.
+     - blocks a binding row
+     - The MOS engine draws a row as one strip of diffusion: units abut on shared source and drain columns where both are on a net the primitive may share, the supply columns and dummy gates drop onto the tie on Metal1, the other nets run on the least-width Metal3 tracks over the row, and a net of several tracks is strapped among its stubs. signoff/primitives.toml sets goals of 40 % of the area and wiring before on the eight cells of the review.
+     - ``signoff run signoff/primitives.toml`` (19:53 UTC): 15 of 16 goals met, latch_pair_nmos 6.00 fF and 25.8 um2 from 17.7 fF and 119.7 um2; mos_mirror_tail misses both and stands as two pending rows (MosMirror note, section Goals). latch_buffer falls to 81.9 fF of wiring, but its slow delay does not follow on the old floorplan (627.5 ps, 19:58 UTC; Latch and buffer note, section Attempts). A draw of 10 sets of each MOS class (seed 20261232) built clean in DRC, LVS and the own checks (19:54 UTC), kept as tests/cases/draw/compact_*; tests/test_mos_pair.py moves a unit on the shared strip by one grid step either way
    * - R20
      - The locked pending list let the project add only 'tool:' rows, so the unmet budget rows of latch_buffer and preamp could not be listed. Their configurations were run from pytest, whose tests asserted on signoff's lock, drc, lvs and pex statuses and on its spec items.
      - breaks the flow

@@ -317,9 +317,14 @@ def draw_gates(canvas, group, top, row, tie=None):
     return Terminal(net, middle, top + (GATE_PAD[0] + GATE_PAD[1]) // 2, ABOVE, row=row)
 
 
-def draw_row(canvas, devices, cells, row):
+def draw_row(canvas, devices, cells, row, order=(), mirror=False):
     """Gate bars and pads of each run of one gate net and a landing on every source and drain column;
-    returns the row's terminals and the top and bottom its tracks start from."""
+    returns the row's terminals and the top and bottom its tracks start from.
+
+    Source and drain nets take their tracks over the row in the order given, then as they are met from the
+    left (from the right where mirror is set), and a column lands on its net's track where that track lies
+    on the column, near the column's top elsewhere.
+    """
     placed = sorted(zip(devices, cells), key=lambda pair: pair[0].x)
     geometry = [(device, *unit_geometry(canvas, device, cell)) for device, cell in placed]
     origin = devices[0].y
@@ -338,7 +343,7 @@ def draw_row(canvas, devices, cells, row):
     supply = SUPPLY[devices[0].subcircuit]
     middle = (placed[0][0].x + placed[-1][0].x + device_width(placed[-1][0])) / 2
     columns_of = {id(device): columns for device, _, columns in geometry}
-    for run in runs:
+    for run in runs[::-1] if mirror else runs:
         ties = [snap((left + right) / 2) for device, _ in run for left, right, net in columns_of[id(device)]
                 if net == supply and device.nets[1] == supply]
         tie = max(ties, key=lambda x: abs(x - middle)) if ties else None
@@ -347,12 +352,11 @@ def draw_row(canvas, devices, cells, row):
             terminals.append(terminal)
 
     # SOURCE AND DRAIN
-    # Supply columns drop onto the tie strip on Metal1; every other column lands a Via1 near its top.
-    seen = set()
-    width, height = LANDING[1], LANDING[0]
-    landings = []
-    for device, _, columns in geometry:
-        for left, right, net in columns:
+    # Supply columns drop onto the tie strip on Metal1; every other column lands a Via1 on its net's track
+    # or near its top.
+    seen, columns = set(), []
+    for device, _, unit_columns in geometry:
+        for left, right, net in unit_columns:
             centre = snap((left + right) / 2)
             if (centre, net) in seen:
                 continue
@@ -361,27 +365,39 @@ def draw_row(canvas, devices, cells, row):
                 canvas.box(tech.METAL1, centre - COLUMN_METAL // 2, origin - TIE_SPACE - TIE_METAL_INSET,
                            centre + COLUMN_METAL // 2, origin + COLUMN_METAL)
                 continue
-            y = origin + landing_y(device_height(device))
-            # A column of 0.09 um2 of Metal1 by itself needs the cut's endcaps alone.
-            tall = device_height(device) * COLUMN_METAL >= METAL1_MIN_AREA
-            half = (VIA1_LANDING if tall else height) // 2
-            canvas.box(tech.METAL1, centre - width // 2, y - half, centre + width // 2, y + half)
-            landings.append(y)
-            terminals.append(Terminal(net, centre, y, BELOW, row=row))
+            columns.append((centre, net, device_height(device)))
+    met = list(order)
+    for _, net, _ in sorted(columns, key=lambda column: -column[0] if mirror else column[0]):
+        if net not in met:
+            met.append(net)
+    met = [net for net in met if any(net == column_net for _, column_net, _ in columns)]
+    bottom = origin + min((landing_y(column_height) for _, _, column_height in columns),
+                          default=landing_y(max(device_height(device) for device in devices)))
+    width, height = LANDING[1], LANDING[0]
+    for centre, net, column_height in sorted(columns, key=lambda column: (met.index(column[1]),
+                                                                          -column[0] if mirror else column[0])):
+        # A column of 0.09 um2 of Metal1 by itself needs the cut's endcaps alone.
+        half = (VIA1_LANDING if column_height * COLUMN_METAL >= METAL1_MIN_AREA else height) // 2
+        y = bottom - met.index(net) * TRACK_PITCH
+        if not origin + half <= y <= origin + landing_y(column_height):
+            y = origin + landing_y(column_height)
+        canvas.box(tech.METAL1, centre - width // 2, y - half, centre + width // 2, y + half)
+        terminals.append(Terminal(net, centre, y, BELOW, row=row))
     height = max(device_height(device) for device in devices)
     gate_level = max([terminal.y for terminal in terminals if terminal.side == ABOVE], default=origin + gate_top(height))
-    return terminals, (gate_level, min(landings, default=origin + landing_y(height))), top
+    return terminals, (gate_level, bottom), top
 
 
 def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left", first=(), local=(), merge=False,
-         compact=True, pairs=(), mirror=False):
+         compact=True, pairs=(), mirror=False, order=()):
     """Every row's gates and landings, a tie strip under each row, the PMOS wells, and the tracks.
 
     Source and drain tracks run over the row from its landings down, gate tracks from its gate pads up.
     models gives each row's model where rows differ (row 0 at the top); extra holds more terminals to route,
     such as the ends of a route that join a net's track. cells are the devices' placed PCells (the canvas's
     first ones by default), and straps the end beyond which straps join a net's tracks. local, merge, pairs
-    and mirror are routing.route's.
+    and mirror are routing.route's; mirror also meets the nets from the right, so that a mirrored group's tracks
+    stack as its image's do. order gives the source and drain nets' tracks from the row down.
     """
     origins = sorted({device.y for device in devices}, reverse=True)
     models = models or {row: model for row in range(len(origins))}
@@ -389,9 +405,9 @@ def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left
     terminals, rows, tops = [], [], {}
     for row, origin in enumerate(origins):
         members = [(device, cell) for device, cell in zip(devices, cells) if device.y == origin]
-        found, levels, tops[row] = draw_row(canvas, [device for device, _ in members], [cell for _, cell in members], row)
-        # A mirrored group meets its nets from the other end, so that its tracks stack as its image's do.
-        terminals += found[::-1] if mirror else found
+        found, levels, tops[row] = draw_row(canvas, [device for device, _ in members], [cell for _, cell in members], row,
+                                            order, mirror)
+        terminals += found
         rows.append(levels)
     left = min(device.x for device in devices)
     right = max(device.x + device_width(device) for device in devices)
@@ -457,8 +473,18 @@ class MosUnits(Primitive):
     def columns_nm(self):
         return columns_nm(self.devices())
 
+    def track_order(self):
+        """Source and drain tracks from the row down: one side's drain and own source, the nets both sides
+        share, the other side's own source and drain, so that each side's nets lie alike about the shared ones."""
+        nets = self.nets()
+        first, second = (nets[side] for side in self.sides)
+        shared = [net for net in (first.source, first.drain) if net in (second.source, second.drain)]
+        own = lambda unit: [net for net in (unit.drain, unit.source) if net not in shared]
+        order = own(first) + shared + own(second)[::-1]
+        return [net for index, net in enumerate(order) if net != self.bulk and net not in order[:index]]
+
     def route(self, canvas):
-        tracks = draw(canvas, self.devices(), self.model, local=set(self.ports) - {self.bulk})
+        tracks = draw(canvas, self.devices(), self.model, local=set(self.ports) - {self.bulk}, order=self.track_order())
         for port in self.ports:
             start, y, _ = tracks[port][0]
             canvas.label(tech.METAL3, port, start + 100, y)

@@ -143,13 +143,17 @@ class Preamp(Block):
         tie_inner, isolation_inner = ring_boxes((core.left, core.bottom, core.right, core.top))
         wires = []
 
+        stacks = []
+
         def land(instance, port, prefer):
             ports, cell, trans = placed[instance]
             local = trans.inverted() * db.Point(*prefer)
-            point, level = landing(layout, cell, ports[port], (local.x, local.y))
+            others = [trans.inverted() * db.Point(*point) for point in stacks]
+            point, level = landing(layout, cell, ports[port], (local.x, local.y), [(other.x, other.y) for other in others])
             moved = trans * db.Point(*point)
             x, y = moved.x, moved.y
             stack(canvas, x, y, level)
+            stacks.append((x, y))
             return x, y
 
         def wire(net, *points):
@@ -259,9 +263,10 @@ def stack(canvas, x, y, level):
         canvas.box(LEVELS[index + 1], x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
 
 
-def landing(layout, cell, port, prefer):
-    """The point on a port's net nearest prefer, over which a via stack to Metal5 keeps clear of every other net,
-    a lower metal counting half a micron further a level; returns ((x, y), level) in the cell's coordinates."""
+def landing(layout, cell, port, prefer, stacks=()):
+    """The point on a port's net nearest prefer, over which a via stack to Metal5 keeps clear of every other net
+    and of the stacks already placed, a lower metal counting half a micron further a level; returns
+    ((x, y), level) in the cell's coordinates."""
     metal, x, y = port
     # a flat copy, so that every net is found in the cell's own coordinates and not inside a PCell
     flat = db.Layout()
@@ -297,6 +302,8 @@ def landing(layout, cell, port, prefer):
             across, along = -(VIA // 2 + 4), -(VIA // 2 + 55)   # 1 nm short of the 5 nm each side, so a centre line stays
             inside = shapes.sized(along, across, 2) + shapes.sized(across, along, 2)
         blocked = db.Region()
+        for x_stack, y_stack in stacks:
+            blocked.insert(db.Box(x_stack, y_stack, x_stack, y_stack).enlarged(PAD + CLEAR, PAD + CLEAR))
         for above in range(level, 4):
             blocked += (every[above] - own[above]).sized(PAD // 2 + CLEAR)
         for polygon in (inside - blocked).each():

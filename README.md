@@ -36,13 +36,15 @@ Every package that the product brief names is served here.
 
 ## Primitives
 
+The MOS primitives are drawn on one strip of diffusion a row, with shared source and drain columns and their nets on tracks over the row (MosPair note, section Drawing); scripts/render.py renders a built cell as a PNG.
+
 | Primitive | Ports | Parameters | Note |
 | --- | --- | --- | --- |
 | HbtPair | CA CB BA BB E VSS | units per side (2, 4, 6 or 8), literal pattern (ABBA, ABBA/BAAB), le fixed at 0.9 um, tie always True (an untied pair is drawn only inside RingedHbtPair) | doc/hbt_pair.md |
 | MosMirror | IREF GATE IOUT VSS | unit W, L and fingers, reference and output units, dummies per end, pattern (DOOROOOOROOD) | doc/mos_mirror.md |
 | MosPair | DA DB GA GB S and the bulk (VSS or VDD) | unit W, L and fingers, units per side (2 to 16, even), dummies per end (0 to 4), literal pattern (DABBAD), model | doc/mos_pair.md |
 | LatchPair | A B SA SB and the bulk, or A B and the bulk where the sources sit on it | as MosPair, and sources (separate or bulk) | doc/mos_pair.md |
-| MosRow | the devices' nets and the bulk | a row of named devices, each with its W, L, fingers and drain, gate and source nets; dummies per end the size of their neighbour | doc/mos_pair.md |
+| MosRow | the devices' nets and the bulk | a row of named devices, each with its W, L, fingers and drain, gate and source nets; dummies per end, each one finger of its neighbour | doc/mos_pair.md |
 | ResistorPair | TA TB BA BB VSS and the dummy net | segment w and l, segments per side (2, 4, 6 or 8), dummies per end, dummy net, pattern | doc/resistor_pair.md |
 | DiffRoute | P N VSS | the P half's Manhattan points on the grid, the axis, the layer (Metal2 to Metal4), width, shield gap and width, and which end's shield vias meet the VSS strap; the N half is the mirror of the P half | doc/diff_route.md |
 | TieRing, IsolationRing | VSS or VDD | inner box (each side at least 0.7 um for a tie ring, 2.9 um for an isolation ring), width (at least 0.6 um), contact pitch (at least 0.34 um and at least the least pitch that the ring's sides can be split by without breaking Cnt.b), net | doc/rings.md |
@@ -57,7 +59,7 @@ signoff can't see rings, centroids or route lengths, and two of the kit's rules 
 
 | Check | Proves |
 | --- | --- |
-| centroid (gilvar/checks/centroid.py) | the two sides of each matched primitive share a centroid exactly (the sums of the unit centres agree in database units, with no tolerance), every unit sits on its row's line at the primitive's unit pitch, every row lies at the primitive's row pitch, and each row read from the GDS spells the stated pattern; a statement may name a net by a point on it and take only the units inside a box, and an rppd statement may hold the resistor bodies open so that a side is found by the net between its segments |
+| centroid (gilvar/checks/centroid.py) | the two sides of each matched primitive share a centroid exactly (the sums of the unit centres agree in database units, with no tolerance), every unit sits on its row's line at the primitive's unit pitch or, on a MOS strip, at its stated place in the row (the fingers of one letter side by side are joined into units of the stated finger count), every row lies at the primitive's row pitch, and each row read from the GDS spells the stated pattern; a statement may name a net by a point on it and take only the units inside a box, and an rppd statement may hold the resistor bodies open so that a side is found by the net between its segments |
 | rings (gilvar/checks/rings.py) | each ring is closed on every continuous layer around its cell, has contacts on every side at no more than its pitch, and reaches the label of its stated net |
 | latchup (gilvar/checks/latchup.py) | every N+ area outside NWell lies within 20 um of a substrate tie (the kit's rule LU.b) |
 | routes (gilvar/checks/routes.py) | the two halves of every mirrored route are paths of the stated width whose centre-line lengths (perimeter / 2 - W, cross-checked by area over width with gdstk) differ by one grid step at most, with shield metal beside every segment at the stated gap up to both ends, and no half touches the shield net |

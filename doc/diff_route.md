@@ -20,7 +20,7 @@ The constructor refuses a P half that touches or crosses the axis or whose shiel
 | diff_route_bent | (2, 0), (2, 8), (6, 8), (6, 20) um on Metal3, two bends | 24.000 um | 7.06 fF | 13.8 x 20 um |
 | diff_route_loaded | two bends on Metal4, from resistor_pair_load's TA and TB to mos_pair_latch's GA and GB | 17.200 um | P 11.07 fF, N 9.48 fF | 14.07 x 43.68 um |
 
-In diff_route_loaded the route starts 1.5 um above the resistor pair and ends 1.5 um below the MOS pair, which is mirrored about x so that its gate tracks face the route. Short stubs below the route take each half to its load: a start over its track drops onto it on Metal3, the other crosses on Metal2 above the pair's tracks, and at the end each half goes down to Metal2 and across to a tap that rises to its gate track. The shields' strap is on Metal5 at the end and reaches the MOS pair's Metal4 VSS strap. The stubs are not mirror images, because the loads' terminals are not (TA and TB both lie left of the resistor pair's centre), and they give P 1.6 fF more wiring capacitance than N. The route itself adds the same to both halves.
+In diff_route_loaded the route starts 1.5 um above the resistor pair and ends 1.5 um below the MOS pair, which is mirrored about x so that its gate tracks face the route. Short stubs below the route take each half to its load: a start over its track drops onto it on Metal3, the other crosses on Metal2 above the pair's tracks, and at the end each half goes down to Metal2 and across to a tap that rises to its gate track, 0.8 um from the axis, or at the middle of a gate track too short to reach there (GB's on the compact pair, where the tap lands on the pair's own stub). The shields' strap is on Metal5 at the end and drops onto the MOS pair's VSS track through a Via4, a Metal4 pad and a Via3. The stubs are not mirror images, because the loads' terminals are not (TA and TB both lie left of the resistor pair's centre), and they give P 1.6 fF more wiring capacitance than N. The route itself adds the same to both halves.
 
 Lengths are from the routes check in `make test` (2026-12-25, 15:16 UTC), and they equal the hand sums of the drawn segments (20, 8 + 4 + 12 and 8 + 1.2 + 8 um). Capacitances are the sums of the extracted capacitors on each half's net in the netlists that `signoff run --only drc,lvs,pex` wrote for the three cells with "rc" (2026-12-25, between 15:00 and 15:08 UTC, on the drawing of this commit). All three cells pass drc and pex, diff_route_loaded passes lvs (18 devices: 12 MOS fingers and 6 rppd segments), and signoff's LVS refuses the two bare routes, which hold no device. They are tool rows in the pending list, and the routes check stands in for them.
 

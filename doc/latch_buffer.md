@@ -106,6 +106,9 @@ The first five attempts are the same circuit at the study's sizes, the last two 
 | buffers close to the axis, inputs first in each buffer row | 557.4 ps (outputs not reset at ss) | 148.5 uW | 15:49 |
 | the same with the buffers' reset path at 0.6 um | 571.0 ps | 152.5 uW | 15:58 |
 | the latch's SA, SB, PA and PB drawn as pairs, OUTN's buffer as the mirror of OUTP's | 578.0 ps | 151.7 uW | 16:29 |
+| the same floorplan on the compact MOS rows (MosPair note, section Drawing), the routes beyond the cross-coupled row's end | 627.5 ps | 138.7 uW | 19:58 |
+
+On the compact rows the block's wiring falls from 132.2 fF to 81.9 fF and its box from 2121.9 um2 to 1381.8 um2, but the slow corners' delay does not follow. SA and SB still carry 16.6 fF and 17.4 fF, because the floorplan was kept: the two routes now start beyond the cross-coupled row's end, where its tie stub and no unit's stub runs, and SA and SB run the length of the latch to them. The two signs also part: at ss and -20 C a positive input takes 627.5 ps and a negative one 531.6 ps (539.2 ps and 532.6 ps at ss and 80 C before), and the fitted tau is 115.9 ps at ss and 80 C against 60.6 ps. The latch's own pairs are not drawn alike on one row (MosPair note, section Drawing), and in the block SB couples 2.49 fF to PB against 2.11 fF from SA to PA, and PA 1.26 fF to TAIL against 0.93 fF from PB. Both belong to the block's redraw, not to this floorplan.
 
 We judge both budget rows out of reach for this circuit. Power and delay trade against each other through the device widths, and their product is what the layout sets. The rows allow 320 ps times 111 uW, while the block gives 578 ps times 151.7 uW at the two corners that bind, 2.47 times as much. Scaling the devices up raises the power almost in proportion and scaling them down raises the delay, so no sizing of this circuit closes that factor, and no further compaction is in sight that halves 132 fF of wiring, of which SA and SB alone carry 41 fF. What would close it is a change to the circuit or to the budget, not to this layout. The latch study would have to be run again with the extracted wiring as a load, and the CLK share of the power (30 uW in schematic at ff against 17 uW budgeted) taken up with it.
 

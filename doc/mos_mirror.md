@@ -9,21 +9,37 @@ MosMirror is a common-centroid block of sg13_lv_nmos (or sg13_lv_pmos) units, on
 | IOUT | output drains |
 | VSS (VDD for PMOS) | sources, bulk and dummies, with a ptap (ntap) strip under every row |
 
-Each unit is the kit's nmos or pmos PCell. A poly bar with a contact over every finger joins the gates above the Activ, and every source and drain column lands on a Metal1 pad below it. Under 0.3 um a finger's contacts sit in diffusion wider than its channel, so the bar reaches down to the fingers' own ends, and a gate pad is at least 350 nm wide (the Metal1 minimum area). Metal2 stubs take each terminal to a Metal3 track of its net, gates above the row and sources and drains below, and a net with more than one track is joined by a Metal4 strap at the left end. The tie strip under each row runs 0.8 um beyond both ends of the row, and its two stubs sit there, where no unit's stub runs. Rows are stacked downwards at one pitch, that of the row pair that needs most room for its tracks, so the drawn centroids are the pattern's. A PMOS block sits in one NWell.
+Each row is one strip of diffusion on which the units abut and share their source columns on the supply (MosPair note, section Drawing). Every supply column and the dummies' gates drop onto the tie strip under the row on Metal1, and IREF, IOUT and GATE run on Metal3 tracks over the row and above the gates. A gate pad is at least 300 x 300 nm (the Metal1 minimum area), and a bar longer than 1 um is contacted over its middle 1 um alone. Rows are stacked downwards at one pitch, that of the row pair that needs most room for its tracks. A PMOS block sits in one NWell.
 
 ## Cells
 
 | Cell | Unit (W / L, fingers) | Pattern | Ratio | Size | Area |
 | --- | --- | --- | --- | --- | --- |
-| mos_mirror_tail | 10 / 2 um, 2 | DOOROOOOROOD | 1:4 | 71.67 x 10.89 um | 780.5 um2 |
-| mos_mirror_unit | 10 / 2 um, 2 | DROORD | 1:1 | 36.51 x 10.89 um | 397.6 um2 |
-| mos_mirror_pmos | 4 / 1 um, 2, PMOS | DROD/DORD | 1:1 | 19.44 x 16.98 um | 330.1 um2 |
-| mos_mirror_centre | 2 / 0.2 um, 1 | DOROD | 1:2 | 9.75 x 7.89 um | 76.9 um2 |
-| mos_mirror_narrow | 0.68 / 0.395 um, 4, PMOS | DROORD | 1:1 | 28.24 x 6.49 um | 183.3 um2 |
-| mos_mirror_short | 1 / 0.13 um, 1 | DROORD | 1:1 | 11.01 x 6.89 um | 75.9 um2 |
-| mos_mirror_rows | 2 / 1 um, 2 | DOOD/DROD/DORD/DOOD | 1:3 | 19.19 x 28.66 um | 550.0 um2 |
+| mos_mirror_tail | 10 / 2 um, 2 | DOOROOOOROOD | 1:4 | 58.58 x 6.905 um | 404.5 um2 |
+| mos_mirror_unit | 10 / 2 um, 2 | DROORD | 1:1 | 30.02 x 6.905 um | 207.3 um2 |
+| mos_mirror_pmos | 4 / 1 um, 2, PMOS | DROD/DORD | 1:1 | 13.24 x 9.76 um | 129.2 um2 |
+| mos_mirror_centre | 2 / 0.2 um, 1 | DOROD | 1:2 | 5.38 x 3.905 um | 21.0 um2 |
+| mos_mirror_narrow | 0.68 / 0.395 um, 4, PMOS | DROORD | 1:1 | 22.24 x 3.08 um | 68.5 um2 |
+| mos_mirror_short | 1 / 0.13 um, 1 | DROORD | 1:1 | 5.54 x 2.905 um | 16.1 um2 |
+| mos_mirror_rows | 2 / 1 um, 2 | DOOD/DROD/DORD/DOOD | 1:3 | 12.87 x 13.915 um | 179.1 um2 |
 
-The last four cells hold the drawing faults that random draws found (design review, section Repairs, R5 to R8): a row whose centre is a unit's gate, 0.17 um PMOS fingers, one 0.13 um finger, and rows that carry one or both sides. They have no bench. Sizes are from `make` and areas from `signoff run signoff/primitives.toml` in `make test` (2026-12-25, 14:01 UTC, the tree of issue 9).
+The last four cells hold the drawing faults that random draws found (design review, section Repairs, R5 to R8): a row whose centre is a unit's gate, 0.17 um PMOS fingers, one 0.13 um finger, and rows that carry one or both sides. They have no bench. Sizes are from `make` and areas from `signoff run signoff/primitives.toml` (2026-12-25 19:53 UTC). The drawing with a PCell island a unit gave 780.5 um2 for mos_mirror_tail and 397.6 um2 for mos_mirror_unit.
+
+## Goals
+
+mos_mirror_tail misses both goals that signoff/primitives.toml sets at 40 % of its figures with a PCell island a unit, and stands as two pending rows. Each step of the redraw was measured with `signoff run --only drc,lvs,pex` on a scratch build (2026-12-25, 19:30 to 19:45 UTC):
+
+| Drawing | Area | Wiring | GATE |
+| --- | --- | --- | --- |
+| one PCell island a unit, tracks beside the row | 780.5 um2 | 67.9 fF | 47.7 fF |
+| one strip, tracks over the row | 426.2 um2 | 56.4 fF | 38.8 fF |
+| the same with local straps and short track ends | 425.4 um2 | 55.2 fF | 39.1 fF |
+| the bar contacted over its middle 3 um | 425.4 um2 | 52.1 fF | 35.9 fF |
+| supply columns and dummy gates on the tie | 407.9 um2 | 50.0 fF | 35.2 fF |
+| one tie stub a row | 407.9 um2 | 43.9 fF | 34.9 fF |
+| as drawn now (short tie end, the bar contacted over its middle 1 um, tracks landed on) | 404.5 um2 | 43.7 fF | 34.8 fF |
+
+Both goals are out of reach at this sizing. The twelve units of 10 / 2 um on one shared strip take 57.4 x 5 um of Activ, 287 um2, so the 312.2 um2 goal leaves 25 um2 for the gate bar, the tie strip that LU.b needs and the tracks. Folding the row does not help, since the units' own area stays. Of the 43.7 fF, 34.8 fF is on GATE, and it follows the gate area rather than the wiring: mos_mirror_unit (six such units, 120 um2 of gate) carries 14.7 fF on GATE, 0.12 fF a um2 against 0.15 fF here, and shortening the gate's Metal1 pad from the whole bar to its middle took only 4 fF off it. The tail is redrawn folded at a new sizing with the preamplifier.
 
 ## Random draws
 
@@ -34,6 +50,7 @@ scripts/random_draw.py draws parameter sets that the constructor accepts and wri
 | seed 20261226, before the mends | 20 | 11 | the draw that opened issue 9 |
 | seed 20261226, the nine failed sets, after the mends | 9 | 9 | `signoff run --only drc,lvs` on build/cases, 2026-12-25 13:53 UTC |
 | seed 20261227, after the mends | 20 | 20 (before the pad fix of R9, 4 did not build) | the same, 2026-12-25, ending 14:00 UTC |
+| seed 20261232, on the strips | 10 | 10 | the same, 2026-12-25 19:54 UTC; kept as tests/cases/draw/compact_mos_* |
 
 The extraction of draw_mos_11 (200 PMOS fingers of 0.25 x 7.345 um, 5844 resistors) takes 41 s with "rc". Before the mend its open gates ran past signoff's 60-minute time-out. The other eight failed sets extract in 1.3 s to 6.7 s each, draw_mos_19 with 918 fingers and 5088 resistors in 6.7 s, so the time follows the long poly of draw_mos_11 more than the finger count (`signoff run --only pex`, one cell a run, 2026-12-25 13:53 to 13:55 UTC).
 
