@@ -1,4 +1,4 @@
-Latch and buffer: power over 32 alternating decisions with 70 mV at the latch input, 5 fF on each output
+Latch and buffer: power over 32 alternating decisions with 30 mV at the latch input, 5 fF on each output
 
 xdut inp inn clk outp outn vdd 0 latch_buffer
 vdd vdd 0 {vdd}
@@ -7,11 +7,11 @@ cloadp outp 0 5f
 cloadn outn 0 5f
 
 * PREAMPLIFIER STAND-IN
-* The latch inputs sit behind the preamplifier's 8.5 kohm loads at VDD - 0.17 V, 35 mV either side, the sign
-* changing at every CLK fall (+ - + - ...).
-vcm cm 0 {vdd - 0.17}
-vdiffp inp_src cm PULSE(0.035 -0.035 2n 30p 30p 1.97n 4n)
-vdiffn inn_src cm PULSE(-0.035 0.035 2n 30p 30p 1.97n 4n)
+* The latch inputs sit behind the preamplifier's 8.5 kohm loads at VDD - 0.20 V, the lowest output level
+* the preamplifier gives, 15 mV either side the sign changing at every CLK fall (+ - + - ...).
+vcm cm 0 {vdd - 0.20}
+vdiffp inp_src cm PULSE(0.015 -0.015 2n 30p 30p 1.97n 4n)
+vdiffn inn_src cm PULSE(-0.015 0.015 2n 30p 30p 1.97n 4n)
 rinp inp_src inp 8.5k
 rinn inn_src inn 8.5k
 

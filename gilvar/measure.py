@@ -328,6 +328,10 @@ def format_report(report):
     for name, delay in (("delay_plus_ps", report.delay_plus), ("delay_minus_ps", report.delay_minus)):
         if delay is not None:
             lines.append(f"{name} = {delay * 1e12:.6g}")
+    # The first decision starts from the operating point, not from a reset, so it is printed apart from the rest.
+    lines.append(f"first_delay_ps = {report.cycles[0].delay * 1e12:.6g}")
+    if len(report.cycles) > 1:
+        lines.append(f"later_delay_ps = {max(cycle.delay for cycle in report.cycles[1:]) * 1e12:.6g}")
     lines += [f"latch_ps = {report.latch * 1e12:.6g}",
               f"buffer_ps = {report.buffer * 1e12:.6g}",
               f"tau_ps = {report.tau * 1e12:.6g}"]

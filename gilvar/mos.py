@@ -255,6 +255,8 @@ def highest(model, height, above):
 
 
 def row_pitch(upper_model, upper_height, below, lower_model, lower_height, above, gap=ROW_GAP):
+    """Origin to origin of two rows: upper_height is the upper row's shortest unit, whose landing its tracks
+    start from, and lower_height the lower row's tallest."""
     return -lowest(upper_model, upper_height, below) + gap + highest(lower_model, lower_height, above)
 
 
@@ -283,8 +285,8 @@ def unit_geometry(canvas, device, cell):
 
 def draw_gates(canvas, group, top, row, tie=None):
     """One poly bar over the fingers of a run of neighbouring units of one gate net, its contacts and its pad;
-    returns the pad's terminal. With tie, the x of a supply column under the run, the pad reaches over that
-    column and drops onto it on Metal1 instead, and there is no terminal."""
+    returns the pad's terminal. With tie, the x and Activ top of a supply column under the run, the pad reaches
+    over that column and drops onto it on Metal1 instead, and there is no terminal."""
     fingers = [finger for _, fingers in group for finger in fingers]
     net = group[0][0].nets[1]
     centres = [snap((left + right) / 2) for left, right, _ in fingers]
@@ -306,8 +308,10 @@ def draw_gates(canvas, group, top, row, tie=None):
         reach = CONTACT // 2 + POLY_ENCLOSURE
         pad = (min(centres[0] - reach, middle - GATE_PAD_MIN_WIDTH // 2), max(centres[-1] + reach, middle + GATE_PAD_MIN_WIDTH // 2))
     if tie is not None:
+        tie, column_top = tie
         pad = (min(pad[0], tie - COLUMN_METAL // 2), max(pad[1], tie + COLUMN_METAL // 2))
-        canvas.box(tech.METAL1, tie - COLUMN_METAL // 2, top - COLUMN_METAL, tie + COLUMN_METAL // 2, top + GATE_PAD[0])
+        canvas.box(tech.METAL1, tie - COLUMN_METAL // 2, column_top - COLUMN_METAL, tie + COLUMN_METAL // 2,
+                   top + GATE_PAD[0])
     canvas.box(tech.METAL1, pad[0], top + GATE_PAD[0], pad[1], top + GATE_PAD[1])
     for centre in centres:
         half = CONTACT // 2
@@ -344,9 +348,9 @@ def draw_row(canvas, devices, cells, row, order=(), mirror=False):
     middle = (placed[0][0].x + placed[-1][0].x + device_width(placed[-1][0])) / 2
     columns_of = {id(device): columns for device, _, columns in geometry}
     for run in runs[::-1] if mirror else runs:
-        ties = [snap((left + right) / 2) for device, _ in run for left, right, net in columns_of[id(device)]
-                if net == supply and device.nets[1] == supply]
-        tie = max(ties, key=lambda x: abs(x - middle)) if ties else None
+        ties = [(snap((left + right) / 2), origin + device_height(device)) for device, _ in run
+                for left, right, net in columns_of[id(device)] if net == supply and device.nets[1] == supply]
+        tie = max(ties, key=lambda tie: abs(tie[0] - middle)) if ties else None
         terminal = draw_gates(canvas, run, origin + max(device_height(device) for device, _ in run), row, tie)
         if terminal is not None:
             terminals.append(terminal)
@@ -443,7 +447,7 @@ def draw(canvas, devices, model, models=None, extra=(), cells=None, straps="left
 
     return routing.route(canvas, terminals + list(extra), left, rows, right=right if straps == "right" else None,
                          first=first, local=local, merge=merge, clearance=0, pairs=pairs, mirror=mirror,
-                         width=TRACK_WIDTH, pitch=TRACK_PITCH, overhang=TRACK_OVERHANG)
+                         width=TRACK_WIDTH, pitch=TRACK_PITCH, overhang=TRACK_OVERHANG, pack=True)
 
 
 class MosUnits(Primitive):

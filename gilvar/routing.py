@@ -49,15 +49,17 @@ def track_span(count, clearance=TRACK_CLEARANCE):
 
 
 class Tracks(dict):
-    """{net: [(x_left, y_centre, x_right) of each track]}, with the x of each net's strap in straps."""
+    """{net: [(x_left, y_centre, x_right) of each track]}, with the x of each net's strap in straps and the number
+    of track levels at each (row, side) in levels."""
 
-    def __init__(self, straps):
+    def __init__(self, straps, levels=None):
         super().__init__()
         self.straps = straps
+        self.levels = levels or {}
 
 
 def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=(), merge=False, clearance=TRACK_CLEARANCE,
-          pairs=(), mirror=False, width=TRACK_WIDTH, pitch=TRACK_PITCH, overhang=400):
+          pairs=(), mirror=False, width=TRACK_WIDTH, pitch=TRACK_PITCH, overhang=400, pack=False):
     """Stubs from each terminal to a track of its net above or below its row.
 
     rows holds (top, bottom) of each row's devices, nm. Level 2 runs Metal2 stubs to Metal3 tracks, level 1
@@ -104,11 +106,25 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
             if not order[row, ABOVE]:
                 del order[row, ABOVE]
     key = lambda terminal: alias.get((terminal.row, terminal.side, terminal.net), (terminal.row, terminal.side, terminal.net))
-    centre = {}
+    centre, counts = {}, {}
     for (row, side), nets in order.items():
         top, bottom = rows[row]
-        for index, net in enumerate(nets):
-            offset = clearance + index * pitch
+        if pack:
+            ends = {}
+            for terminal in terminals:
+                if key(terminal)[:2] == (row, side):
+                    low, high = ends.get(key(terminal)[2], (terminal.x, terminal.x))
+                    ends[key(terminal)[2]] = (min(low, terminal.x), max(high, terminal.x))
+            # A merged net stays the farthest, where the next row's gate stubs reach it without crossing others.
+            merged = [net for net in nets if (row, side, net) in alias.values()]
+            packed = [net for net in nets if net not in merged]
+            indices = levels(packed, {net: track_reach(*ends[net]) for net in packed}, pairs)
+            indices |= {net: max(indices.values(), default=-1) + 1 + index for index, net in enumerate(merged)}
+        else:
+            indices = {net: index for index, net in enumerate(nets)}
+        counts[row, side] = max(indices.values(), default=-1) + 1
+        for net in nets:
+            offset = clearance + indices[net] * pitch
             centre[row, side, net] = top + offset if side == ABOVE else bottom - offset
 
     joined = []
@@ -129,6 +145,23 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
     for net in joined:
         if net in local and net not in strap:
             strap[net] = local_strap(net, terminals, spans(net), placed, -1 if mirror else 1)
+
+    # A strap that had to stand beyond its net's span may meet a track packed beside it; such a row is routed
+    # again with a level a net.
+    if pack:
+        drawn = {}
+        for (row, side, net), y in centre.items():
+            edges = [(terminal.x - terminal.width // 2, terminal.x + terminal.width // 2) for terminal in terminals
+                     if key(terminal) == (row, side, net)]
+            edges += [(strap[net] - STRAP_WIDTH // 2, strap[net] + STRAP_WIDTH // 2)] if net in strap else []
+            # room for a short track's growth to the least area
+            grow = -(-STUB_AREA // width) // 2
+            drawn.setdefault(y, []).append((min(low for low, _ in edges) - overhang - grow,
+                                            max(high for _, high in edges) + overhang + grow))
+        if any(one[0] < other[1] + STUB_SPACE and other[0] < one[1] + STUB_SPACE for spans in drawn.values()
+               for index, one in enumerate(spans) for other in spans[index + 1:]):
+            return route(canvas, terminals, left, rows, level, right, first, local, merge, clearance, pairs, mirror,
+                         width, pitch, overhang, pack=False)
 
     # STUBS
     stubs, cuts = [], {}
@@ -168,7 +201,7 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
             drawn.append(row)
 
     # TRACKS
-    tracks = Tracks(strap)
+    tracks = Tracks(strap, counts)
     half = width // 2
     for (row, side, net), y in centre.items():
         ends = [(terminal.x - terminal.width // 2, terminal.x + terminal.width // 2) for terminal in terminals
@@ -191,6 +224,33 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
         for y in ys:
             canvas.via(strap_cut, tech.VIA1_SIZE, x, y)
     return tracks
+
+
+PACK_SPACE = 400          # between two tracks' ends on one level
+
+
+def track_reach(low, high):
+    """The x span a net's track may take on a level it shares: its stubs' and a margin for a local strap."""
+    margin = STUB_WIDTH + 2 * STRAP_PITCH
+    return low - margin, high + margin
+
+
+def levels(nets, spans, apart=()):
+    """Level of each net's track, in the nets' order, each on the first level where it meets no track already
+    placed: the left-edge packing of a channel. The two nets of each pair in apart never run side by side on
+    neighbouring levels, which would couple them."""
+    placed, indices = {}, {}
+    partner = {one: other for pair in apart for one, other in (pair, pair[::-1])}
+    overlap = lambda one, other: one[0] < other[1] + PACK_SPACE and other[0] < one[1] + PACK_SPACE
+    for net in nets:
+        level = 0
+        while any(overlap(spans[net], other) for other in placed.get(level, [])) or (
+                partner.get(net) in indices and abs(indices[partner[net]] - level) <= 1
+                and overlap(spans[net], spans[partner[net]])):
+            level += 1
+        placed.setdefault(level, []).append(spans[net])
+        indices[net] = level
+    return indices
 
 
 def merged_net(below, above, keep=()):

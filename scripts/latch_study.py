@@ -64,6 +64,14 @@ SIZINGS = {
                              w_tail="8u", ng_tail=4, w_rst="0.5u", w_rst_p="0.3u") | BUFFER_C),
     "s5": ("strongarm", dict(w_in="4u", l_in="0.13u", ng_in=4, w_x="3u", l_x="0.13u", ng_x=2, w_xp="0.3u", ng_xp=1,
                              w_tail="14u", ng_tail=7, w_rst="2u", w_rst_p="0.3u") | BUFFER_C),
+    # Candidate 5e: s5's latch without the PA and PB reset, each amplifier driving its output, on the
+    # compact layout's wiring model (4 fF on SA and SB, 2 fF on every other node)
+    "s5e": ("strongarm5e", dict(w_in="4u", l_in="0.13u", ng_in=4, w_x="3u", l_x="0.13u", ng_x=2, w_xp="0.3u", ng_xp=1,
+                                w_tail="14u", ng_tail=7, w_rst="2u", cw="2f")
+            | dict(w_bn="0.3u", ng_bn=1, w_bp="2u", ng_bp=1, w_bnt="0.6u", ng_bnt=1, w_bpt="12u", ng_bpt=6,
+                   w_hold="0.3u")),
+    "s5w": ("strongarm5w", dict(w_in="4u", l_in="0.13u", ng_in=4, w_x="3u", l_x="0.13u", ng_x=2, w_xp="0.3u", ng_xp=1,
+                                w_tail="14u", ng_tail=7, w_rst="2u", w_rst_p="0.3u", cw="2f") | BUFFER_C),
     "d2": ("doubletail", dict(w_ckn="1u", w_ckp="2u", w_in="4u", l_in="0.13u", ng_in=4, w_tail="16u", ng_tail=8,
                               w_rst="0.3u", w_tail2="8u", ng_tail2=4, w_xp="1u", ng_xp=1, w_x="1u", ng_x=1, w_sw="0.6u")
            | BUFFER_LOW),
@@ -77,6 +85,10 @@ CANDIDATES = {
                    buffers=("xbufp vdd 0 sb sa sa sb outp buffer", "xbufn vdd 0 sa sb sb sa outn buffer")),
     "strongarm": dict(buffer="buffer", inner=("pa", "pb"),
                       buffers=("xbufp vdd 0 sb sa sa sb outp buffer", "xbufn vdd 0 sa sb sb sa outn buffer")),
+    "strongarm5e": dict(buffer="buffer_5e", inner=("pa", "pb"), nodes=("bias", "tn"),
+                        buffers=("xbufp vdd 0 sb sa sa sb outp buffer_5e", "xbufn vdd 0 sa sb sb sa outn buffer_5e")),
+    "strongarm5w": dict(buffer="buffer_w", inner=("pa", "pb"),
+                        buffers=("xbufp vdd 0 sb sa sa sb outp buffer_w", "xbufn vdd 0 sa sb sb sa outn buffer_w")),
     "doubletail": dict(buffer="buffer_low", inner=("da", "db"),
                        buffers=("xbufp vdd 0 sa sb sa sb outp buffer_low", "xbufn vdd 0 sb sa sb sa outn buffer_low")),
 }
@@ -85,8 +97,8 @@ CANDIDATES = {
 def sampled(candidate):
     """Nodes that load the latch, read before each CLK rise."""
     nodes = ["v(sa)", "v(sb)"] + [f"v(xlatch.{node})" for node in CANDIDATES[candidate]["inner"]]
-    nodes += [f"v(xbuf{side}.{node})" for side in "pn" for node in ("bias", "amp")]
-    if CANDIDATES[candidate]["buffer"] == "buffer":
+    nodes += [f"v(xbuf{side}.{node})" for side in "pn" for node in CANDIDATES[candidate].get("nodes", ("bias", "amp"))]
+    if CANDIDATES[candidate]["buffer"] in ("buffer", "buffer_w"):
         nodes += ["v(xbufp.mid)", "v(xbufn.mid)"]
     return nodes + ["v(outp)", "v(outn)"]
 
@@ -201,8 +213,8 @@ def standard(difference=DIFFERENCE):
 
 
 def corners_study(args, out):
-    """Part one: every sizing at every corner with 28 mV."""
-    jobs = [(delay_run, out, sizing, corner, standard(), COMMON_DROP, args.max_step,
+    """Part one: every sizing at every corner, with 28 mV unless another difference is given."""
+    jobs = [(delay_run, out, sizing, corner, standard(args.difference / 1000), args.drops[0], args.max_step,
              "" if args.max_step == "5p" else f"_{args.max_step}") for sizing in args.sizings for corner in args.corners]
     failed = 0
     print("| Sizing | Corner | Delay | Delay, decisions 2 to 20 | Latch | Buffer | Tau | Power |")
@@ -333,6 +345,7 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="*", default=list(CORNERS))
     parser.add_argument("--signals", nargs="*", type=float, default=[28, 42, 56], help="mV at the latch input")
     parser.add_argument("--drops", nargs="*", type=float, default=[COMMON_DROP], help="VDD minus the common mode, V")
+    parser.add_argument("--difference", type=float, default=DIFFERENCE * 1000, help="mV at the latch input, corners")
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--max-step", default="5p", help="the transient's maximum step, 5p in every recorded run")
     parser.add_argument("--verbose", action="store_true")

@@ -132,3 +132,22 @@ def test_routes_check_passes_a_drawn_route_and_fails_a_longer_half(tmp_path):
     bad = LongerN("route", points=BENT)
     report = routes.check(write(bad, tmp_path / "bad.gds"), library.route_statements(good))
     assert not report.ok and report.statements[0].longer == "N"
+
+
+def test_drawn_route_with_its_shield_450nm_short_of_an_end_fails(tmp_path):
+    from gilvar import library
+    from gilvar.checks import routes
+    route = DiffRoute("route", points=((2.0, 0.0), (2.0, 2.1)), layer="Metal4")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell, shift = route.drawn(layout)
+    outer = 2000 + 200 + 300                  # the P half's outer shield from here to 400 nm further out
+    cut = db.Box(outer, 2100 - 450, outer + 400, 2200).moved(*shift)
+    metal = layout.layer(*tech.METAL4)
+    shortened = db.Region(cell.begin_shapes_rec(metal)) - db.Region(cut)
+    layout.clear_layer(metal)
+    cell.shapes(metal).insert(shortened)
+    layout.write(str(tmp_path / "short.gds"))
+    report = routes.check(tmp_path / "short.gds", library.route_statements(route), cell="route")
+    assert not report.ok
+    assert any("450.0 nm" in message for result in report.statements for message in result.messages)

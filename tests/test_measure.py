@@ -108,6 +108,20 @@ def test_worse_sign_is_reported(tmp_path, plus, minus, sign, cycle):
     assert "delay_ps = 150" in lines
 
 
+@pytest.mark.parametrize("signs, first, later", [("+--", 150, 100), ("-++", 100, 150)])
+def test_first_decision_is_printed_apart_from_the_worst_of_the_rest(tmp_path, signs, first, later):
+    data = read_wrdata(write_wrdata(tmp_path, comparator(signs, 150e-12, 100e-12)))
+    lines = format_report(measure(data, vdd=VDD, period=PERIOD, signs=signs, **NAMES))
+    assert f"first_delay_ps = {first}" in lines and f"later_delay_ps = {later}" in lines
+    assert "delay_ps = 150" in lines
+
+
+def test_one_decision_has_no_later_delay(tmp_path):
+    data = read_wrdata(write_wrdata(tmp_path, comparator("+")))
+    lines = format_report(measure(data, vdd=VDD, period=PERIOD, signs="+", **NAMES))
+    assert "first_delay_ps = 100" in lines and not any(line.startswith("later_delay_ps") for line in lines)
+
+
 # LATCH
 
 def test_exponential_gives_its_time_constant(tmp_path):
