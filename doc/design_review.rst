@@ -56,7 +56,7 @@ Findings
      - Each buffer takes both latch outputs, so a single mirrored route to the buffers crosses the axis, meets its own mirror image there and shorts the two nets.
      - breaks the flow
      - The latch brings each output out on both sides of the axis, and two DiffRoutes run from there, neither crossing it.
-     - LatchPair's A and B tracks run the length of the row above and below it, with A and B units at both ends (ABBA), so each output can be taken from either side of the pair's axis (latch_pair_nmos, 12.6 um wide, in every signoff run on signoff/primitives.toml). DiffRoute draws the N half as the mirror of the P half and refuses a P half whose route or shield reaches the axis (tests/test_diff_route.py), and the routes check proves equal halves with shields on every built route cell in `make` (diff_route_straight, diff_route_bent and diff_route_loaded, whose LVS passes with both halves on their loads). In latch_buffer two DiffRoutes take SA and SB from the latch to the buffers, each half on its own side of the axis, through LVS in signoff/latch_buffer.toml and the routes check in `make` (halves found by a point on each, 2.1 um a half, difference 0 nm). LVS on the comparator is still to come (part 6).
+     - LatchPair's A and B tracks run the length of the row above and below it, with A and B units at both ends (ABBA), so each output can be taken from either side of the pair's axis (latch_pair_nmos, 12.6 um wide, in every signoff run on signoff/primitives.toml). DiffRoute draws the N half as the mirror of the P half and refuses a P half whose route or shield reaches the axis (tests/test_diff_route.py), and the routes check proves equal halves with shields on every built route cell in `make` (diff_route_straight, diff_route_bent and diff_route_loaded, whose LVS passes with both halves on their loads). In latch_buffer two DiffRoutes took SA and SB from the latch to the buffers until the block became candidate 5e, whose buffers share the latch's rows, so that no route runs there now (Latch and buffer note, section Floorplan). LVS on the comparator is still to come (part 6).
    * - DR9
      - A two-row HbtPair drawn AABB over BBAA (the aabb bug) gives both sides a centroid of (1.5, 0.5) pitches, so a check of overall centroids passes it.
      - breaks the flow
@@ -349,6 +349,11 @@ A review of what had landed (the latch and buffer and the preamplifier) found th
      - blocks a binding row
      - The MOS engine draws a row as one strip of diffusion: units abut on shared source and drain columns where both are on a net the primitive may share, the supply columns and dummy gates drop onto the tie on Metal1, the other nets run on the least-width Metal3 tracks over the row, and a net of several tracks is strapped among its stubs. signoff/primitives.toml sets goals of 40 % of the area and wiring before on the eight cells of the review.
      - ``signoff run signoff/primitives.toml`` (19:53 UTC): 15 of 16 goals met, latch_pair_nmos 6.00 fF and 25.8 um2 from 17.7 fF and 119.7 um2; mos_mirror_tail misses both and stands as two pending rows (MosMirror note, section Goals). latch_buffer falls to 81.9 fF of wiring, but its slow delay does not follow on the old floorplan (627.5 ps, 19:58 UTC; Latch and buffer note, section Attempts). A draw of 10 sets of each MOS class (seed 20261232) built clean in DRC, LVS and the own checks (19:54 UTC), kept as tests/cases/draw/compact_*; tests/test_mos_pair.py moves a unit on the shared strip by one grid step either way
+   * - R19
+     - With a compact wiring model (4 fF on SA and SB, 2 fF elsewhere) and 31 mV, s5 with buffer C took 381 ps at ss and -20 C and 119.5 uW at ff, over both budget rows with the wiring cut. The inverter pairs cost about 85 ps and the PA/PB reset about 20 ps.
+     - blocks a binding row
+     - Candidate 5e: no reset of PA and PB, each self-biased amplifier drives its output with one series pair holding its tail's drain and another its output low in reset.
+     - ``latch_study.py signal`` and ``corners`` on the model (20:02 and 20:03 UTC): 5e 276 ps and 255 ps at 31 mV and VDD - 0.17 V, 289 ps and 106.6 uW at 30 mV and VDD - 0.20 V; s5 with buffer C 375 ps and 351 ps. The block is 5e, 297.1 ps at ss and -20 C and 99.0 uW at ff in schematic (``signoff sim``, 20:30 UTC) and 543.3 ps and 121.6 uW extracted (``make test``, 20:26 UTC), still open (Latch and buffer note, section Attempts)
    * - R20
      - The locked pending list let the project add only 'tool:' rows, so the unmet budget rows of latch_buffer and preamp could not be listed. Their configurations were run from pytest, whose tests asserted on signoff's lock, drc, lvs and pex statuses and on its spec items.
      - breaks the flow
@@ -358,7 +363,7 @@ A review of what had landed (the latch and buffer and the preamplifier) found th
      - A shield missing over the last 450 nm of a latch route passed every check. The routes check left out a zone of the route's width plus twice its gap around each flush end, about half of each 2.1 um half.
      - breaks the flow
      - The shield is checked along the whole half up to the line of each flush end. Only the box beyond an end, where the half's net goes on in other metal, is left out.
-     - tests/test_routes.py::test_shield_short_of_an_end_fails (the outer shield 450 nm short of the far end, and 5 nm short of the start), tests/test_latch_buffer.py::test_a_shield_short_of_the_route_end_is_found (latch_buffer's route with its shield cut 450 nm short), and the routes check on every built route cell in ``make``
+     - tests/test_routes.py::test_shield_short_of_an_end_fails (the outer shield 450 nm short of the far end, and 5 nm short of the start), tests/test_diff_route.py::test_drawn_route_with_its_shield_450nm_short_of_an_end_fails (a drawn 2.1 um route, the length of latch_buffer's routes then, with its shield cut 450 nm short), and the routes check on every built route cell in ``make``
    * - R22
      - DiffRoute accepted a straight route of any length, because it judged the end segments only where the path bends. A 5 nm route (draw_route_01) is a sliver whose shield vias land on no metal (M2.d, V2.c1, M2.a), and straight routes under 0.72 um at the least width, gap and shield fail M2.d.
      - minor
@@ -366,3 +371,21 @@ A review of what had landed (the latch and buffer and the preamplifier) found th
      - tests/test_diff_route.py::test_straight_route_just_under_its_least_length_refused (5 nm under and at the least, along and across, at three widths), tests/test_cases.py::test_drawn_case[draw_route_01]. Straight routes at the least length (0.72 um on Metal2 along, across and strapped at the end, 0.3 um at 0.8 um width on Metal3, 0.36 um at 0.4 um on Metal4) built clean in DRC and in the own checks (``signoff run --only drc,lvs`` on a case folder, 19:15 UTC; LVS refuses a cell without devices, as the 'tool:' rows of the bare routes say)
 
 A random draw of ten MosRow sets (seed 20261225) built clean in DRC, LVS and the own checks in the same run. MosRow now has a place in the committed cases (draw_row_03).
+
+Change C4
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C4-2
+     - Fixed feed sources on a diode-connected tail magnify the tail's swing about 2.1 times in the loads, so the preamplifier's outputs may sit at VDD - 0.234 V at 1.10 V, and a feed PMOS with 0.149 V across it at ss, -20 C, 0.95 V loses 11 % to 25 % of its current. The latch row ran at VDD - 0.17 V, which hides 10 ps to 21 ps.
+     - blocks a binding row
+     - The latch and buffer's delay and power benches drive the latch at VDD - 0.20 V, the lowest output level that the preamplifier may give, with 30 mV. The feed sources' tracking and headroom belong to the preamplifier's redraw and are not built yet.
+     - signoff/latch_buffer.toml (benches/latch_buffer_delay.sp and latch_buffer_power.sp). On the study's model the lower level costs 9 ps to 10 ps at the slow corners (``latch_study.py signal``, 20:02 UTC). The preamplifier's part is open

@@ -1,8 +1,8 @@
 # Latch and buffer
 
-latch_buffer is the comparator's second and third stages: the StrongARM latch that the latch and buffer study chose (sizing s5) and, for each output, one self-biased differential amplifier followed by an inverter pair into the output (buffer C of the study, with its reset path widened, section Reset). CLK drives the tail and the reset devices directly. During reset the sensing nodes SA and SB and the input pair's drains PA and PB are pulled to VDD, and in each buffer a series NMOS pair gated by SA and SB holds the NMOS tail's drain low, so both outputs are low before every decision.
+latch_buffer is the comparator's second and third stages, candidate 5e of the latch and buffer study (Latch and buffer study note, section Candidate 5e): the StrongARM latch of sizing s5 without a reset of its inner nodes PA and PB, and for each output one self-biased differential amplifier that drives the output itself. CLK drives the tail and the reset of SA and SB directly. In reset SA and SB are pulled to VDD, PA and PB are held only through the cross-coupled NMOS, whose gates then sit at VDD, and in each buffer one series NMOS pair gated by SA and SB holds the NMOS tail's drain low and another holds the output low, so both outputs are low before every decision.
 
-Its netlist is written from the primitives (gilvar/blocks/latch_buffer.py, cells/latch_buffer.spice), so every device lies inside a MosPair, LatchPair or MosRow, and its layout places those primitives' units in rows and routes them with the MOS engine. The layout is clean in DRC, LVS, PEX and the own checks. After extraction it decides every cycle and resets both outputs at every corner, but it misses both budget rows (section After extraction).
+Its netlist is written from the primitives (gilvar/blocks/latch_buffer.py, cells/latch_buffer.spice), so every device lies inside a MosPair, LatchPair or MosRow, and its layout places those primitives' units on the compact MOS rows (MosPair note, section Drawing). The layout is clean in DRC, LVS, PEX and the own checks. After extraction it decides every cycle of the delay bench and resets both outputs at every corner, but it misses its delay and power rows and both goals, and it carries a systematic offset of about 9 mV at the latch input at the slow corners (sections After extraction and Memory and offset).
 
 | Port | Direction | Net |
 | --- | --- | --- |
@@ -17,85 +17,77 @@ Its netlist is written from the primitives (gilvar/blocks/latch_buffer.py, cells
 | input | mos_pair_latch | NMOS input pair, 2 units of 2 um a side (DABBAD), drains PA and PB |
 | cross_n | latch_pair_nmos | cross-coupled NMOS, 2 units of 1.5 um a side, drains SA and SB, sources PA and PB |
 | cross_p | latch_pair_pmos | cross-coupled PMOS, 2 units of 0.15 um a side, sources on VDD |
-| reset | latch_reset_row | PMOS reset of PA and PB (0.3 um) and of SA and SB (2 um) |
-| buffer_p_n, buffer_n_n | buffer_nmos_row | inverting input 0.6 um, reset pair 0.6 um, non-inverting input 0.6 um, NMOS tail 1 um, first inverter 1 um, second inverter 0.6 um |
-| buffer_p_p, buffer_n_p | buffer_pmos_row | PMOS pair 2 um, PMOS tail 8 um (4 fingers), first inverter 0.6 um, second inverter 2 um |
+| reset | latch_reset_row | PMOS reset of SA and SB, 2 um each |
+| buffer_p_n, buffer_n_n | buffer_nmos_row | NMOS pair 0.3 um a side, NMOS tail 0.6 um, two series reset pairs of 0.3 um (tail drain and output) |
+| buffer_p_p, buffer_n_p | buffer_pmos_row | PMOS pair 2 um a side, PMOS tail 12 um in 6 fingers |
 
-OUTP's buffer takes SB on its non-inverting input and SA on its inverting input, and OUTN's the other way round. The four rows are cells of their own in signoff/primitives.toml and pass drc, lvs and pex there.
+OUTP's buffer takes SB on its non-inverting input and SA on its inverting input, and OUTN's the other way round. The four rows are cells of their own in signoff/primitives.toml.
+
+## Bench
+
+benches/latch_buffer_delay.sp drives the latch inputs through 8.5 kohm at VDD - 0.20 V, the lowest output level that the preamplifier may give (design review C4-2), with 30 mV between them, the least signal that the built preamplifier gives at 5 mV of overdrive. It runs 20 decisions of both signs (+ + - - + - + + + - - - + - - + + - + -) with CLK at 500 MHz and 30 ps edges and 5 fF on each output. gilvar.measure prints the worst delay, which the delay row gates on, the first decision's delay and the worst of the others apart (rows latch_buffer_delay_first and latch_buffer_delay_later, printed only), the latch and buffer times, tau and the power. benches/latch_buffer_power.sp runs the same circuit over 32 decisions of alternating sign for the power row.
 
 ## Schematic figures
 
-benches/latch_buffer_delay.sp drives the latch inputs through 8.5 kohm at VDD - 0.17 V with 70 mV between them, the signal that the study asks of the preamplifier, over 20 decisions of both signs (+ + - - + - + + + - - - + - - + + - + -), with CLK at 500 MHz and 30 ps edges and 5 fF on each output. gilvar.measure reads the waveforms after each run (the bench's post command) and prints the worst delay, the latch and buffer times, tau and the power (every current from VDD plus VDD times the positive charge that the CLK source delivers per cycle times 500 MHz). A decision that does not cross or ends in the wrong state fails the run. The power row takes its figure from benches/latch_buffer_power.sp, the same circuit over 32 decisions of alternating sign. It gives the delay bench's power to 0.05 uW at ff (109.1 uW in schematic at 16:01 UTC, 151.7 uW extracted at 16:29 UTC), so the tables give the delay bench's figure.
+`signoff sim signoff/latch_buffer.toml latch_buffer_delay --corner NAME --schematic`, 2026-12-25 20:29 and 20:30 UTC (the block's schematic, without the study's wiring model):
 
-`signoff sim signoff/latch_buffer.toml latch_buffer_delay --corner NAME --schematic`, 2026-12-25 15:58 UTC:
+| Corner | Delay | First | Decisions 2 to 20 | Latch | Buffer | Tau | Power |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 1.2 V, 27 C | 167.5 ps | 167.5 ps | 156.4 ps | 103.1 ps | 64.4 ps | 46.0 ps | 74.5 uW |
+| ss, 1.08 V, 80 C | 264.4 ps | 264.4 ps | 253.3 ps | 149.0 ps | 115.4 ps | 65.0 ps | 55.1 uW |
+| ss, 1.08 V, -20 C | 297.1 ps | 297.1 ps | 283.9 ps | 171.4 ps | 125.7 ps | 56.4 ps | 52.8 uW |
+| ff, 1.32 V, -20 C | 114.8 ps | 114.8 ps | 105.1 ps | 76.2 ps | 38.6 ps | 35.4 ps | 99.0 uW |
 
-| Corner | Delay | Latch | Buffer | Tau | Power |
-| --- | --- | --- | --- | --- | --- |
-| tt, 1.2 V, 27 C | 197.6 ps | 102.0 ps | 95.6 ps | 25.6 ps | 84.1 uW |
-| ss, 1.08 V, 80 C | 298.0 ps | 142.0 ps | 156.0 ps | 28.8 ps | 64.0 uW |
-| ss, 1.08 V, -20 C | 319.8 ps | 159.4 ps | 160.4 ps | 26.7 ps | 62.4 uW |
-| ff, 1.32 V, -20 C | 139.7 ps | 77.3 ps | 62.4 ps | 24.0 ps | 109.1 uW |
+The power bench gives 99.0 uW at ff in schematic (20:30 UTC). In schematic the block meets both rows with 23 ps and 12 uW to spare.
 
-In schematic the block meets its budget rows at every corner (delay at most 320 ps, power at most 111 uW at ff), by 0.2 ps at ss and -20 C. With the study's buffer C unchanged it took 298.8 ps there and 103.7 uW at ff (15:51 to 15:53 UTC), 17 ps to 21 ps slower at ss than the study's s5 (258 ps and 278 ps with the same signal). The cause of that difference is the split into matched units: each side of the input pair and of both cross-coupled pairs is two units of one or two fingers rather than one device of many, which adds junction area on SA, SB, PA and PB. The study's deck with its devices split the same way gives the block's figures to 0.1 ps (scratch run 2026-12-25 15:24 UTC). The rest, 21 ps at ss and -20 C and 5.4 uW at ff, is the wider reset path.
+## Floorplan
 
-## Reset
+The rows are, from the top: the input pair on the axis with the tail left of it; the NMOS latch pair on the axis with each buffer's NMOS row beside it, OUTP's right of it and OUTN's, its mirror image, left of it; the PMOS latch pair on the axis with the resets of SB and SA beside it and the buffers' PMOS rows beyond them. So SA and SB reach the buffers on the rows' own tracks, and no route runs between latch and buffers. The whole block is routed as one group by the MOS engine with local straps for every net, and the tracks of a row share levels where they don't meet (left-edge packing), SA and SB, PA and PB, INP and INN and OUTP and OUTN never on neighbouring levels where they run side by side. A tie ring on VSS, 0.6 um wide and 0.6 um clear of the rows, surrounds the block.
 
-Buffer C skews its inverters towards the decision, so reset runs through its weak devices: the NMOS input pair and the reset pair that pull AMP down, the PMOS of the first inverter and the NMOS of the second. At 0.3 um each, an output that went high was still high when the next evaluation started at both slow corners after extraction (1.12 V against 70 mV), although it reset in schematic. We widened groups of devices in the extracted netlist and ran the bench at ss (scratch runs 2026-12-25 15:57 UTC, the AMP side of the input pair only). One or two groups left the output at 0.50 V to 1.12 V, and all four at 0.6 um left it at 0.7 mV for 10 ps more delay and 3 uW more power. So all four are 0.6 um in the block, the non-inverting input with the inverting one. Extracted, this costs 14 ps at ss and -20 C and 4 uW at ff (section After extraction). Rows latch_buffer_reset_outp and latch_buffer_reset_outn hold each output within 70 mV of VSS 20 ps before every CLK rise.
-
-## Layout
-
-The rows are, from the top: the tail, the input pair, the reset row, the PMOS latch pair and the NMOS latch pair, each centred on the axis, then the two buffers' NMOS row and their PMOS row, OUTN's buffer left of the axis as the mirror image of OUTP's. A tie ring on VSS, 0.6 um wide and 1 um clear of the rest, surrounds the block and is tapped by the latch's top VSS track.
-
-The latch's rows are routed as one group by the MOS engine and each buffer as a group of its own. In the block the engine runs four options that the primitives do not use:
-
-- The first track above a row runs over its gate pads and the first track below it over its landings, so a stub to it is only a via stack.
-- Signal nets get the tracks nearest their row and a strap among their own terminals (a local strap). Only VDD and VSS keep their straps beyond the group's end.
-- Where a row's gates and the sources and drains of the row above share a net, one track between them serves both (VSS between the tail and the input pair, VDD between the reset row and the PMOS latch pair, AMP in each buffer). Only one net a channel is merged, because the gate stubs of a second shared net would cross the first one's source and drain stubs.
-- SA and SB, and PA and PB, are drawn as pairs: neither is merged, their straps stand at mirrored x about the axis, and the one whose track lies nearer the row takes turns from channel to channel. OUTN's buffer is routed as the mirror image of OUTP's, its local straps tried on the mirrored side first.
-
-Two DiffRoutes on Metal4, 2.1 um long, take the latch's outputs down to the buffers, neither crossing the axis: one carries SA right of the axis to OUTP's buffer and SB left of it to OUTN's, the other SB right and SA left. Each half starts in a gap between the NMOS latch pair's units. The buffers sit as close to the axis as their ties allow (2.2 um), placed so that each route ends between the buffer's gate stubs, and each buffer's row starts with the two inputs' devices so that its input tracks stay short. The routes' shields end on a Metal5 strap that joins the latch's and both buffers' VSS straps, and a Metal5 line takes VDD from the latch's strap to each buffer's strap.
+The goal of 500 um2 comes from a floorplan sum: rows of the latch and its buffers of about 22 um by 4 um each, three rows with their tracks and the well gap in about 16 um of height, and the ring's 2.4 um added to each side, 24.4 um x 18.4 um = 449 um2. As built the rows are 24.2 um wide and 17.7 um tall, 26.58 x 20.11 um with the ring, 534.5 um2. The buffers' PMOS rows with the 12 um PMOS tail make the width, and the tracks under the NMOS row most of the height.
 
 | Check | Result |
 | --- | --- |
-| DRC, LVS, PEX | pass (`signoff run signoff/latch_buffer.toml`, 2026-12-25 16:29 UTC) |
-| centroid | the input pair and both latch pairs, each in a box around its row, with PA, PB, SA and SB found by a point on their tracks: offset 0.0 nm |
-| routes | both routes, halves found by a point on each: 2100.0 nm a half, difference 0.0 nm |
-| rings | the tie ring closed, 368 contacts, worst contact gap 500 nm |
-| latchup, wide metal | pass, worst N+ to tie 2.595 um |
-| size | 39.19 x 54.15 um with the ring, 2122 um2 |
+| DRC, LVS, PEX | pass (`signoff run signoff/latch_buffer.toml` in `make test`, 2026-12-25 20:26 UTC, commit a6e027c) |
+| centroid | the input pair and both latch pairs, each in a box around its own units, with PA, PB, SA and SB found by a point on their tracks: offset 0.0 nm |
+| rings | the tie ring closed, worst contact gap 500 nm |
+| latchup, wide metal | pass |
+| size | 26.58 x 20.11 um with the ring, 534.5 um2 |
 
-The own checks run in `make`. tests/test_latch_buffer.py moves one unit of the NMOS latch pair by 200 nm and lengthens one route half by 0.6 um in copies of the GDS, and the centroid and routes checks must fail on each.
+tests/test_latch_buffer.py moves one unit of the NMOS latch pair by 5 nm in a copy of the GDS, and the centroid check must fail; it also checks that OUTN's buffer is the mirror image of OUTP's, unit by unit.
 
 ## After extraction
 
-`signoff run signoff/latch_buffer.toml`, 2026-12-25 16:29 UTC, the same bench on the extracted netlist (132 fF of wiring in all):
+`signoff run signoff/latch_buffer.toml` in `make test`, 2026-12-25 20:26 UTC (commit a6e027c), 60.3 fF of wiring in all:
 
-| Corner | Delay | Latch | Buffer | Tau | Power | OUTP, OUTN before a rise | Budget row | Met |
+| Corner | Delay | First | Decisions 2 to 20 | Positive, negative input | Latch | Buffer | Tau | Power |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 1.2 V, 27 C | 341.5 ps | 144.2 ps | 197.3 ps | 50.3 ps | 120.0 uW | 0.007 mV, 0.007 mV | delay at most 320 ps | no |
-| ss, 1.08 V, 80 C | 539.2 ps | 209.2 ps | 330.1 ps | 60.6 ps | 93.3 uW | 1.65 mV, 2.57 mV | delay at most 320 ps | no |
-| ss, 1.08 V, -20 C | 578.0 ps | 232.7 ps | 345.3 ps | 51.8 ps | 91.4 uW | 1.08 mV, 1.72 mV | delay at most 320 ps | no |
-| ff, 1.32 V, -20 C | 234.0 ps | 106.8 ps | 127.3 ps | 40.1 ps | 151.7 uW | 0.001 mV, 0.001 mV | power at most 111 uW, delay at most 320 ps | power no, delay yes |
+| tt, 1.2 V, 27 C | 246.2 ps | 246.2 ps | 230.8 ps | 246.2 ps, 205.4 ps | 136.3 ps | 109.8 ps | 97.3 ps | |
+| ss, 1.08 V, 80 C | 441.9 ps | 441.9 ps | 422.6 ps | 441.9 ps, 345.3 ps | 213.9 ps | 228.0 ps | 194.1 ps | |
+| ss, 1.08 V, -20 C | 543.3 ps | 543.3 ps | 519.9 ps | 543.3 ps, 398.2 ps | 253.7 ps | 289.6 ps | 187.8 ps | |
+| ff, 1.32 V, -20 C | 156.0 ps | 156.0 ps | 144.7 ps | 156.0 ps, 135.3 ps | 95.7 ps | 60.4 ps | 59.9 ps | 121.6 uW |
 
-Every cycle is decided in the right sense, and both outputs are back within 70 mV of VSS before every CLK rise, at every corner. The worse sign is the plus one by 7 ps to 11 ps. Tau is 1.7 to 2.1 times its schematic value (50.3 ps against 25.6 ps at typical).
+Every cycle is decided in the right sense, and both outputs are back within 20.5 mV of VSS before every CLK rise (70 mV allowed). SA and SB carry 15.7 fF and 15.6 fF of wiring each against the 4 fF of the study's model and the 6 fF target, 4.7 fF of it between the two, PA 6.8 fF and PB 5.4 fF. A positive input is 41 ps to 145 ps slower than a negative one, which the offset below explains.
 
-The extracted delay at typical is 341.5 ps against 197.6 ps for the block in schematic with the same signal. The study ran s5 at typical with 28 mV only (198 ps), and section Schematic figures accounts for the schematic difference. The 144 ps that extraction adds are wiring capacitance on the nodes of small devices. The extracted netlist puts 19.9 fF of wiring capacitance, to ground and to other nets, on SA and 21.1 fF on SB, 9.4 fF and 9.1 fF on PA and PB, and 6.1 fF to 10.5 fF on each buffer's AMP, BIAS and MID. We split the wiring between the two stages by deleting the extracted capacitors of one group of nets and running the same bench again (scratch runs 2026-12-25 16:31 UTC):
+## Memory and offset
 
-| Wiring kept | tt delay | ss, -20 C delay | ff delay | ff power |
-| --- | --- | --- | --- | --- |
-| all | 341.5 ps | 578.0 ps | 234.0 ps | 151.7 uW |
-| buffers only (latch nets SA, SB, PA, PB, TAIL, CLK cleared) | 238.8 ps | 380.7 ps | 167.2 ps | 111.9 uW |
-| latch only (the buffers' nets cleared) | 237.4 ps | 418.1 ps | 164.0 ps | 125.6 uW |
+`build/venv/bin/python scripts/latch_memory.py` runs the extracted block of the last sign-off run at both slow corners with ramps of the latch input in 1 mV steps both ways (from -15 mV to +15 mV and back), 32 decisions of alternating +-11 mV, and four decisions of one sign at 11 mV followed by 20 ns of reset and one decision of 2 mV of the other sign (2026-12-25 20:27 UTC):
 
-Each stage's wiring alone breaks the delay row at the slow corners, and the latch's alone breaks the power row.
+| Corner | Case | Result |
+| --- | --- | --- |
+| ss, 80 C | rising ramp | switches at +14.5 mV |
+| ss, 80 C | falling ramp | its first step, +15 mV, undecided: no switching point |
+| ss, 80 C | alternating +-11 mV | every +11 mV decided wrong |
+| ss, 80 C | after 20 ns of reset | +2 mV decided wrong after four of -11 mV; the four of +11 mV before it also wrong |
+| ss, -20 C | rising and falling ramps | switch at +11.5 mV and +6.5 mV: offset +9.0 mV, hysteresis 5.0 mV |
+| ss, -20 C | alternating +-11 mV | the first decision wrong, the other 31 right |
+| ss, -20 C | after 20 ns of reset | +2 mV decided wrong; of the four of +11 mV before the other case's -2 mV, three wrong |
 
-## Systematic offset
-
-Wiring that is not mirrored gives the comparator an offset without any mismatch. The preamplifier's offset staircase on the extracted preamp and latch_buffer (Preamplifier note, section Offset staircase) switched at -4.25 mV at typical and -2.75 mV at ss and 80 C while SA's and SB's tracks were stacked in one order and SA alone was merged between rows, against 0 mV to +0.5 mV on the committed netlists. Swapping one extracted netlist at a time for its schematic put -2.75 mV of it on this block. With the pairs drawn as above it switches at -1.75 mV and -0.75 mV (2026-12-25 16:30 UTC), and the same layout with the pairs' turns the other way round gave +4.25 mV and +3.25 mV (scratch run before the one at 16:29 UTC). The order of the pairs' tracks is therefore the lever, and what is left comes from the channels where the turns can't balance.
+The wrong decisions are listed misses. The same runs on the schematic with the study's wiring model decide every case right, with no offset and a band of 5 mV at ss and 80 C and 1 mV at -20 C (Latch and buffer study note, section Candidate 5e). So the memory that the missing PA and PB reset leaves stays within those bands, and the misses come from a systematic offset of +9 mV or more at the latch input that the layout puts there: the routing stacks SA and SB, PA and PB, and INP and INN on different levels and packs the tracks from the left, so the paired nets do not see the same neighbours (INP 1.37 fF against INN 1.01 fF, PA 6.8 fF against PB 5.4 fF, PA to SA 2.85 fF against PB to SB 2.61 fF). Referred to the comparator's input it is about 9 mV divided by the preamplifier's gain of 6 to 7, 1.3 mV to 2.3 mV. The tail was also drawn in two halves of 7 um either side of the input pair (a scratch run between 20:20 and 20:25 UTC): the block then decided wrongly at typical with 15 mV either side, so the tail stands left of the pair.
 
 ## Attempts
 
-The first five attempts are the same circuit at the study's sizes, the last two the block with its reset path widened. All run the same bench, extracted at the same corners.
+Before candidate 5e the block was s5 with buffer C at 70 mV and VDD - 0.17 V. The layouts up to 19:58 UTC are that circuit; the rest are 5e at 30 mV and VDD - 0.20 V. All run the same bench, extracted at the same corners. The runs marked scratch are `signoff run signoff/latch_buffer.toml` on uncommitted trees between 20:05 and 20:20 UTC.
 
 | Layout | ss, -20 C delay | ff power | Run (2026-12-25 UTC) |
 | --- | --- | --- | --- |
@@ -107,13 +99,15 @@ The first five attempts are the same circuit at the study's sizes, the last two 
 | the same with the buffers' reset path at 0.6 um | 571.0 ps | 152.5 uW | 15:58 |
 | the latch's SA, SB, PA and PB drawn as pairs, OUTN's buffer as the mirror of OUTP's | 578.0 ps | 151.7 uW | 16:29 |
 | the same floorplan on the compact MOS rows (MosPair note, section Drawing), the routes beyond the cross-coupled row's end | 627.5 ps | 138.7 uW | 19:58 |
+| 5e on the earlier floorplan, the buffers below the latch with two routes | no decision at ss and 80 C: OUTN at 0.55 V at the end of the first window | 127.6 uW | scratch |
+| 5e with the buffers beside the latch rows, tracks one net a level | 621.9 ps | 128.2 uW | scratch |
+| the same with a pair's nets never on neighbouring levels | 565.9 ps | 123.2 uW | scratch |
+| the same with the levels packed from the left, as built | 543.3 ps | 121.6 uW | 20:26, commit a6e027c |
 
-On the compact rows the block's wiring falls from 132.2 fF to 81.9 fF and its box from 2121.9 um2 to 1381.8 um2, but the slow corners' delay does not follow. SA and SB still carry 16.6 fF and 17.4 fF, because the floorplan was kept: the two routes now start beyond the cross-coupled row's end, where its tie stub and no unit's stub runs, and SA and SB run the length of the latch to them. The two signs also part: at ss and -20 C a positive input takes 627.5 ps and a negative one 531.6 ps (539.2 ps and 532.6 ps at ss and 80 C before), and the fitted tau is 115.9 ps at ss and 80 C against 60.6 ps. The latch's own pairs are not drawn alike on one row (MosPair note, section Drawing), and in the block SB couples 2.49 fF to PB against 2.11 fF from SA to PA, and PA 1.26 fF to TAIL against 0.93 fF from PB. Both belong to the block's redraw, not to this floorplan.
-
-We judge both budget rows out of reach for this circuit. Power and delay trade against each other through the device widths, and their product is what the layout sets. The rows allow 320 ps times 111 uW, while the block gives 578 ps times 151.7 uW at the two corners that bind, 2.47 times as much. Scaling the devices up raises the power almost in proportion and scaling them down raises the delay, so no sizing of this circuit closes that factor, and no further compaction is in sight that halves 132 fF of wiring, of which SA and SB alone carry 41 fF. What would close it is a change to the circuit or to the budget, not to this layout. The latch study would have to be run again with the extracted wiring as a load, and the CLK share of the power (30 uW in schematic at ff against 17 uW budgeted) taken up with it.
+The floorplan with the buffers beside the latch cut the wiring from 81.9 fF to 60.3 fF and the box from 1381.8 um2 to 534.5 um2, and 5e cut the delay at ss and -20 C from 627.5 ps to 543.3 ps with less than half the signal. The delay row stays out of reach on this drawing. SA and SB carry four times the wiring that the study's model allows, because each runs on tracks the width of both buffers to eight buffer gates, and the offset makes a positive input 145 ps slower than a negative one at ss and -20 C. Both point at the same next step: the two halves of the latch drawn as mirror images, each node's tracks confined to its own half, and each buffer against the latch row that drives it.
 
 ## Open items
 
-- The delay and power rows stand as pending rows (latch_buffer:spec:latch_buffer_delay and latch_buffer:spec:latch_buffer_power). `make test` runs signoff/latch_buffer.toml whole, so it ends in SIGNOFF OPEN while they stand, and in FAIL on any other miss.
-- The tau stretch row (at most 60 ps) is missed at ss and 80 C (60.6 ps).
-- A systematic offset of -1.75 mV at typical is left from the latch's wiring and the preamplifier's (section Systematic offset).
+- The delay and power rows and the area and wiring goals stand as pending rows (latch_buffer:spec:latch_buffer_delay, latch_buffer:spec:latch_buffer_power, latch_buffer:goals:latch_buffer.area_um2, latch_buffer:goals:latch_buffer.wiring_fF).
+- The memory runs' wrong decisions at both slow corners (section Memory and offset) are listed misses, and the systematic offset of +9 mV at the latch input at ss and -20 C is open.
+- The tau stretch row (at most 60 ps) is missed at three corners (97.3 ps to 194.1 ps).

@@ -303,3 +303,35 @@ The buffer's pairs are matched in name only, since their offset is divided by th
 | 280 ps with 28 mV at the latch input | 311 ps and 346 ps (s5) | the bar needs 70 mV; the preamplifier's gain is raised instead (Choice) |
 | ramp switching points within 1 mV at ss, 80 C | 7 mV (s5) | metastable band of plus or minus 3.5 mV at the latch input, no wrong decision |
 | the double-tail latch as a third candidate | no sizing decides every cycle | kickback and an input stage that discharges before the latch stage resolves |
+
+## Candidate 5e
+
+Extraction put about four times the wiring on SA and SB that the study's decks assumed (Latch and buffer note, section Attempts), so the study was run again on a wiring model of a compact layout: 4 fF on SA and SB and 2 fF on every other node of the latch and the buffers, with the outputs' 5 fF loads as before. Candidate 5e keeps s5's latch without the reset of PA and PB, and each self-biased amplifier drives its output itself: an NMOS pair of 0.3 um, a PMOS pair of 2 um, an NMOS tail of 0.6 um and a PMOS tail of 12 um in 6 fingers, with one series NMOS pair of 0.3 um gated by SA and SB that holds the tail's drain low in reset and another that holds the output low (benches/studies/latch/strongarm5e.sp and buffer_5e.sp). s5 with buffer C ran on the same model for comparison (strongarm5w.sp, buffer_w.sp). The input pair is s5's, 4 um a side in 4 fingers; the plan's table of the change gives 6 um, which no deck of the study used.
+
+Delay in ps, the worst of 20 decisions, `python3 scripts/latch_study.py signal --sizings s5e s5w --signals 31 30 25 --drops 0.17 0.20`, 2026-12-25 20:02 UTC:
+
+| Sizing | Difference | Common mode | ss, 80 C | ss, -20 C | tt | ff, -20 C |
+| --- | --- | --- | --- | --- | --- | --- |
+| 5e | 31 mV | VDD - 0.17 V | 255 | 276 | 166 | 116 |
+| 5e | 30 mV | VDD - 0.20 V | 264 | 289 | 172 | 120 |
+| 5e | 25 mV | VDD - 0.20 V | 276 | 303 | 177 | 123 |
+| s5, buffer C | 31 mV | VDD - 0.17 V | 351 | 375 | 228 | 157 |
+| s5, buffer C | 30 mV | VDD - 0.20 V | 361 | 387 | 233 | 161 |
+| s5, buffer C | 25 mV | VDD - 0.20 V | 375 | 405 | 240 | 164 |
+
+At 31 mV and VDD - 0.17 V the figures are within 6 ps of the plan's (275 ps and 251 ps for 5e, 381 ps and 356 ps for s5 with buffer C). The lower common mode of VDD - 0.20 V costs 9 ps to 10 ps at the slow corners.
+
+With 30 mV at VDD - 0.20 V (`python3 scripts/latch_study.py corners --sizings s5e s5w --difference 30 --drops 0.20`, 20:03 UTC):
+
+| Sizing | Corner | Delay | Decisions 2 to 20 | Latch | Buffer | Tau | Power |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 5e | ss, 80 C | 264 ps | 254 ps | 160 ps | 104 ps | 56.3 ps | 59.0 uW |
+| 5e | ss, -20 C | 289 ps | 275 ps | 180 ps | 108 ps | 48.3 ps | 56.8 uW |
+| 5e | tt | 172 ps | 161 ps | 111 ps | 60 ps | 43.7 ps | 80.0 uW |
+| 5e | ff, -20 C | 120 ps | 110 ps | 83 ps | 37 ps | 35.2 ps | 106.6 uW |
+| s5, buffer C | ss, -20 C | 387 ps | 376 ps | 193 ps | 194 ps | 41.4 ps | 66.8 uW |
+| s5, buffer C | ff, -20 C | 161 ps | 157 ps | 89 ps | 72 ps | 35.2 ps | 119.5 uW |
+
+5e meets 320 ps at every corner on the model, with 31 ps to spare at ss and -20 C, and 111 uW at ff. Its first decision, from the operating point, is 10 ps to 14 ps slower than the rest, because PA and PB float in reset.
+
+The robustness runs on the model (`python3 scripts/latch_study.py robust --sizings s5e --corners ss_hot ss_cold --drops 0.20`, 20:27 UTC) decide alternating +-11 mV and eight of one sign then the other right at both slow corners. The ramps in 1 mV steps switch at +2.5 mV rising and -2.5 mV falling at ss and 80 C, and at +0.5 mV and -0.5 mV at -20 C: a band of 5 mV and 1 mV around zero with no offset, the same metastable band as s5's at 80 C.

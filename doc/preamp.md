@@ -48,7 +48,7 @@ From the bottom: the tail, the pair and the load, 1.5 um apart, each centred on 
 
 The centroid check normally lets an rppd body conduct, so that a series chain carries its terminal's net. Here both chains end on VDD, so OUTN, VDD and OUTP would be one net to it. The load's statement therefore holds the bodies open and finds each side by its inner net, the one between its two segments, through a point on that net's contact (tests/test_preamp.py moves one load segment by 10 nm in the block and the check reports it).
 
-On the compact MOS rows (MosPair note, section Drawing) the tail mirror is 58.6 um wide and the preamplifier 67.98 x 49.015 um, 3332.0 um2, with 110.7 fF of wiring against 138.4 fF (`signoff run signoff/preamp.toml`, 2026-12-25 19:58 UTC). The stage itself is unchanged: the gain figures below move by under 0.01 dB, settling at ss and 80 C improves only to 1.811 mV and 1.863 mV, because the outputs' wiring is the pair's and the load's (OUTP 12.8 fF, OUTN 11.2 fF), and the tail's reference and gate tracks lie 0.42 um apart, so each via stack to Metal5 keeps clear of those already placed.
+On the compact MOS rows (MosPair note, section Drawing) the tail mirror is 58.6 um wide and the preamplifier 67.98 x 49.015 um, 3332.0 um2, with 110.7 fF of wiring against 138.4 fF (`signoff run signoff/preamp.toml`, 2026-12-25 19:58 UTC). The stage itself is unchanged: the gain figures below move by under 0.01 dB, settling at ss and 80 C improves only to 1.811 mV and 1.863 mV, and to 1.738 mV and 1.791 mV with the latch and buffer of candidate 5e as the load (`make test`, 20:26 UTC), because the outputs' wiring is the pair's and the load's (OUTP 12.8 fF, OUTN 11.2 fF), and the tail's reference and gate tracks lie 0.42 um apart, so each via stack to Metal5 keeps clear of those already placed.
 
 ## Measured
 
