@@ -83,7 +83,7 @@ Every cycle is decided in the right sense, and both outputs are back within 20.5
 | ss, -20 C | alternating +-11 mV | the first decision wrong, the other 31 right |
 | ss, -20 C | after 20 ns of reset | +2 mV decided wrong; of the four of +11 mV before the other case's -2 mV, three wrong |
 
-The wrong decisions are listed misses. The same runs on the schematic with the study's wiring model decide every case right, with no offset and a band of 5 mV at ss and 80 C and 1 mV at -20 C (Latch and buffer study note, section Candidate 5e). So the memory that the missing PA and PB reset leaves stays within those bands, and the misses come from a systematic offset of +9 mV or more at the latch input that the layout puts there: the routing stacks SA and SB, PA and PB, and INP and INN on different levels and packs the tracks from the left, so the paired nets do not see the same neighbours (INP 1.37 fF against INN 1.01 fF, PA 6.8 fF against PB 5.4 fF, PA to SA 2.85 fF against PB to SB 2.61 fF). Referred to the comparator's input it is about 9 mV divided by the preamplifier's gain of 6 to 7, 1.3 mV to 2.3 mV. The tail was also drawn in two halves of 7 um either side of the input pair (a scratch run between 20:20 and 20:25 UTC): the block then decided wrongly at typical with 15 mV either side, so the tail stands left of the pair.
+The wrong decisions are listed misses. The same runs on the schematic with the study's wiring model decide every case right, with no offset and a band of 5 mV at ss and 80 C and 1 mV at -20 C (Latch and buffer study note, section Candidate 5e). So the memory that the missing PA and PB reset leaves stays within those bands, and the misses come from a systematic offset of +9 mV or more at the latch input that the layout puts there: the routing stacks SA and SB, PA and PB, and INP and INN on different levels and packs the tracks from the left, so the paired nets do not see the same neighbours (INP 1.37 fF against INN 1.01 fF, PA 6.8 fF against PB 5.4 fF, PA to SA 2.85 fF against PB to SB 2.61 fF). Referred to the comparator's input it is about 9 mV divided by the preamplifier's gain of 6 to 7, 1.3 mV to 2.3 mV. The tail was also drawn in two halves of 7 um either side of the input pair (a scratch run between 20:20 and 20:25 UTC): the block then decided wrongly at typical with 15 mV either side, so the tail stands left of the pair. Drawing the input pair as a cross quad (DABD over DBAD) turned the offset round rather than removing it (scratch run 20:40 UTC): PB then carried 7.2 fF against 5.9 fF on PA, and a negative input took 604.3 ps at ss and -20 C against 394.5 ps for a positive one. About 1.3 fF between PA and PB moves the slow decision by 100 ps to 200 ps, so the two nodes' tracks must be drawn as mirror images, not merely on levels apart.
 
 ## Attempts
 
@@ -103,6 +103,7 @@ Before candidate 5e the block was s5 with buffer C at 70 mV and VDD - 0.17 V. Th
 | 5e with the buffers beside the latch rows, tracks one net a level | 621.9 ps | 128.2 uW | scratch |
 | the same with a pair's nets never on neighbouring levels | 565.9 ps | 123.2 uW | scratch |
 | the same with the levels packed from the left, as built | 543.3 ps | 121.6 uW | 20:26, commit a6e027c |
+| the input pair as a cross quad (DABD/DBAD) over two rows, the tail left of its first row | 604.3 ps, a negative input 210 ps slower than a positive one | 127.5 uW | 20:40, scratch |
 
 The floorplan with the buffers beside the latch cut the wiring from 81.9 fF to 60.3 fF and the box from 1381.8 um2 to 534.5 um2, and 5e cut the delay at ss and -20 C from 627.5 ps to 543.3 ps with less than half the signal. The delay row stays out of reach on this drawing. SA and SB carry four times the wiring that the study's model allows, because each runs on tracks the width of both buffers to eight buffer gates, and the offset makes a positive input 145 ps slower than a negative one at ss and -20 C. Both point at the same next step: the two halves of the latch drawn as mirror images, each node's tracks confined to its own half, and each buffer against the latch row that drives it.
 
