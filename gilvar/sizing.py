@@ -108,6 +108,34 @@ def preamp_gain(ic, r, temp_c):
     return ic * r / thermal_voltage(temp_c)
 
 
+# SETTLING BOUND
+
+def least_collector_current(gain, capacitance, time_constant=OUTPUT_TIME_CONSTANT, temp_c=DESIGN_TEMPERATURE):
+    """Least collector current in A a side for a gain with the output's R C at most time_constant.
+
+    Gain is Ic R / VT and R is at most time_constant / C, so Ic >= gain VT C / time_constant, whatever part of
+    Ic feed sources carry: they lower the drop across the loads, not the current that the gain needs.
+    """
+    gain = _positive("gain", gain, "a positive gain in V/V")
+    capacitance = _positive("capacitance", capacitance, "a positive capacitance in F")
+    time_constant = _positive("time_constant", time_constant, "a positive time constant in s")
+    return gain * thermal_voltage(temp_c) * capacitance / time_constant
+
+
+def load_for_gain(gain, current, temp_c=DESIGN_TEMPERATURE, feed_resistance=math.inf):
+    """Load resistance in ohm a side that gives gain at current a side, in parallel with the feed source's
+    output resistance."""
+    gain = _positive("gain", gain, "a positive gain in V/V")
+    current = _positive("current", current, "a positive current in A")
+    if feed_resistance != math.inf:
+        feed_resistance = _positive("feed_resistance", feed_resistance, "a positive resistance in ohm or math.inf")
+    needed = gain * thermal_voltage(temp_c) / current
+    if needed >= feed_resistance:
+        raise ValueError(f"feed_resistance = {feed_resistance!r} is refused: the gain needs {needed:.6g} ohm on the "
+                         "output, so the feed must have more")
+    return 1 / (1 / needed - 1 / feed_resistance)
+
+
 # SIZING
 
 @dataclass(frozen=True)

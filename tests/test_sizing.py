@@ -267,3 +267,45 @@ def test_tables_name_the_budget_sizing_and_each_corner():
     assert len(lines) == 3
     assert lines[1].split() == ["typical", "0.95", "39.30", "19.60", "8.500", "1.033", "6.45", "16.19"]
     assert lines[2].split()[:2] == ["slow_hot", "1.10"]
+
+
+# SETTLING BOUND
+
+def test_least_current_for_22_9_db_at_80_c_on_22_3_ff_is_45_ua():
+    # 14 x 30.43 mV x 22.3 fF / 210 ps, by hand
+    current = sizing.least_collector_current(14, 22.3e-15, 210e-12, 80)
+    assert current == pytest.approx(14 * 0.030431 * 22.3e-15 / 210e-12, rel=1e-3)
+    assert current == pytest.approx(45.2e-6, rel=5e-3)
+
+
+def test_least_current_scales_with_gain_and_capacitance_and_against_the_time():
+    base = sizing.least_collector_current(8, 20e-15, 200e-12, 27)
+    assert sizing.least_collector_current(16, 20e-15, 200e-12, 27) == pytest.approx(2 * base)
+    assert sizing.least_collector_current(8, 40e-15, 200e-12, 27) == pytest.approx(2 * base)
+    assert sizing.least_collector_current(8, 20e-15, 400e-12, 27) == pytest.approx(base / 2)
+
+
+def test_load_for_gain_with_and_without_a_feed():
+    plain = sizing.load_for_gain(8, 20e-6, 27)
+    assert plain == pytest.approx(8 * sizing.thermal_voltage(27) / 20e-6)
+    fed = sizing.load_for_gain(8, 20e-6, 27, feed_resistance=100e3)
+    assert 1 / (1 / fed + 1 / 100e3) == pytest.approx(plain)
+    assert fed > plain
+
+
+@pytest.mark.parametrize("feed", [10e3, 8 * sizing.thermal_voltage(27) / 20e-6])
+def test_feed_at_or_below_the_needed_resistance_is_refused(feed):
+    with pytest.raises(ValueError, match="feed_resistance = .* is refused"):
+        sizing.load_for_gain(8, 20e-6, 27, feed_resistance=feed)
+
+
+@pytest.mark.parametrize("function, arguments, name", [
+    (sizing.least_collector_current, (0, 20e-15), "gain"),
+    (sizing.least_collector_current, (8, -1e-15), "capacitance"),
+    (sizing.least_collector_current, (8, 20e-15, 0), "time_constant"),
+    (sizing.load_for_gain, (8, 0), "current"),
+    (sizing.load_for_gain, (8, 1e-6, 27, -5.0), "feed_resistance"),
+])
+def test_bad_bound_argument_is_refused_by_name(function, arguments, name):
+    with pytest.raises(ValueError, match=rf"{name} = "):
+        function(*arguments)
