@@ -1,5 +1,5 @@
 """Preamplifier study runs on the extracted cells: the offset staircase timed, the gain at the corner crossings,
-and the wiring resistors on the npn13G2 nets."""
+and the wiring resistors on the npn13G2 nets; and the base-collector forward bias of one npn13G2 unit."""
 import argparse
 import os
 import re
@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gilvar import measure  # noqa: E402
-from gilvar.sizing import Corner, read_corners  # noqa: E402
+from gilvar.sizing import Corner, operating_point, read_corners  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 NETLISTS = ROOT / "build" / "signoff" / "preamp" / "netlists"
@@ -37,6 +37,7 @@ CROSSINGS = [
     Corner("ss_res_low_cold", "ss", "bcs", "wcs", 1.08, -20),
 ]
 NPN_NETS = ("e", "outp", "outn")
+CORNER_FILE = ROOT / "signoff" / "corners.toml"
 
 
 # DECKS
@@ -191,6 +192,25 @@ def crossing(corner, vcm):
     return {"corner": corner.name, "vcm": vcm} | {name: float(value) for name, value in figures.items()}
 
 
+def forward(corner, vcm):
+    """Collector current of one pair unit at the preamplifier's operating point against the same unit with its
+    collector at the base (no forward bias), at the same emitter current."""
+    point = operating_point(corner.name, vcm, corners=CORNER_FILE) if corner.name in read_corners() else None
+    if point is None:
+        raise RuntimeError(f"{corner.name} is not a corner of signoff/corners.toml")
+    emitter = point.tail_current / 8                    # eight units share the tail
+    lines = ["npn13G2 unit: collector current with the base-collector junction forward and at zero bias",
+             *header(corner), f"vb b 0 {vcm:g}", f"vc c 0 {point.output_level:.6g}", f"ie e 0 {emitter:.6g}",
+             "xq c b e 0 npn13G2 Nx=1 le=0.9u we=0.07u", ".control", "op", "print i(vc)",
+             f"alter vc dc = {vcm:g}", "op", "print i(vc)", ".endc", ".end", ""]
+    output, _ = run("\n".join(lines), OUT / f"forward_{corner.name}_{vcm:g}")
+    found = [-float(value) for value in re.findall(r"^i\(vc\)\s*=\s*(\S+)", output, re.M)]
+    if len(found) != 2 or not found[1]:
+        raise RuntimeError(f"no collector currents at {corner.name}, {vcm:g} V")
+    return {"corner": corner.name, "vcm": vcm, "vbc": vcm - point.output_level, "emitter_ua": emitter * 1e6,
+            "forward": found[0], "zero": found[1], "change_pct": (found[0] / found[1] - 1) * 100}
+
+
 def resistors(path):
     """{net: wiring resistors on it} of an extracted netlist, a net's pieces counted under its name."""
     counts = {net: 0 for net in NPN_NETS}
@@ -213,7 +233,7 @@ def resistors(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("study", choices=["offset", "crossings", "resistors"])
+    parser.add_argument("study", choices=["offset", "crossings", "resistors", "forward"])
     parser.add_argument("--jobs", type=int, default=1, help="runs at once; core-seconds are timed per run either way")
     parser.add_argument("--schematic", action="store_true", help="the committed netlists, not the extracted ones")
     arguments = parser.parse_args(argv)
@@ -221,8 +241,9 @@ def main(argv=None):
     SCHEMATIC = arguments.schematic
     if SCHEMATIC:
         OUT = OUT / "schematic"
-    print(f"run {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC, {arguments.study}, "
-          f"{'schematic' if SCHEMATIC else 'extracted'}")
+    kind = "the operating point of cells/preamp.spice" if arguments.study == "forward" else \
+        "schematic" if SCHEMATIC else "extracted"
+    print(f"run {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC, {arguments.study}, {kind}")
 
     if arguments.study == "offset":
         corners = read_corners()
@@ -247,6 +268,15 @@ def main(argv=None):
                   f"{result['vcm']:5.2f}  {result['gain_db']:7.2f}  {result['f3db_mhz']:8.0f}  {result['tail_ua']:7.1f}")
         low = min(result["gain_db"] for result in results)
         print(f"lowest gain {low:.2f} dB against 12 dB: {'met' if low >= 12 else 'missed'}")
+    elif arguments.study == "forward":
+        corners = read_corners()
+        results = [forward(corners[name], 1.10) for name in ("slow_hot", "typical", "fast_cold", "res_low_hot")]
+        print("corner       vcm V  Vbc V  IE uA   Ic forward uA  Ic at Vbc = 0 uA  change %")
+        for result in results:
+            print(f"{result['corner']:<11}  {result['vcm']:5.2f}  {result['vbc']:5.3f}  {result['emitter_ua']:5.2f}  "
+                  f"{result['forward'] * 1e6:13.4f}  {result['zero'] * 1e6:16.4f}  {result['change_pct']:8.4f}")
+        worst = max(abs(result["change_pct"]) for result in results)
+        print(f"largest change {worst:.4f} % against 1 %: {'met' if worst <= 1 else 'missed'}")
     else:
         for name in ("preamp.spice",):
             print(f"{NETLISTS / name}")

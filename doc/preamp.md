@@ -113,7 +113,20 @@ The two forms agree at both corners, which checks the bisection against the ramp
 | ff_res_high | ff | wcs | bcs | 1.32 V | -20 C | 18.04 dB | 18.90 dB | 482 MHz | 38.1 uA |
 | ss_res_low_cold | ss | bcs | wcs | 1.08 V | -20 C | 15.80 dB | 16.71 dB | 546 MHz | 35.8 uA |
 
-Every crossing holds 12 dB at both ends, the lowest being ff with low resistors on a hot die (14.46 dB), so no crossing becomes a row. The diode mirror's lowest current, 35.8 uA (-10.4 %), comes at ss and -20 C as change C2 expected, and costs no gain there because the loads are high.
+Every crossing holds 12 dB at both ends, the lowest being ff with low resistors on a hot die (14.46 dB), so no crossing becomes a row. On the compact MOS rows with the latch and buffer of candidate 5e as the load (run 2026-12-25 20:40 UTC, on the netlists of `make test` at 20:26 UTC) the gains are the same to 0.02 dB and f3db rises by 16 MHz to 26 MHz at every crossing (469 MHz at ss_cold and 0.95 V, 590 MHz at ff_hot). The diode mirror's lowest current, 35.8 uA (-10.4 %), comes at ss and -20 C as change C2 expected, and costs no gain there because the loads are high.
+
+## Base-collector forward bias
+
+At 1.10 V the bases sit above the collectors wherever the loads drop more than VDD - 1.10 V. `build/venv/bin/python scripts/preamp_study.py forward` takes the output level and the tail current at each corner from the operating point of cells/preamp.spice and compares one npn13G2 unit's collector current there with the same unit's at zero base-collector bias, at the same emitter current (run 2026-12-25 20:40 UTC):
+
+| Corner | Vbc at 1.10 V | Emitter current | Collector current | At Vbc = 0 | Change |
+| --- | --- | --- | --- | --- | --- |
+| ss, 1.08 V, 80 C | 0.225 V | 5.47 uA | 5.4484 uA | 5.4484 uA | -0.0004 % |
+| tt, 1.2 V, 27 C | 0.082 V | 5.37 uA | 5.3589 uA | 5.3589 uA | 0.0000 % |
+| ff, 1.32 V, -20 C | -0.059 V | 5.27 uA | 5.2682 uA | 5.2682 uA | 0.0000 % |
+| res_low_hot | 0.189 V | 5.47 uA | 5.4484 uA | 5.4484 uA | -0.0004 % |
+
+The forward bias costs under 0.001 % of collector current against the 1 % allowed, because 0.225 V across the base-collector junction of npn13G2 conducts nothing to speak of at 80 C.
 
 ## Extraction of the npn13G2 nets
 
@@ -132,4 +145,4 @@ So, as on the bare pairs, the extraction writes no resistance in the wiring of t
 - preamp_gain_target and preamp_settle stand as pending rows. `make test` runs signoff/preamp.toml whole, so it ends in SIGNOFF OPEN while they stand, and in FAIL on any other miss.
 - preamp_power is a stretch row and prints its miss at 1.10 V.
 - The outputs' uneven wiring, which the offset bench of the comparator will weigh.
-- Not tried: a shorter or narrower tail unit to cut the 774 um2 of the tail mirror, and the base-collector forward bias check at 1.10 V.
+- Not tried: a shorter or narrower tail unit to cut the 404.5 um2 of the tail mirror.
