@@ -214,6 +214,16 @@ def decisions(data, *, vdd, count, clock, outputs):
     return found
 
 
+def wrong_cycles(inputs, found):
+    """Cycle numbers (from 1) whose decision is not the sign of its input; an undecided cycle is wrong."""
+    if len(inputs) != len(found) or not inputs:
+        raise MeasureError(f"{len(inputs)} inputs and {len(found)} decisions; they must pair up, one or more")
+    if 0 in inputs:
+        raise MeasureError(f"an input of 0 V in cycle {inputs.index(0) + 1} has no sign to decide")
+    return [index + 1 for index, (value, decision) in enumerate(zip(inputs, found))
+            if decision != ("+" if value > 0 else "-")]
+
+
 def switching_point(inputs, found):
     """Input at which a ramp's decisions change for good, midway between the last wrong and the first right step.
 

@@ -124,8 +124,7 @@ def main(argv=None):
             except measure.MeasureError as error:
                 text, failed = f"MISS {error}", failed + 1
         else:
-            wrong = [index + 1 for index, (value, decision) in enumerate(zip(inputs, found))
-                     if decision != ("+" if value > 0 else "-")]
+            wrong = measure.wrong_cycles(inputs, found)
             text = f"all {len(inputs)} right" if not wrong else f"MISS, wrong or undecided in cycles {wrong}"
             failed += bool(wrong)
         print(f"| {corner} | {name} | {text} |")

@@ -289,8 +289,7 @@ def robust_study(args, out):
                 text = f"MISS {error}"
                 failed += 1
         else:
-            wrong = [index + 1 for index, (value, decision) in enumerate(zip(inputs, found))
-                     if decision != ("+" if value > 0 else "-")]
+            wrong = measure.wrong_cycles(inputs, found)
             text = f"all {len(inputs)} right" if not wrong else f"MISS, wrong or undecided in cycles {wrong}"
             failed += bool(wrong)
         print(f"| {sizing} | {corner} | {name} | {text} |")

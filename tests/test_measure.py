@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from gilvar.measure import MeasureError, crossings, format_report, main, measure, read_wrdata
+from gilvar.measure import MeasureError, crossings, format_report, main, measure, read_wrdata, wrong_cycles
 
 ROOT = Path(__file__).parent.parent
 VDD = 1.2
@@ -283,3 +283,23 @@ def test_clock_into_20ff_simulated_by_ngspice_gives_17_4_uw(tmp_path):
     report = measure(read_wrdata(tmp_path / "waves.txt"), vdd=1.32, period=2e-9, signs="+" * 20, clock="v(clk)",
                      outputs=("v(outp)", "v(outn)"), latch=("v(sa)", "v(sb)"), supply="i(vdd)", clock_source="i(vclk)")
     assert report.power_uw == pytest.approx(20e-15 * 1.32 * 1.32 * 500e6 * 1e6, rel=0.02)
+
+
+# DECISIONS AGAINST THEIR INPUTS
+
+@pytest.mark.parametrize("inputs, found, wrong", [
+    ([0.01, -0.01, 0.002], ["+", "-", "+"], []),
+    ([0.01, -0.01, 0.002], ["-", "-", "+"], [1]),
+    ([-0.01, 0.01], ["+", "-"], [1, 2]),
+    ([0.01, -0.01], ["+", None], [2]),
+])
+def test_wrong_cycles_are_numbered_from_one(inputs, found, wrong):
+    assert wrong_cycles(inputs, found) == wrong
+
+
+@pytest.mark.parametrize("inputs, found, says", [([0.01], [], "must pair up"), ([], [], "must pair up"),
+                                                 ([0.01, 0.02], ["+"], "must pair up"),
+                                                 ([0.01, 0.0], ["+", "+"], "cycle 2 has no sign")])
+def test_wrong_cycles_refuse_unpaired_or_unsigned_inputs(inputs, found, says):
+    with pytest.raises(MeasureError, match=says):
+        wrong_cycles(inputs, found)
