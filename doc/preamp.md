@@ -81,6 +81,19 @@ The power at 1.10 V is 8 % over the preamplifier's share, because the tail draws
 
 The project row preamp_gain_target (at least 22.9 dB) is missed by 5.7 dB to 8.9 dB. It stands as the pending row preamp:spec:preamp_gain_target. Feed sources were tried in schematic with ideal tail and the extracted latch as the load (scratch runs 2026-12-25 16:04 and 16:05 UTC, not kept): 43 uA a side with ideal feed sources gave 22.0 dB and settled to 0.19 mV at ss and 80 C, and PMOS feed sources of 4 / 0.5 um to 16 / 2 um gave 20.1 dB to 21.3 dB and settled to 0.14 mV to 4.2 mV, larger ones worse. Those draw 86 uA and 96 uA of tail, which the power row can't carry.
 
+## Feed sources in schematic
+
+benches/studies/preamp/feed.sp adds PMOS feed sources from VDD to both collectors. A replica unit of the tail mirror, on the tail's gate, draws the reference of a PMOS mirror, so the feeds carry a fixed share of the tail's current and follow its swing over the input range (design review C4-2). The tail is the same 10 / 2 um unit, 12 or 16 of them against the 2 of the reference, and the outputs carry the latch and buffer of candidate 5e (schematic) and cw of wiring each. `build/venv/bin/python scripts/preamp_feed_study.py --sizings f1 f2 f4 f5`, 2026-12-25 20:41 UTC:
+
+| Sizing | Tail units | Load segment | Feed, its reference (L) | cw | Gain, res_low_hot at 0.95 V | Settle, slow_hot at 1.10 V | Output level, lowest | Power, fast_cold at 1.10 V |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| f1 | 12 | 8.6 um | 8 um, 4 um (1 um) | 8 fF | 16.75 dB | 1.617 mV | VDD - 0.220 V | 104.9 uW |
+| f2 | 12 | 8.6 um | 16 um, 8 um (1 um) | 8 fF | 17.15 dB | 2.540 mV | VDD - 0.218 V | 105.1 uW |
+| f4 | 16 | 6.6 um | 6 um, 2 um (0.5 um) | 8 fF | 16.80 dB | 0.428 mV | VDD - 0.218 V | 132.1 uW |
+| f5 | 12 | 8.6 um | 4 um, 2 um (0.5 um) | 4 fF | 16.80 dB | 0.554 mV | VDD - 0.224 V | 104.9 uW |
+
+Every sizing gives 18.8 dB to 19.3 dB at typical and slow_hot at 0.95 V and more at 1.10 V, but none reaches 18 dB at res_low_hot, none settles to 0.25 mV at slow_hot, and every one sits 0.02 V below VDD - 0.20 V at slow_hot and 1.10 V. The feed devices' own capacitance is the first lever: f2's larger feeds settle to 2.5 mV where f5's settle to 0.55 mV. The resistors are the second. slow_hot pairs high resistors with the hot die and res_low_hot low ones, about 1.26 times apart in gain, so the load that gives 18 dB at res_low_hot is 1.26 times slower at slow_hot. With both rows held the collector current must rise to about 1.26 times the bound of gilvar.sizing.least_collector_current, and the power row then binds (f4 draws 132 uW at fast_cold and 1.10 V). These are schematic runs with a wiring guess on the outputs; the layout and its extraction are not drawn yet.
+
 ## Settling
 
 The settling row (C2-1) holds in schematic with half its margin left and is missed after extraction by a factor of 8. Extraction halves the bandwidth at every corner: the preamplifier's extracted wiring puts 12.8 fF on OUTP and 11.2 fF on OUTN, to ground and to other nets, 4.9 fF of it between the two outputs. Most of it lies in the pair's own collector tracks, which carry 11.3 fF (CB) and 9.6 fF (CA) when the pair is extracted alone in signoff/primitives.toml, against about 1 fF on each load terminal. The first floorplan, with the load facing up and 3 um between the cells, settled to 2.19 mV and 2.24 mV (16:10 UTC), and mirroring the load, halving the gaps and bringing the output wires to the axis took only 0.24 mV off.
