@@ -92,7 +92,7 @@ benches/studies/preamp/feed.sp adds PMOS feed sources from VDD to both collector
 | f4 | 16 | 6.6 um | 6 um, 2 um (0.5 um) | 8 fF | 16.80 dB | 0.428 mV | VDD - 0.218 V | 132.1 uW |
 | f5 | 12 | 8.6 um | 4 um, 2 um (0.5 um) | 4 fF | 16.80 dB | 0.554 mV | VDD - 0.224 V | 104.9 uW |
 
-Every sizing gives 18.8 dB to 19.3 dB at typical and slow_hot at 0.95 V and more at 1.10 V, but none reaches 18 dB at res_low_hot, none settles to 0.25 mV at slow_hot, and every one sits 0.02 V below VDD - 0.20 V at slow_hot and 1.10 V. The feed devices' own capacitance is the first lever: f2's larger feeds settle to 2.5 mV where f5's settle to 0.55 mV. The resistors are the second. slow_hot pairs high resistors with the hot die and res_low_hot low ones, about 1.26 times apart in gain, so the load that gives 18 dB at res_low_hot is 1.26 times slower at slow_hot. With both rows held the collector current must rise to about 1.26 times the bound of gilvar.sizing.least_collector_current, and the power row then binds (f4 draws 132 uW at fast_cold and 1.10 V). These are schematic runs with a wiring guess on the outputs; the layout and its extraction are not drawn yet.
+Every sizing gives 18.8 dB to 19.3 dB at typical and slow_hot at 0.95 V and more at 1.10 V, but none reaches 18 dB at res_low_hot, none settles to 0.25 mV at slow_hot, and every one sits 0.02 V below VDD - 0.20 V at slow_hot and 1.10 V. The feed devices' own capacitance is the first lever: f1 and f2 differ only in the feeds' width and settle to 1.6 mV and 2.5 mV, and f5's small feeds with 4 fF of wiring to 0.55 mV. The resistors are the second. slow_hot pairs high resistors with the hot die and res_low_hot low ones, about 1.26 times apart in gain, so the load that gives 18 dB at res_low_hot is 1.26 times slower at slow_hot. With both rows held the collector current must rise to about 1.26 times the bound of gilvar.sizing.least_collector_current, and the power row then binds (f4 draws 132 uW at fast_cold and 1.10 V). These are schematic runs with a wiring guess on the outputs; the layout and its extraction are not drawn yet.
 
 ## Settling
 
