@@ -1,4 +1,4 @@
-Preamplifier: differential gain, bandwidth, tail current and power with the latch and buffer as its load
+Preamplifier: differential gain, bandwidth, tail current, output headroom and power with the latch and buffer as its load
 
 .param vcm=0.95
 xdut inp inn outp outn ibias vddp 0 preamp
@@ -17,7 +17,8 @@ vinn inn 0 DC {vcm} AC -0.5
 op
 let tail_ua = -(i(vddp) + i(vinp) + i(vinn)) * 1e6
 let power_uw = -(i(vddp) + i(vbias)) * v(vddp) * 1e6
-print tail_ua power_uw
+let headroom_mv = ((v(outp) + v(outn)) / 2 - (v(vddp) - 0.2)) * 1e3
+print tail_ua power_uw headroom_mv
 ac dec 40 1e6 1e11
 let gain = db(v(outp) - v(outn))
 meas ac gain_db find gain at=1e6

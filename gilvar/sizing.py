@@ -27,10 +27,10 @@ SEGMENT_RESISTANCE = 4.25e3  # ohm, one rppd segment of 0.5 x 8.1 um at typical
 CURRENT_BUDGET = 50e-6  # A, tail and bias at the fast corner, 66 uW at 1.32 V
 BIAS_CURRENT = 10e-6  # A into IBIAS
 DESIGN_TEMPERATURE = 27.0  # C
-PAIR_UNITS = 4  # per side, set by the offset budget
+PAIR_UNITS = 2  # per side, the fewest that the offset budget allows (hbt_pair_n2, sigma 2.59 mV of dVbe)
 
 # ngspice prints these from the operating point
-FIGURES = ("load_current", "base_current", "supply", "outp", "outn")
+FIGURES = ("load_current", "base_current", "supply", "outp", "outn", "output_resistance", "reference_current")
 TIMEOUT = 300  # s, a hung run fails
 PROCESSES = ("tt", "ss", "ff")
 RESISTOR_CORNERS = ("typ", "wcs", "bcs")
@@ -120,6 +120,13 @@ def least_collector_current(gain, capacitance, time_constant=OUTPUT_TIME_CONSTAN
     capacitance = _positive("capacitance", capacitance, "a positive capacitance in F")
     time_constant = _positive("time_constant", time_constant, "a positive time constant in s")
     return gain * thermal_voltage(temp_c) * capacitance / time_constant
+
+
+def output_capacitance(f3db, resistance):
+    """Capacitance in F on an output whose single pole at f3db in Hz sits on resistance in ohm: 1 / (2 pi f R)."""
+    f3db = _positive("f3db", f3db, "a positive frequency in Hz")
+    resistance = _positive("resistance", resistance, "a positive resistance in ohm")
+    return 1 / (2 * math.pi * f3db * resistance)
 
 
 def load_for_gain(gain, current, temp_c=DESIGN_TEMPERATURE, feed_resistance=math.inf):
@@ -261,15 +268,18 @@ class Prediction:
     temp_c: float
     tail_current: float  # A, collector and base currents of the pair
     collector_current: float  # A a side
-    resistance: float  # ohm a side
+    resistance: float  # ohm a side, the loads with the feeds and the pair's collectors
     output_level: float  # V, mean of OUTP and OUTN
     gain: float
     gain_db: float
 
 
 def deck(corner, vcm, netlist, kit):
-    """Operating point of the preamplifier with both inputs at vcm and IBIAS fed from its own supply."""
-    # The loads alone draw from vload, so its current is the two collector currents.
+    """Operating point of the preamplifier with both inputs at vcm and IBIAS fed from its own supply, the
+    resistance of each output at 1 MHz, and the supply current with the pair switched off."""
+    # With the pair on, VDD carries both collector currents and the feeds' reference; with the inputs at 0 V
+    # the feeds' current turns back through the loads, and VDD carries the reference alone. Equal and opposite
+    # currents into OUTP and OUTN see the resistance of one side from each to the emitters.
     return "\n".join([
         f"preamp operating point at {corner.name}, vcm {vcm:g} V",
         *corner.models(kit),
@@ -282,6 +292,8 @@ def deck(corner, vcm, netlist, kit):
         "vreference reference 0 {vdd}",
         f"ireference reference ibias {BIAS_CURRENT:g}",
         f"vinput inp 0 {vcm:g}",
+        "iinjectp 0 outp dc 0 ac 0.5",
+        "iinjectn 0 outn dc 0 ac -0.5",
         ".control",
         "op",
         "let load_current = -i(vload)",
@@ -289,7 +301,14 @@ def deck(corner, vcm, netlist, kit):
         "let supply = v(vdd)",
         "let outp = v(outp)",
         "let outn = v(outn)",
-        f"print {' '.join(FIGURES)}",
+        "print load_current base_current supply outp outn",
+        "ac lin 1 1e6 1e6",
+        "let output_resistance = mag(v(outp) - v(outn))",
+        "print output_resistance",
+        "alter vinput dc = 0",
+        "op",
+        "let reference_current = -i(vload)",
+        "print reference_current",
         ".endc",
         ".end",
         "",
@@ -331,7 +350,7 @@ def simulate(text, folder, program="ngspice"):
 
 
 def operating_point(corner, vcm, netlist=NETLIST, program="ngspice", corners=CORNERS):
-    """Tail current, load resistance and gain Ic R / VT of the built preamplifier at a corner."""
+    """Tail current, output resistance and gain Ic R / VT of the built preamplifier at a corner."""
     if isinstance(corner, str):
         known = read_corners(corners)
         if corner not in known:
@@ -348,19 +367,17 @@ def operating_point(corner, vcm, netlist=NETLIST, program="ngspice", corners=COR
         figures = simulate(deck(corner, vcm, netlist, kit), folder, program)
 
     # gain
-    # Both loads sit between VDD and an output, so their summed drop over the summed current is the
-    # resistance of one side when the two sides are equal, as they are without mismatch.
-    loads = figures["load_current"]
-    drop = 2 * figures["supply"] - figures["outp"] - figures["outn"]
-    if loads <= 0 or drop <= 0:
-        raise SimulationError(f"{corner.name} at {vcm:g} V: load current {loads:g} A and drop {drop:g} V, "
-                              "no current through the loads")
-    collector = loads / 2
-    resistance = drop / loads
+    # The pair's collector currents are what VDD carries beyond the feeds' reference.
+    pair = figures["load_current"] - figures["reference_current"]
+    resistance = figures["output_resistance"]
+    if pair <= 0 or resistance <= 0:
+        raise SimulationError(f"{corner.name} at {vcm:g} V: {pair:g} A through the pair and {resistance:g} ohm "
+                              "on each output, no current through the pair or no load")
+    collector = pair / 2
     gain = preamp_gain(collector, resistance, corner.temp)
     return Prediction(
         corner=corner.name, vcm=vcm, vdd=corner.vdd, temp_c=corner.temp,
-        tail_current=loads + figures["base_current"], collector_current=collector, resistance=resistance,
+        tail_current=pair + figures["base_current"], collector_current=collector, resistance=resistance,
         output_level=(figures["outp"] + figures["outn"]) / 2, gain=gain, gain_db=decibels(gain))
 
 

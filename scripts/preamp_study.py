@@ -1,5 +1,6 @@
 """Preamplifier study runs on the extracted cells: the offset staircase timed, the gain at the corner crossings,
-and the wiring resistors on the npn13G2 nets; and the base-collector forward bias of one npn13G2 unit."""
+the feed sources' headroom and the wiring resistors on the npn13G2 nets; and the base-collector forward bias of
+one npn13G2 unit."""
 import argparse
 import os
 import re
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gilvar import measure  # noqa: E402
+from gilvar.blocks.preamp import PAIR  # noqa: E402
 from gilvar.sizing import Corner, operating_point, read_corners  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -198,7 +200,7 @@ def forward(corner, vcm):
     point = operating_point(corner.name, vcm, corners=CORNER_FILE) if corner.name in read_corners() else None
     if point is None:
         raise RuntimeError(f"{corner.name} is not a corner of signoff/corners.toml")
-    emitter = point.tail_current / 8                    # eight units share the tail
+    emitter = point.tail_current / (2 * PAIR.units)     # both sides' units share the tail
     lines = ["npn13G2 unit: collector current with the base-collector junction forward and at zero bias",
              *header(corner), f"vb b 0 {vcm:g}", f"vc c 0 {point.output_level:.6g}", f"ie e 0 {emitter:.6g}",
              "xq c b e 0 npn13G2 Nx=1 le=0.9u we=0.07u", ".control", "op", "print i(vc)",
@@ -209,6 +211,58 @@ def forward(corner, vcm):
         raise RuntimeError(f"no collector currents at {corner.name}, {vcm:g} V")
     return {"corner": corner.name, "vcm": vcm, "vbc": vcm - point.output_level, "emitter_ua": emitter * 1e6,
             "forward": found[0], "zero": found[1], "change_pct": (found[0] / found[1] - 1) * 100}
+
+
+def feed_fingers(path):
+    """[(instance, output)] of every PMOS finger of an extracted preamplifier with a terminal on OUTP or OUTN:
+    the feed sources. A netlist without them raises."""
+    found = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5].lower() != "sg13_lv_pmos":
+            continue
+        outputs = {re.split(r"__", node)[0].upper() for node in (fields[1], fields[3])} & {"OUTP", "OUTN"}
+        if len(outputs) == 1:
+            found.append((fields[0].lower(), outputs.pop()))
+    sides = {output for _, output in found}
+    if sides != {"OUTP", "OUTN"}:
+        raise RuntimeError(f"{path}: feed fingers on {', '.join(sorted(sides)) or 'neither output'}, needs both")
+    return found
+
+
+def feeds(corner, vcm):
+    """Each feed finger's source-drain voltage against its saturation voltage (PSP's vdss), and its output
+    conductance, at the operating point of the preamp_ac bench."""
+    fingers = feed_fingers(NETLISTS / "preamp.spice")
+    bench = (ROOT / "benches" / "preamp_ac.sp").read_text().splitlines()
+    body = [line for line in bench[1:bench.index(".control")]]
+    lines = [bench[0], *header(corner), *netlists(), *body, ".control", "op"]
+    for instance, output in fingers:
+        lines += [f"let vsd_{instance} = v(vddp) - v({output.lower()})",
+                  f"let vdss_{instance} = abs(@n.xdut.{instance}.nsg13_lv_pmos[vdss])",
+                  f"let gds_{instance} = @n.xdut.{instance}.nsg13_lv_pmos[gds]",
+                  f"print vsd_{instance} vdss_{instance} gds_{instance}"]
+    lines += [".endc", ".end", ""]
+    deck = "\n".join(lines).replace(".param vcm=0.95", f".param vcm={vcm:g}")
+    output, _ = run(deck, OUT / f"feeds_{corner.name}_{vcm:g}")
+    results = []
+    for instance, name in fingers:
+        values = [re.search(rf"^{kind}_{instance}\s*=\s*(\S+)", output, re.M) for kind in ("vsd", "vdss", "gds")]
+        if not all(values):
+            raise RuntimeError(f"no vsd, vdss or gds of {instance} at {corner.name}, {vcm:g} V")
+        vsd, vdss, gds = (float(value.group(1)) for value in values)
+        if gds <= 0:
+            raise RuntimeError(f"gds of {instance} at {corner.name}, {vcm:g} V is {gds:g} S")
+        results.append({"corner": corner.name, "vcm": vcm, "finger": instance, "output": name, "vsd": vsd,
+                        "vdss": vdss, "margin": vsd - vdss, "gds": gds})
+    return results
+
+
+def least_margin(results):
+    """The feed finger with the least saturation margin; no results raises."""
+    if not results:
+        raise RuntimeError("no feed fingers measured")
+    return min(results, key=lambda result: result["margin"])
 
 
 def resistors(path):
@@ -233,7 +287,7 @@ def resistors(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("study", choices=["offset", "crossings", "resistors", "forward"])
+    parser.add_argument("study", choices=["offset", "crossings", "resistors", "forward", "feeds"])
     parser.add_argument("--jobs", type=int, default=1, help="runs at once; core-seconds are timed per run either way")
     parser.add_argument("--schematic", action="store_true", help="the committed netlists, not the extracted ones")
     arguments = parser.parse_args(argv)
@@ -277,6 +331,25 @@ def main(argv=None):
                   f"{result['forward'] * 1e6:13.4f}  {result['zero'] * 1e6:16.4f}  {result['change_pct']:8.4f}")
         worst = max(abs(result["change_pct"]) for result in results)
         print(f"largest change {worst:.4f} % against 1 %: {'met' if worst <= 1 else 'missed'}")
+    elif arguments.study == "feeds":
+        corners = read_corners()
+        cold = CROSSINGS[0]
+        cases = [(corners[name], vcm) for name in corners for vcm in (0.95, 1.10)] + [(cold, 0.95), (cold, 1.10)]
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            results = [item for found in pool.map(lambda case: feeds(*case), cases) for item in found]
+        print("corner       vcm V  finger  output  Vsd V  Vdsat V  margin mV  rds kohm")
+        for result in results:
+            print(f"{result['corner']:<11}  {result['vcm']:5.2f}  {result['finger']:<6}  {result['output']:<6}  "
+                  f"{result['vsd']:5.3f}  {result['vdss']:7.3f}  {result['margin'] * 1e3:9.1f}  {1e-3 / result['gds']:8.1f}")
+        sides = {}
+        for result in results:
+            key = (result["corner"], result["vcm"], result["output"])
+            sides[key] = sides.get(key, 0) + result["gds"]
+        for (corner, vcm, output), gds in sides.items():
+            print(f"feed output resistance {corner} {vcm:g} V {output}: {1e-3 / gds:.1f} kohm")
+        worst = least_margin(results)
+        print(f"least margin {worst['margin'] * 1e3:.1f} mV at {worst['corner']}, {worst['vcm']:g} V: "
+              f"{'in saturation' if worst['margin'] >= 0 else 'out of saturation'}")
     else:
         for name in ("preamp.spice",):
             print(f"{NETLISTS / name}")

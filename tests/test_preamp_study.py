@@ -40,3 +40,38 @@ def test_staircase_changes_once_a_cycle_at_each_fall():
                       "2.03n {+0.5 * on_coarse * (-0.0200)} 4n {+0.5 * on_coarse * (-0.0200)} "
                       "4.03n {+0.5 * on_coarse * (-0.0160)})")
     assert study.COARSE[0] == -0.024 and study.COARSE[-1] == 0.024 and len(study.COARSE) == 13
+
+
+FEEDS = """* test
+.subckt preamp INP INN OUTP OUTN IBIAS VDD VSS
+X0 VDD__label6xt6 VDD__label6xt16 VDD__label6xt6 VDD__label6xt0 sg13_lv_pmos w=2u l=0.5u
+X3 VDD__label6xt4 fref__a_1t0 fref__a_1t1 VDD__label6xt0 sg13_lv_pmos w=2u l=0.5u
+X10 OUTN__label4xt0 fref__a_1t0 VDD__label6xt1 VDD__label6xt0 sg13_lv_pmos w=2u l=0.5u
+X21 VDD__label6xt2 fref__a_1t0 OUTP VDD__label6xt0 sg13_lv_pmos w=2u l=0.5u
+X8 OUTP__label5xt3 IBIAS VSS VSS sg13_lv_nmos w=5u l=1u
+.ends preamp
+"""
+
+
+def test_feed_fingers_are_the_pmos_on_either_output(tmp_path):
+    path = tmp_path / "preamp.spice"
+    path.write_text(FEEDS)
+    assert study.feed_fingers(path) == [("x10", "OUTN"), ("x21", "OUTP")]
+
+
+def test_feed_fingers_on_one_output_only_fail(tmp_path):
+    path = tmp_path / "preamp.spice"
+    path.write_text(FEEDS.replace("OUTN__label4xt0", "net_3"))
+    with pytest.raises(RuntimeError, match="on OUTP, needs both"):
+        study.feed_fingers(path)
+    path.write_text("* nothing\n")
+    with pytest.raises(RuntimeError, match="neither output"):
+        study.feed_fingers(path)
+
+
+@pytest.mark.parametrize("margins", [(-0.002, 0.010), (0.010, -0.002)])
+def test_least_margin_is_found_in_either_order(margins):
+    results = [{"finger": f"x{index}", "margin": margin} for index, margin in enumerate(margins)]
+    assert study.least_margin(results)["margin"] == -0.002
+    with pytest.raises(RuntimeError, match="no feed fingers"):
+        study.least_margin([])

@@ -83,7 +83,7 @@ def test_temperature_at_or_below_absolute_zero_is_refused(function, value):
 
 def test_size_preamp_for_the_latch_target_falls_back_to_the_budget():
     result = size_preamp()
-    assert result.units == 4
+    assert result.units == 2
     assert result.segments == 2
     assert result.resistance == pytest.approx(8.5e3)
     # 14 x 25.87 mV / 8.5 kohm = 42.6 uA; 0.17 V / 8.5 kohm = 20 uA
@@ -187,17 +187,19 @@ def test_unknown_corner_and_bad_level_are_refused():
 
 def test_prediction_at_typical_and_0_95_v():
     result = operating_point("typical", 0.95)
-    assert 35e-6 < result.tail_current < 46e-6
-    assert 14 < result.gain_db < 18
-    assert 7.5e3 < result.resistance < 9.5e3
+    # 12 tail units of 5 / 1 um against 2 on 10 uA, less the pair's share of the feeds' reference
+    assert 50e-6 < result.tail_current < 65e-6
+    assert 16 < result.gain_db < 19.5
+    # two rppd segments of 0.5 x 7.6 um (7.9 kohm at 260 ohm/sq) beside the feeds' output resistance
+    assert 6e3 < result.resistance < 7.9e3
     assert result.gain_db == pytest.approx(decibels(preamp_gain(result.collector_current, result.resistance, 27)))
 
 
 def test_garbled_netlist_raises(tmp_path):
     netlist = tmp_path / "preamp.spice"
     text = sizing.NETLIST.read_text()
-    assert "E VSS hbt_pair_n4" in text
-    netlist.write_text(text.replace("E VSS hbt_pair_n4", "E VSS hbt_pair_n5"))
+    assert "E VSS hbt_pair_n2" in text
+    netlist.write_text(text.replace("E VSS hbt_pair_n2", "E VSS hbt_pair_n5"))
     with pytest.raises(SimulationError, match="ended with"):
         operating_point("typical", 0.95, netlist=netlist)
 
@@ -212,7 +214,8 @@ def test_missing_program_raises(tmp_path):
         operating_point("typical", 0.95, program=str(tmp_path / "ngspice"))
 
 
-FIGURES = "load_current = 3.9e-05\nbase_current = 5e-08\nsupply = 1.2\noutp = 1.033\noutn = 1.033\n"
+FIGURES = ("load_current = 4.4e-05\nbase_current = 5e-08\nsupply = 1.2\noutp = 1.033\noutn = 1.033\n"
+           "output_resistance = 8564\nreference_current = 5e-06\n")
 
 
 @pytest.mark.parametrize("printed, code, says", [
@@ -221,7 +224,10 @@ FIGURES = "load_current = 3.9e-05\nbase_current = 5e-08\nsupply = 1.2\noutp = 1.
     (FIGURES.replace("outp = 1.033", "outp = nan"), 0, "outp = 'nan'"),
     (FIGURES.replace("supply = 1.2", "supply = 1.2V"), 0, "supply = '1.2V'"),
     ("", 0, "printed no load_current"),
-    (FIGURES.replace("3.9e-05", "0.0"), 0, "no current through the loads"),
+    (FIGURES.replace("reference_current = 5e-06\n", ""), 0, "printed no reference_current"),
+    (FIGURES.replace("5e-06", "4.4e-05"), 0, "no current through the pair"),
+    (FIGURES.replace("5e-06", "4.5e-05"), 0, "no current through the pair"),
+    (FIGURES.replace("output_resistance = 8564", "output_resistance = 0"), 0, "no load"),
 ])
 def test_failing_or_garbled_run_raises(tmp_path, printed, code, says):
     program = tmp_path / "fake_ngspice"
@@ -236,7 +242,7 @@ def test_fake_run_with_good_figures_gives_their_gain(tmp_path):
     program.write_text(f"#!/bin/sh\ncat <<'END'\n{FIGURES}END\n")
     program.chmod(0o755)
     result = operating_point("typical", 0.95, program=str(program))
-    # 0.334 V over 39 uA is 8.564 kohm a side, at 19.5 uA a side
+    # 44 uA from VDD less the 5 uA of the feeds' reference is 19.5 uA a side, into 8.564 kohm a side
     assert result.resistance == pytest.approx(8564, rel=1e-3)
     assert result.collector_current == pytest.approx(19.5e-6)
     assert result.tail_current == pytest.approx(39.05e-6)
@@ -244,13 +250,13 @@ def test_fake_run_with_good_figures_gives_their_gain(tmp_path):
 
 
 @pytest.mark.parametrize("outp, outn", [("1.000", "1.066"), ("1.066", "1.000")])
-def test_unequal_outputs_give_the_same_resistance_in_either_order(tmp_path, outp, outn):
+def test_unequal_outputs_give_the_same_level_in_either_order(tmp_path, outp, outn):
     program = tmp_path / "fake_ngspice"
     printed = FIGURES.replace("outp = 1.033", f"outp = {outp}").replace("outn = 1.033", f"outn = {outn}")
     program.write_text(f"#!/bin/sh\ncat <<'END'\n{printed}END\n")
     program.chmod(0o755)
     result = operating_point("typical", 0.95, program=str(program))
-    assert result.resistance == pytest.approx(0.334 / 39e-6)
+    assert result.resistance == pytest.approx(8564)
     assert result.output_level == pytest.approx(1.033)
 
 
@@ -283,6 +289,20 @@ def test_least_current_scales_with_gain_and_capacitance_and_against_the_time():
     assert sizing.least_collector_current(16, 20e-15, 200e-12, 27) == pytest.approx(2 * base)
     assert sizing.least_collector_current(8, 40e-15, 200e-12, 27) == pytest.approx(2 * base)
     assert sizing.least_collector_current(8, 20e-15, 400e-12, 27) == pytest.approx(base / 2)
+
+
+def test_output_capacitance_of_a_500_mhz_pole_on_8_kohm_is_39_8_ff():
+    # 1 / (2 pi x 500e6 x 8e3) = 39.79 fF
+    assert sizing.output_capacitance(500e6, 8e3) == pytest.approx(39.789e-15, rel=1e-4)
+    # the pole halves where the capacitance doubles
+    assert sizing.output_capacitance(250e6, 8e3) == pytest.approx(2 * sizing.output_capacitance(500e6, 8e3))
+
+
+@pytest.mark.parametrize("f3db, resistance, name", [(0, 8e3, "f3db"), (-5e8, 8e3, "f3db"), (5e8, 0, "resistance"),
+                                                    (5e8, float("nan"), "resistance"), ("5e8", 8e3, "f3db")])
+def test_bad_pole_or_resistance_is_refused(f3db, resistance, name):
+    with pytest.raises(ValueError, match=f"{name} = "):
+        sizing.output_capacitance(f3db, resistance)
 
 
 def test_load_for_gain_with_and_without_a_feed():

@@ -1,4 +1,8 @@
-"""The bipolar preamplifier, as instances of the primitives inside a tie ring and an isolation ring."""
+"""The bipolar preamplifier, as instances of the primitives inside a tie ring and an isolation ring.
+
+PMOS feed sources carry part of each collector's current from VDD, so the loads drop less for the same gain.
+Their reference is a replica unit of the tail on the tail's gate, so the feeds hold a fixed share of the tail's
+current (design review C4-2)."""
 import functools
 from dataclasses import dataclass
 
@@ -8,16 +12,26 @@ from gilvar import tech
 from gilvar.blocks.block import Block
 from gilvar.primitives.diff_route import VIA
 from gilvar.primitives.hbt_pair import HbtPair
-from gilvar.primitives.mos_mirror import MosMirror
+from gilvar.primitives.mos_row import MosRow, RowDevice
 from gilvar.primitives.resistor_pair import ResistorPair
 from gilvar.primitives.rings import (TIE_IMPLANT_MARGIN, WELL_MARGIN, contact_pitch, draw_ring, grow, nested_boxes,
                                      ring_statement)
 from gilvar.units import GRID_NM
 
-PAIR = HbtPair("hbt_pair_n4", units=4, pattern="ABBA/BAAB")
-LOAD = ResistorPair("resistor_pair_load", w=0.5, l=8.1, segments=2, dummies=1, dummy_net="VDD", pattern="ABBA")
-TAIL = MosMirror("mos_mirror_tail", w=10.0, l=2.0, ng=2, reference_units=2, output_units=8, dummies=1,
-                 pattern="DOOROOOOROOD")
+# Sizing f25 of the feed study (Preamplifier note, section Feed sources): 2 npn13G2 units a side, loads of two
+# 0.5 x 6.1 um segments, a tail of 12 units of 5 / 1 um against 2 on IBIAS, one replica unit drawing the feeds'
+# reference, and feeds of 4 / 0.5 um, each the same as their reference.
+PAIR = HbtPair("hbt_pair_n2", units=2, pattern="ABBA")
+LOAD = ResistorPair("preamp_load", w=0.5, l=6.1, segments=2, dummies=1, dummy_net="VDD", pattern="ABBA")
+TAIL = MosRow("preamp_tail_row", row=(
+    RowDevice("tail_a", 30.0, 1.0, 6, "E", "IBIAS", "VSS"),
+    RowDevice("replica", 5.0, 1.0, 1, "FREF", "IBIAS", "VSS"),
+    RowDevice("reference", 10.0, 1.0, 2, "IBIAS", "IBIAS", "VSS"),
+    RowDevice("tail_b", 30.0, 1.0, 6, "E", "IBIAS", "VSS")))
+FEED = MosRow("preamp_feed_row", model="sg13_lv_pmos", row=(
+    RowDevice("feed_a", 4.0, 0.5, 2, "OUTN", "FREF", "VDD"),
+    RowDevice("feed_reference", 4.0, 0.5, 2, "FREF", "FREF", "VDD"),
+    RowDevice("feed_b", 4.0, 0.5, 2, "OUTP", "FREF", "VDD")))
 
 
 @dataclass(frozen=True)
@@ -29,7 +43,8 @@ class Preamp(Block):
         return [
             ("pair", PAIR, {"CA": "OUTN", "CB": "OUTP", "BA": "INP", "BB": "INN", "E": "E", "VSS": "VSS"}),
             ("load", LOAD, {"TA": "OUTN", "TB": "OUTP", "BA": "VDD", "BB": "VDD", "VSS": "VSS", "VDD": "VDD"}),
-            ("tail", TAIL, {"IREF": "IBIAS", "GATE": "IBIAS", "IOUT": "E", "VSS": "VSS"}),
+            ("tail", TAIL, {"E": "E", "IBIAS": "IBIAS", "FREF": "FREF", "VSS": "VSS"}),
+            ("feed", FEED, {"OUTN": "OUTN", "FREF": "FREF", "OUTP": "OUTP", "VDD": "VDD"}),
         ]
 
     def devices(self):
@@ -64,23 +79,16 @@ class Preamp(Block):
                                isolation_outer, shift)]
 
     def centroid_statements(self, shift=(0, 0)):
-        """Centroid check statements of the pair, the tail and the load, each boxed to its primitive; the emitter
-        node, which has no label, is found by a point on the tail's output track."""
+        """Centroid check statements of the pair and the load, each boxed to its primitive. The tail and the
+        feeds set currents whose accuracy counts only through the gain and power rows, so they have none."""
         core = self.core()
-        def box(name):
-            left, bottom, right, top = core[name][0]
-            return [left - 500 + shift[0], bottom - 500 + shift[1], right + 500 + shift[0], top + 500 + shift[1]]
-        metal, x, y = core["tail"][1]["IOUT"]
-        emitter = {"layer": next(name for name, pair in tech.METALS.items() if pair == metal),
-                   "point_nm": [x + shift[0], y + shift[1]]}
-        return [
-            {"name": f"{self.name}_pair", "kind": "npn", "sides": {"A": "OUTN", "B": "OUTP"}, "pattern": PAIR.pattern,
-             "pitch_nm": PAIR.unit_pitch, "row_pitch_nm": PAIR.row_pitch, "box_nm": box("pair")},
-            {"name": f"{self.name}_tail", "kind": "mos", "sides": {"R": "IBIAS", "O": "E"}, "dummy": "VSS",
-             "pattern": TAIL.pattern, "columns_nm": TAIL.columns_nm(), "fingers": TAIL.ng, "box_nm": box("tail"),
-             "probes": {"E": emitter}},
-            self.load_statement(shift),
-        ]
+        left, bottom, right, top = core["pair"][0]
+        box = [left - 500 + shift[0], bottom - 500 + shift[1], right + 500 + shift[0], top + 500 + shift[1]]
+        statement = {"name": f"{self.name}_pair", "kind": "npn", "sides": {"A": "OUTN", "B": "OUTP"},
+                     "pattern": PAIR.pattern, "pitch_nm": PAIR.unit_pitch, "box_nm": box}
+        if "/" in PAIR.pattern:
+            statement["row_pitch_nm"] = PAIR.row_pitch
+        return [statement, self.load_statement(shift)]
 
     def load_statement(self, shift=(0, 0)):
         """The load's statement. Both far ends of the load and its dummies are on VDD here, so a conducting body
@@ -113,11 +121,12 @@ class Preamp(Block):
                 "box_nm": [left - 500 + shift[0], bottom - 500 + shift[1], right + 500 + shift[0], top + 500 + shift[1]]}
 
     def placed(self, layout):
-        """Each primitive drawn as a cell of its own, its labels taken off, and its offset that centres it on
-        the axis: {instance: ({port: (metal, x, y)}, cell, placement)}."""
-        found, y = {}, 0
+        """Each primitive drawn as a cell of its own, its labels taken off, and its placement: the tail and the pair
+        centred on the axis from the bottom, and above them the load and the feeds side by side, the load
+        mirrored to face the pair: {instance: ({port: (metal, x, y)}, cell, placement)}."""
         primitives = {name: primitive for name, primitive, _ in self.instances()}
-        for name in ("tail", "pair", "load"):                       # from the bottom
+        drawn = {}
+        for name in ("tail", "pair", "load", "feed"):
             cell = primitives[name].draw(layout)
             ports = {}
             for index in layout.layer_indexes():
@@ -126,12 +135,18 @@ class Preamp(Block):
                     for shape in cell.shapes(index).each():
                         ports[shape.text_string] = ((info.layer, 0), shape.text_pos.x, shape.text_pos.y)
                     cell.shapes(index).clear()
-            box = cell.bbox()
-            dx = -(box.width() // 2) // 10 * 10
-            # The load's terminals all sit at its top, so it is mirrored to face the pair below it.
-            trans = db.Trans(db.Trans.M0, dx, y + box.height()) if name == "load" else db.Trans(dx, y)
-            found[name] = (ports, cell, trans)
+            drawn[name] = (ports, cell, cell.bbox())
+        found, y = {}, 0
+        for name in ("tail", "pair"):
+            ports, cell, box = drawn[name]
+            found[name] = (ports, cell, db.Trans(snap(-box.left - box.width() // 2), y - box.bottom))
             y += box.height() + GAP
+        load, feed = drawn["load"][2], drawn["feed"][2]
+        left = snap(-(load.width() + BAND_GAP + feed.width()) // 2)
+        # The load's terminals all sit at its top, so it is mirrored to face the pair below it.
+        found["load"] = (drawn["load"][0], drawn["load"][1], db.Trans(db.Trans.M0, left - load.left, y + load.top))
+        found["feed"] = (drawn["feed"][0], drawn["feed"][1],
+                         db.Trans(snap(left + load.width() + BAND_GAP) - feed.left, y - feed.bottom))
         return found
 
     def route(self, canvas):
@@ -167,44 +182,58 @@ class Preamp(Block):
                 wires.append((net, box))
                 canvas.box(tech.METAL5, *box)
 
-        pair_box, load_box, tail_box = (box_of(placed[name]) for name in ("pair", "load", "tail"))
+        pair_box, load_box, tail_box, feed_box = (box_of(placed[name]) for name in ("pair", "load", "tail", "feed"))
+        load_x = (load_box[0] + load_box[2]) // 2
+        feed_x = (feed_box[0] + feed_box[2]) // 2
 
         # OUTPUTS
-        # Each collector rises straight to its load, the two wires mirror images about the axis where the
-        # tracks allow; OUTN is INP's collector.
+        # Each output's load terminal and feed drop straight to the pair's collector bar below them, the two
+        # outputs mirror images about the load's and the feeds' own axes; OUTN is INP's collector.
         for net, pair_port, load_port, side in (("OUTN", "CA", "TA", -1), ("OUTP", "CB", "TB", 1)):
-            top = land("load", load_port, (side * OUTPUT_X, load_box[1]))
+            top = land("load", load_port, (load_x + side * OUTPUT_X, load_box[1]))
             bottom = land("pair", pair_port, (top[0], pair_box[3]))
             wire(net, bottom, (top[0], bottom[1]), top)
             canvas.label(tech.METAL5, net, *bottom)
+            drain = land("feed", net, (feed_x + side * OUTPUT_X, feed_box[1]))
+            bottom = land("pair", pair_port, (drain[0], pair_box[3]))
+            wire(net, bottom, (drain[0], bottom[1]), drain)
 
         # TAIL
         emitter = land("pair", "E", (pair_box[0], (pair_box[1] + pair_box[3]) // 2))
-        drain = land("tail", "IOUT", (emitter[0], tail_box[1]))
+        drain = land("tail", "E", (emitter[0], tail_box[3]))
         wire("E", emitter, (drain[0], emitter[1]), drain)
-        gate = land("tail", "GATE", (drain[0] + 3 * PITCH, tail_box[3]))
-        reference = land("tail", "IREF", (gate[0], tail_box[1]))
-        wire("IBIAS", gate, (reference[0], gate[1]), reference)
-        canvas.label(tech.METAL5, "IBIAS", *reference)
+        ports, _, trans = placed["tail"]
+        metal, x, y = ports["IBIAS"]
+        moved = trans * db.Point(x, y)
+        canvas.label(metal, "IBIAS", moved.x, moved.y)
+
+        # FEED REFERENCE
+        # The replica's drain rises past the pair's right end to the feeds' reference.
+        replica = land("tail", "FREF", (tail_box[2], tail_box[3]))
+        reference = land("feed", "FREF", (feed_box[2], feed_box[3]))
+        x = max(replica[0], pair_box[2] + PITCH)
+        wire("FREF", replica, (x, replica[1]), (x, reference[1]), reference)
 
         # SUPPLIES
-        # VDD joins both loads' far ends and the dummies, and rises to the isolation ring; each VSS runs out
-        # to the tie ring.
+        # The loads' far ends, the dummies and the feeds' sources each rise to the isolation ring (VDD); each
+        # VSS runs out to the tie ring.
         far = [land("load", port, (load_box[2], load_box[3])) for port in ("BA", "BB")]
         dummies = land("load", "VDD", (load_box[0], load_box[3]))
-        line = load_box[3] + PITCH
-        for point in far + [dummies]:
-            wire("VDD", point, (point[0], line))
-        wire("VDD", (dummies[0], line), (max(x for x, _ in far), line))
+        sources = land("feed", "VDD", (feed_box[0], feed_box[3]))
         ring_y = isolation_inner[3] + RING_WIDTH // 2
-        wire("VDD", (far[0][0], line), (far[0][0], ring_y))
-        stack(canvas, far[0][0], ring_y, 1)
-        canvas.label(tech.METAL5, "VDD", far[0][0], line)
-        for instance, prefer in (("load", (load_box[2], load_box[1])), ("tail", (tail_box[0], tail_box[3]))):
-            x, y = land(instance, "VSS", prefer)
-            ring_x = tie_inner[2] + RING_WIDTH // 2 if x > 0 else tie_inner[0] - RING_WIDTH // 2
-            wire("VSS", (x, y), (ring_x, y))
-            stack(canvas, ring_x, y, 1)
+        for point in far + [dummies, sources]:
+            wire("VDD", point, (point[0], ring_y))
+            stack(canvas, point[0], ring_y, 1)
+        canvas.label(tech.METAL5, "VDD", *far[0])
+        # The load's substrate tie sits at its top, between the VDD wires, and rises to the tie ring.
+        x, y = land("load", "VSS", (load_x, load_box[3]))
+        ring_y = tie_inner[3] + RING_WIDTH // 2
+        wire("VSS", (x, y), (x, ring_y))
+        stack(canvas, x, ring_y, 1)
+        x, y = land("tail", "VSS", ((tail_box[0] + tail_box[2]) // 4, tail_box[1]))
+        ring_y = tie_inner[1] - RING_WIDTH // 2
+        wire("VSS", (x, y), (x, ring_y))
+        stack(canvas, x, ring_y, 1)
         # The pair's tie sits at its right end under the emitter's track, so it runs out on Metal1.
         _, x, y = placed["pair"][0]["VSS"]
         moved = placed["pair"][2] * db.Point(x, y)
@@ -227,15 +256,20 @@ class Preamp(Block):
 # LAYOUT
 
 GAP = 1500                  # between the primitives' boxes
+BAND_GAP = 1500             # between the load and the feeds
 WIRE = 400                  # Metal5
 WIRE_SPACE = 400
 PITCH = 800
 OUTPUT_X = 400              # the outputs' wires either side of the axis
-RING_GAP = 1000             # primitives' box to the tie ring's Activ
+RING_GAP = 600              # primitives' box to the tie ring's Activ
 RING_SPACING = 1000         # tie ring's pSD to the isolation ring's NWell
 RING_WIDTH = 600
 PAD = 400
 CLEAR = 300                 # a landing's pads from the shapes of other nets
+
+
+def snap(value):
+    return value // GRID_NM * GRID_NM
 
 
 def ring_pitch(inner):

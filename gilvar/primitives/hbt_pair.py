@@ -24,6 +24,8 @@ EMITTER_METAL2_BAR = (-785, 770)
 STUB_WIDTH = 500
 BAR_WIDTH = 500
 BARS = {"CA": 1500, "CB": 2400, "BA": -2000, "BB": -2900}   # bottom edge in each row
+# A single row has no row above it, so its collector bars stand 0.85 um apart, which halves their coupling.
+SINGLE_ROW_BARS = BARS | {"CB": 2850}
 STRAP_WIDTH = 500
 STRAP_GAP = 600           # from the ring's pSD edge to the first strap
 STRAP_PITCH = 1000
@@ -76,6 +78,7 @@ class HbtPair(Primitive):
         right = max(device.x for device in devices)
         rows = sorted({device.y for device in devices}, reverse=True)
         stacked = len(rows) > 1
+        bars = BARS if stacked else SINGLE_ROW_BARS
         strap = {"CA": left - RING_HALF_WIDTH - STRAP_GAP, "BA": left - RING_HALF_WIDTH - STRAP_GAP - STRAP_PITCH,
                  "CB": right + RING_HALF_WIDTH + STRAP_GAP, "BB": right + RING_HALF_WIDTH + STRAP_GAP + STRAP_PITCH,
                  "E": right + RING_HALF_WIDTH + STRAP_GAP + 2 * STRAP_PITCH}
@@ -91,7 +94,7 @@ class HbtPair(Primitive):
 
         # COLLECTOR AND BASE BARS
         for y in rows:
-            for net, bottom in BARS.items():
+            for net, bottom in bars.items():
                 start, end = left - EMITTER_METAL2_HALF, right + EMITTER_METAL2_HALF
                 if stacked and net.endswith("A"):
                     start = strap[net] - half
@@ -103,11 +106,11 @@ class HbtPair(Primitive):
         for device in devices:
             collector, base = device.nets[0], device.nets[1]
             x, y = device.x, device.y
-            collector_bar = y + BARS[collector]
+            collector_bar = y + bars[collector]
             canvas.box(tech.METAL2, x - STUB_WIDTH // 2, y + COLLECTOR_METAL_BOTTOM, x + STUB_WIDTH // 2, collector_bar + BAR_WIDTH)
             canvas.via(tech.VIA1, tech.VIA1_SIZE, x, y + COLLECTOR_VIA_Y)
             canvas.via(tech.VIA2, tech.VIA2_SIZE, x, collector_bar + BAR_WIDTH // 2)
-            base_bar = y + BARS[base]
+            base_bar = y + bars[base]
             canvas.box(tech.METAL2, x - STUB_WIDTH // 2, base_bar, x + STUB_WIDTH // 2, y + BASE_METAL_TOP)
             canvas.via(tech.VIA1, tech.VIA1_SIZE, x, y + BASE_VIA_Y)
             canvas.via(tech.VIA2, tech.VIA2_SIZE, x, base_bar + BAR_WIDTH // 2)
@@ -115,7 +118,7 @@ class HbtPair(Primitive):
         # ROW STRAPS
         if stacked:
             for net, x in strap.items():
-                centres = [y + (BARS[net] + BAR_WIDTH // 2 if net in BARS else 0) for y in rows]
+                centres = [y + (bars[net] + BAR_WIDTH // 2 if net in bars else 0) for y in rows]
                 canvas.box(tech.METAL4, x - half, min(centres) - half, x + half, max(centres) + half)
                 for centre in centres:
                     canvas.via(tech.VIA3, tech.VIA3_SIZE, x, centre)
@@ -132,6 +135,6 @@ class HbtPair(Primitive):
 
         # LABELS
         top = rows[0]
-        for net, bottom in BARS.items():
+        for net, bottom in bars.items():
             canvas.label(tech.METAL3, net, left, top + bottom + BAR_WIDTH // 2)
         canvas.label(tech.METAL2, "E", left, top)

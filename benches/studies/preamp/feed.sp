@@ -11,14 +11,14 @@ xla2 la outn vss rppd w=0.5u l={lseg}
 xlb1 vdd lb vss rppd w=0.5u l={lseg}
 xlb2 lb outp vss rppd w=0.5u l={lseg}
 * TAIL
-xref ibias ibias vss vss sg13_lv_nmos w=10u l=2u ng=2 m=2
-xtail e ibias vss vss sg13_lv_nmos w=10u l=2u ng=2 m={tail_units}
+xref ibias ibias vss vss sg13_lv_nmos w={tw} l={tl} ng=2 m=2
+xtail e ibias vss vss sg13_lv_nmos w={tw} l={tl} ng=2 m={tail_units}
 * FEEDS
-xrep fref ibias vss vss sg13_lv_nmos w=10u l=2u ng=2 m={replica_units}
-xfref fref fref vdd vdd sg13_lv_pmos w={wfref} l={lfeed} ng=1
+xrep fref ibias vss vss sg13_lv_nmos w={tw} l={tl} ng=2 m={replica_units}
+xfref fref fref vdd vdd sg13_lv_pmos w={wfref} l={lfeed} ng={fng}
 vfa vdd fsa 0
-xfa outn fref fsa vdd sg13_lv_pmos w={wfeed} l={lfeed} ng=1
-xfb outp fref vdd vdd sg13_lv_pmos w={wfeed} l={lfeed} ng=1
+xfa outn fref fsa vdd sg13_lv_pmos w={wfeed} l={lfeed} ng={fng}
+xfb outp fref vdd vdd sg13_lv_pmos w={wfeed} l={lfeed} ng={fng}
 * WIRING
 cwp outp vss {cw}
 cwn outn vss {cw}

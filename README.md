@@ -72,7 +72,7 @@ The review of the plan is in doc/design_review.rst, and the changes to the plan 
 | Block | Ports | State | Note |
 | --- | --- | --- | --- |
 | latch_buffer | INP INN CLK OUTP OUTN VDD VSS | candidate 5e (the StrongARM without the reset of PA and PB, each self-biased amplifier driving its output): netlist and layout from the primitives' units, the buffers beside the latch's rows, inside a tie ring (clean in DRC, LVS, PEX and the own checks), its delay and power bench at 30 mV and VDD - 0.20 V (signoff/latch_buffer.toml, run by `make test`: budget rows met on the schematic, missed after extraction and open in signoff/pending with the area and wiring goals) | doc/latch_buffer.md |
-| preamp | INP INN OUTP OUTN IBIAS VDD VSS | hbt_pair_n4, resistor_pair_load and mos_mirror_tail as cells inside a tie ring and an isolation ring (clean in DRC, LVS, PEX and the own checks), its gain, settling and power benches with the extracted latch_buffer as the load (signoff/preamp.toml, run by `make test`: the 12 dB gain row holds at both ends of 0.95 V to 1.10 V, the gain target and settling rows are open in signoff/pending) | doc/preamp.md |
+| preamp | INP INN OUTP OUTN IBIAS VDD VSS | hbt_pair_n2, preamp_load and two MosRows (the tail with its replica, and the PMOS feed sources) as cells inside a tie ring and an isolation ring (clean in DRC, LVS, PEX and the own checks), its gain, settling and power benches with the extracted latch_buffer as the load (signoff/preamp.toml, run by `make test`: the 12 dB gain, settling, headroom and 110 uW budget rows hold at both ends of 0.95 V to 1.10 V; the 18 dB and 22.9 dB gain rows are open in signoff/pending) | doc/preamp.md |
 
 ## Studies
 
@@ -81,4 +81,5 @@ The review of the plan is in doc/design_review.rst, and the changes to the plan 
 | latch and buffer | `python3 scripts/latch_study.py corners`, `signal`, `robust` and `offset` (ngspice decks in benches/studies/latch, measured by gilvar/measure.py) | doc/latch_study.md |
 | latch and buffer memory on the extracted block | `build/venv/bin/python scripts/latch_memory.py`, after `signoff run signoff/latch_buffer.toml` (ramps both ways, alternating signs, a decision after 20 ns of reset, at both slow corners) | doc/latch_buffer.md |
 | preamplifier sizing | `build/venv/bin/python -m gilvar.sizing` (the thesis relations, the sizing and the predicted gain at the corners from an operating point of cells/preamp.spice) | doc/preamp.md |
-| preamplifier on extracted cells | `build/venv/bin/python scripts/preamp_study.py offset`, `crossings` and `resistors`, after `signoff run signoff/preamp.toml` (the offset staircase timed in core-seconds, the gain at the corner crossings, the wiring resistors on the npn13G2 nets) | doc/preamp.md |
+| preamplifier on extracted cells | `build/venv/bin/python scripts/preamp_study.py offset`, `crossings`, `feeds` and `resistors`, after `signoff run signoff/preamp.toml` (the offset staircase timed in core-seconds, the gain at the corner crossings, each feed's Vsd against its saturation voltage, the wiring resistors on the npn13G2 nets); `forward` on cells/preamp.spice | doc/preamp.md |
+| preamplifier feed study | `build/venv/bin/python scripts/preamp_feed_study.py --sizings f25` (benches/studies/preamp/feed.sp in schematic at the gain row's corners, ss_cold and both ends) | doc/preamp.md |

@@ -11,7 +11,7 @@ HbtPair is the comparator's input pair: N npn13G2 units a side (Nx = 1, le = 0.9
 
 The pair always draws its own tie (tie = True). RingedHbtPair draws the pair without one, inside its tie ring, and HbtPair refuses tie = False, since a pair without a tie would state a VSS port that nothing draws (design review, section Repairs, R10).
 
-Collectors and bases leave each unit on a Metal2 stub to the Metal3 bar of their side. The bars of each row run over the units themselves, collectors above the emitters and bases below. A two-row pair joins its rows on Metal4 straps outside the array, CA and BA on the left and CB, BB and E on the right.
+Collectors and bases leave each unit on a Metal2 stub to the Metal3 bar of their side. The bars of each row run over the units themselves, collectors above the emitters and bases below. A two-row pair joins its rows on Metal4 straps outside the array, CA and BA on the left and CB, BB and E on the right. In a single row the CB bar stands 0.85 um above the CA bar, not 0.4 um, because no row lies above it. That took the coupling between the collectors in hbt_pair_n2 from 2.20 fF to 1.09 fF and its wiring from 15.15 fF to 14.16 fF, at the same area (`signoff run signoff/primitives.toml`, 2026-12-25 21:11 UTC). signoff/primitives.toml holds that wiring as the cell's goal. A two-row pair keeps 0.4 um, since its CB bar would otherwise come within 0.1 um of the base bar of the row above.
 
 ## Cells
 
@@ -20,7 +20,7 @@ Collectors and bases leave each unit on a Metal2 stub to the Metal3 bar of their
 | hbt_pair_n2 | 2 | ABBA | 26.28 x 7.11 um | 186.85 um2 |
 | hbt_pair_n4 | 4 | ABBA/BAAB | 28.80 x 13.32 um | 383.62 um2 |
 
-Both cells pass drc, lvs, pex, lef and rebuilt, and the centroid check reads back their rows with both side centroids coincident (offset 0.0 nm). Extraction keeps capacitance only (15.15 fF and 36.27 fF of wiring), because Magic writes no resistor on cells whose only devices are npn13G2.
+Both cells pass drc, lvs, pex, lef and rebuilt, and the centroid check reads back their rows with both side centroids coincident (offset 0.0 nm). Extraction keeps capacitance only (14.16 fF and 36.27 fF of wiring), because Magic writes no resistor on cells whose only devices are npn13G2.
 
 ## dVbe
 

@@ -27,7 +27,7 @@ The last four cells hold the drawing faults that random draws found (design revi
 
 ## Goals
 
-mos_mirror_tail misses both goals that signoff/primitives.toml sets at 40 % of its figures with a PCell island a unit, and stands as two pending rows. Each step of the redraw was measured with `signoff run --only drc,lvs,pex` on a scratch build (2026-12-25, 19:30 to 19:45 UTC):
+mos_mirror_tail misses both goals that signoff/primitives.toml sets at 40 % of its figures with a PCell island a unit, and stands as two pending rows. The preamplifier no longer uses it: under change C5 its tail is a MosRow of 5 / 1 um units (Preamplifier note), and mos_mirror_tail stays as a library cell with its benches. Each step of the redraw was measured with `signoff run --only drc,lvs,pex` on a scratch build (2026-12-25, 19:30 to 19:45 UTC):
 
 | Drawing | Area | Wiring | GATE |
 | --- | --- | --- | --- |

@@ -43,3 +43,15 @@ The change:
 - The sizing module predicts the gain from the tail current that the diode-connected mirror delivers at the tail's real Vds, which runs from -10.4 % at 0.18 V to +14.8 % at 0.46 V of the nominal 40 uA.
 
 Its review (Design review, section Change C2) replaced the output time-constant rule with a measured settling figure, added the power row at 1.10 V, and left two open items for the 4-bit flash.
+
+## C5. Two npn13G2 units a side, and the tail as a row
+
+The Gilvar architecture builds the preamplifier from an npn13G2 pair of 4 units a side and a 1:4 MosMirror tail of 40 uA (section Blocks), and change C4 adds feed sources whose current tracks the tail. The feed study (Preamplifier note, section Feed sources) found that no sizing with 4 units a side settles within 1 ns at ss and 80 C: each npn13G2 unit puts about 3 fF on its collector, 13 fF of each output's capacitance with 4 units, and the settle row caps R C near 210 ps. This change was drawn and extracted before its review; the review's findings are in the Design review note, section Change C5.
+
+The change:
+
+- The pair is hbt_pair_n2, 2 units a side in one row (ABBA). Its dVbe sigma is 2.59 mV (signoff/primitives.toml) against 1.78 mV for 4 units, which leaves 3.05 mV of the comparator's 4 mV offset row for the latch, loads and feeds referred to the input. A single-row HbtPair sets its collector bars 0.85 um apart, which halves their coupling.
+- The tail is a MosRow of 5 / 1 um sg13_lv_nmos units: 12 on E against 2 on IBIAS (60 uA by ratio from 10 uA), and one replica on the tail's gate that draws the feeds' reference (5 uA). It has no centroid statement, because its accuracy counts only through the gain and power rows (change C2). MosMirror stays a primitive of the library.
+- The feeds are a MosRow of 2 / 0.5 um sg13_lv_pmos fingers, feed_a, feed_reference and feed_b, 2 fingers each, all gates on the reference's drain: each feed carries the replica's 5 uA, 15 % of its collector's current.
+- The loads are two rppd segments of 0.5 x 6.1 um a side (6.3 kohm at typical).
+- signoff/preamp.toml adds the rows preamp_gain_share (at least 18 dB at the gain row's corners), preamp_headroom (outputs at or above VDD - 0.20 V at slow_hot and at a new corner ss_cold, ss at 1.08 V and -20 C, both ends) and preamp_budget (at most 110 uW at fast_cold, both ends). The feeds' saturation at slow_hot and 1.10 V and at ss_cold and 0.95 V is a study on the extracted netlist (`scripts/preamp_study.py feeds`), because the extracted devices are renumbered and a bench can't name them.

@@ -1,89 +1,45 @@
 # Preamplifier
 
-preamp is the comparator's first stage: an npn13G2 pair with rppd loads and a diode-connected NMOS tail, the bipolar port of the thesis's preamplifier (Study and Design of Comparators for High-Speed ADCs, section 3.3.1). It is built only from primitives, each drawn as a cell of its own and centred on one vertical axis, inside a tie ring on VSS inside an isolation ring on VDD (gilvar/blocks/preamp.py, cells/preamp.spice).
+preamp is the comparator's first stage: an npn13G2 pair with rppd loads, PMOS feed sources on both collectors and a diode-connected NMOS tail, the bipolar port of the thesis's improved preamplifier (Study and Design of Comparators for High-Speed ADCs, section 3.3.1). The feeds carry part of each collector's current from VDD, so the loads drop less for the same gain. Their reference is a replica unit of the tail on the tail's gate, so they carry a fixed share of the tail's current and follow it over the input range (design review C4-2). The stage is built only from primitives, each drawn as a cell of its own, inside a tie ring on VSS inside an isolation ring on VDD (gilvar/blocks/preamp.py, cells/preamp.spice).
 
 | Port | Direction | Level | Net |
 | --- | --- | --- | --- |
 | INP, INN | input | common mode 0.95 V to 1.10 V | bases of the pair; INP's collector is OUTN |
-| OUTP, OUTN | output | about VDD - 0.17 V | collectors and loads, into the latch's input pair; OUTP rises with INP |
-| IBIAS | input | 10 uA into the pin | drain and gate of the tail mirror's reference units |
-| VDD, VSS | supply | 1.08 V to 1.32 V | VDD on the loads' far ends, the load dummies and the isolation ring; VSS on the ties and the tie ring |
+| OUTP, OUTN | output | VDD - 0.12 V to VDD - 0.20 V | collectors, loads and feeds, into the latch's input pair; OUTP rises with INP |
+| IBIAS | input | 10 uA into the pin | drain and gate of the tail's reference units |
+| VDD, VSS | supply | 1.08 V to 1.32 V | VDD on the loads' far ends, the load dummies, the feeds' sources and the isolation ring; VSS on the ties and the tie ring |
 
 | Instance | Cell | Devices |
 | --- | --- | --- |
-| pair | hbt_pair_n4 | npn13G2, 4 units a side (ABBA over BAAB), le = 0.9 um |
-| load | resistor_pair_load | rppd, two segments of 0.5 x 8.1 um a side in series (8.5 kohm at typical), ABBA with a VDD dummy at each end |
-| tail | mos_mirror_tail | sg13_lv_nmos 10 / 2 um, 2 fingers, 2 reference and 8 output units (DOOROOOOROOD), GATE tied to IREF |
+| pair | hbt_pair_n2 | npn13G2, 2 units a side (ABBA), le = 0.9 um |
+| load | preamp_load | rppd, two segments of 0.5 x 6.1 um a side in series (6.3 kohm at typical, 24.4 squares), ABBA with a VDD dummy at each end |
+| tail | preamp_tail_row | sg13_lv_nmos of 5 / 1 um fingers in one row: tail_a and tail_b (6 each) on E, reference (2) on IBIAS, replica (1) on FREF, all gates on IBIAS |
+| feed | preamp_feed_row | sg13_lv_pmos of 2 / 0.5 um fingers in one row: feed_a on OUTN, feed_reference on FREF, feed_b on OUTP, 2 each, all gates on FREF |
+
+The tail is 12 units against 2 on IBIAS, 60 uA by ratio. The replica draws 5 uA, which the feed reference mirrors one to one into each feed.
 
 ## Sizes
 
-gilvar/sizing.py holds the thesis's relations (resolution, regeneration time and Av = gm R with gm = Ic / VT) and sizes the stage. The latch study asks for a gain of 14 (22.9 dB) with the outputs no lower than VDD - 0.17 V. Gain is Ic R / VT while the outputs fall by the loads' share of Ic R, so the target needs 42.6 uA a side at 8.5 kohm, of which current sources would have to feed 22.6 uA. The loads can't be raised instead, because the settling row caps the output time constant near 210 ps. That sizing draws 95 uA against the 50 uA (66 uW) that the power budget gives the preamplifier and its bias, and the latch and buffer alone already take 151.7 uW of the comparator's 250 uW after extraction (Latch and buffer note). So the stage is built at the plan's sizes, 4 units and 2 segments a side with a 1:4 tail from IBIAS, and no feed sources. The target stands as a project row that is missed (section Gain target).
+gilvar/sizing.py holds the thesis's relations (resolution, regeneration time and Av = gm R with gm = Ic / VT) and two bounds of design review C4-1. least_collector_current is the collector current a side that a gain needs when the output's R C may be at most the settling row's 210 ps: Ic >= Av VT C / tau, whatever part of Ic the feeds carry. load_for_gain is the load a side that gives a gain at a current beside a feed's output resistance. output_capacitance reads C from a pole and a resistance, 1 / (2 pi f R); its test checks 39.79 fF at 500 MHz and 8 kohm by hand.
 
-`python -m gilvar.sizing` predicts the gain at each corner from one operating point of cells/preamp.spice: the tail current that the diode-connected mirror delivers at the tail's real Vds, and the loads' resistance at that corner (run 2026-12-25 16:09 UTC):
+The sizing came from the feed study (section Feed sources), with the pair cut to 2 units a side. Each npn13G2 unit puts about 3 fF on its collector, so 4 units a side were worth 13 fF of each output's capacitance, and no sizing with them settled. hbt_pair_n2's dVbe sigma is 2.59 mV against 1.78 mV for hbt_pair_n4 (signoff/primitives.toml). It leaves sqrt(4^2 - 2.59^2) = 3.05 mV of the comparator's 4 mV offset row for the latch, the loads and the feeds referred to the input. That budget is not yet measured, because the offset bench and its block are not built.
 
-| Corner | VCM | Tail | Load | Outputs | Predicted gain |
-| --- | --- | --- | --- | --- | --- |
-| tt, 1.2 V, 27 C | 0.95 V | 39.3 uA | 8.51 kohm | 1.033 V | 16.20 dB |
-| ss, 1.08 V, 80 C | 0.95 V | 40.5 uA | 9.41 kohm | 0.890 V | 15.90 dB |
-| ff, 1.32 V, -20 C | 0.95 V | 38.2 uA | 7.64 kohm | 1.174 V | 16.50 dB |
-| res_low_hot | 0.95 V | 40.5 uA | 7.75 kohm | 0.924 V | 14.21 dB |
-| tt, 1.2 V, 27 C | 1.10 V | 42.9 uA | 8.51 kohm | 1.018 V | 16.96 dB |
-| ss, 1.08 V, 80 C | 1.10 V | 43.7 uA | 9.41 kohm | 0.875 V | 16.57 dB |
-| ff, 1.32 V, -20 C | 1.10 V | 42.2 uA | 7.64 kohm | 1.159 V | 17.37 dB |
-| res_low_hot | 1.10 V | 43.7 uA | 7.75 kohm | 0.911 V | 14.88 dB |
+`python -m gilvar.sizing` predicts the gain at each corner from the operating point of cells/preamp.spice: the pair's collector current is the supply current less the supply current with the inputs at 0 V, which is the feeds' reference alone, and R is each output's resistance at 1 MHz from equal and opposite currents injected into OUTP and OUTN, so the feeds' and the pair's output resistance are in it (run 2026-12-25 21:12 UTC):
 
-The outputs sit 0.19 V to 0.21 V below VDD at ss and 80 C, lower than the 0.17 V that the latch study assumed, because the loads are high there.
+| Corner | VCM | Tail | Ic a side | R a side | Outputs | Predicted gain |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 1.2 V, 27 C | 0.95 V | 56.5 uA | 28.20 uA | 6.191 kohm | 1.054 V | 16.59 dB |
+| ss, 1.08 V, 80 C | 0.95 V | 58.4 uA | 29.12 uA | 6.914 kohm | 0.910 V | 16.41 dB |
+| ff, 1.32 V, -20 C | 0.95 V | 54.7 uA | 27.32 uA | 5.482 kohm | 1.196 V | 16.73 dB |
+| res_low_hot | 0.95 V | 58.4 uA | 29.12 uA | 5.621 kohm | 0.939 V | 14.61 dB |
+| tt, 1.2 V, 27 C | 1.10 V | 63.1 uA | 31.52 uA | 6.280 kohm | 1.034 V | 17.68 dB |
+| ss, 1.08 V, 80 C | 1.10 V | 64.4 uA | 32.12 uA | 6.980 kohm | 0.889 V | 17.35 dB |
+| ff, 1.32 V, -20 C | 1.10 V | 61.9 uA | 30.93 uA | 5.599 kohm | 1.176 V | 18.00 dB |
+| res_low_hot | 1.10 V | 64.4 uA | 32.12 uA | 5.699 kohm | 0.922 V | 15.59 dB |
 
-## Layout
+## Feed sources
 
-From the bottom: the tail, the pair and the load, 1.5 um apart, each centred on the axis. The load's terminals all run on its top tracks, so it is mirrored to face the pair, and the outputs' Metal5 wires from the pair's collector tracks to the load are short. They are not mirror images: the load's terminal tracks reach the axis unevenly, so OUTN rises 1.11 um left of it and OUTP 0.39 um right of it, and the extraction gives OUTP 1.6 fF more than OUTN. Every connection between primitives is a Metal5 wire on a via stack, landed on the port's net where nothing of another net lies above it: OUTN and OUTP between pair and load, E from the pair's emitters down to the tail's output track, IBIAS from the mirror's reference track to its gate track, VDD from the loads' far ends and dummies over the load to the isolation ring, and VSS from the load and the tail to the tie ring. The pair's own tie reaches the tie ring on Metal1.
-
-| Check | Result |
-| --- | --- |
-| DRC, LVS, PEX | pass (`signoff run signoff/preamp.toml`, 2026-12-25 16:15 UTC) |
-| centroid | pair, tail and load, each in a box around its cell, E and the load's inner nets found by points on them: offset 0.0 nm |
-| rings | tie ring (484 contacts) and isolation ring (522 contacts), worst contact gap 500 nm |
-| latchup, wide metal | pass, worst N+ to tie 5.96 um |
-| size | 81.07 x 53.0 um with the rings, 4297 um2; the tail mirror is 71.7 um wide |
-
-The centroid check normally lets an rppd body conduct, so that a series chain carries its terminal's net. Here both chains end on VDD, so OUTN, VDD and OUTP would be one net to it. The load's statement therefore holds the bodies open and finds each side by its inner net, the one between its two segments, through a point on that net's contact (tests/test_preamp.py moves one load segment by 10 nm in the block and the check reports it).
-
-On the compact MOS rows (MosPair note, section Drawing) the tail mirror is 58.6 um wide and the preamplifier 67.98 x 49.015 um, 3332.0 um2, with 110.7 fF of wiring against 138.4 fF (`signoff run signoff/preamp.toml`, 2026-12-25 19:58 UTC). The stage itself is unchanged: the gain figures below move by under 0.01 dB, settling at ss and 80 C improves only to 1.811 mV and 1.863 mV, and to 1.738 mV and 1.791 mV with the latch and buffer of candidate 5e as the load (`make test`, 20:26 UTC), because the outputs' wiring is the pair's and the load's (OUTP 12.8 fF, OUTN 11.2 fF), and the tail's reference and gate tracks lie 0.42 um apart, so each via stack to Metal5 keeps clear of those already placed.
-
-## Measured
-
-The benches load the outputs with the latch and buffer block itself, extracted, with CLK low, so the input pair's gates and their wiring are the load (signoff/preamp.toml runs both cells). IBIAS is 10 uA from its own source at VDD.
-
-`signoff run signoff/preamp.toml`, 2026-12-25 16:15 UTC, extracted; `signoff sim ... --schematic`, 16:12 UTC:
-
-| Corner | VCM | Gain, schematic | Gain, extracted | Predicted | f3db, schematic | f3db, extracted | Tail |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 1.2 V, 27 C | 0.95 V | 15.91 dB | 16.00 dB | 16.20 dB | 1101 MHz | 505 MHz | 39.2 uA |
-| ss, 1.08 V, 80 C | 0.95 V | 15.54 dB | 15.62 dB | 15.90 dB | 908 MHz | 437 MHz | 40.4 uA |
-| ff, 1.32 V, -20 C | 0.95 V | 16.28 dB | 16.37 dB | 16.50 dB | 1330 MHz | 584 MHz | 38.1 uA |
-| res_low_hot | 0.95 V | 13.86 dB | 13.96 dB | 14.21 dB | 1111 MHz | 531 MHz | 40.4 uA |
-| tt, 1.2 V, 27 C | 1.10 V | 16.68 dB | 16.76 dB | 16.96 dB | 1087 MHz | 502 MHz | 42.8 uA |
-| ss, 1.08 V, 80 C | 1.10 V | 16.21 dB | 16.29 dB | 16.57 dB | 886 MHz | 431 MHz | 43.6 uA |
-| ff, 1.32 V, -20 C | 1.10 V | 17.14 dB | 17.24 dB | 17.37 dB | 1319 MHz | 582 MHz | 42.1 uA |
-| res_low_hot | 1.10 V | 14.52 dB | 14.62 dB | 14.88 dB | 1087 MHz | 525 MHz | 43.6 uA |
-
-The gain row (at least 12 dB at the four corners and both ends) holds with 1.96 dB to spare at res_low_hot and 0.95 V. The typical gain is 0.2 dB under the sizing module's prediction at both ends, within the 1 dB that `make prediction` allows. That target runs after the sign-off run in `make test` and reads the typical figures from its report (gilvar/prediction.py). The prediction leaves out the pair's finite output resistance and the base current, which is why it reads a little high everywhere.
-
-| Figure | VCM 0.95 V | VCM 1.10 V | Bar |
-| --- | --- | --- | --- |
-| settle at ss, 80 C, schematic | 0.121 mV | 0.131 mV | at most 0.25 mV |
-| settle at ss, 80 C, extracted | 1.947 mV | 2.001 mV | at most 0.25 mV |
-| power at ff, -20 C, extracted | 63.4 uW | 68.7 uW | 66 uW share (printed, stretch row) |
-
-The power at 1.10 V is 8 % over the preamplifier's share, because the tail draws 42.1 uA there, as change C2 expected.
-
-## Gain target
-
-The project row preamp_gain_target (at least 22.9 dB) is missed by 5.7 dB to 8.9 dB. It stands as the pending row preamp:spec:preamp_gain_target. Feed sources were tried in schematic with ideal tail and the extracted latch as the load (scratch runs 2026-12-25 16:04 and 16:05 UTC, not kept): 43 uA a side with ideal feed sources gave 22.0 dB and settled to 0.19 mV at ss and 80 C, and PMOS feed sources of 4 / 0.5 um to 16 / 2 um gave 20.1 dB to 21.3 dB and settled to 0.14 mV to 4.2 mV, larger ones worse. Those draw 86 uA and 96 uA of tail, which the power row can't carry.
-
-## Feed sources in schematic
-
-benches/studies/preamp/feed.sp adds PMOS feed sources from VDD to both collectors. A replica unit of the tail mirror, on the tail's gate, draws the reference of a PMOS mirror, so the feeds carry a fixed share of the tail's current and follow its swing over the input range (design review C4-2). The tail is the same 10 / 2 um unit, 12 or 16 of them against the 2 of the reference, and the outputs carry the latch and buffer of candidate 5e (schematic) and cw of wiring each. `build/venv/bin/python scripts/preamp_feed_study.py --sizings f1 f2 f4 f5`, 2026-12-25 20:41 UTC:
+benches/studies/preamp/feed.sp is the stage in schematic with the feeds, the replica and the feed reference, and cw of wiring on each output; the outputs carry the latch and buffer of candidate 5e (schematic). `build/venv/bin/python scripts/preamp_feed_study.py --sizings NAME ...` runs it at the gain row's corners, at ss, 1.08 V, -20 C (ss_cold) and at both ends of the input range, and prints each feed's source-drain voltage beside PSP's saturation voltage (vdss). The first four sizings kept 4 units a side and the 10 / 2 um tail units (run 2026-12-25 20:41 UTC):
 
 | Sizing | Tail units | Load segment | Feed, its reference (L) | cw | Gain, res_low_hot at 0.95 V | Settle, slow_hot at 1.10 V | Output level, lowest | Power, fast_cold at 1.10 V |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -92,15 +48,104 @@ benches/studies/preamp/feed.sp adds PMOS feed sources from VDD to both collector
 | f4 | 16 | 6.6 um | 6 um, 2 um (0.5 um) | 8 fF | 16.80 dB | 0.428 mV | VDD - 0.218 V | 132.1 uW |
 | f5 | 12 | 8.6 um | 4 um, 2 um (0.5 um) | 4 fF | 16.80 dB | 0.554 mV | VDD - 0.224 V | 104.9 uW |
 
-Every sizing gives 18.8 dB to 19.3 dB at typical and slow_hot at 0.95 V and more at 1.10 V, but none reaches 18 dB at res_low_hot, none settles to 0.25 mV at slow_hot, and every one sits 0.02 V below VDD - 0.20 V at slow_hot and 1.10 V. The feed devices' own capacitance is the first lever: f1 and f2 differ only in the feeds' width and settle to 1.6 mV and 2.5 mV, and f5's small feeds with 4 fF of wiring to 0.55 mV. The resistors are the second. slow_hot pairs high resistors with the hot die and res_low_hot low ones, about 1.26 times apart in gain, so the load that gives 18 dB at res_low_hot is 1.26 times slower at slow_hot. With both rows held the collector current must rise to about 1.26 times the bound of gilvar.sizing.least_collector_current, and the power row then binds (f4 draws 132 uW at fast_cold and 1.10 V). These are schematic runs with a wiring guess on the outputs; the layout and its extraction are not drawn yet.
+None of them settles, and every one sits below VDD - 0.20 V at slow_hot and 1.10 V. With 2 units a side (f8, 10 tail units, 10.1 um segments, 3 um feeds) the same sizing settled to 0.54 mV at 8 fF against 1.31 mV to 1.42 mV with 4 units (f7), 20:49 UTC. The rest of the study ran with 2 units a side; from f12 on the tail is 12 units of 5 / 1 um, the unit that the layout draws. Runs 2026-12-25 20:50 to 21:14 UTC (f25 at 21:14):
+
+| Sizing | Load segment | Feed, its reference, fingers | cw | Gain, res_low_hot at 0.95 V | Settle, slow_hot at 1.10 V | Output level, slow_hot at 1.10 V | Feed Vsd against vdss, ss_cold at 0.95 V | Power, fast_cold at 1.10 V |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| f11 | 8.1 um | 4 um, 2 um, 1 | 5 fF | 15.95 dB | 0.143 mV | VDD - 0.209 V | 0.159 V, 0.168 V | 104.1 uW |
+| f14 | 7.6 um | 5 um, 2 um, 2 | 5 fF | 14.24 dB | 0.121 mV | VDD - 0.173 V | 0.122 V, 0.167 V | 103.2 uW |
+| f19 | 7.6 um | 8 um, 4 um, 2 | 5 fF | 15.27 dB | 0.167 mV | VDD - 0.190 V | 0.135 V, 0.138 V | 103.4 uW |
+| f24 | 6.3 um | 4 um, 4 um, 2 | 10 fF | 14.32 dB | 0.120 mV | VDD - 0.195 V | 0.145 V, 0.138 V | 103.4 uW |
+| f25 | 6.1 um | 4 um, 4 um, 2 | 10 fF | 14.03 dB | 0.106 mV | VDD - 0.189 V | 0.141 V, 0.138 V | 103.4 uW |
+| f26 | 7.6 um | 9 um, 4 um, 2 | 6 fF | 14.98 dB | 0.230 mV | VDD - 0.179 V | 0.126 V, 0.138 V | 103.4 uW |
+| f27 | 7.1 um | 7 um, 4 um, 2 | 6 fF | 14.86 dB | 0.135 mV | VDD - 0.188 V | 0.136 V, 0.138 V | 103.4 uW |
+
+The feeds work in a narrow window. The outputs may drop at most 0.20 V at slow_hot, and a feed saturates only when the drop exceeds its vdss, 0.138 V at ss_cold and 0.178 V on a hot die. The drop at slow_hot and 1.10 V is 1.35 times the drop at ss_cold and 0.95 V, because the current and the resistors both rise, so the drop at ss_cold can be at most 0.148 V. More feed current at the same width raises vdss (f14 loses gain to feeds in triode), and wider feeds add capacitance (f26). In the stage built the feeds carry 15 % of the collector current. That lets the loads be 1.18 times larger for the same drop, 1.4 dB, of which their output resistance takes back 0.4 dB at res_low_hot (section Feed headroom).
+
+## Layout
+
+The tail row and the pair stand centred on the axis, the tail at the bottom. Above the pair stand the load and the feed row side by side, the load mirrored so that its terminals face the pair, the band no wider than the pair. Every connection between cells is a Metal5 wire on a via stack, landed on the port's net where nothing of another net lies above it. Each output drops from its load terminal and from its feed's drain straight to its collector bar, which runs the pair's width. The two outputs are mirror images about the load's own axis and about the feed row's. E runs from the pair's emitter bar down to the tail's E track, and FREF from the replica past the pair's right end to the feed reference. The loads' far ends, the dummies and the feeds' sources each rise to the isolation ring, and the load's tie and the tail's VSS run to the tie ring. The pair's own tie reaches the tie ring on Metal1. In a single row HbtPair now sets its CB bar 0.85 um above CA, where it was 0.4 um (HbtPair note).
+
+The floorplan sum is the pair's width, 26.28 um, by the column of tail (6.905 um), pair (7.11 um) and load (14.39 um) with two gaps of 1.5 um, 31.405 um, and 4.3 um of rings and gaps each side: 34.88 x 40.005 um, 1395.4 um2. That is the area goal in signoff/preamp.toml, and the cell meets it exactly. The wiring goal is 64 fF.
+
+| Figure | Before (16:15 UTC) | After (21:12 UTC) |
+| --- | --- | --- |
+| size | 81.07 x 53.0 um, 4296.7 um2 | 34.88 x 40.005 um, 1395.4 um2 |
+| wiring, all nets | 138.4 fF | 63.6 fF |
+| OUTP, OUTN | 12.8 fF, 11.2 fF | 5.59 fF, 5.74 fF |
+| OUTP to OUTN | 4.9 fF | 1.71 fF |
+
+The outputs' wiring is 0.15 fF apart, inside the 0.3 fF target, and 0.6 fF to 0.7 fF over the 5 fF target each. 3.1 fF to 3.2 fF of each is the pair's own collector bars (hbt_pair_n2 extracted alone), 1.09 fF of that between them. In the block each output couples 1.6 fF to 1.8 fF to VSS, 0.9 fF to VDD, 0.9 fF to 1.1 fF to E and 1.71 fF to the other output. In between, on the compact MOS rows with the old floorplan, the stage was 3332.0 um2 with 110.7 fF (`signoff run signoff/preamp.toml`, 19:58 UTC).
+
+| Check | Result |
+| --- | --- |
+| DRC, LVS, PEX | pass (`signoff run signoff/preamp.toml`, 2026-12-25 21:12 UTC) |
+| centroid | pair and load, each in a box around its cell, the load's inner nets found by points on them: offset 0.0 nm (tests/test_preamp.py) |
+| rings | tie ring and isolation ring round the core (tests/test_preamp.py) |
+
+The tail and the feeds have no centroid statement: they set currents whose accuracy counts only through the gain and power rows. The centroid check normally lets an rppd body conduct, so that a series chain carries its terminal's net. Here both chains end on VDD, so OUTN, VDD and OUTP would be one net to it. The load's statement therefore holds the bodies open and finds each side by its inner net, the one between its two segments (tests/test_preamp.py moves one load segment by 10 nm in the block and the check reports it).
+
+## Measured
+
+The benches load the outputs with the latch and buffer block itself, extracted, with CLK low, so the input pair's gates and their wiring are the load (signoff/preamp.toml runs both cells). IBIAS is 10 uA from its own source at VDD. Before is the stage of 4 units a side without feeds (`signoff run signoff/preamp.toml`, 2026-12-25 16:15 UTC, the old latch as the load); after is this one (21:12 UTC, candidate 5e as the load). Current is all that VDD delivers into the stage, the feed reference's 5 uA included.
+
+| Corner | VCM | Gain, before | Gain, after | f3db, before | f3db, after | Current, after | Headroom, after |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 1.2 V, 27 C | 0.95 V | 16.00 dB | 16.31 dB | 505 MHz | 1120 MHz | 62.7 uA | 51.1 mV |
+| ss, 1.08 V, 80 C | 0.95 V | 15.62 dB | 16.06 dB | 437 MHz | 975 MHz | 64.2 uA | 26.8 mV |
+| ff, 1.32 V, -20 C | 0.95 V | 16.37 dB | 16.53 dB | 584 MHz | 1286 MHz | 61.5 uA | 73.0 mV |
+| res_low_hot | 0.95 V | 13.96 dB | 14.29 dB | 531 MHz | 1171 MHz | 64.2 uA | 55.4 mV |
+| ss, 1.08 V, -20 C | 0.95 V | not run | 17.62 dB | not run | 1008 MHz | 55.9 uA | 54.8 mV |
+| tt, 1.2 V, 27 C | 1.10 V | 16.76 dB | 17.39 dB | 502 MHz | 1113 MHz | 69.4 uA | 30.0 mV |
+| ss, 1.08 V, 80 C | 1.10 V | 16.29 dB | 16.99 dB | 431 MHz | 964 MHz | 70.2 uA | 5.5 mV |
+| ff, 1.32 V, -20 C | 1.10 V | 17.24 dB | 17.78 dB | 582 MHz | 1281 MHz | 68.7 uA | 52.5 mV |
+| res_low_hot | 1.10 V | 14.62 dB | 15.26 dB | 525 MHz | 1160 MHz | 70.2 uA | 37.9 mV |
+| ss, 1.08 V, -20 C | 1.10 V | not run | 18.84 dB | not run | 1000 MHz | 62.9 uA | 30.1 mV |
+
+| Figure | VCM 0.95 V, before | VCM 1.10 V, before | VCM 0.95 V, after | VCM 1.10 V, after | Bar |
+| --- | --- | --- | --- | --- | --- |
+| settle at ss, 80 C | 1.947 mV | 2.001 mV | 0.107 mV | 0.097 mV | at most 0.25 mV |
+| power at ff, -20 C | 63.4 uW | 68.7 uW | 94.4 uW | 103.9 uW | at most 110 uW (preamp_budget); 66 uW printed (stretch) |
+
+The gain row (at least 12 dB) holds with 2.29 dB to spare at res_low_hot and 0.95 V. Settling holds with 0.14 mV to spare, and the 110 uW budget with 6.1 uW. The headroom row (outputs at or above VDD - 0.20 V at slow_hot and ss_cold, both ends) holds by 5.5 mV at slow_hot and 1.10 V. The typical gain is 0.27 dB and 0.28 dB under the sizing module's prediction, within the 1 dB that `make prediction` allows. The prediction leaves out the base current and the latch's input on the outputs.
+
+The stretch row preamp_power (66 uW) prints its miss. The 110 uW budget row is the preamplifier's share of the comparator's 250 uW row under this change: the latch, buffers and CLK keep 111 uW, and the rest is margin.
+
+## Feed headroom
+
+`build/venv/bin/python scripts/preamp_study.py feeds` finds the feed fingers in the extracted netlist (PMOS with a terminal on OUTP or OUTN) and prints each one's source-drain voltage, PSP's vdss and its output resistance at the preamp_ac bench's operating point (run 2026-12-25 21:11 UTC):
+
+| Corner | VCM | Vsd, OUTN's feed | Vsd, OUTP's feed | vdss | Least margin |
+| --- | --- | --- | --- | --- | --- |
+| ss, 1.08 V, 80 C | 1.10 V | 0.193 V | 0.196 V | 0.178 V | +14.8 mV |
+| ss, 1.08 V, -20 C | 0.95 V | 0.144 V | 0.146 V | 0.138 V | +5.7 mV |
+| tt, 1.2 V, 27 C | 0.95 V | 0.148 V | 0.150 V | 0.162 V | -13.8 mV |
+| ff, 1.32 V, -20 C | 0.95 V | 0.126 V | 0.128 V | 0.147 V | -20.9 mV |
+| res_low_hot | 0.95 V | 0.143 V | 0.146 V | 0.178 V | -34.9 mV |
+
+The feeds are in saturation at the two points that the brief names, by 14.8 mV and 5.7 mV. Elsewhere at 0.95 V they drop out of it. A feed out of saturation still carries most of its current, but its output resistance falls: at res_low_hot and 0.95 V it is 117 kohm on OUTN against about 5.9 kohm of the load, which costs 0.4 dB. The two feeds' Vsd differ by 2.1 mV to 2.6 mV at every corner, OUTN's feed having less, so the outputs sit about 2.3 mV apart with the inputs equal: a systematic offset of about 0.35 mV referred to the input at typical. Its source has not been found; OUTN's wiring carries 0.15 fF more, and each of its two Metal5 wires 0.37 ohm more.
+
+## Gain against settling
+
+Two project rows ask for more gain: preamp_gain_target, 22.9 dB for 70 mV at the latch, and preamp_gain_share, 18 dB, what the feeds were to buy inside the 110 uW share. Both stand in signoff/pending with their best figures. The bound of design review C4-1, with the capacitance measured on the extracted stage: at ss and 80 C, R is 7.049 kohm a side (gilvar.sizing.operating_point on the extracted netlist of 21:12 UTC) and f3db 975 MHz, so each output carries 23.2 fF (output_capacitance), and R C is 163 ps against the 210 ps that the settle row allows. At res_low_hot, R is 1.225 times lower. For 18 dB at res_low_hot with R C at most 210 ps at ss and 80 C, least_collector_current gives 32.7 uA a side, against the 29.1 uA that the stage carries at 0.95 V. That is 13 % more tail, and about 115 uW at fast_cold and 1.10 V against 110 uW. 22.9 dB needs 57.4 uA a side, 115 uA of tail.
+
+Nor can the loads rise at this current, which the bound would allow by up to 1.29 times: the outputs may drop at most 0.20 V at slow_hot and already drop 0.195 V, and a larger share on the feeds takes them out of saturation or adds their capacitance (section Feed sources). Three sizings were drawn and extracted (`signoff run signoff/preamp.toml`):
+
+| Attempt | Sizing | Gain, res_low_hot at 0.95 V | Settle, slow_hot at 1.10 V | Headroom, slow_hot at 1.10 V | Run |
+| --- | --- | --- | --- | --- | --- |
+| 1 | f19: 7.6 um segments, 8 um feeds | 15.47 dB | 0.489 mV | +5.5 mV | 20:59 and 21:04 UTC |
+| 2 | f24: 6.3 um segments, 4 um feeds | 14.58 dB | 0.165 mV | -0.37 mV | 21:05 UTC |
+| 3 | f25: 6.1 um segments, 4 um feeds | 14.29 dB | 0.145 mV | +5.5 mV | 21:07 UTC |
+
+Attempt 3 with the collector bars 0.85 um apart settles to 0.097 mV (21:09 and 21:12 UTC) and is the stage built. Attempt 1, which bought 1.2 dB with larger loads and feeds, settled to twice the bar. In schematic, f26 and f27 took the loads back up with wider feeds: f27 gains 0.8 dB on f25 and keeps settling, but its feeds leave saturation at ss_cold by 2 mV, and f26's settling is 0.23 mV in schematic, where extraction has doubled it every time.
 
 ## Settling
 
-The settling row (C2-1) holds in schematic with half its margin left and is missed after extraction by a factor of 8. Extraction halves the bandwidth at every corner: the preamplifier's extracted wiring puts 12.8 fF on OUTP and 11.2 fF on OUTN, to ground and to other nets, 4.9 fF of it between the two outputs. Most of it lies in the pair's own collector tracks, which carry 11.3 fF (CB) and 9.6 fF (CA) when the pair is extracted alone in signoff/primitives.toml, against about 1 fF on each load terminal. The first floorplan, with the load facing up and 3 um between the cells, settled to 2.19 mV and 2.24 mV (16:10 UTC), and mirroring the load, halving the gaps and bringing the output wires to the axis took only 0.24 mV off.
-
-No choice of load meets both rows at this current. Scaling the loads by s scales the gain by s and the bandwidth by 1/s. The gain row needs s of at least 0.8 at res_low_hot, while settling needs the bandwidth at ss and 80 C to rise from 437 MHz to about 760 MHz, which is s of at most 0.57. More tail current raises both, but at the cost of the power that the latch and buffer have already spent. This is the same finding as the latch and buffer's: the stages were sized in schematic, and their wiring after extraction costs about a factor of two in speed.
+Before this change the stage settled to 2.0 mV at ss and 80 C after extraction, against 0.12 mV to 0.13 mV in schematic. Its outputs carried 12.8 fF and 11.2 fF of wiring, 4.9 fF of it between them, and 4 npn13G2 units a side. Two things took it to 0.107 mV: 2 units a side, which halved the collectors' own capacitance, and the floorplan, which cut each output's wiring to 5.6 fF and the coupling between them to 1.7 fF. The extracted f3db is 975 MHz at ss and 80 C against 437 MHz before.
 
 ## Offset staircase
+
+This study ran on the stage before the feeds, with 4 units a side and the old latch, and has not been repeated on the stage built now.
 
 `build/venv/bin/python scripts/preamp_study.py offset` runs the offset bench's staircase once on the extracted preamp followed by the extracted latch_buffer (the netlists of the last `signoff run signoff/preamp.toml`), at 0.95 V, with CLK at 500 MHz and a 5 ps maximum step, no mismatch drawn. The coarse pass steps from -24 mV to +24 mV in 4 mV steps, one a cycle, and the fine pass runs across the bracket it found in the same ngspice run (alterparam and reset), either as a ramp of 0.5 mV steps or as three halvings of the bracket, one cycle each from the operating point. Each run's core-seconds are its own user and system time from wait4. Run 2026-12-25 16:30 UTC, four runs side by side:
 
@@ -115,47 +160,49 @@ The two forms agree at both corners, which checks the bisection against the ramp
 
 ## Corner crossings
 
-`build/venv/bin/python scripts/preamp_study.py crossings` runs the preamp_ac bench on the extracted preamp and latch_buffer at the crossings that the specification's ranges allow and the locked corners do not run (run 2026-12-25 16:18 UTC):
+`build/venv/bin/python scripts/preamp_study.py crossings` runs the preamp_ac bench on the extracted preamp and latch_buffer at the crossings that the specification's ranges allow and the locked corners do not run. Run 2026-12-25 21:11 UTC on the stage built, against the stage before the feeds (16:18 UTC):
 
-| Crossing | MOS | Resistors | npn | VDD | Temp | Gain at 0.95 V | Gain at 1.10 V | f3db at 0.95 V | Tail at 0.95 V |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold | ss | wcs | wcs | 1.08 V | -20 C | 17.47 dB | 18.38 dB | 449 MHz | 35.8 uA |
-| ff_hot | ff | bcs | bcs | 1.08 V | 80 C | 14.46 dB | 15.08 dB | 564 MHz | 42.6 uA |
-| sf_hot | sf | typ | typ | 1.08 V | 80 C | 15.00 dB | 15.65 dB | 494 MHz | 41.1 uA |
-| fs_hot | fs | typ | typ | 1.08 V | 80 C | 15.19 dB | 15.82 dB | 493 MHz | 42.0 uA |
-| ff_res_high | ff | wcs | bcs | 1.32 V | -20 C | 18.04 dB | 18.90 dB | 482 MHz | 38.1 uA |
-| ss_res_low_cold | ss | bcs | wcs | 1.08 V | -20 C | 15.80 dB | 16.71 dB | 546 MHz | 35.8 uA |
+| Crossing | MOS | Resistors | npn | VDD | Temp | Gain at 0.95 V | Gain at 1.10 V | f3db at 0.95 V | Current at 0.95 V | Gain at 0.95 V, before |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | ss | wcs | wcs | 1.08 V | -20 C | 17.62 dB | 18.84 dB | 1008 MHz | 55.9 uA | 17.47 dB |
+| ff_hot | ff | bcs | bcs | 1.08 V | 80 C | 15.01 dB | 15.91 dB | 1232 MHz | 69.1 uA | 14.46 dB |
+| sf_hot | sf | typ | typ | 1.08 V | 80 C | 15.45 dB | 16.38 dB | 1095 MHz | 65.7 uA | 15.00 dB |
+| fs_hot | fs | typ | typ | 1.08 V | 80 C | 15.74 dB | 16.63 dB | 1089 MHz | 67.6 uA | 15.19 dB |
+| ff_res_high | ff | wcs | bcs | 1.32 V | -20 C | 18.31 dB | 19.50 dB | 1075 MHz | 61.5 uA | 18.04 dB |
+| ss_res_low_cold | ss | bcs | wcs | 1.08 V | -20 C | 15.87 dB | 17.15 dB | 1208 MHz | 55.9 uA | 15.80 dB |
 
-Every crossing holds 12 dB at both ends, the lowest being ff with low resistors on a hot die (14.46 dB), so no crossing becomes a row. On the compact MOS rows with the latch and buffer of candidate 5e as the load (run 2026-12-25 20:40 UTC, on the netlists of `make test` at 20:26 UTC) the gains are the same to 0.02 dB and f3db rises by 16 MHz to 26 MHz at every crossing (469 MHz at ss_cold and 0.95 V, 590 MHz at ff_hot). The diode mirror's lowest current, 35.8 uA (-10.4 %), comes at ss and -20 C as change C2 expected, and costs no gain there because the loads are high.
+Every crossing holds 12 dB at both ends, the lowest being ff with low resistors on a hot die (15.01 dB), so no crossing becomes a row. ss_cold is now a corner of signoff/preamp.toml for the headroom row, so the gain rows run there too. The diode-connected tail's lowest current comes at ss and -20 C, as change C2 expected, and costs no gain there because the loads are high.
 
 ## Base-collector forward bias
 
-At 1.10 V the bases sit above the collectors wherever the loads drop more than VDD - 1.10 V. `build/venv/bin/python scripts/preamp_study.py forward` takes the output level and the tail current at each corner from the operating point of cells/preamp.spice and compares one npn13G2 unit's collector current there with the same unit's at zero base-collector bias, at the same emitter current (run 2026-12-25 20:40 UTC):
+At 1.10 V the bases sit above the collectors wherever the loads drop more than VDD - 1.10 V. `build/venv/bin/python scripts/preamp_study.py forward` takes the output level and the tail current at each corner from the operating point of cells/preamp.spice and compares one npn13G2 unit's collector current there with the same unit's at zero base-collector bias, at the same emitter current, the tail shared by 4 units (run 2026-12-25 21:11 UTC):
 
 | Corner | Vbc at 1.10 V | Emitter current | Collector current | At Vbc = 0 | Change |
 | --- | --- | --- | --- | --- | --- |
-| ss, 1.08 V, 80 C | 0.225 V | 5.47 uA | 5.4484 uA | 5.4484 uA | -0.0004 % |
-| tt, 1.2 V, 27 C | 0.082 V | 5.37 uA | 5.3589 uA | 5.3589 uA | 0.0000 % |
-| ff, 1.32 V, -20 C | -0.059 V | 5.27 uA | 5.2682 uA | 5.2682 uA | 0.0000 % |
-| res_low_hot | 0.189 V | 5.47 uA | 5.4484 uA | 5.4484 uA | -0.0004 % |
+| ss, 1.08 V, 80 C | 0.211 V | 16.11 uA | 16.0598 uA | 16.0598 uA | 0.0000 % |
+| tt, 1.2 V, 27 C | 0.066 V | 15.78 uA | 15.7600 uA | 15.7601 uA | -0.0006 % |
+| ff, 1.32 V, -20 C | -0.076 V | 15.47 uA | 15.4670 uA | 15.4670 uA | 0.0000 % |
+| res_low_hot | 0.178 V | 16.11 uA | 16.0599 uA | 16.0599 uA | 0.0000 % |
 
-The forward bias costs under 0.001 % of collector current against the 1 % allowed, because 0.225 V across the base-collector junction of npn13G2 conducts nothing to speak of at 80 C.
+The forward bias costs under 0.001 % of collector current against the 1 % allowed: 0.21 V across the base-collector junction of npn13G2 conducts nothing to speak of at 80 C. The stage before the feeds gave -0.0004 % at 0.225 V (20:40 UTC).
 
 ## Extraction of the npn13G2 nets
 
-`build/venv/bin/python scripts/preamp_study.py resistors` counts the wiring resistors that the extraction wrote on the nets of the pair's terminals (netlist of 2026-12-25 16:15 UTC):
+`build/venv/bin/python scripts/preamp_study.py resistors` counts the wiring resistors that the extraction wrote on the nets of the pair's terminals (netlist of 2026-12-25 21:12 UTC):
 
 | Net | Wiring resistors | Where |
 | --- | --- | --- |
-| E | 15 | all between the tail mirror's drains and the one node on which all eight emitters sit |
-| OUTP | 1 | 47.8 ohm in the Metal5 wire to the load; all four collectors on one node |
-| OUTN | 1 | 48.1 ohm in the Metal5 wire to the load; all four collectors on one node |
+| E | 12 | all between the tail's drains and the one node on which all four emitters sit |
+| OUTP | 2 | 47.7 ohm and 78.3 ohm in the Metal5 wires to the load and the feed; both collectors on one node |
+| OUTN | 2 | 48.1 ohm and 78.7 ohm in the Metal5 wires to the load and the feed; both collectors on one node |
 
-So, as on the bare pairs, the extraction writes no resistance in the wiring of the npn13G2 terminals themselves, and an asymmetry there can't show as an offset in any bench. The 'tool:' note stands beside the parasitics setting in signoff/preamp.toml. By hand, one square of Metal1 (110 mohm a square in the kit's Magic extraction rules) more in one side's common emitter path, at the built tail (20.2 uA a side at ss and 80 C), gives 20.2 uA x 0.110 ohm = 2.2 uV of offset, and one square in a single unit's lead a quarter of that. Both are three orders below the 4 mV limit.
+So, as on the bare pairs, the extraction writes no resistance in the wiring of the npn13G2 terminals themselves, and an asymmetry there can't show as an offset in any bench. The 'tool:' note stands beside the parasitics setting in signoff/preamp.toml. By hand, one square of Metal1 (110 mohm a square in the kit's Magic extraction rules) more in one side's common emitter path, at the built tail (32.1 uA a side at ss and 80 C and 1.10 V), gives 32.1 uA x 0.110 ohm = 3.5 uV of offset, and one square in a single unit's lead half of that. Both are three orders below the 4 mV limit.
 
 ## Open items
 
-- preamp_gain_target and preamp_settle stand as pending rows. `make test` runs signoff/preamp.toml whole, so it ends in SIGNOFF OPEN while they stand, and in FAIL on any other miss.
-- preamp_power is a stretch row and prints its miss at 1.10 V.
-- The outputs' uneven wiring, which the offset bench of the comparator will weigh.
-- Not tried: a shorter or narrower tail unit to cut the 404.5 um2 of the tail mirror.
+- preamp_gain_target (22.9 dB) and preamp_gain_share (18 dB) stand as pending rows with their best figures and the bound above. `make test` runs signoff/preamp.toml whole, so it ends in SIGNOFF OPEN while they stand, and in FAIL on any other miss.
+- preamp_power is a stretch row and prints its miss (103.9 uW against 66 uW); the binding budget is preamp_budget.
+- The feeds leave saturation at 0.95 V at typical, fast_cold and res_low_hot; only the brief's two points are held.
+- The outputs sit 2.3 mV apart with the inputs equal, a systematic offset of about 0.35 mV whose source is not found.
+- The outputs' wiring is 5.59 fF and 5.74 fF against the 5 fF target.
+- The offset staircase has not been re-run on this stage.
