@@ -388,7 +388,7 @@ Change C4
      - The 110 uW share can't buy 22.9 dB with the settling row met. Gain is Ic R / VT and settling needs R C of at most 210 ps, so Ic is at least Av VT C / tau whatever feeds the pair: 45 uA a side at slow_hot with 22.3 fF.
      - budget does not add up
      - The 22.9 dB row stays and prints its miss with the bound as its analysis. The row preamp_gain_share asks 18 dB at the gain row's corners and both ends, and preamp_budget 110 uW at fast_cold and both ends, the feeds' bias branch counted. gilvar/sizing.py carries the bound (least_collector_current), the load beside a feed's output resistance (load_for_gain) and the capacitance read from a pole (output_capacitance), each with tests and a hand check.
-     - ``signoff run signoff/preamp.toml`` (21:12 UTC): 103.9 uW at fast_cold and 1.10 V; 14.29 dB at res_low_hot and 0.95 V against 18 dB and 22.9 dB (both pending). Measured C is 23.2 fF a side at ss and 80 C (975 MHz on 7.049 kohm), so 18 dB at res_low_hot needs 32.7 uA a side against 29.1 uA, about 115 uW, and 22.9 dB 57.4 uA a side. Three sizings drawn and extracted (Preamplifier note, section Gain against settling)
+     - ``signoff run signoff/preamp.toml`` (21:12 UTC): 103.9 uW at fast_cold and 1.10 V; 14.29 dB at res_low_hot and 0.95 V against 18 dB and 22.9 dB (both pending). Measured C is 23.2 fF a side at ss and 80 C (975 MHz on 7.049 kohm), so 18 dB at res_low_hot needs 32.7 uA a side against 29.1 uA, about 115 uW, and 22.9 dB 57.5 uA a side. Three sizings drawn and extracted (Preamplifier note, section Gain against settling)
    * - C4-2
      - Fixed feed sources on a diode-connected tail magnify the tail's swing about 2.1 times in the loads, so the preamplifier's outputs may sit at VDD - 0.234 V at 1.10 V, and a feed PMOS with 0.149 V across it at ss, -20 C, 0.95 V loses 11 % to 25 % of its current. The latch row ran at VDD - 0.17 V, which hides 10 ps to 21 ps.
      - blocks a binding row

@@ -29,6 +29,13 @@ BIAS_CURRENT = 10e-6  # A into IBIAS
 DESIGN_TEMPERATURE = 27.0  # C
 PAIR_UNITS = 2  # per side, the fewest that the offset budget allows (hbt_pair_n2, sigma 2.59 mV of dVbe)
 
+# MEASURED ON THE EXTRACTED STAGE (signoff run signoff/preamp.toml, 2026-12-25 21:12 UTC)
+MEASURED_CAPACITANCE = 23.2e-15  # F on each output at ss and 80 C: f3db 975 MHz on 7.049 kohm
+MEASURED_SLOW_RESISTANCE = 7.049e3  # ohm a side at ss and 80 C, 0.95 V
+MEASURED_LOW_RESISTANCE = 5.753e3  # ohm a side at res_low_hot, 0.95 V
+MEASURED_FEED_RESISTANCE = 117e3  # ohm, OUTN's feed at res_low_hot and 0.95 V (scripts/preamp_study.py feeds)
+BOUND_TEMPERATURE = 80.0  # C, where both rows bind
+
 # ngspice prints these from the operating point
 FIGURES = ("load_current", "base_current", "supply", "outp", "outn", "output_resistance", "reference_current")
 TIMEOUT = 300  # s, a hung run fails
@@ -141,6 +148,23 @@ def load_for_gain(gain, current, temp_c=DESIGN_TEMPERATURE, feed_resistance=math
         raise ValueError(f"feed_resistance = {feed_resistance!r} is refused: the gain needs {needed:.6g} ohm on the "
                          "output, so the feed must have more")
     return 1 / (1 / needed - 1 / feed_resistance)
+
+
+def gain_bound_table(gains_db=(18.0, 22.9), capacitance=MEASURED_CAPACITANCE, slow=MEASURED_SLOW_RESISTANCE,
+                     low=MEASURED_LOW_RESISTANCE, feed=MEASURED_FEED_RESISTANCE, temp_c=BOUND_TEMPERATURE):
+    """The least collector current a side for each gain at the low-resistor corner with R C at most the settling
+    limit at the slow corner, whose loads are slow / low times higher; and the load beside the feed that gives
+    the gain at that current."""
+    ratio = _positive("slow", slow, "a positive resistance in ohm") / _positive("low", low, "a positive resistance in ohm")
+    lines = [f"BOUND (design review C4-1) at {temp_c:g} C, C = {1e15 * capacitance:.1f} fF, R C at most "
+             f"{1e12 * OUTPUT_TIME_CONSTANT:g} ps where the loads are {ratio:.3f} times those of the gain's corner",
+             f"{'gain dB':>8} {'Ic uA':>7} {'tail uA':>8} {'load kohm':>10}"]
+    for gain_db in gains_db:
+        gain = 10 ** (_number("gain_db", gain_db, "a gain in dB") / 20)
+        current = least_collector_current(gain, capacitance, OUTPUT_TIME_CONSTANT, temp_c) * ratio
+        load = load_for_gain(gain, current, temp_c, feed)
+        lines.append(f"{gain_db:>8.1f} {1e6 * current:>7.1f} {2e6 * current:>8.1f} {1e-3 * load:>10.3f}")
+    return "\n".join(lines)
 
 
 # SIZING
@@ -422,6 +446,8 @@ def prediction_table(predictions):
 
 def main():
     print(sizing_table(size_preamp()))
+    print()
+    print(gain_bound_table())
     print()
     print("PREDICTION, Av = Ic R / VT from the operating point of cells/preamp.spice")
     try:

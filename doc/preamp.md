@@ -127,7 +127,7 @@ The feeds are in saturation at the two points that the brief names, by 14.8 mV a
 
 ## Gain against settling
 
-Two project rows ask for more gain: preamp_gain_target, 22.9 dB for 70 mV at the latch, and preamp_gain_share, 18 dB, what the feeds were to buy inside the 110 uW share. Both stand in signoff/pending with their best figures. The bound of design review C4-1, with the capacitance measured on the extracted stage: at ss and 80 C, R is 7.049 kohm a side (gilvar.sizing.operating_point on the extracted netlist of 21:12 UTC) and f3db 975 MHz, so each output carries 23.2 fF (output_capacitance), and R C is 163 ps against the 210 ps that the settle row allows. At res_low_hot, R is 1.225 times lower. For 18 dB at res_low_hot with R C at most 210 ps at ss and 80 C, least_collector_current gives 32.7 uA a side, against the 29.1 uA that the stage carries at 0.95 V. That is 13 % more tail, and about 115 uW at fast_cold and 1.10 V against 110 uW. 22.9 dB needs 57.4 uA a side, 115 uA of tail.
+Two project rows ask for more gain: preamp_gain_target, 22.9 dB for 70 mV at the latch, and preamp_gain_share, 18 dB, what the feeds were to buy inside the 110 uW share. Both stand in signoff/pending with their best figures. The bound of design review C4-1, with the capacitance measured on the extracted stage: at ss and 80 C, R is 7.049 kohm a side (gilvar.sizing.operating_point on the extracted netlist of 21:12 UTC) and f3db 975 MHz, so each output carries 23.2 fF (output_capacitance), and R C is 163 ps against the 210 ps that the settle row allows. At res_low_hot, R is 1.225 times lower. For 18 dB at res_low_hot with R C at most 210 ps at ss and 80 C, least_collector_current gives 32.7 uA a side, against the 29.1 uA that the stage carries at 0.95 V. That is 13 % more tail, and about 115 uW at fast_cold and 1.10 V against 110 uW. 22.9 dB needs 57.5 uA a side, 115 uA of tail. gilvar.sizing.gain_bound_table holds this bound with the measured capacitance, the loads' spread and the feed's output resistance (117 kohm), and `python -m gilvar.sizing` prints it. At the bound's current the load beside the feed would be 7.885 kohm at the gain's corner, which the headroom row does not allow.
 
 Nor can the loads rise at this current, which the bound would allow by up to 1.29 times: the outputs may drop at most 0.20 V at slow_hot and already drop 0.195 V, and a larger share on the feeds takes them out of saturation or adds their capacitance (section Feed sources). Three sizings were drawn and extracted (`signoff run signoff/preamp.toml`):
 
