@@ -348,7 +348,7 @@ A review of what had landed (the latch and buffer and the preamplifier) found th
      - The extracted latch_buffer carried 132 fF of wiring, 19.9 fF on SA and 21.1 fF on SB, against about 12 fF of device capacitance on each. Scaling only its wiring capacitors at ss, 1.08 V, -20 C gave 578 ps as drawn, 424 ps at half, 364 ps at 0.3 and 275 ps at none. Each MOS unit was its own PCell island 0.8 um from the next, with every net on tracks in channels beside the rows. The preamplifier's outputs carried 12.8 fF and 11.2 fF, which halved its bandwidth (settle 2.0 mV against 0.25 mV).
      - blocks a binding row
      - The MOS engine draws a row as one strip of diffusion: units abut on shared source and drain columns where both are on a net the primitive may share, the supply columns and dummy gates drop onto the tie on Metal1, the other nets run on the least-width Metal3 tracks over the row, and a net of several tracks is strapped among its stubs. signoff/primitives.toml sets goals of 40 % of the area and wiring before on the eight cells of the review.
-     - ``signoff run signoff/primitives.toml`` (19:53 UTC): 15 of 16 goals met, latch_pair_nmos 6.00 fF and 25.8 um2 from 17.7 fF and 119.7 um2; mos_mirror_tail misses both and stands as two pending rows (MosMirror note, section Goals). latch_buffer falls to 81.9 fF of wiring, but its slow delay does not follow on the old floorplan (627.5 ps, 19:58 UTC; Latch and buffer note, section Attempts). A draw of 10 sets of each MOS class (seed 20261232) built clean in DRC, LVS and the own checks (19:54 UTC), kept as tests/cases/draw/compact_*; tests/test_mos_pair.py moves a unit on the shared strip by one grid step either way. The preamplifier is redrawn with 2 npn13G2 units a side (change C5), its tail and feeds as compact rows, and its load and feeds side by side above the pair: OUTP 5.59 fF and OUTN 5.74 fF, 63.6 fF of wiring from 138.4 fF, 1395.4 um2 from 4296.7 um2, settling 0.107 mV from 2.0 mV and f3db 975 MHz from 437 MHz at ss and 80 C (``signoff run signoff/preamp.toml``, 21:12 UTC; area and wiring goals met)
+     - ``signoff run signoff/primitives.toml`` (19:53 UTC): 15 of 16 goals met, latch_pair_nmos 6.00 fF and 25.8 um2 from 17.7 fF and 119.7 um2; mos_mirror_tail misses both and stands as two pending rows (MosMirror note, section Goals). latch_buffer falls to 81.9 fF of wiring, but its slow delay does not follow on the old floorplan (627.5 ps, 19:58 UTC; Latch and buffer note, section Attempts). A draw of 10 sets of each MOS class (seed 20261232) built clean in DRC, LVS and the own checks (19:54 UTC), kept as tests/cases/draw/compact_*; tests/test_mos_pair.py moves a unit on the shared strip by one grid step either way. The preamplifier is redrawn with 2 npn13G2 units a side (change C5), its tail and feeds as compact rows, and its load and feeds side by side above the pair: OUTP 5.59 fF and OUTN 5.74 fF, 63.7 fF of wiring from 138.4 fF, 1395.4 um2 from 4296.7 um2, settling 0.106 mV from 2.0 mV and f3db 980 MHz from 437 MHz at ss and 80 C (``signoff run signoff/preamp.toml``, 21:23 UTC; area and wiring goals met)
    * - R19
      - With a compact wiring model (4 fF on SA and SB, 2 fF elsewhere) and 31 mV, s5 with buffer C took 381 ps at ss and -20 C and 119.5 uW at ff, over both budget rows with the wiring cut. The inverter pairs cost about 85 ps and the PA/PB reset about 20 ps.
      - blocks a binding row
@@ -388,9 +388,9 @@ Change C4
      - The 110 uW share can't buy 22.9 dB with the settling row met. Gain is Ic R / VT and settling needs R C of at most 210 ps, so Ic is at least Av VT C / tau whatever feeds the pair: 45 uA a side at slow_hot with 22.3 fF.
      - budget does not add up
      - The 22.9 dB row stays and prints its miss with the bound as its analysis. The row preamp_gain_share asks 18 dB at the gain row's corners and both ends, and preamp_budget 110 uW at fast_cold and both ends, the feeds' bias branch counted. gilvar/sizing.py carries the bound (least_collector_current), the load beside a feed's output resistance (load_for_gain) and the capacitance read from a pole (output_capacitance), each with tests and a hand check.
-     - ``signoff run signoff/preamp.toml`` (21:12 UTC): 103.9 uW at fast_cold and 1.10 V; 14.29 dB at res_low_hot and 0.95 V against 18 dB and 22.9 dB (both pending). Measured C is 23.2 fF a side at ss and 80 C (975 MHz on 7.049 kohm), so 18 dB at res_low_hot needs 32.7 uA a side against 29.1 uA, about 115 uW, and 22.9 dB 57.5 uA a side. Three sizings drawn and extracted (Preamplifier note, section Gain against settling)
+     - ``signoff run signoff/preamp.toml`` (21:23 UTC): 103.9 uW at fast_cold and 1.10 V; 14.25 dB at res_low_hot and 0.95 V against 18 dB and 22.9 dB (both pending). Measured C is 23.1 fF a side at ss and 80 C (980 MHz on 7.016 kohm), so 18 dB at res_low_hot needs 32.6 uA a side against 29.05 uA, about 114 uW, and 22.9 dB 57.3 uA a side (gilvar.sizing.gain_bound_table, tests/test_sizing.py). Three sizings drawn and extracted (Preamplifier note, section Gain against settling)
    * - C4-2
      - Fixed feed sources on a diode-connected tail magnify the tail's swing about 2.1 times in the loads, so the preamplifier's outputs may sit at VDD - 0.234 V at 1.10 V, and a feed PMOS with 0.149 V across it at ss, -20 C, 0.95 V loses 11 % to 25 % of its current. The latch row ran at VDD - 0.17 V, which hides 10 ps to 21 ps.
      - blocks a binding row
      - The latch and buffer's delay and power benches drive the latch at VDD - 0.20 V, the lowest output level that the preamplifier may give, with 30 mV. The preamplifier's feeds mirror a replica unit of the tail on the tail's gate, so they carry a fixed share of the tail's current. The row preamp_headroom holds the outputs at or above VDD - 0.20 V at slow_hot and at ss, 1.08 V, -20 C (ss_cold), both ends, and the feeds study reads each feed's Vsd against its saturation voltage on the extracted netlist.
-     - signoff/latch_buffer.toml (benches/latch_buffer_delay.sp and latch_buffer_power.sp). On the study's model the lower level costs 9 ps to 10 ps at the slow corners (``latch_study.py signal``, 20:02 UTC). ``signoff run signoff/preamp.toml`` (21:12 UTC): the outputs sit 5.5 mV above VDD - 0.20 V at slow_hot and 1.10 V, and 54.8 mV above it at ss_cold and 0.95 V. ``preamp_study.py feeds`` (21:11 UTC): the feeds are in saturation by 14.8 mV at slow_hot and 1.10 V and by 5.7 mV at ss_cold and 0.95 V, and out of it at 0.95 V at typical, fast_cold and res_low_hot (listed miss, Preamplifier note, section Feed headroom)
+     - signoff/latch_buffer.toml (benches/latch_buffer_delay.sp and latch_buffer_power.sp). On the study's model the lower level costs 9 ps to 10 ps at the slow corners (``latch_study.py signal``, 20:02 UTC). ``signoff run signoff/preamp.toml`` (21:23 UTC): the outputs sit 6.8 mV above VDD - 0.20 V at slow_hot and 1.10 V, and 55.9 mV above it at ss_cold and 0.95 V. ``preamp_study.py feeds`` (21:23 UTC): the feeds are in saturation by 14.7 mV at slow_hot and 1.10 V and by 5.6 mV at ss_cold and 0.95 V, and out of it at 0.95 V at typical, fast_cold and res_low_hot (listed miss, Preamplifier note, section Feed headroom)

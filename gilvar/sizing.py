@@ -29,11 +29,11 @@ BIAS_CURRENT = 10e-6  # A into IBIAS
 DESIGN_TEMPERATURE = 27.0  # C
 PAIR_UNITS = 2  # per side, the fewest that the offset budget allows (hbt_pair_n2, sigma 2.59 mV of dVbe)
 
-# MEASURED ON THE EXTRACTED STAGE (signoff run signoff/preamp.toml, 2026-12-25 21:12 UTC)
-MEASURED_CAPACITANCE = 23.2e-15  # F on each output at ss and 80 C: f3db 975 MHz on 7.049 kohm
-MEASURED_SLOW_RESISTANCE = 7.049e3  # ohm a side at ss and 80 C, 0.95 V
-MEASURED_LOW_RESISTANCE = 5.753e3  # ohm a side at res_low_hot, 0.95 V
-MEASURED_FEED_RESISTANCE = 117e3  # ohm, OUTN's feed at res_low_hot and 0.95 V (scripts/preamp_study.py feeds)
+# MEASURED ON THE EXTRACTED STAGE (signoff run signoff/preamp.toml, 2026-12-25 21:23 UTC)
+MEASURED_CAPACITANCE = 23.1e-15  # F on each output at ss and 80 C: f3db 980 MHz on 7.016 kohm
+MEASURED_SLOW_RESISTANCE = 7.016e3  # ohm a side at ss and 80 C, 0.95 V
+MEASURED_LOW_RESISTANCE = 5.721e3  # ohm a side at res_low_hot, 0.95 V
+MEASURED_FEED_RESISTANCE = 119.7e3  # ohm, each feed at res_low_hot and 0.95 V (scripts/preamp_study.py feeds, 21:23 UTC)
 BOUND_TEMPERATURE = 80.0  # C, where both rows bind
 
 # ngspice prints these from the operating point

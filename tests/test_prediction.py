@@ -25,7 +25,7 @@ def edit_values(folder, old, new):
 
 
 def test_typical_gains_are_read_from_the_run(run):
-    assert measured(run) == {0.95: 16.31262, 1.10: 17.39409}
+    assert measured(run) == {0.95: 16.26761, 1.10: 17.34825}
 
 
 def test_missing_report_fails(run):
@@ -55,14 +55,14 @@ def test_missing_table_fails(run):
 
 
 def test_missing_figure_fails(run):
-    edit_values(run, "preamp_gain,typical vcm=1.1,17.39409,dB,layout\n", "")
+    edit_values(run, "preamp_gain,typical vcm=1.1,17.34825,dB,layout\n", "")
     with pytest.raises(ReportError, match="0 figures of preamp_gain at typical vcm=1.1"):
         measured(run)
 
 
-@pytest.mark.parametrize("value, unit", [("n/a", "dB"), ("nan", "dB"), ("", "dB"), ("16.31262", "mV")])
+@pytest.mark.parametrize("value, unit", [("n/a", "dB"), ("nan", "dB"), ("", "dB"), ("16.26761", "mV")])
 def test_garbled_figure_fails(run, value, unit):
-    edit_values(run, "preamp_gain,typical vcm=0.95,16.31262,dB,", f"preamp_gain,typical vcm=0.95,{value},{unit},")
+    edit_values(run, "preamp_gain,typical vcm=0.95,16.26761,dB,", f"preamp_gain,typical vcm=0.95,{value},{unit},")
     with pytest.raises(ReportError, match="not a number of dB"):
         measured(run)
 

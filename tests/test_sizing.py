@@ -305,21 +305,22 @@ def test_bad_pole_or_resistance_is_refused(f3db, resistance, name):
         sizing.output_capacitance(f3db, resistance)
 
 
-def test_gain_bound_of_18_db_on_the_measured_stage_is_32_7_ua():
-    # 7.94 x 30.43 mV x 23.2 fF / 210 ps = 26.7 uA, times 7.049 / 5.753 = 32.7 uA a side
+def test_gain_bound_of_18_db_on_the_measured_stage_is_32_6_ua():
+    # 7.94 x 30.43 mV x 23.1 fF / 210 ps = 26.6 uA, times 7.016 / 5.721 = 32.6 uA a side
     text = sizing.gain_bound_table()
     row = next(line.split() for line in text.splitlines() if line.split()[:1] == ["18.0"])
-    assert float(row[1]) == pytest.approx(32.7, abs=0.1)
-    assert float(row[2]) == pytest.approx(65.4, abs=0.2)
+    assert float(row[1]) == pytest.approx(32.6, abs=0.1)
+    assert float(row[2]) == pytest.approx(65.2, abs=0.2)
     row = next(line.split() for line in text.splitlines() if line.split()[:1] == ["22.9"])
-    assert float(row[1]) == pytest.approx(57.5, abs=0.1)
+    assert float(row[1]) == pytest.approx(57.3, abs=0.1)
 
 
 def test_gain_bound_scales_with_the_resistor_spread_in_either_order():
     wide = sizing.gain_bound_table((18.0,), slow=7e3, low=5e3)
     narrow = sizing.gain_bound_table((18.0,), slow=5e3, low=7e3)
     current = [float(text.splitlines()[-1].split()[1]) for text in (wide, narrow)]
-    assert current[0] == pytest.approx(current[1] * 1.96, rel=1e-3)
+    # (7 / 5) squared; the table prints 0.1 uA
+    assert current[0] == pytest.approx(current[1] * 1.96, abs=0.1)
     with pytest.raises(ValueError, match="low = 0"):
         sizing.gain_bound_table((18.0,), low=0)
 

@@ -224,7 +224,11 @@ class Preamp(Block):
         for point in far + [dummies, sources]:
             wire("VDD", point, (point[0], ring_y))
             stack(canvas, point[0], ring_y, 1)
-        canvas.label(tech.METAL5, "VDD", *far[0])
+        # A Metal5 bar over the ring's top joins the loads' far ends, and VDD enters it midway between them, so
+        # that neither load reaches VDD through the ring.
+        xs = [x for x, _ in far]
+        wire("VDD", (min(xs), ring_y), (max(xs), ring_y))
+        canvas.label(tech.METAL5, "VDD", (far[0][0] + far[1][0]) // 2 // GRID_NM * GRID_NM, ring_y)
         # The load's substrate tie sits at its top, between the VDD wires, and rises to the tie ring.
         x, y = land("load", "VSS", (load_x, load_box[3]))
         ring_y = tie_inner[3] + RING_WIDTH // 2

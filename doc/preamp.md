@@ -64,14 +64,14 @@ The feeds work in a narrow window. The outputs may drop at most 0.20 V at slow_h
 
 ## Layout
 
-The tail row and the pair stand centred on the axis, the tail at the bottom. Above the pair stand the load and the feed row side by side, the load mirrored so that its terminals face the pair, the band no wider than the pair. Every connection between cells is a Metal5 wire on a via stack, landed on the port's net where nothing of another net lies above it. Each output drops from its load terminal and from its feed's drain straight to its collector bar, which runs the pair's width. The two outputs are mirror images about the load's own axis and about the feed row's. E runs from the pair's emitter bar down to the tail's E track, and FREF from the replica past the pair's right end to the feed reference. The loads' far ends, the dummies and the feeds' sources each rise to the isolation ring, and the load's tie and the tail's VSS run to the tie ring. The pair's own tie reaches the tie ring on Metal1. In a single row HbtPair now sets its CB bar 0.85 um above CA, where it was 0.4 um (HbtPair note).
+The tail row and the pair stand centred on the axis, the tail at the bottom. Above the pair stand the load and the feed row side by side, the load mirrored so that its terminals face the pair, the band no wider than the pair. Every connection between cells is a Metal5 wire on a via stack, landed on the port's net where nothing of another net lies above it. Each output drops from its load terminal and from its feed's drain straight to its collector bar, which runs the pair's width. The two outputs are mirror images about the load's own axis and about the feed row's. E runs from the pair's emitter bar down to the tail's E track, and FREF from the replica past the pair's right end to the feed reference. The loads' far ends, the dummies and the feeds' sources each rise to the isolation ring, and a Metal5 bar over the ring joins the two far ends, VDD entering it midway between them. The load's tie and the tail's VSS run to the tie ring. The pair's own tie reaches the tie ring on Metal1. In a single row HbtPair now sets its CB bar 0.85 um above CA, where it was 0.4 um (HbtPair note).
 
 The floorplan sum is the pair's width, 26.28 um, by the column of tail (6.905 um), pair (7.11 um) and load (14.39 um) with two gaps of 1.5 um, 31.405 um, and 4.3 um of rings and gaps each side: 34.88 x 40.005 um, 1395.4 um2. That is the area goal in signoff/preamp.toml, and the cell meets it exactly. The wiring goal is 64 fF.
 
-| Figure | Before (16:15 UTC) | After (21:12 UTC) |
+| Figure | Before (16:15 UTC) | After (21:23 UTC) |
 | --- | --- | --- |
 | size | 81.07 x 53.0 um, 4296.7 um2 | 34.88 x 40.005 um, 1395.4 um2 |
-| wiring, all nets | 138.4 fF | 63.6 fF |
+| wiring, all nets | 138.4 fF | 63.7 fF |
 | OUTP, OUTN | 12.8 fF, 11.2 fF | 5.59 fF, 5.74 fF |
 | OUTP to OUTN | 4.9 fF | 1.71 fF |
 
@@ -79,7 +79,7 @@ The outputs' wiring is 0.15 fF apart, inside the 0.3 fF target, and 0.6 fF to 0.
 
 | Check | Result |
 | --- | --- |
-| DRC, LVS, PEX | pass (`signoff run signoff/preamp.toml`, 2026-12-25 21:12 UTC) |
+| DRC, LVS, PEX | pass (`signoff run signoff/preamp.toml`, 2026-12-25 21:23 UTC) |
 | centroid | pair and load, each in a box around its cell, the load's inner nets found by points on them: offset 0.0 nm (tests/test_preamp.py) |
 | rings | tie ring and isolation ring round the core (tests/test_preamp.py) |
 
@@ -87,47 +87,47 @@ The tail and the feeds have no centroid statement: they set currents whose accur
 
 ## Measured
 
-The benches load the outputs with the latch and buffer block itself, extracted, with CLK low, so the input pair's gates and their wiring are the load (signoff/preamp.toml runs both cells). IBIAS is 10 uA from its own source at VDD. Before is the stage of 4 units a side without feeds (`signoff run signoff/preamp.toml`, 2026-12-25 16:15 UTC, the old latch as the load); after is this one (21:12 UTC, candidate 5e as the load). Current is all that VDD delivers into the stage, the feed reference's 5 uA included.
+The benches load the outputs with the latch and buffer block itself, extracted, with CLK low, so the input pair's gates and their wiring are the load (signoff/preamp.toml runs both cells). IBIAS is 10 uA from its own source at VDD. Before is the stage of 4 units a side without feeds (`signoff run signoff/preamp.toml`, 2026-12-25 16:15 UTC, the old latch as the load); after is this one (21:23 UTC, candidate 5e as the load). Current is all that VDD delivers into the stage, the feed reference's 5 uA included.
 
 | Corner | VCM | Gain, before | Gain, after | f3db, before | f3db, after | Current, after | Headroom, after |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 1.2 V, 27 C | 0.95 V | 16.00 dB | 16.31 dB | 505 MHz | 1120 MHz | 62.7 uA | 51.1 mV |
-| ss, 1.08 V, 80 C | 0.95 V | 15.62 dB | 16.06 dB | 437 MHz | 975 MHz | 64.2 uA | 26.8 mV |
-| ff, 1.32 V, -20 C | 0.95 V | 16.37 dB | 16.53 dB | 584 MHz | 1286 MHz | 61.5 uA | 73.0 mV |
-| res_low_hot | 0.95 V | 13.96 dB | 14.29 dB | 531 MHz | 1171 MHz | 64.2 uA | 55.4 mV |
-| ss, 1.08 V, -20 C | 0.95 V | not run | 17.62 dB | not run | 1008 MHz | 55.9 uA | 54.8 mV |
-| tt, 1.2 V, 27 C | 1.10 V | 16.76 dB | 17.39 dB | 502 MHz | 1113 MHz | 69.4 uA | 30.0 mV |
-| ss, 1.08 V, 80 C | 1.10 V | 16.29 dB | 16.99 dB | 431 MHz | 964 MHz | 70.2 uA | 5.5 mV |
-| ff, 1.32 V, -20 C | 1.10 V | 17.24 dB | 17.78 dB | 582 MHz | 1281 MHz | 68.7 uA | 52.5 mV |
-| res_low_hot | 1.10 V | 14.62 dB | 15.26 dB | 525 MHz | 1160 MHz | 70.2 uA | 37.9 mV |
-| ss, 1.08 V, -20 C | 1.10 V | not run | 18.84 dB | not run | 1000 MHz | 62.9 uA | 30.1 mV |
+| tt, 1.2 V, 27 C | 0.95 V | 16.00 dB | 16.27 dB | 505 MHz | 1127 MHz | 62.7 uA | 52.3 mV |
+| ss, 1.08 V, 80 C | 0.95 V | 15.62 dB | 16.02 dB | 437 MHz | 980 MHz | 64.2 uA | 28.0 mV |
+| ff, 1.32 V, -20 C | 0.95 V | 16.37 dB | 16.48 dB | 584 MHz | 1294 MHz | 61.5 uA | 74.2 mV |
+| res_low_hot | 0.95 V | 13.96 dB | 14.25 dB | 531 MHz | 1179 MHz | 64.2 uA | 56.6 mV |
+| ss, 1.08 V, -20 C | 0.95 V | not run | 17.58 dB | not run | 1014 MHz | 55.9 uA | 55.9 mV |
+| tt, 1.2 V, 27 C | 1.10 V | 16.76 dB | 17.35 dB | 502 MHz | 1120 MHz | 69.4 uA | 31.3 mV |
+| ss, 1.08 V, 80 C | 1.10 V | 16.29 dB | 16.95 dB | 431 MHz | 969 MHz | 70.2 uA | 6.8 mV |
+| ff, 1.32 V, -20 C | 1.10 V | 17.24 dB | 17.73 dB | 582 MHz | 1290 MHz | 68.7 uA | 53.8 mV |
+| res_low_hot | 1.10 V | 14.62 dB | 15.21 dB | 525 MHz | 1167 MHz | 70.2 uA | 39.3 mV |
+| ss, 1.08 V, -20 C | 1.10 V | not run | 18.80 dB | not run | 1006 MHz | 62.9 uA | 31.3 mV |
 
 | Figure | VCM 0.95 V, before | VCM 1.10 V, before | VCM 0.95 V, after | VCM 1.10 V, after | Bar |
 | --- | --- | --- | --- | --- | --- |
-| settle at ss, 80 C | 1.947 mV | 2.001 mV | 0.107 mV | 0.097 mV | at most 0.25 mV |
+| settle at ss, 80 C | 1.947 mV | 2.001 mV | 0.106 mV | 0.096 mV | at most 0.25 mV |
 | power at ff, -20 C | 63.4 uW | 68.7 uW | 94.4 uW | 103.9 uW | at most 110 uW (preamp_budget); 66 uW printed (stretch) |
 
-The gain row (at least 12 dB) holds with 2.29 dB to spare at res_low_hot and 0.95 V. Settling holds with 0.14 mV to spare, and the 110 uW budget with 6.1 uW. The headroom row (outputs at or above VDD - 0.20 V at slow_hot and ss_cold, both ends) holds by 5.5 mV at slow_hot and 1.10 V. The typical gain is 0.27 dB and 0.28 dB under the sizing module's prediction, within the 1 dB that `make prediction` allows. The prediction leaves out the base current and the latch's input on the outputs.
+The gain row (at least 12 dB) holds with 2.25 dB to spare at res_low_hot and 0.95 V. Settling holds with 0.14 mV to spare, and the 110 uW budget with 6.1 uW. The headroom row (outputs at or above VDD - 0.20 V at slow_hot and ss_cold, both ends) holds by 6.8 mV at slow_hot and 1.10 V. The typical gain is 0.32 dB and 0.33 dB under the sizing module's prediction, within the 1 dB that `make prediction` allows. The prediction leaves out the base current and the latch's input on the outputs.
 
 The stretch row preamp_power (66 uW) prints its miss. The 110 uW budget row is the preamplifier's share of the comparator's 250 uW row under this change: the latch, buffers and CLK keep 111 uW, and the rest is margin.
 
 ## Feed headroom
 
-`build/venv/bin/python scripts/preamp_study.py feeds` finds the feed fingers in the extracted netlist (PMOS with a terminal on OUTP or OUTN) and prints each one's source-drain voltage, PSP's vdss and its output resistance at the preamp_ac bench's operating point (run 2026-12-25 21:11 UTC):
+`build/venv/bin/python scripts/preamp_study.py feeds` finds the feed fingers in the extracted netlist (PMOS with a terminal on OUTP or OUTN) and prints each one's source-drain voltage, PSP's vdss and its output resistance at the preamp_ac bench's operating point (run 2026-12-25 21:23 UTC):
 
 | Corner | VCM | Vsd, OUTN's feed | Vsd, OUTP's feed | vdss | Least margin |
 | --- | --- | --- | --- | --- | --- |
-| ss, 1.08 V, 80 C | 1.10 V | 0.193 V | 0.196 V | 0.178 V | +14.8 mV |
-| ss, 1.08 V, -20 C | 0.95 V | 0.144 V | 0.146 V | 0.138 V | +5.7 mV |
-| tt, 1.2 V, 27 C | 0.95 V | 0.148 V | 0.150 V | 0.162 V | -13.8 mV |
-| ff, 1.32 V, -20 C | 0.95 V | 0.126 V | 0.128 V | 0.147 V | -20.9 mV |
-| res_low_hot | 0.95 V | 0.143 V | 0.146 V | 0.178 V | -34.9 mV |
+| ss, 1.08 V, 80 C | 1.10 V | 0.193 V | 0.193 V | 0.178 V | +14.7 mV |
+| ss, 1.08 V, -20 C | 0.95 V | 0.144 V | 0.144 V | 0.138 V | +5.6 mV |
+| tt, 1.2 V, 27 C | 0.95 V | 0.148 V | 0.148 V | 0.162 V | -13.9 mV |
+| ff, 1.32 V, -20 C | 0.95 V | 0.126 V | 0.126 V | 0.147 V | -21.0 mV |
+| res_low_hot | 0.95 V | 0.143 V | 0.143 V | 0.178 V | -35.0 mV |
 
-The feeds are in saturation at the two points that the brief names, by 14.8 mV and 5.7 mV. Elsewhere at 0.95 V they drop out of it. A feed out of saturation still carries most of its current, but its output resistance falls: at res_low_hot and 0.95 V it is 117 kohm on OUTN against about 5.9 kohm of the load, which costs 0.4 dB. The two feeds' Vsd differ by 2.1 mV to 2.6 mV at every corner, OUTN's feed having less, so the outputs sit about 2.3 mV apart with the inputs equal: a systematic offset of about 0.35 mV referred to the input at typical. Its source has not been found; OUTN's wiring carries 0.15 fF more, and each of its two Metal5 wires 0.37 ohm more.
+The feeds are in saturation at the two points that the brief names, by 14.7 mV and 5.6 mV. Elsewhere at 0.95 V they drop out of it. A feed out of saturation still carries most of its current, but its output resistance falls: at res_low_hot and 0.95 V it is 119.7 kohm a side against about 6.0 kohm of the load, which costs 0.4 dB. Until the far ends of the loads were joined on a Metal5 bar, OUTP's load reached the VDD label through about 150 ohm more of the isolation ring and its mesh than OUTN's, and the outputs sat 2.32 mV apart with the inputs equal at typical (about 0.35 mV referred to the input; the feeds' currents differed by 0.3 %, so the loads set it). With the bar they sit 0.02 mV apart (scratch operating point on the extracted netlists, 21:23 UTC).
 
 ## Gain against settling
 
-Two project rows ask for more gain: preamp_gain_target, 22.9 dB for 70 mV at the latch, and preamp_gain_share, 18 dB, what the feeds were to buy inside the 110 uW share. Both stand in signoff/pending with their best figures. The bound of design review C4-1, with the capacitance measured on the extracted stage: at ss and 80 C, R is 7.049 kohm a side (gilvar.sizing.operating_point on the extracted netlist of 21:12 UTC) and f3db 975 MHz, so each output carries 23.2 fF (output_capacitance), and R C is 163 ps against the 210 ps that the settle row allows. At res_low_hot, R is 1.225 times lower. For 18 dB at res_low_hot with R C at most 210 ps at ss and 80 C, least_collector_current gives 32.7 uA a side, against the 29.1 uA that the stage carries at 0.95 V. That is 13 % more tail, and about 115 uW at fast_cold and 1.10 V against 110 uW. 22.9 dB needs 57.5 uA a side, 115 uA of tail. gilvar.sizing.gain_bound_table holds this bound with the measured capacitance, the loads' spread and the feed's output resistance (117 kohm), and `python -m gilvar.sizing` prints it. At the bound's current the load beside the feed would be 7.885 kohm at the gain's corner, which the headroom row does not allow.
+Two project rows ask for more gain: preamp_gain_target, 22.9 dB for 70 mV at the latch, and preamp_gain_share, 18 dB, what the feeds were to buy inside the 110 uW share. Both stand in signoff/pending with their best figures. The bound of design review C4-1, with the capacitance measured on the extracted stage: at ss and 80 C, R is 7.016 kohm a side (gilvar.sizing.operating_point on the extracted netlist of 21:23 UTC) and f3db 980 MHz, so each output carries 23.1 fF (output_capacitance), and R C is 162 ps against the 210 ps that the settle row allows. At res_low_hot, R is 1.226 times lower. For 18 dB at res_low_hot with R C at most 210 ps at ss and 80 C, least_collector_current gives 32.6 uA a side, against the 29.05 uA that the stage carries at 0.95 V. That is 12 % more tail, and about 114 uW at fast_cold and 1.10 V against 110 uW. 22.9 dB needs 57.3 uA a side, 115 uA of tail. gilvar.sizing.gain_bound_table holds this bound with the measured capacitance, the loads' spread and the feed's output resistance (119.7 kohm), and `python -m gilvar.sizing` prints it. At the bound's current the load beside the feed would be 7.902 kohm at the gain's corner, which the headroom row does not allow.
 
 Nor can the loads rise at this current, which the bound would allow by up to 1.29 times: the outputs may drop at most 0.20 V at slow_hot and already drop 0.195 V, and a larger share on the feeds takes them out of saturation or adds their capacitance (section Feed sources). Three sizings were drawn and extracted (`signoff run signoff/preamp.toml`):
 
@@ -137,11 +137,11 @@ Nor can the loads rise at this current, which the bound would allow by up to 1.2
 | 2 | f24: 6.3 um segments, 4 um feeds | 14.58 dB | 0.165 mV | -0.37 mV | 21:05 UTC |
 | 3 | f25: 6.1 um segments, 4 um feeds | 14.29 dB | 0.145 mV | +5.5 mV | 21:07 UTC |
 
-Attempt 3 with the collector bars 0.85 um apart settles to 0.097 mV (21:09 and 21:12 UTC) and is the stage built. Attempt 1, which bought 1.2 dB with larger loads and feeds, settled to twice the bar. In schematic, f26 and f27 took the loads back up with wider feeds: f27 gains 0.8 dB on f25 and keeps settling, but its feeds leave saturation at ss_cold by 2 mV, and f26's settling is 0.23 mV in schematic, where extraction has doubled it every time.
+Attempt 3 with the collector bars 0.85 um apart settles to 0.097 mV (21:09 UTC). With the loads' VDD bar (21:23 UTC) it gives 14.25 dB and 0.096 mV, and is the stage built. Attempt 1, which bought 1.2 dB with larger loads and feeds, settled to twice the bar. In schematic, f26 and f27 took the loads back up with wider feeds: f27 gains 0.8 dB on f25 and keeps settling, but its feeds leave saturation at ss_cold by 2 mV, and f26's settling is 0.23 mV in schematic, where extraction has doubled it every time.
 
 ## Settling
 
-Before this change the stage settled to 2.0 mV at ss and 80 C after extraction, against 0.12 mV to 0.13 mV in schematic. Its outputs carried 12.8 fF and 11.2 fF of wiring, 4.9 fF of it between them, and 4 npn13G2 units a side. Two things took it to 0.107 mV: 2 units a side, which halved the collectors' own capacitance, and the floorplan, which cut each output's wiring to 5.6 fF and the coupling between them to 1.7 fF. The extracted f3db is 975 MHz at ss and 80 C against 437 MHz before.
+Before this change the stage settled to 2.0 mV at ss and 80 C after extraction, against 0.12 mV to 0.13 mV in schematic. Its outputs carried 12.8 fF and 11.2 fF of wiring, 4.9 fF of it between them, and 4 npn13G2 units a side. Two things took it to 0.106 mV: 2 units a side, which halved the collectors' own capacitance, and the floorplan, which cut each output's wiring to 5.6 fF and the coupling between them to 1.7 fF. The extracted f3db is 980 MHz at ss and 80 C against 437 MHz before.
 
 ## Offset staircase
 
@@ -160,18 +160,18 @@ The two forms agree at both corners, which checks the bisection against the ramp
 
 ## Corner crossings
 
-`build/venv/bin/python scripts/preamp_study.py crossings` runs the preamp_ac bench on the extracted preamp and latch_buffer at the crossings that the specification's ranges allow and the locked corners do not run. Run 2026-12-25 21:11 UTC on the stage built, against the stage before the feeds (16:18 UTC):
+`build/venv/bin/python scripts/preamp_study.py crossings` runs the preamp_ac bench on the extracted preamp and latch_buffer at the crossings that the specification's ranges allow and the locked corners do not run. Run 2026-12-25 21:23 UTC on the stage built, against the stage before the feeds (16:18 UTC):
 
 | Crossing | MOS | Resistors | npn | VDD | Temp | Gain at 0.95 V | Gain at 1.10 V | f3db at 0.95 V | Current at 0.95 V | Gain at 0.95 V, before |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold | ss | wcs | wcs | 1.08 V | -20 C | 17.62 dB | 18.84 dB | 1008 MHz | 55.9 uA | 17.47 dB |
-| ff_hot | ff | bcs | bcs | 1.08 V | 80 C | 15.01 dB | 15.91 dB | 1232 MHz | 69.1 uA | 14.46 dB |
-| sf_hot | sf | typ | typ | 1.08 V | 80 C | 15.45 dB | 16.38 dB | 1095 MHz | 65.7 uA | 15.00 dB |
-| fs_hot | fs | typ | typ | 1.08 V | 80 C | 15.74 dB | 16.63 dB | 1089 MHz | 67.6 uA | 15.19 dB |
-| ff_res_high | ff | wcs | bcs | 1.32 V | -20 C | 18.31 dB | 19.50 dB | 1075 MHz | 61.5 uA | 18.04 dB |
-| ss_res_low_cold | ss | bcs | wcs | 1.08 V | -20 C | 15.87 dB | 17.15 dB | 1208 MHz | 55.9 uA | 15.80 dB |
+| ss_cold | ss | wcs | wcs | 1.08 V | -20 C | 17.58 dB | 18.80 dB | 1014 MHz | 55.9 uA | 17.47 dB |
+| ff_hot | ff | bcs | bcs | 1.08 V | 80 C | 14.96 dB | 15.86 dB | 1240 MHz | 69.1 uA | 14.46 dB |
+| sf_hot | sf | typ | typ | 1.08 V | 80 C | 15.40 dB | 16.33 dB | 1101 MHz | 65.7 uA | 15.00 dB |
+| fs_hot | fs | typ | typ | 1.08 V | 80 C | 15.69 dB | 16.59 dB | 1096 MHz | 67.6 uA | 15.19 dB |
+| ff_res_high | ff | wcs | bcs | 1.32 V | -20 C | 18.27 dB | 19.46 dB | 1081 MHz | 61.5 uA | 18.04 dB |
+| ss_res_low_cold | ss | bcs | wcs | 1.08 V | -20 C | 15.82 dB | 17.10 dB | 1216 MHz | 55.9 uA | 15.80 dB |
 
-Every crossing holds 12 dB at both ends, the lowest being ff with low resistors on a hot die (15.01 dB), so no crossing becomes a row. ss_cold is now a corner of signoff/preamp.toml for the headroom row, so the gain rows run there too. The diode-connected tail's lowest current comes at ss and -20 C, as change C2 expected, and costs no gain there because the loads are high.
+Every crossing holds 12 dB at both ends, the lowest being ff with low resistors on a hot die (14.96 dB), so no crossing becomes a row. ss_cold is now a corner of signoff/preamp.toml for the headroom row, so the gain rows run there too. The diode-connected tail's lowest current comes at ss and -20 C, as change C2 expected, and costs no gain there because the loads are high.
 
 ## Base-collector forward bias
 
@@ -188,7 +188,7 @@ The forward bias costs under 0.001 % of collector current against the 1 % allowe
 
 ## Extraction of the npn13G2 nets
 
-`build/venv/bin/python scripts/preamp_study.py resistors` counts the wiring resistors that the extraction wrote on the nets of the pair's terminals (netlist of 2026-12-25 21:12 UTC):
+`build/venv/bin/python scripts/preamp_study.py resistors` counts the wiring resistors that the extraction wrote on the nets of the pair's terminals (netlist of 2026-12-25 21:23 UTC):
 
 | Net | Wiring resistors | Where |
 | --- | --- | --- |
@@ -203,6 +203,5 @@ So, as on the bare pairs, the extraction writes no resistance in the wiring of t
 - preamp_gain_target (22.9 dB) and preamp_gain_share (18 dB) stand as pending rows with their best figures and the bound above. `make test` runs signoff/preamp.toml whole, so it ends in SIGNOFF OPEN while they stand, and in FAIL on any other miss.
 - preamp_power is a stretch row and prints its miss (103.9 uW against 66 uW); the binding budget is preamp_budget.
 - The feeds leave saturation at 0.95 V at typical, fast_cold and res_low_hot; only the brief's two points are held.
-- The outputs sit 2.3 mV apart with the inputs equal, a systematic offset of about 0.35 mV whose source is not found.
 - The outputs' wiring is 5.59 fF and 5.74 fF against the 5 fF target.
 - The offset staircase has not been re-run on this stage.
