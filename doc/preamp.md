@@ -66,6 +66,10 @@ The feeds work in a narrow window. The outputs may drop at most 0.20 V at slow_h
 
 The tail row and the pair stand centred on the axis, the tail at the bottom. Above the pair stand the load and the feed row side by side, the load mirrored so that its terminals face the pair, the band no wider than the pair. Every connection between cells is a Metal5 wire on a via stack, landed on the port's net where nothing of another net lies above it. Each output drops from its load terminal and from its feed's drain straight to its collector bar, which runs the pair's width. The two outputs are mirror images about the load's own axis and about the feed row's. E runs from the pair's emitter bar down to the tail's E track, and FREF from the replica past the pair's right end to the feed reference. The loads' far ends, the dummies and the feeds' sources each rise to the isolation ring, and a Metal5 bar over the ring joins the two far ends, VDD entering it midway between them. The load's tie and the tail's VSS run to the tie ring. The pair's own tie reaches the tie ring on Metal1. In a single row HbtPair now sets its CB bar 0.85 um above CA, where it was 0.4 um (HbtPair note).
 
+![preamp as built](images/preamp.png)
+
+preamp as built (rendered by `build/venv/bin/python scripts/render.py build/gds/preamp.gds doc/images/preamp.png 640 740`): the tail row at the bottom, the pair above it, the load at the upper left and the feed row at the upper right, inside the tie ring and the isolation ring.
+
 The floorplan sum is the pair's width, 26.28 um, by the column of tail (6.905 um), pair (7.11 um) and load (14.39 um) with two gaps of 1.5 um, 31.405 um, and 4.3 um of rings and gaps each side: 34.88 x 40.005 um, 1395.4 um2. That is the area goal in signoff/preamp.toml, and the cell meets it exactly. The wiring goal is 64 fF.
 
 | Figure | Before (16:15 UTC) | After (21:23 UTC) |
