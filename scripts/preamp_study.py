@@ -37,6 +37,8 @@ CROSSINGS = [
     Corner("fs_hot", "fs", "typ", "typ", 1.08, 80),
     Corner("ff_res_high", "ff", "wcs", "bcs", 1.32, -20),
     Corner("ss_res_low_cold", "ss", "bcs", "wcs", 1.08, -20),
+    # where the tail runs furthest over its ratio and the loads are high (design review C5-4)
+    Corner("ff_res_high_hot", "ff", "wcs", "bcs", 1.08, 80),
 ]
 NPN_NETS = ("e", "outp", "outn")
 CORNER_FILE = ROOT / "signoff" / "corners.toml"
@@ -187,8 +189,8 @@ def offset(corner, vcm, bisect=False):
 
 def crossing(corner, vcm):
     output, _ = run(ac_deck(corner, vcm), OUT / f"ac_{corner.name}_{vcm:g}")
-    figures = dict(re.findall(r"^(gain_db|f3db_mhz|tail_ua|power_uw)\s*=\s*(\S+)", output, re.M))
-    missing = [name for name in ("gain_db", "f3db_mhz", "tail_ua") if name not in figures]
+    figures = dict(re.findall(r"^(gain_db|f3db_mhz|tail_ua|power_uw|headroom_mv)\s*=\s*(\S+)", output, re.M))
+    missing = [name for name in ("gain_db", "f3db_mhz", "tail_ua", "headroom_mv") if name not in figures]
     if missing:
         raise RuntimeError(f"no {', '.join(missing)} at {corner.name}, {vcm:g} V")
     return {"corner": corner.name, "vcm": vcm} | {name: float(value) for name, value in figures.items()}
@@ -316,10 +318,11 @@ def main(argv=None):
         cases = [(corner, vcm) for corner in CROSSINGS for vcm in (0.95, 1.10)]
         with ThreadPoolExecutor(arguments.jobs) as pool:
             results = list(pool.map(lambda case: crossing(*case), cases))
-        print("corner            process res hbt  vdd V  temp C  vcm V  gain dB  f3db MHz  tail uA")
+        print("corner            process res hbt  vdd V  temp C  vcm V  gain dB  f3db MHz  tail uA  headroom mV")
         for corner, result in zip((case[0] for case in cases), results):
             print(f"{corner.name:<16}  {corner.process:<7} {corner.res:<3} {corner.hbt:<3}  {corner.vdd:5.2f}  {corner.temp:6g}  "
-                  f"{result['vcm']:5.2f}  {result['gain_db']:7.2f}  {result['f3db_mhz']:8.0f}  {result['tail_ua']:7.1f}")
+                  f"{result['vcm']:5.2f}  {result['gain_db']:7.2f}  {result['f3db_mhz']:8.0f}  {result['tail_ua']:7.1f}  "
+                  f"{result['headroom_mv']:11.1f}")
         low = min(result["gain_db"] for result in results)
         print(f"lowest gain {low:.2f} dB against 12 dB: {'met' if low >= 12 else 'missed'}")
     elif arguments.study == "forward":

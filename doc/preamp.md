@@ -164,18 +164,19 @@ The two forms agree at both corners, which checks the bisection against the ramp
 
 ## Corner crossings
 
-`build/venv/bin/python scripts/preamp_study.py crossings` runs the preamp_ac bench on the extracted preamp and latch_buffer at the crossings that the specification's ranges allow and the locked corners do not run. Run 2026-12-25 21:23 UTC on the stage built, against the stage before the feeds (16:18 UTC):
+`build/venv/bin/python scripts/preamp_study.py crossings` runs the preamp_ac bench on the extracted preamp and latch_buffer at the crossings that the specification's ranges allow and the locked corners do not run. Run 2026-12-25 21:28 UTC on the stage built, against the stage before the feeds (16:18 UTC). ff_res_high_hot was added after the review of change C5 (C5-4), and the headroom column with it:
 
-| Crossing | MOS | Resistors | npn | VDD | Temp | Gain at 0.95 V | Gain at 1.10 V | f3db at 0.95 V | Current at 0.95 V | Gain at 0.95 V, before |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold | ss | wcs | wcs | 1.08 V | -20 C | 17.58 dB | 18.80 dB | 1014 MHz | 55.9 uA | 17.47 dB |
-| ff_hot | ff | bcs | bcs | 1.08 V | 80 C | 14.96 dB | 15.86 dB | 1240 MHz | 69.1 uA | 14.46 dB |
-| sf_hot | sf | typ | typ | 1.08 V | 80 C | 15.40 dB | 16.33 dB | 1101 MHz | 65.7 uA | 15.00 dB |
-| fs_hot | fs | typ | typ | 1.08 V | 80 C | 15.69 dB | 16.59 dB | 1096 MHz | 67.6 uA | 15.19 dB |
-| ff_res_high | ff | wcs | bcs | 1.32 V | -20 C | 18.27 dB | 19.46 dB | 1081 MHz | 61.5 uA | 18.04 dB |
-| ss_res_low_cold | ss | bcs | wcs | 1.08 V | -20 C | 15.82 dB | 17.10 dB | 1216 MHz | 55.9 uA | 15.80 dB |
+| Crossing | MOS | Resistors | npn | VDD | Temp | Gain at 0.95 V | Gain at 1.10 V | f3db at 0.95 V | Current at 0.95 V | Headroom at 1.10 V | Gain at 0.95 V, before |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | ss | wcs | wcs | 1.08 V | -20 C | 17.58 dB | 18.80 dB | 1014 MHz | 55.9 uA | 31.3 mV | 17.47 dB |
+| ff_hot | ff | bcs | bcs | 1.08 V | 80 C | 14.96 dB | 15.86 dB | 1240 MHz | 69.1 uA | 29.8 mV | 14.46 dB |
+| sf_hot | sf | typ | typ | 1.08 V | 80 C | 15.40 dB | 16.33 dB | 1101 MHz | 65.7 uA | 20.7 mV | 15.00 dB |
+| fs_hot | fs | typ | typ | 1.08 V | 80 C | 15.69 dB | 16.59 dB | 1096 MHz | 67.6 uA | 14.5 mV | 15.19 dB |
+| ff_res_high | ff | wcs | bcs | 1.32 V | -20 C | 18.27 dB | 19.46 dB | 1081 MHz | 61.5 uA | 24.7 mV | 18.04 dB |
+| ss_res_low_cold | ss | bcs | wcs | 1.08 V | -20 C | 15.82 dB | 17.10 dB | 1216 MHz | 55.9 uA | 59.5 mV | 15.80 dB |
+| ff_res_high_hot | ff | wcs | bcs | 1.08 V | 80 C | 16.73 dB | 17.59 dB | 1032 MHz | 69.1 uA | -4.6 mV | not run |
 
-Every crossing holds 12 dB at both ends, the lowest being ff with low resistors on a hot die (14.96 dB), so no crossing becomes a row. ss_cold is now a corner of signoff/preamp.toml for the headroom row, so the gain rows run there too. The diode-connected tail's lowest current comes at ss and -20 C, as change C2 expected, and costs no gain there because the loads are high.
+Every crossing holds 12 dB at both ends, the lowest being ff with low resistors on a hot die (14.96 dB), so no crossing becomes a row. The outputs' headroom misses at ff_res_high_hot and 1.10 V by 4.6 mV: there the tail runs furthest over its ratio into high loads, and the feeds, whose replica's drain sits at a fixed level, do not follow the tail. It is a listed miss; the headroom row keeps the brief's two points. ss_cold is now a corner of signoff/preamp.toml for the headroom row, so the gain rows run there too. The diode-connected tail's lowest current comes at ss and -20 C, as change C2 expected, and costs no gain there because the loads are high.
 
 ## Base-collector forward bias
 
@@ -207,5 +208,8 @@ So, as on the bare pairs, the extraction writes no resistance in the wiring of t
 - preamp_gain_target (22.9 dB) and preamp_gain_share (18 dB) stand as pending rows with their best figures and the bound above. `make test` runs signoff/preamp.toml whole, so it ends in SIGNOFF OPEN while they stand, and in FAIL on any other miss.
 - preamp_power is a stretch row and prints its miss (103.9 uW against 66 uW); the binding budget is preamp_budget.
 - The feeds leave saturation at 0.95 V at typical, fast_cold and res_low_hot; only the brief's two points are held.
+- The outputs sit 4.6 mV below VDD - 0.20 V at the crossing ff_res_high_hot and 1.10 V (design review C5-4).
+- The offset budget at 80 C leaves the latch and buffer about 9 mV at the latch's input (design review C5-2); the offset bench is not built.
+- Change C5 was reviewed after it was drawn (design review, section Change C5).
 - The outputs' wiring is 5.59 fF and 5.74 fF against the 5 fF target.
 - The offset staircase has not been re-run on this stage.
