@@ -31,12 +31,12 @@ Findings
      - Delay from CLK at the slow corner reaches 355 ps to 381 ps before extraction with a clock buffer (99 ps to 130 ps) and a self-biased amplifier with its inverters (142 ps to 167 ps). Regeneration starts from 22 mV rather than 108 mV and needs ln(49) tau.
      - blocks a binding row
      - No clock buffer. Delay is counted from the CLK pin with 280 ps budgeted before extraction, and tau and the buffer delay are fixed by a schematic bench before layout.
-     - latch_buffer_delay in signoff/latch_buffer.toml, from the CLK pin, schematic and extracted at the three locked corners and at ss, 1.08 V, -20 C. Schematic 139.7 ps to 319.8 ps (2026-12-25 15:58 UTC). Extracted 234.0 ps to 578.0 ps against the 320 ps budget (2026-12-25 16:29 UTC), the pending row latch_buffer:spec:latch_buffer_delay, out of reach for this circuit (Latch and buffer note, section Attempts). Part 6: delay bench
+     - latch_buffer_delay in signoff/latch_buffer.toml, from the CLK pin, schematic and extracted at the three locked corners and at ss, 1.08 V, -20 C. Schematic 139.7 ps to 319.8 ps (2026-12-25 15:58 UTC). Extracted 234.0 ps to 578.0 ps against the 320 ps budget (2026-12-25 16:29 UTC), the pending row latch_buffer:spec:latch_buffer_delay, out of reach for this circuit (Latch and buffer note, section Attempts). Part 6: delay bench. The comparator block, extracted, from the CLK pin at 5 mV: 232.7 ps typical, 426.4 ps slow_hot, 328.2 ps fast_cold, 487.2 ps at ss and -20 C (``signoff run signoff/comparator.toml``, 21:49 UTC; row delay pending at slow_hot)
    * - DR4
      - Power at ff, 1.32 V and -20 C. Dynamic power simulates to 124 uW against 52 uW budgeted, which makes 256 uW in total with the 80 uA preamplifier.
      - blocks a binding row
      - Preamplifier current halved at the same Ic R, no clock buffer, dynamic power budgeted from simulated stage energies, and the CLK source counted in the power figure.
-     - latch_buffer_power at ff, 1.32 V, -20 C, over 32 alternating decisions: 109.1 uW in schematic and 151.7 uW extracted against 111 uW (2026-12-25 16:01 and 16:29 UTC). The CLK source alone draws 30 uW in schematic against 17 uW budgeted, the pending row latch_buffer:spec:latch_buffer_power. Part 6: power bench
+     - latch_buffer_power at ff, 1.32 V, -20 C, over 32 alternating decisions: 109.1 uW in schematic and 151.7 uW extracted against 111 uW (2026-12-25 16:01 and 16:29 UTC). The CLK source alone draws 30 uW in schematic against 17 uW budgeted, the pending row latch_buffer:spec:latch_buffer_power. Part 6: power bench. The comparator block, extracted, at ff, 1.32 V, -20 C over 32 alternating decisions: 221.7 uW at 0.95 V and 228.3 uW at 1.10 V against 250 uW (``signoff run signoff/comparator.toml``, 21:49 UTC; row power met)
    * - DR5
      - CI time of the offset row. A 50 ns staircase on a stand-in extracted netlist took 14 core-s at a 5 ps step and 82 core-s at 1 ps, so 120 runs need 14 min to 82 min on two cores against 10 min budgeted.
      - breaks the flow

@@ -1,3 +1,4 @@
+from gilvar.blocks.comparator import Comparator
 from gilvar.blocks.latch_buffer import BUFFER_NMOS, BUFFER_PMOS, RESET, TAIL, LatchBuffer
 from gilvar.blocks.preamp import Preamp
 from gilvar.primitives.diff_route import DiffRoute
@@ -50,12 +51,12 @@ PRIMITIVES = [
 ]
 
 # Blocks of the comparator, drawn from the primitives
-BLOCKS = [LatchBuffer("latch_buffer"), Preamp("preamp")]
+BLOCKS = [LatchBuffer("latch_buffer"), Preamp("preamp"), Comparator("comparator")]
 
 
 def centroid_statements(primitive, shift=(0, 0)):
     """What the centroid check is told about a matched primitive: its sides' nets, its pattern and its unit and row pitches."""
-    if isinstance(primitive, (LatchBuffer, Preamp)):
+    if isinstance(primitive, (LatchBuffer, Preamp, Comparator)):
         return primitive.centroid_statements(shift)
     if isinstance(primitive, (HbtPair, RingedHbtPair)):
         statement = {"kind": "npn", "sides": {"A": "CA", "B": "CB"}, "pattern": primitive.pattern}
@@ -82,14 +83,14 @@ def centroid_statements(primitive, shift=(0, 0)):
 
 def ring_statements(primitive, shift):
     """What the rings check is told about a cell's rings, in its drawn um; shift is how far drawing moved it."""
-    if isinstance(primitive, (Ring, RingedHbtPair, LatchBuffer, Preamp)):
+    if isinstance(primitive, (Ring, RingedHbtPair, LatchBuffer, Preamp, Comparator)):
         return primitive.statements(shift)
     return []
 
 
 def route_statements(primitive, shift=(0, 0)):
     """What the routes check is told about a cell's mirrored route: its layer, width, gap and the labels of its nets."""
-    if isinstance(primitive, LatchBuffer):
+    if isinstance(primitive, (LatchBuffer, Comparator)):
         return primitive.route_statements(shift)
     route = primitive.route_primitive() if isinstance(primitive, LoadedRoute) else primitive
     if not isinstance(route, DiffRoute):

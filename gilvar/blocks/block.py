@@ -1,4 +1,18 @@
+from gilvar import tech
 from gilvar.engine import GENERATOR, Primitive
+
+
+def take_labels(layout, cell):
+    """The cell's port labels as {port: (metal, x, y)}, taken off the cell, so that a block placing it labels
+    only its own ports."""
+    ports = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype == tech.LABEL_DATATYPE:
+            for shape in cell.shapes(index).each():
+                ports[shape.text_string] = ((info.layer, 0), shape.text_pos.x, shape.text_pos.y)
+            cell.shapes(index).clear()
+    return ports
 
 
 class Block(Primitive):

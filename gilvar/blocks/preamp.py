@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from gilvar import tech
-from gilvar.blocks.block import Block
+from gilvar.blocks.block import Block, take_labels
 from gilvar.primitives.diff_route import VIA
 from gilvar.primitives.hbt_pair import HbtPair
 from gilvar.primitives.mos_row import MosRow, RowDevice
@@ -36,7 +36,15 @@ FEED = MosRow("preamp_feed_row", model="sg13_lv_pmos", row=(
 
 @dataclass(frozen=True)
 class Preamp(Block):
+    # With exits, OUTP and OUTN also rise on Metal5 from the collector bars through the gap between the load and
+    # the feeds to the cell's top edge, where the comparator takes them to the latch.
+    exits: bool = False
+
     ports = ("INP", "INN", "OUTP", "OUTN", "IBIAS", "VDD", "VSS")
+
+    def validate(self):
+        if self.exits not in (True, False) or not isinstance(self.exits, bool):
+            raise ValueError(f"exits = {self.exits!r} is refused: True or False")
 
     def instances(self):
         """(instance name, primitive, {primitive port: block net}). INP's collector is OUTN, so OUTP rises with INP."""
@@ -128,14 +136,7 @@ class Preamp(Block):
         drawn = {}
         for name in ("tail", "pair", "load", "feed"):
             cell = primitives[name].draw(layout)
-            ports = {}
-            for index in layout.layer_indexes():
-                info = layout.get_info(index)
-                if info.datatype == tech.LABEL_DATATYPE:
-                    for shape in cell.shapes(index).each():
-                        ports[shape.text_string] = ((info.layer, 0), shape.text_pos.x, shape.text_pos.y)
-                    cell.shapes(index).clear()
-            drawn[name] = (ports, cell, cell.bbox())
+            drawn[name] = (take_labels(layout, cell), cell, cell.bbox())
         found, y = {}, 0
         for name in ("tail", "pair"):
             ports, cell, box = drawn[name]
@@ -193,10 +194,20 @@ class Preamp(Block):
             top = land("load", load_port, (load_x + side * OUTPUT_X, load_box[1]))
             bottom = land("pair", pair_port, (top[0], pair_box[3]))
             wire(net, bottom, (top[0], bottom[1]), top)
-            canvas.label(tech.METAL5, net, *bottom)
+            if not self.exits:
+                canvas.label(tech.METAL5, net, *bottom)
             drain = land("feed", net, (feed_x + side * OUTPUT_X, feed_box[1]))
             bottom = land("pair", pair_port, (drain[0], pair_box[3]))
             wire(net, bottom, (drain[0], bottom[1]), drain)
+        if self.exits:
+            # mirror images about the gap's centre, each from its own collector bar to the top edge
+            centre = (load_box[2] + feed_box[0]) // 2 // GRID_NM * GRID_NM
+            edge = isolation_inner[3] + RING_WIDTH + WELL_MARGIN - WIRE // 2
+            for net, pair_port, side in (("OUTN", "CA", -1), ("OUTP", "CB", 1)):
+                x = centre + side * OUTPUT_X
+                bottom = land("pair", pair_port, (x, pair_box[3]))
+                wire(net, bottom, (x, bottom[1]), (x, edge))
+                canvas.label(tech.METAL5, net, x, edge)
 
         # TAIL
         emitter = land("pair", "E", (pair_box[0], (pair_box[1] + pair_box[3]) // 2))
@@ -219,7 +230,8 @@ class Preamp(Block):
         # VSS runs out to the tie ring.
         far = [land("load", port, (load_box[2], load_box[3])) for port in ("BA", "BB")]
         dummies = land("load", "VDD", (load_box[0], load_box[3]))
-        sources = land("feed", "VDD", (feed_box[0], feed_box[3]))
+        # with exits, the feeds' sources rise clear of OUTP's exit
+        sources = land("feed", "VDD", (feed_box[0] + (EXIT_CLEAR if self.exits else 0), feed_box[3]))
         ring_y = isolation_inner[3] + RING_WIDTH // 2
         for point in far + [dummies, sources]:
             wire("VDD", point, (point[0], ring_y))
@@ -265,6 +277,7 @@ WIRE = 400                  # Metal5
 WIRE_SPACE = 400
 PITCH = 800
 OUTPUT_X = 400              # the outputs' wires either side of the axis
+EXIT_CLEAR = 1000           # the feeds' VDD landing from the feed row's left end, with exits
 RING_GAP = 600              # primitives' box to the tie ring's Activ
 RING_SPACING = 1000         # tie ring's pSD to the isolation ring's NWell
 RING_WIDTH = 600

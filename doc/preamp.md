@@ -66,6 +66,8 @@ The feeds work in a narrow window. The outputs may drop at most 0.20 V at slow_h
 
 The tail row and the pair stand centred on the axis, the tail at the bottom. Above the pair stand the load and the feed row side by side, the load mirrored so that its terminals face the pair, the band no wider than the pair. Every connection between cells is a Metal5 wire on a via stack, landed on the port's net where nothing of another net lies above it. Each output drops from its load terminal and from its feed's drain straight to its collector bar, which runs the pair's width. The two outputs are mirror images about the load's own axis and about the feed row's. E runs from the pair's emitter bar down to the tail's E track, and FREF from the replica past the pair's right end to the feed reference. The loads' far ends, the dummies and the feeds' sources each rise to the isolation ring, and a Metal5 bar over the ring joins the two far ends, VDD entering it midway between them. The load's tie and the tail's VSS run to the tie ring. The pair's own tie reaches the tie ring on Metal1. In a single row HbtPair now sets its CB bar 0.85 um above CA, where it was 0.4 um (HbtPair note).
 
+In the comparator the stage is drawn as comparator_preamp, with exits: OUTP and OUTN also rise on Metal5 from the collector bars through the gap between the load and the feed row to the cell's top edge, and the feeds' VDD lands 1 um further right to keep clear of OUTP's exit (Comparator note). Its figures there are the comparator's; the figures below are of preamp, without exits.
+
 ![preamp as built](images/preamp.png)
 
 preamp as built (rendered by `build/venv/bin/python scripts/render.py build/gds/preamp.gds doc/images/preamp.png 640 740`): the tail row at the bottom, the pair above it, the load at the upper left and the feed row at the upper right, inside the tie ring and the isolation ring.
