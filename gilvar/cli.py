@@ -34,8 +34,8 @@ def build(out, names=None, primitives=None):
         options.write_context_info = False
         layout.write(str(out / "gds" / f"{item.name}.gds"), options)
         (out / "cells" / f"{item.name}.spice").write_text(item.spice())
-        # The blocks are not handed over yet, so they get no abstract.
-        if item not in blocks:
+        # Of the blocks only the comparator is handed over, so only it gets an abstract.
+        if item not in blocks or item.name == "comparator":
             (out / "lef" / f"{item.name}.lef").write_text(lef.write(cell, item.ports))
         print(f"built {item.name}: {cell.bbox().width() / 1000:g} x {cell.bbox().height() / 1000:g} um")
     return failed

@@ -23,7 +23,7 @@ The floorplan sums: with a ring set for each stage, as built, the preamplifier's
 | Check | Result (`signoff run signoff/comparator.toml`, 2026-12-25 21:49 UTC) |
 | --- | --- |
 | DRC, LVS, PEX, rebuilt | pass |
-| LEF | not written yet (the hand-over views issue) |
+| LEF | lef/comparator.lef, written by `make views` from the drawn cell (each port's pin is the merged metal under its label), passes signoff's lef and rebuilt checks (`signoff run signoff/comparator.toml --only lef,rebuilt`, 22:04 UTC) |
 | centroid, `make` | the preamplifier's pair and load and the latch's three pairs, each turned and moved to where it stands: offset 0.0 nm |
 | rings, `make` | the preamplifier's tie and isolation rings and the latch's tie ring pass |
 | routes, `make` | the route's halves 1455 nm each, difference 0.0 nm, shields at the gap along both |
@@ -63,4 +63,4 @@ The + sign is the slower at every corner, by 43 ps to 209 ps: at fast_cold 328.2
 - The + sign's longer delay and its cause: the latch and buffer's systematic offset inside the block is not measured.
 - The offset, ripple, kickback and PSRR benches (the next issue).
 - One ring set shared by the two stages, not tried; the area stretch row prints 2149.1 um2 against 1500 um2.
-- The comparator's LEF, symbol, model and datasheet (the hand-over views issue).
+- The comparator's symbol, model and datasheet (the hand-over views issue).
