@@ -53,6 +53,12 @@ The power row (250 uW) holds at every locked corner, 221.7 uW at worst and 228.3
 
 The + sign is the slower at every corner, by 43 ps to 209 ps: at fast_cold 328.2 ps against 118.9 ps, where the buffer takes 258.5 ps of it. 5 mV at the input is about 32 mV at the latch at typical, and a systematic offset of the latch and buffer of some millivolts at the latch, such as the +9.0 mV that the extracted block showed at ss and -20 C (Latch and buffer note), shifts the effective overdrive against one sign. That offset has not been measured in this block. Inside the block the preamplifier's pole is lower than alone: 833.6 MHz at typical and 730.3 MHz at ss and 80 C, against 1127 MHz and 980 MHz, because the route and the latch's input wiring load P and N. Its settling has not been measured inside the block.
 
+## Ripple
+
+benches/ripple.sp runs 32 decisions at +2 mV and -2 mV alternating with 30 mV peak to peak of 100 MHz on VDD, from start phases of 0 and 36 degrees, and gilvar.ripple counts the decisions whose outputs are not one high and one low on the input's side, and prints the least output difference at the end of a high phase taken with the cycle's sign (its tests check 0.9 V by hand against two cycles in either order). `signoff run signoff/comparator.toml --only spec` (22:05 UTC, extracted): 16 wrong decisions at every corner and phase, every + cycle decided -; the least margin is -0.29 V at slow_hot and -1.34 V at fast_cold.
+
+The ripple is not the cause. Scratch runs on the same extracted netlist at typical without ripple (22:08 UTC): +2 mV held for eight decisions is decided - every time, and +3 mV and -3 mV alternating are decided right, as is +-4 mV. The block has a systematic offset of 2 mV to 3 mV at its input against +, which the 5 mV delay bench also shows as the + sign's longer delay. At the preamplifier's gain of 6.5 that is 13 mV to 20 mV at the latch. The extracted latch and buffer carries 6.8 fF on PA and 5.4 fF on PB and showed +9.0 mV of offset at the latch at ss and -20 C (Latch and buffer note), and the route's N stub is 0.9 um longer than P's; which of these sets the offset has not been found. The row stands pending with its figure.
+
 ## Time
 
 `taskset -c 0,1 signoff run signoff/comparator.toml` took 231 s on two cores (2026-12-25 21:52 UTC), nearly all of it the spec group: 8 delay runs, 6 power runs and 8 AC runs at their corners. The Gilvar architecture (section Build and CI) gives 3 minutes to the comparator without spec and 9 minutes to the benches other than offset; the two together took under 4 minutes. The offset and ripple benches, which the budget weighs most, are not built.
@@ -61,6 +67,7 @@ The + sign is the slower at every corner, by 43 ps to 209 ps: at fast_cold 328.2
 
 - The delay row at slow_hot (426.4 ps against 350 ps), and the delay at ss and -20 C (487.2 ps) and at 1.10 V at slow_hot (405.9 ps), printed.
 - The + sign's longer delay and its cause: the latch and buffer's systematic offset inside the block is not measured.
-- The offset, ripple, kickback and PSRR benches (the next issue).
+- The ripple row: 16 wrong decisions of 32, from a systematic offset of 2 mV to 3 mV whose source is not found.
+- The offset, kickback and PSRR benches, and the half_emitter fault (the next issue).
 - One ring set shared by the two stages, not tried; the area stretch row prints 2149.1 um2 against 1500 um2.
 - The comparator's symbol, model and datasheet (the hand-over views issue).
