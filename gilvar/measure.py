@@ -355,6 +355,17 @@ def format_report(report):
 
 # COMMAND LINE
 
+def joined_signs(argv=None):
+    """The command line with '--signs VALUE' joined into '--signs=VALUE': argparse takes a value such as '-+-'
+    for an option."""
+    argv = list(sys.argv[1:] if argv is None else argv)
+    for position, word in enumerate(argv[:-1]):
+        if word == "--signs":
+            argv[position:position + 2] = [f"--signs={argv[position + 1]}"]
+            break
+    return argv
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gilvar.measure")
     parser.add_argument("file", help="wrdata output, written after wr_singlescale and wr_vecnames")
@@ -368,13 +379,7 @@ def main(argv=None):
     parser.add_argument("--supply")
     parser.add_argument("--clock-source")
     parser.add_argument("--before", type=float, default=20e-12, help="sample the nodes this long before CLK rises")
-    argv = list(sys.argv[1:] if argv is None else argv)
-    # argparse takes a value such as '-+-' for an option, so it is joined to its flag
-    for position, word in enumerate(argv[:-1]):
-        if word == "--signs":
-            argv[position:position + 2] = [f"--signs={argv[position + 1]}"]
-            break
-    arguments = parser.parse_args(argv)
+    arguments = parser.parse_args(joined_signs(argv))
 
     try:
         data = read_wrdata(arguments.file)

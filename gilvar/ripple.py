@@ -42,13 +42,7 @@ def main(argv=None):
     parser.add_argument("--signs", required=True, help="one '+' or '-' a cycle; '+' where OUTP must end high")
     parser.add_argument("--clock", required=True)
     parser.add_argument("--outputs", nargs=2, required=True, metavar=("OUTP", "OUTN"))
-    argv = list(sys.argv[1:] if argv is None else argv)
-    # argparse takes a value such as '-+-' for an option, so it is joined to its flag
-    for position, word in enumerate(argv[:-1]):
-        if word == "--signs":
-            argv[position:position + 2] = [f"--signs={argv[position + 1]}"]
-            break
-    arguments = parser.parse_args(argv)
+    arguments = parser.parse_args(measure.joined_signs(argv))
     try:
         data = measure.read_wrdata(arguments.file)
         wrong, margin = report(data, vdd=arguments.vdd, signs=arguments.signs, clock=arguments.clock,
