@@ -51,7 +51,7 @@ The benches load each output with 5 fF and feed IBIAS 10 uA from VDD. delay and 
 
 The power row (250 uW) holds at every locked corner, 221.7 uW at worst and 228.3 uW at 1.10 V. The preamp_gain row (12 dB) holds, 14.17 dB at res_low_hot, and 15.14 dB there at 1.10 V. The delay row (350 ps) is met at typical and fast_cold and missed at slow_hot by 76 ps, so it stands pending with its best figure. At 1.10 V and at ss, 1.08 V, -20 C the project's delay rows are printed as stretch rows: the pending list may hold only the locked rows, and the locked delay row is itself open.
 
-The + sign is the slower at every corner, by 43 ps to 209 ps: at fast_cold 328.2 ps against 118.9 ps, where the buffer takes 258.5 ps of it. 5 mV at the input is about 32 mV at the latch at typical, and a systematic offset of the latch and buffer of some millivolts at the latch, such as the +9.0 mV that the extracted block showed at ss and -20 C (Latch and buffer note), shifts the effective overdrive against one sign. That offset has not been measured in this block. Inside the block the preamplifier's pole is lower than alone: 833.6 MHz at typical and 730.3 MHz at ss and 80 C, against 1127 MHz and 980 MHz, because the route and the latch's input wiring load P and N. Its settling has not been measured inside the block.
+The + sign is the slower at every corner, by 43 ps to 209 ps: at fast_cold 328.2 ps against 118.9 ps, where the buffer takes 258.5 ps of it. 5 mV at the input is about 32 mV at the latch at typical, and a systematic offset of the latch and buffer of some millivolts at the latch, such as the +9.0 mV that the extracted block showed at ss and -20 C (Latch and buffer note), shifts the effective overdrive against one sign. That offset has not been measured in this block. Inside the block the preamplifier's pole is lower than alone: 833.6 MHz at typical and 730.3 MHz at ss and 80 C, against 1127 MHz and 980 MHz, because the exits, the route and the latch's input wiring load P and N: they carry 12.06 fF and 11.51 fF of wiring in the block (the extracted netlist of 21:49 UTC), against 5.59 fF and 5.74 fF on the stage alone, 0.55 fF apart where the stage alone was 0.15 fF. Its settling has not been measured inside the block.
 
 ## Ripple
 
