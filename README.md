@@ -73,7 +73,7 @@ The review of the plan is in doc/design_review.rst, and the changes to the plan 
 | --- | --- | --- | --- |
 | latch_buffer | INP INN CLK OUTP OUTN VDD VSS | candidate 5e (the StrongARM without the reset of PA and PB, each self-biased amplifier driving its output): netlist and layout from the primitives' units, the buffers beside the latch's rows, inside a tie ring (clean in DRC, LVS, PEX and the own checks), its delay and power bench at 30 mV and VDD - 0.20 V (signoff/latch_buffer.toml, run by `make test`: budget rows met on the schematic, missed after extraction and open in signoff/pending with the area and wiring goals) | doc/latch_buffer.md |
 | preamp | INP INN OUTP OUTN IBIAS VDD VSS | hbt_pair_n2, preamp_load and two MosRows (the tail with its replica, and the PMOS feed sources) as cells inside a tie ring and an isolation ring (clean in DRC, LVS, PEX and the own checks), its gain, settling and power benches with the extracted latch_buffer as the load (signoff/preamp.toml, run by `make test`: the 12 dB gain, settling, headroom and 110 uW budget rows hold at both ends of 0.95 V to 1.10 V; the 18 dB and 22.9 dB gain rows are open in signoff/pending) | doc/preamp.md |
-| comparator | INP INN CLK IBIAS OUTP OUTN VDD VSS | the preamplifier with exits and the latch and buffer on one axis, joined by one shielded Metal4 route (clean in DRC, LVS, PEX and the own checks), its delay, power and gain benches (signoff/comparator.toml, run by `make test`: power and gain rows hold; the delay row is open at slow_hot, and the offset and ripple benches are not built) | doc/comparator.md |
+| comparator | INP INN CLK IBIAS OUTP OUTN VDD VSS | the preamplifier with exits and the latch and buffer on one axis, joined by one shielded Metal4 route (clean in DRC, LVS, PEX, LEF and the own checks), its delay, power, gain and ripple benches (signoff/comparator.toml, run by `make test`: the power and gain rows hold; the delay row is open at slow_hot and the ripple row on a systematic offset of 2 mV to 3 mV; the offset bench is not built) | doc/comparator.md |
 
 ## Studies
 
