@@ -57,7 +57,19 @@ The + sign is the slower at every corner, by 43 ps to 209 ps: at fast_cold 328.2
 
 benches/ripple.sp runs 32 decisions at +2 mV and -2 mV alternating with 30 mV peak to peak of 100 MHz on VDD, from start phases of 0 and 36 degrees, and gilvar.ripple counts the decisions whose outputs are not one high and one low on the input's side, and prints the least output difference at the end of a high phase taken with the cycle's sign (its tests check 0.9 V by hand against two cycles in either order). `signoff run signoff/comparator.toml --only spec` (22:05 UTC, extracted): 16 wrong decisions at every corner and phase, every + cycle decided -; the least margin is -0.29 V at slow_hot and -1.34 V at fast_cold.
 
-The ripple is not the cause. Scratch runs on the same extracted netlist at typical without ripple (22:08 UTC): +2 mV held for eight decisions is decided - every time, and +3 mV and -3 mV alternating are decided right, as is +-4 mV. The block has a systematic offset of 2 mV to 3 mV at its input against +, which the 5 mV delay bench also shows as the + sign's longer delay. At the preamplifier's gain of 6.5 that is 13 mV to 20 mV at the latch. The extracted latch and buffer carries 6.8 fF on PA and 5.4 fF on PB and showed +9.0 mV of offset at the latch at ss and -20 C (Latch and buffer note), and the route's N stub is 0.9 um longer than P's; which of these sets the offset has not been found. The row stands pending with its figure.
+The ripple is not the cause. Scratch runs at typical without ripple (22:08 UTC, on the extracted netlist of 21:49 UTC): +2 mV held for eight decisions is decided - every time, and +-3 mV and +-4 mV alternating are decided right. The block has a systematic offset of 2 mV to 3 mV at its input against +, which the 5 mV delay bench also shows as the + sign's longer delay. At the preamplifier's gain of 6.5 that is 13 mV to 20 mV at the latch.
+
+The latch and buffer's drawing sets it. A rising staircase from -3 mV to +3 mV in 0.5 mV steps, two decisions a step, at typical (scratch runs, 22:36 UTC), switches to + at these steps:
+
+| Netlists | First step decided + twice |
+| --- | --- |
+| the comparator, extracted | +3.0 mV |
+| the comparator, schematic | +0.5 mV (+0.0 mV decided once) |
+| the preamplifier extracted, the latch and buffer in schematic | +0.5 mV |
+| the preamplifier in schematic, the latch and buffer extracted | +3.0 mV |
+| both extracted on their own, joined without the route | +3.0 mV (once) |
+
+So the preamplifier, its exits and the route add nothing to speak of, and the extracted latch and buffer adds about 2.5 mV. The latch of candidate 5e does not reset PA and PB, and it is very sensitive to their balance: 1.4 fF added to PA alone in the schematic makes every step from -3 mV to +3 mV decide -, 1.4 fF on PB alone every step decide +, and 1 fF on SA or on SB moves the switch by about 2.5 mV either way (scratch runs, 22:37 UTC). The extracted latch and buffer carries 6.8 fF on PA and 5.4 fF on PB (Latch and buffer note), and PA's excess is the sign that the block shows. The fix belongs to the latch and buffer's drawing, PA and PB balanced to a small fraction of a femtofarad; it is not made here. The row stands pending with its figure.
 
 ## Time
 
@@ -67,7 +79,7 @@ The ripple is not the cause. Scratch runs on the same extracted netlist at typic
 
 - The delay row at slow_hot (426.4 ps against 350 ps), and the delay at ss and -20 C (487.2 ps) and at 1.10 V at slow_hot (405.9 ps), printed.
 - The + sign's longer delay and its cause: the latch and buffer's systematic offset inside the block is not measured.
-- The ripple row: 16 wrong decisions of 32, from a systematic offset of 2 mV to 3 mV whose source is not found.
+- The ripple row: 16 wrong decisions of 32, from a systematic offset of 2 mV to 3 mV that the latch and buffer's unequal PA and PB set.
 - The offset, kickback and PSRR benches, and the half_emitter fault (the next issue).
 - One ring set shared by the two stages, not tried; the area stretch row prints 2149.1 um2 against 1500 um2.
 - The comparator's symbol, model and datasheet (the hand-over views issue).

@@ -112,3 +112,4 @@ The floorplan with the buffers beside the latch cut the wiring from 81.9 fF to 6
 - The delay and power rows and the area and wiring goals stand as pending rows (latch_buffer:spec:latch_buffer_delay, latch_buffer:spec:latch_buffer_power, latch_buffer:goals:latch_buffer.area_um2, latch_buffer:goals:latch_buffer.wiring_fF).
 - The memory runs' wrong decisions at both slow corners (section Memory and offset) are listed misses, and the systematic offset of +9 mV at the latch input at ss and -20 C is open.
 - The tau stretch row (at most 60 ps) is missed at three corners (97.3 ps to 194.1 ps).
+- In the comparator block the extracted latch and buffer sets a systematic offset of 2 mV to 3 mV at the comparator's input, about 2.5 mV of it, which breaks the ripple row at +-2 mV. In schematic, 1.4 fF more on PA than on PB moves the switching point beyond -3 mV to +3 mV (Comparator note, section Ripple). PA and PB have to be drawn balanced to a small fraction of a femtofarad; they are 6.8 fF and 5.4 fF now.
