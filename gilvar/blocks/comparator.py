@@ -113,9 +113,7 @@ class Comparator(Block):
             _, x, y = pports[net]
             x_half = axis + side * ROUTE_X
             canvas.box(tech.METAL5, x - half, y - half, x + half, jog_y + half)
-            canvas.via(tech.VIA4, ROUTE_VIA, x, jog_y)
-            canvas.box(tech.METAL4, x - PAD // 2, jog_y - PAD // 2, x + PAD // 2, jog_y + PAD // 2)
-            canvas.via(tech.VIA3, ROUTE_VIA, x, jog_y)
+            stack(canvas, x, jog_y, 3)
             left, right = sorted((x, x_half))
             canvas.box(tech.METAL3, left - half, jog_y - half, right + half, jog_y + half)
             canvas.box(tech.METAL3, x_half - half, jog_y - half, x_half + half, via_y + half)
@@ -247,5 +245,4 @@ JOG = 900                   # the route's start above the preamplifier's box
 JOG_DROP = 450              # the Metal4 jogs' centre line below the route's start
 END_CLEAR = 600             # the route's end below the lowest input landing
 WIRE = 400                  # Metal5
-PAD = 400
 SUPPLY_DROP = 1500          # VSS's stack on the preamplifier's tie ring, below its top corner

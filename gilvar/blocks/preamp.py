@@ -10,6 +10,7 @@ import klayout.db as db
 
 from gilvar import tech
 from gilvar.blocks.block import Block, take_labels
+from gilvar.engine import refuse
 from gilvar.primitives.diff_route import VIA
 from gilvar.primitives.hbt_pair import HbtPair
 from gilvar.primitives.mos_row import MosRow, RowDevice
@@ -43,8 +44,8 @@ class Preamp(Block):
     ports = ("INP", "INN", "OUTP", "OUTN", "IBIAS", "VDD", "VSS")
 
     def validate(self):
-        if self.exits not in (True, False) or not isinstance(self.exits, bool):
-            raise ValueError(f"exits = {self.exits!r} is refused: True or False")
+        if not isinstance(self.exits, bool):
+            refuse("exits", self.exits, "True or False")
 
     def instances(self):
         """(instance name, primitive, {primitive port: block net}). INP's collector is OUTN, so OUTP rises with INP."""
