@@ -17,7 +17,7 @@ from gilvar.primitives.mos_row import MosRow, RowDevice
 from gilvar.primitives.resistor_pair import ResistorPair
 from gilvar.primitives.rings import (TIE_IMPLANT_MARGIN, WELL_MARGIN, contact_pitch, draw_ring, grow, nested_boxes,
                                      ring_statement)
-from gilvar.units import GRID_NM
+from gilvar.units import GRID_NM, snap
 
 # Sizing f25 of the feed study (Preamplifier note, section Feed sources): 2 npn13G2 units a side, loads of two
 # 0.5 x 6.1 um segments, a tail of 12 units of 5 / 1 um against 2 on IBIAS, one replica unit drawing the feeds'
@@ -202,7 +202,7 @@ class Preamp(Block):
             wire(net, bottom, (drain[0], bottom[1]), drain)
         if self.exits:
             # mirror images about the gap's centre, each from its own collector bar to the top edge
-            centre = (load_box[2] + feed_box[0]) // 2 // GRID_NM * GRID_NM
+            centre = snap((load_box[2] + feed_box[0]) // 2)
             edge = isolation_inner[3] + RING_WIDTH + WELL_MARGIN - WIRE // 2
             for net, pair_port, side in (("OUTN", "CA", -1), ("OUTP", "CB", 1)):
                 x = centre + side * OUTPUT_X
@@ -241,7 +241,7 @@ class Preamp(Block):
         # that neither load reaches VDD through the ring.
         xs = [x for x, _ in far]
         wire("VDD", (min(xs), ring_y), (max(xs), ring_y))
-        canvas.label(tech.METAL5, "VDD", (far[0][0] + far[1][0]) // 2 // GRID_NM * GRID_NM, ring_y)
+        canvas.label(tech.METAL5, "VDD", snap((far[0][0] + far[1][0]) // 2), ring_y)
         # The load's substrate tie sits at its top, between the VDD wires, and rises to the tie ring.
         x, y = land("load", "VSS", (load_x, load_box[3]))
         ring_y = tie_inner[3] + RING_WIDTH // 2
@@ -284,10 +284,6 @@ RING_SPACING = 1000         # tie ring's pSD to the isolation ring's NWell
 RING_WIDTH = 600
 PAD = 400
 CLEAR = 300                 # a landing's pads from the shapes of other nets
-
-
-def snap(value):
-    return value // GRID_NM * GRID_NM
 
 
 def ring_pitch(inner):
