@@ -242,6 +242,19 @@ def switching_point(inputs, found):
     return (inputs[last_wrong] + inputs[last_wrong + 1]) / 2
 
 
+def power(data, *, vdd, period, start, count, supply, clock_source):
+    """uW over count clock periods from start: every current from the supply, and vdd times the charge that the
+    clock source delivers a cycle (its positive part only, as a driver from VDD would give it)."""
+    if not count >= 1:
+        raise MeasureError(f"power over {count} cycles: one or more needed")
+    times = data["time"]
+    end = start + count * period
+    supply_power = -vdd * integral(times, column(data, supply), start, end, supply) / (end - start)
+    delivered = [max(-current, 0.0) for current in column(data, clock_source)]
+    charge = integral(times, delivered, start, end, clock_source) / count
+    return (supply_power + vdd * charge / period) * 1e6
+
+
 def measure(data, *, vdd, period, signs, clock, outputs, latch, sample=(), supply=None, clock_source=None,
             before=20e-12):
     signs = parse_signs(signs)
@@ -305,12 +318,8 @@ def measure(data, *, vdd, period, signs, clock, outputs, latch, sample=(), suppl
     # POWER
     power_uw = None
     if supply is not None:
-        start = windows[0][0]
-        end = start + len(signs) * period
-        supply_power = -vdd * integral(times, values[supply], start, end, supply) / (end - start)
-        delivered = [max(-current, 0.0) for current in values[clock_source]]
-        charge = integral(times, delivered, start, end, clock_source) / len(signs)
-        power_uw = (supply_power + vdd * charge / period) * 1e6
+        power_uw = power(data, vdd=vdd, period=period, start=windows[0][0], count=len(signs), supply=supply,
+                         clock_source=clock_source)
 
     # SUMMARY
     worst = max(cycles, key=lambda cycle: (cycle.delay, -cycle.index))
