@@ -68,9 +68,11 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
     straps nearest the row. The nets in local get their strap among their own terminals instead. With merge,
     one net that a row's gates and the row above's sources and drains share runs on one track between them,
     the farthest of the upper row's (merged_net). clearance is from each row's edge to its first track.
-    The two nets of each of pairs are drawn alike about x = 0: never merged, their straps at mirrored x, and
-    the one nearer the row taking turns from channel to channel. mirror draws a group that is the mirror image
-    of another, so that its local straps are the mirror images of that group's.
+    The two nets of each of pairs are drawn alike about x = 0: never merged, their straps at mirrored x, their
+    tracks in a channel each the mirror image of the other's, and the one nearer the row taking turns from channel
+    to channel. Nets whose terminals are each other's mirror image share a level, and a local net that is its
+    own mirror image takes its strap on the axis. mirror draws a group that is the mirror image of another, so
+    that its local straps are the mirror images of that group's.
     """
     stub_layer, track_layer, strap_layer, landing_cut, track_cut, strap_cut = LEVELS[level]
     order = {}
@@ -92,6 +94,22 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
                 nets[one], nets[other] = (first_net, second_net) if turn % 2 == 0 else (second_net, first_net)
                 turn += 1
     paired = {net for pair in pairs for net in pair}
+    # Pairs whose tracks would meet nest about a net that is its own mirror image, one side's nets nearer the row
+    # and the other side's beyond it in reverse, so that each net's neighbours are its partner's.
+    nests = {}
+    for place, nets in order.items():
+        found = [terminal for terminal in terminals if (terminal.row, terminal.side) == place]
+        reach = lambda net: (min(terminal.x for terminal in found if terminal.net == net),
+                             max(terminal.x for terminal in found if terminal.net == net))
+        nested = [pair for pair in pairs if pair[0] in nets and pair[1] in nets
+                  and reach(pair[0])[0] <= reach(pair[1])[1] and reach(pair[1])[0] <= reach(pair[0])[1]]
+        if not nested:
+            continue
+        side = 0 if nets.index(nested[0][0]) < nets.index(nested[0][1]) else 1
+        middles = [net for net in nets if net not in paired and symmetric(net, found)][:1]
+        group = [pair[side] for pair in nested] + middles + [pair[1 - side] for pair in nested][::-1]
+        order[place] = group + [net for net in nets if net not in group]
+        nests[place] = group
     alias = {}
     if merge:
         for row, side in list(order):
@@ -115,10 +133,15 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
                 if key(terminal)[:2] == (row, side):
                     low, high = ends.get(key(terminal)[2], (terminal.x, terminal.x))
                     ends[key(terminal)[2]] = (min(low, terminal.x), max(high, terminal.x))
+            ends = alike(ends, pairs)
             # A merged net stays the farthest, where the next row's gate stubs reach it without crossing others.
             merged = [net for net in nets if (row, side, net) in alias.values()]
             packed = [net for net in nets if net not in merged]
-            indices = levels(packed, {net: track_reach(*ends[net]) for net in packed}, pairs)
+            xs = {net: sorted(terminal.x for terminal in terminals if key(terminal) == (row, side, net)) for net in packed}
+            images = [(one, other) for index, one in enumerate(packed) for other in packed[index + 1:]
+                      if xs[one] == sorted(-x for x in xs[other])]
+            indices = levels(packed, {net: track_reach(*ends[net]) for net in packed}, pairs, images,
+                             [net for net in nests.get((row, side), []) if net in packed])
             indices |= {net: max(indices.values(), default=-1) + 1 + index for index, net in enumerate(merged)}
         else:
             indices = {net: index for index, net in enumerate(nets)}
@@ -139,6 +162,13 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
         strap = {net: right + STRAP_CLEARANCE + index * STRAP_PITCH for index, net in enumerate(ends)}
     spans = lambda net: [y for (_, _, name), y in centre.items() if name == net]
     placed = [(x, min(spans(net)) - width, max(spans(net)) + width) for net, x in strap.items()]
+    # A local net whose terminals are their own mirror image takes its strap on the axis, ahead of the pairs.
+    for net in joined:
+        ys = spans(net)
+        if net in local and net not in paired and net not in strap and symmetric(net, terminals) \
+                and free(0, min(ys) - TRACK_WIDTH, max(ys) + TRACK_WIDTH, placed):
+            strap[net] = 0
+            placed.append((0, min(ys) - TRACK_WIDTH, max(ys) + TRACK_WIDTH))
     for first_net, second_net in pairs:
         if first_net in joined and second_net in joined:
             strap.update(paired_straps(first_net, second_net, terminals, spans, placed))
@@ -146,18 +176,30 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
         if net in local and net not in strap:
             strap[net] = local_strap(net, terminals, spans(net), placed, -1 if mirror else 1)
 
+    # Each track reaches over its stubs and its strap, and a pair's two tracks in one channel over each other's
+    # mirror image.
+    extents = {}
+    for place in centre:
+        edges = [(terminal.x - terminal.width // 2, terminal.x + terminal.width // 2) for terminal in terminals
+                 if key(terminal) == place]
+        start, end = min(low for low, _ in edges) - overhang, max(high for _, high in edges) + overhang
+        if place[2] in strap:
+            start = min(start, strap[place[2]] - STRAP_WIDTH // 2)
+            end = max(end, strap[place[2]] + STRAP_WIDTH // 2)
+        extents[place] = (start, end)
+    extents = {(row, side, net): reach for (row, side), reaches in
+               ((place, alike({net: extents[row, side, net] for row, side, net in extents if (row, side) == place}, pairs))
+                for place in {(row, side) for row, side, _ in extents})
+               for net, reach in reaches.items()}
+
     # A strap that had to stand beyond its net's span may meet a track packed beside it; such a row is routed
     # again with a level a net.
     if pack:
         drawn = {}
-        for (row, side, net), y in centre.items():
-            edges = [(terminal.x - terminal.width // 2, terminal.x + terminal.width // 2) for terminal in terminals
-                     if key(terminal) == (row, side, net)]
-            edges += [(strap[net] - STRAP_WIDTH // 2, strap[net] + STRAP_WIDTH // 2)] if net in strap else []
+        for place, y in centre.items():
             # room for a short track's growth to the least area
             grow = -(-STUB_AREA // width) // 2
-            drawn.setdefault(y, []).append((min(low for low, _ in edges) - overhang - grow,
-                                            max(high for _, high in edges) + overhang + grow))
+            drawn.setdefault(y, []).append((extents[place][0] - grow, extents[place][1] + grow))
         if any(one[0] < other[1] + STUB_SPACE and other[0] < one[1] + STUB_SPACE for spans in drawn.values()
                for index, one in enumerate(spans) for other in spans[index + 1:]):
             return route(canvas, terminals, left, rows, level, right, first, local, merge, clearance, pairs, mirror,
@@ -204,12 +246,7 @@ def route(canvas, terminals, left, rows, level=2, right=None, first=(), local=()
     tracks = Tracks(strap, counts)
     half = width // 2
     for (row, side, net), y in centre.items():
-        ends = [(terminal.x - terminal.width // 2, terminal.x + terminal.width // 2) for terminal in terminals
-                if key(terminal) == (row, side, net)]
-        start, end = min(low for low, _ in ends) - overhang, max(high for _, high in ends) + overhang
-        if net in strap:
-            start = min(start, strap[net] - STRAP_WIDTH // 2)
-            end = max(end, strap[net] + STRAP_WIDTH // 2)
+        start, end = extents[row, side, net]
         short = -(-STUB_AREA // width) - (end - start)
         if short > 0:
             grow = -(-short // (2 * GRID_NM)) * GRID_NM
@@ -235,22 +272,48 @@ def track_reach(low, high):
     return low - margin, high + margin
 
 
-def levels(nets, spans, apart=()):
+def levels(nets, spans, apart=(), images=(), stacked=()):
     """Level of each net's track, in the nets' order, each on the first level where it meets no track already
     placed: the left-edge packing of a channel. The two nets of each pair in apart never run side by side on
-    neighbouring levels, which would couple them."""
+    neighbouring levels, which would couple them. The two nets of each of images, whose terminals are each
+    other's mirror image, share the first level where both fit, unless their tracks meet. The nets of stacked
+    take levels in their order, each beyond the one before it."""
     placed, indices = {}, {}
     partner = {one: other for pair in apart for one, other in (pair, pair[::-1])}
+    image = {one: other for pair in images for one, other in (pair, pair[::-1])}
     overlap = lambda one, other: one[0] < other[1] + PACK_SPACE and other[0] < one[1] + PACK_SPACE
+    fits = lambda net, level: not any(overlap(spans[net], other) for other in placed.get(level, [])) and not (
+        partner.get(net) in indices and abs(indices[partner[net]] - level) <= 1
+        and overlap(spans[net], spans[partner[net]]))
     for net in nets:
-        level = 0
-        while any(overlap(spans[net], other) for other in placed.get(level, [])) or (
-                partner.get(net) in indices and abs(indices[partner[net]] - level) <= 1
-                and overlap(spans[net], spans[partner[net]])):
+        if net in indices:
+            continue
+        mate = image.get(net)
+        together = mate in spans and mate not in indices and not overlap(spans[net], spans[mate])
+        level = indices[stacked[stacked.index(net) - 1]] + 1 if net in stacked[1:] else 0
+        while not fits(net, level) or (together and not fits(mate, level)):
             level += 1
-        placed.setdefault(level, []).append(spans[net])
-        indices[net] = level
+        for member in (net, mate) if together else (net,):
+            placed.setdefault(level, []).append(spans[member])
+            indices[member] = level
     return indices
+
+
+def alike(reaches, pairs):
+    """Each net's (low, high) x, those of a pair both present widened over their partner's mirror image."""
+    found = dict(reaches)
+    for one, other in pairs:
+        if one in reaches and other in reaches:
+            (one_low, one_high), (other_low, other_high) = reaches[one], reaches[other]
+            low, high = min(one_low, -other_high), max(one_high, -other_low)
+            found[one], found[other] = (low, high), (-high, -low)
+    return found
+
+
+def symmetric(net, terminals):
+    """Whether a net's terminals are the mirror image of themselves about x = 0."""
+    xs = sorted(terminal.x for terminal in terminals if terminal.net == net)
+    return xs == sorted(-x for x in xs)
 
 
 def merged_net(below, above, keep=()):

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from gilvar import library, mos, tech
-from gilvar.blocks.latch_buffer import BUFFER_NMOS, LatchBuffer, buffer_nets
+from gilvar.blocks.latch_buffer import BUFFER_NMOS, PAIRS, LatchBuffer, buffer_nets
 from gilvar.checks import centroid, routes
 
 
@@ -26,12 +26,22 @@ def test_outn_buffer_is_the_mirror_image_of_outps():
     devices = LatchBuffer("latch_buffer").devices()
     named = {(device.name, device.y): device for device in devices}
     right = [device for device in devices if device.name.endswith("_p")]
-    assert len(right) == 16 and len(named) == len(devices)
+    assert len(right) == 18 and len(named) == len(devices)
     for device in right:
         stem = device.name[:-2]
-        image = named[stem.replace("reset_sb", "reset_sa") + "_n", device.y]
+        image = named[stem.replace("reset_sb", "reset_sa").replace("tail_right", "tail_left") + "_n", device.y]
         assert (image.x, image.y) == (-(device.x + mos.device_width(device)), device.y)
         assert image.mirror != device.mirror
+
+
+def test_the_latch_rows_and_the_paired_tracks_are_mirror_images():
+    devices = LatchBuffer("latch_buffer").devices()
+    for device in devices:
+        assert any((other.x, other.y) == (-(device.x + mos.device_width(device)), device.y)
+                   and mos.sizes(other) == mos.sizes(device) for other in devices)
+    tracks = LatchBuffer("latch_buffer").core()[1]
+    for one, other in PAIRS:
+        assert sorted((-end, -start) for start, _, end in tracks[one]) == sorted((start, end) for start, _, end in tracks[other])
 
 
 def drawn(tmp_path):

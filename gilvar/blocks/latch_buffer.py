@@ -21,7 +21,9 @@ INPUT_PAIR = MosPair("mos_pair_latch", w=2.0, l=L, ng=2, units=2, dummies=1, pat
 CROSS_NMOS = LatchPair("latch_pair_nmos", w=1.5, l=L, ng=1, units=2, dummies=1, pattern="DABBAD")
 CROSS_PMOS = LatchPair("latch_pair_pmos", w=0.15, l=L, ng=1, units=2, dummies=1, pattern="DABBAD",
                        model="sg13_lv_pmos", sources="bulk")
-TAIL = MosRow("latch_tail_row", row=(RowDevice("tail", 14.0, L, 7, "TAIL", "CLK", "VSS"),))
+# The tail's two halves stand either side of the input pair
+TAIL = MosRow("latch_tail_row", row=(RowDevice("tail_left", 7.0, L, 7, "TAIL", "CLK", "VSS"),
+                                     RowDevice("tail_right", 7.0, L, 7, "TAIL", "CLK", "VSS")))
 RESET = MosRow("latch_reset_row", model="sg13_lv_pmos", row=(
     RowDevice("reset_sa", 2.0, L, 1, "SA", "CLK", "VDD"),
     RowDevice("reset_sb", 2.0, L, 1, "SB", "CLK", "VDD")))
@@ -72,31 +74,23 @@ class LatchBuffer(Block):
     # LAYOUT
 
     def rows(self):
-        """(model, devices at y = 0) of each row from the top, every row centred on the axis.
+        """(model, devices at y = 0) of each row from the top, every row the mirror image of itself about the axis.
 
-        The latch's pairs stand on the axis, the tail left of the input pair, and the two lower rows carry
-        OUTP's buffer right of the latch and OUTN's, its mirror image, left of it: the cross-coupled NMOS row
-        their NMOS devices, the PMOS row the SA and SB resets beside the cross-coupled PMOS and the buffers'
-        PMOS devices beyond them.
+        The latch's pairs stand on the axis, the tail's halves either side of the input pair, and the two lower rows
+        carry OUTP's buffer right of the latch and OUTN's, its mirror image, left of it: the cross-coupled NMOS row
+        their NMOS devices, the PMOS row the SA and SB resets beside the cross-coupled PMOS and the buffers' PMOS
+        devices beyond them.
         """
         nets = {name: mapping for name, _, mapping in self.instances()}
         primitives = {name: primitive for name, primitive, _ in self.instances()}
         rows = []
-        for model, name, split, buffer in (("sg13_lv_nmos", "input", None, None),
+        for model, name, split, buffer in (("sg13_lv_nmos", "input", (TAIL, ("tail_right", "dummy_right1")), None),
                                            ("sg13_lv_nmos", "cross_n", None, BUFFER_NMOS),
                                            ("sg13_lv_pmos", "cross_p", (RESET, ("reset_sb", "dummy_right1")), BUFFER_PMOS)):
             centre = remap(primitives[name].devices(), nets[name])
             left, right = span(centre)
             shift = -((left + right) // 2) // GRID_NM * GRID_NM
-            devices = [replace(device, x=device.x + shift) for device in centre]
-            if name == "input":
-                # The tail stands left of the input pair, beyond the pair's dummy. Its halves either side of the
-                # pair were drawn and left the block deciding wrongly at typical (Latch and buffer note).
-                tail = remap(TAIL.devices(), nets["tail"])
-                end = span(devices)[0] - mos.BREAK - span(tail)[1]
-                devices = [replace(device, x=device.x + end) for device in tail] + devices
-                rows.append((model, devices))
-                continue
+            devices = symmetric([replace(device, x=device.x + shift) for device in centre])
             start = span(devices)[1] + mos.BREAK
             for side in ("P", "N"):
                 # A primitive split about the axis gives each side its half, named after the side.
@@ -232,7 +226,7 @@ class LatchBuffer(Block):
 # LAYOUT
 
 PAIRS = (("SA", "SB"), ("PA", "PB"), ("OUTP", "OUTN"), ("INP", "INN"))   # nets drawn as mirror images of each other
-MIRROR_NAMES = {"reset_sb": "reset_sa", "dummy_right1": "dummy_left1"}   # OUTN's side takes these
+MIRROR_NAMES = {"reset_sb": "reset_sa", "tail_right": "tail_left", "dummy_right1": "dummy_left1"}   # OUTN's side takes these
 WELL_GAP = 1400             # tie of one row to the gate bar of the next, where one is in an NWell
 PAD = 400                   # Metal3 landing of the ring's VSS, over the Metal3 minimum area
 RING_GAP = 600              # block's box to the tie ring's Activ
@@ -259,6 +253,18 @@ def span(devices):
     left = min(device.x for device in devices)
     right = max(device.x + mos.device_width(device) for device in devices)
     return left, right
+
+
+def symmetric(devices):
+    """A pair's units with those right of the axis redrawn as the mirror images of those left of it, where the
+    pattern reads alike from both ends, so that every column faces a column of its own net across the axis."""
+    row = sorted(devices, key=lambda device: device.x)
+    images = {}
+    for one, other in zip(row[:len(row) // 2], row[::-1]):
+        if one.name[0] != other.name[0] or mos.sizes(one) != mos.sizes(other):
+            return devices
+        images[id(other)] = replace(other, x=-(one.x + mos.device_width(one)), mirror=not one.mirror)
+    return [images.get(id(device), device) for device in devices]
 
 
 def mirrored(devices):

@@ -16,7 +16,7 @@ comparator is the block of the brief: the preamplifier and the latch and buffer 
 
 comparator as built (rendered by `build/venv/bin/python scripts/render.py build/gds/comparator.gds doc/images/comparator.png 480 820`).
 
-The preamplifier stands at the bottom inside its tie ring and isolation ring. It is drawn as comparator_preamp, the stage of the Preamplifier note with exits: OUTP and OUTN also rise on Metal5 from the collector bars through the gap between the load and the feed row to the cell's top edge, 0.4 um either side of the gap's centre. The latch and buffer stands 1.5 um above it, turned upside down so that its input row faces the preamplifier, its own axis on the exits' axis. The route runs on Metal4, its halves 1.1 um either side of the axis with 0.3 um gaps to 0.4 um shields. At its start each exit drops on a via stack to a Metal3 jog, which turns out under its half and rises into it, so that the net goes on in other metal beyond the route's end; the two jogs are mirror images. At its end each half rises to Metal5 and runs to its input net's landing on the latch's input row. INP's track runs the input pair's width and INN's only its middle, so these two stubs are not mirror images: P rises straight, N turns 0.9 um in to the middle. The shields are strapped on Metal5 at the preamplifier's end, and the strap runs out to the left, down to the preamplifier's tie ring and up to the latch's. VDD runs from the latch's PMOS row down the right to the preamplifier's isolation ring.
+The preamplifier stands at the bottom inside its tie ring and isolation ring. It is drawn as comparator_preamp, the stage of the Preamplifier note with exits: OUTP and OUTN also rise on Metal5 from the collector bars through the gap between the load and the feed row to the cell's top edge, 0.4 um either side of the gap's centre. The latch and buffer stands 1.5 um above it, turned upside down so that its input row faces the preamplifier, its own axis on the exits' axis. The route runs on Metal4, its halves 1.1 um either side of the axis with 0.3 um gaps to 0.4 um shields. At its start each exit drops on a via stack to a Metal3 jog, which turns out under its half and rises into it, so that the net goes on in other metal beyond the route's end; the two jogs are mirror images. At its end each half rises to Metal5 and runs to its input net's landing on the latch's input row. INP's and INN's tracks both run the input pair's width, so both stubs run straight, but P's is 0.84 um longer, because INN's track lies two levels nearer the preamplifier than INP's. The shields are strapped on Metal5 at the preamplifier's end, and the strap runs out to the left, down to the preamplifier's tie ring and up to the latch's. VDD runs from the latch's PMOS row down the right to the preamplifier's isolation ring.
 
 The floorplan sums: with a ring set for each stage, as built, the preamplifier's width, 34.88 um, by the preamplifier (40.005 um) and the latch and buffer (20.11 um) with 1.5 um between them, 34.88 x 61.615 um, 2149.1 um2. One ring set shared by both stages was not drawn. By the same ring widths and gaps it would be the preamplifier's width, 34.88 um, by its core (31.405 um), 1.5 um, the latch and buffer's core (17.71 um) and 8.6 um of rings, 34.88 x 59.215 um, 2065.4 um2 (a sum, not a drawing). The stretch row of 1500 um2 prints its miss; each stage alone is near its own floorplan sum (1395.4 um2 and 534.5 um2).
 

@@ -13,7 +13,7 @@ Its netlist is written from the primitives (gilvar/blocks/latch_buffer.py, cells
 
 | Instance | Cell | Devices, all 0.13 um long |
 | --- | --- | --- |
-| tail | latch_tail_row | NMOS tail, 14 um in 7 fingers |
+| tail | latch_tail_row | NMOS tail, 14 um as two halves of 7 um in 7 fingers |
 | input | mos_pair_latch | NMOS input pair, 2 units of 2 um a side (DABBAD), drains PA and PB |
 | cross_n | latch_pair_nmos | cross-coupled NMOS, 2 units of 1.5 um a side, drains SA and SB, sources PA and PB |
 | cross_p | latch_pair_pmos | cross-coupled PMOS, 2 units of 0.15 um a side, sources on VDD |
@@ -42,9 +42,9 @@ The power bench gives 99.0 uW at ff in schematic (20:30 UTC). In schematic the b
 
 ## Floorplan
 
-The rows are, from the top: the input pair on the axis with the tail left of it; the NMOS latch pair on the axis with each buffer's NMOS row beside it, OUTP's right of it and OUTN's, its mirror image, left of it; the PMOS latch pair on the axis with the resets of SB and SA beside it and the buffers' PMOS rows beyond them. So SA and SB reach the buffers on the rows' own tracks, and no route runs between latch and buffers. The whole block is routed as one group by the MOS engine with local straps for every net, and the tracks of a row share levels where they don't meet (left-edge packing), SA and SB, PA and PB, INP and INN and OUTP and OUTN never on neighbouring levels where they run side by side. A tie ring on VSS, 0.6 um wide and 0.6 um clear of the rows, surrounds the block.
+Every row is its own mirror image about the block's axis. The rows are, from the top: the input pair on the axis with the tail's halves either side of it; the NMOS latch pair on the axis with each buffer's NMOS row beside it, OUTP's right of it and OUTN's, its mirror image, left of it; the PMOS latch pair on the axis with the resets of SB and SA beside it and the buffers' PMOS rows beyond them. So SA and SB reach the buffers on the rows' own tracks, and no route runs between latch and buffers. The whole block is routed as one group by the MOS engine with local straps for every net, and the tracks of a row share levels where they don't meet (left-edge packing). The tracks of SA and SB, PA and PB, INP and INN and OUTP and OUTN are mirror images of each other in x, never on neighbouring levels where they run side by side, and where a pair's tracks meet, its two nets stand either side of a net that is its own mirror image (TAIL between PA and PB, CLK between INP and INN) or of the other pairs in the channel (SA outside PA and SB outside PB under the NMOS latch row). The nets of the two buffers, which are mirror images, share their levels, and CLK is strapped on the axis. A tie ring on VSS, 0.6 um wide and 0.6 um clear of the rows, surrounds the block.
 
-The goal of 500 um2 comes from a floorplan sum: rows of the latch and its buffers of about 22 um by 4 um each, three rows with their tracks and the well gap in about 16 um of height, and the ring's 2.4 um added to each side, 24.4 um x 18.4 um = 449 um2. As built the rows are 24.2 um wide and 17.7 um tall, 26.58 x 20.11 um with the ring, 534.5 um2. The buffers' PMOS rows with the 12 um PMOS tail make the width, and the tracks under the NMOS row most of the height.
+The goal of 500 um2 comes from a floorplan sum: rows of the latch and its buffers of about 22 um by 4 um each, three rows with their tracks and the well gap in about 16 um of height, and the ring's 2.4 um added to each side, 24.4 um x 18.4 um = 449 um2. As built the rows are 24.2 um wide and 16.3 um tall, 26.58 x 18.69 um with the ring, 496.8 um2. The buffers' PMOS rows with the 12 um PMOS tail make the width, and the tracks under the NMOS row most of the height.
 
 | Check | Result |
 | --- | --- |
