@@ -454,3 +454,23 @@ Change C5 (two npn13G2 units a side, the tail and the feeds as rows; Changes to 
      - breaks the flow
      - The order of events is written above. The note now names four emitters and two collectors. The area goal is the new floorplan's sum (Preamplifier note, section Layout), so it stands. The 66 uW row is the architecture's old share and stays a stretch row beside the 110 uW budget row.
      - signoff/preamp.toml
+
+Change C7
+---------
+
+Change C7 (a smaller tail, longer loads and a lighter latch; Changes to the plan, section C7) was drawn before its review. One reviewer, given only the product brief, the Gilvar architecture and the changed plan, worked it in schematic ngspice runs of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C7-1
+     - The 4 um buffer PMOS tail and longer loads slow slow_hot: delay 449.2 ps against 426.4 ps, settling 0.22 mV against 0.25 mV.
+     - blocks a binding row
+     - None; the delay row stays pending.
+     - delay, preamp_settle rows

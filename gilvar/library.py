@@ -1,5 +1,5 @@
 from gilvar.blocks.comparator import Comparator
-from gilvar.blocks.latch_buffer import BUFFER_NMOS, BUFFER_PMOS, RESET, TAIL, LatchBuffer
+from gilvar.blocks.latch_buffer import BUFFER_NMOS, BUFFER_PMOS, CROSS_PMOS, RESET, TAIL, LatchBuffer
 from gilvar.blocks.preamp import Preamp
 from gilvar.primitives.diff_route import DiffRoute
 from gilvar.primitives.hbt_pair import HbtPair
@@ -28,9 +28,7 @@ PRIMITIVES = [
     # the latch of the latch study's choice (StrongARM s5)
     MosPair("mos_pair_latch", w=2.0, l=0.13, ng=2, units=2, dummies=1, pattern="DABBAD"),
     LatchPair("latch_pair_nmos", w=1.5, l=0.13, ng=1, units=2, dummies=1, pattern="DABBAD"),
-    LatchPair("latch_pair_pmos", w=0.15, l=0.13, ng=1, units=2, dummies=1, pattern="DABBAD", model="sg13_lv_pmos",
-              sources="bulk"),
-    TAIL, RESET, BUFFER_NMOS, BUFFER_PMOS,
+    CROSS_PMOS, TAIL, RESET, BUFFER_NMOS, BUFFER_PMOS,
     MosRow("mos_row_tail", row=(RowDevice("tail", 14.0, 0.13, 7, "TAIL", "CLK", "VSS"),
                                 RowDevice("buffer_tail", 1.0, 0.13, 1, "TN", "BIAS", "VSS"),
                                 RowDevice("hold_a", 0.3, 0.13, 1, "TN", "SA", "HOLD"),

@@ -187,11 +187,11 @@ def test_unknown_corner_and_bad_level_are_refused():
 
 def test_prediction_at_typical_and_0_95_v():
     result = operating_point("typical", 0.95)
-    # 12 tail units of 5 / 1 um against 2 on 10 uA, less the pair's share of the feeds' reference
-    assert 50e-6 < result.tail_current < 65e-6
-    assert 16 < result.gain_db < 19.5
-    # two rppd segments of 0.5 x 7.6 um (7.9 kohm at 260 ohm/sq) beside the feeds' output resistance
-    assert 6e3 < result.resistance < 7.9e3
+    # 10 tail units of 5 / 1 um against 2 on 10 uA, less the pair's share of the feeds' reference
+    assert 42e-6 < result.tail_current < 55e-6
+    assert 15.5 < result.gain_db < 19
+    # two rppd segments of 0.5 x 7.3 um (7.7 kohm at 260 ohm/sq) beside the feeds' output resistance
+    assert 6.5e3 < result.resistance < 7.7e3
     assert result.gain_db == pytest.approx(decibels(preamp_gain(result.collector_current, result.resistance, 27)))
 
 

@@ -19,11 +19,11 @@ L = 0.13
 
 INPUT_PAIR = MosPair("mos_pair_latch", w=2.0, l=L, ng=2, units=2, dummies=1, pattern="DABBAD")
 CROSS_NMOS = LatchPair("latch_pair_nmos", w=1.5, l=L, ng=1, units=2, dummies=1, pattern="DABBAD")
-CROSS_PMOS = LatchPair("latch_pair_pmos", w=0.15, l=L, ng=1, units=2, dummies=1, pattern="DABBAD",
+CROSS_PMOS = LatchPair("latch_pair_pmos", w=0.15, l=0.2, ng=1, units=2, dummies=1, pattern="DABBAD",
                        model="sg13_lv_pmos", sources="bulk")
 # The tail's two halves stand either side of the input pair
-TAIL = MosRow("latch_tail_row", row=(RowDevice("tail_left", 7.0, L, 7, "TAIL", "CLK", "VSS"),
-                                     RowDevice("tail_right", 7.0, L, 7, "TAIL", "CLK", "VSS")))
+TAIL = MosRow("latch_tail_row", row=(RowDevice("tail_left", 4.0, L, 4, "TAIL", "CLK", "VSS"),
+                                     RowDevice("tail_right", 4.0, L, 4, "TAIL", "CLK", "VSS")))
 RESET = MosRow("latch_reset_row", model="sg13_lv_pmos", row=(
     RowDevice("reset_sa", 2.0, L, 1, "SA", "CLK", "VDD"),
     RowDevice("reset_sb", 2.0, L, 1, "SB", "CLK", "VDD")))
@@ -40,7 +40,7 @@ BUFFER_NMOS = MosRow("buffer_nmos_row", row=(
     RowDevice("n_tail", 0.6, L, 1, "TN", "BIAS", "VSS")))
 BUFFER_PMOS = MosRow("buffer_pmos_row", model="sg13_lv_pmos", row=(
     RowDevice("p_minus", 2.0, L, 1, "OUT", "INMINUS", "TP"),
-    RowDevice("p_tail", 12.0, L, 6, "TP", "BIAS", "VDD"),
+    RowDevice("p_tail", 4.0, L, 2, "TP", "BIAS", "VDD"),
     RowDevice("p_plus", 2.0, L, 1, "BIAS", "INPLUS", "TP")))
 
 

@@ -19,16 +19,17 @@ from gilvar.primitives.rings import (TIE_IMPLANT_MARGIN, WELL_MARGIN, contact_pi
                                      ring_statement)
 from gilvar.units import GRID_NM, snap
 
-# Sizing f25 of the feed study (Preamplifier note, section Feed sources): 2 npn13G2 units a side, loads of two
-# 0.5 x 6.1 um segments, a tail of 12 units of 5 / 1 um against 2 on IBIAS, one replica unit drawing the feeds'
-# reference, and feeds of 4 / 0.5 um, each the same as their reference.
+# Sizing f25 of the feed study (Preamplifier note, section Feed sources) with the tail cut to 10 units for the
+# power row at fast_hot (Preamplifier note, section Sizes): 2 npn13G2 units a side, loads of two 0.5 x 7.3 um
+# segments, a tail of 10 units of 5 / 1 um against 2 on IBIAS, one replica unit drawing the feeds' reference, and
+# feeds of 4 / 0.5 um, each the same as their reference.
 PAIR = HbtPair("hbt_pair_n2", units=2, pattern="ABBA")
-LOAD = ResistorPair("preamp_load", w=0.5, l=6.1, segments=2, dummies=1, dummy_net="VDD", pattern="ABBA")
+LOAD = ResistorPair("preamp_load", w=0.5, l=7.3, segments=2, dummies=1, dummy_net="VDD", pattern="ABBA")
 TAIL = MosRow("preamp_tail_row", row=(
-    RowDevice("tail_a", 30.0, 1.0, 6, "E", "IBIAS", "VSS"),
+    RowDevice("tail_a", 25.0, 1.0, 5, "E", "IBIAS", "VSS"),
     RowDevice("replica", 5.0, 1.0, 1, "FREF", "IBIAS", "VSS"),
     RowDevice("reference", 10.0, 1.0, 2, "IBIAS", "IBIAS", "VSS"),
-    RowDevice("tail_b", 30.0, 1.0, 6, "E", "IBIAS", "VSS")))
+    RowDevice("tail_b", 25.0, 1.0, 5, "E", "IBIAS", "VSS")))
 FEED = MosRow("preamp_feed_row", model="sg13_lv_pmos", row=(
     RowDevice("feed_a", 4.0, 0.5, 2, "OUTN", "FREF", "VDD"),
     RowDevice("feed_reference", 4.0, 0.5, 2, "FREF", "FREF", "VDD"),

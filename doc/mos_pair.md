@@ -23,22 +23,22 @@ A run of neighbours on one gate net shares one poly bar above the strip, and fin
 | Cell | Area before | Area now | Goal | Wiring before | Wiring now | Goal |
 | --- | --- | --- | --- | --- | --- | --- |
 | latch_pair_nmos | 119.7 um2 | 25.8 um2 | 47.9 um2 | 17.7 fF | 6.00 fF | 7.08 fF |
-| latch_pair_pmos | 95.1 um2 | 20.8 um2 | 38.0 um2 | 14.0 fF | 3.56 fF | 5.6 fF |
+| latch_pair_pmos | 95.1 um2 | 22.1 um2 | 38.0 um2 | 14.0 fF | 3.61 fF | 5.6 fF |
 | mos_pair_latch | 116.6 um2 | 27.1 um2 | 46.6 um2 | 17.0 fF | 5.62 fF | 6.8 fF |
 | latch_reset_row | 108.0 um2 | 30.0 um2 | 43.2 um2 | 9.5 fF | 3.66 fF | 3.8 fF |
-| latch_tail_row | 110.4 um2 | 25.6 um2 | 44.2 um2 | 9.1 fF | 3.29 fF | 3.64 fF |
+| latch_tail_row | 110.4 um2 | 19.1 um2 | 44.2 um2 | 9.1 fF | 2.50 fF | 3.64 fF |
 | buffer_nmos_row | 253.4 um2 | 51.3 um2 | 101.4 um2 | 27.2 fF | 8.72 fF | 10.88 fF |
-| buffer_pmos_row | 219.9 um2 | 56.8 um2 | 88.0 um2 | 27.0 fF | 9.55 fF | 10.8 fF |
+| buffer_pmos_row | 219.9 um2 | 38.3 um2 | 88.0 um2 | 27.0 fF | 4.38 fF | 10.8 fF |
 | mos_mirror_tail | 780.5 um2 | 404.5 um2 | 312.2 um2 | 67.9 fF | 43.69 fF | 27.16 fF |
 
-Area is the GDS bounding box and wiring the sum of the capacitors in signoff's extracted netlist (CELL.area_um2 and CELL.wiring_fF). The goals, at most 40 % of each figure before, stand in signoff/primitives.toml. "Now" is `signoff run signoff/primitives.toml` of 2026-12-25 19:53 UTC on the tree of this note. Every cell meets both goals but mos_mirror_tail, whose two rows stand in the pending list (MosMirror note, section Goals).
+Area is the GDS bounding box and wiring the sum of the capacitors in signoff's extracted netlist (CELL.area_um2 and CELL.wiring_fF). The goals, at most 40 % of each figure before, stand in signoff/primitives.toml. "Now" is `signoff run signoff/primitives.toml` of 2026-12-25 19:53 UTC, and of 2026-12-26 07:49 UTC for latch_pair_pmos (0.2 um long), latch_tail_row (two halves of 4 um) and buffer_pmos_row (a 4 um tail), which change C7 resized. Every cell meets both goals but mos_mirror_tail, whose two rows stand in the pending list (MosMirror note, section Goals).
 
 The signal nets of the latch cells, each the sum of every capacitor that touches it in the same run, against a target of 3 fF:
 
 | Cell | Nets |
 | --- | --- |
 | latch_pair_nmos | A 2.99 fF, B 3.24 fF, SA 2.05 fF, SB 1.69 fF |
-| latch_pair_pmos | A 2.21 fF, B 2.39 fF |
+| latch_pair_pmos | A 2.27 fF, B 2.42 fF (run of 2026-12-26 07:49 UTC) |
 | mos_pair_latch | DA 2.01 fF, DB 1.52 fF, S 3.19 fF, GA 1.60 fF, GB 0.93 fF |
 
 B of latch_pair_nmos and S of mos_pair_latch are over the target. The sides are not alike: a stack of tracks puts one side's drain next to the gate tracks and the other's next to the tie, and DA couples 0.57 fF to GA where DB couples 0.05 fF to GB. Two arrangements were measured on these cells: tracks in the order the nets are met from the left with every column landing near its top gave DA 2.35 fF and DB 1.51 fF (scratch run 19:41 UTC), and the stated order with each column landing on its own track, as drawn now, gives the figures above, 0.49 fF apart on DA and DB and 0.25 fF on A and B. Crossing the two sides' tracks at the pair's axis would make them alike, and is left for the latch's redraw.
@@ -49,7 +49,7 @@ B of latch_pair_nmos and S of mos_pair_latch are over the target. The sides are 
 | --- | --- | --- | --- | --- |
 | mos_pair_latch | sg13_lv_nmos, 2 um (2 fingers) x 0.13 um, 2 units a side, 4 um a side | DABBAD | 8.6 x 3.155 um | 27.1 um2 |
 | latch_pair_nmos | sg13_lv_nmos, 1.5 um x 0.13 um, 2 units a side, 3 um a side, sources SA and SB | DABBAD | 7.07 x 3.655 um | 25.8 um2 |
-| latch_pair_pmos | sg13_lv_pmos, 0.15 um x 0.13 um, 2 units a side, sources on VDD | DABBAD | 6.64 x 3.125 um | 20.8 um2 |
+| latch_pair_pmos | sg13_lv_pmos, 0.15 um x 0.2 um, 2 units a side, sources on VDD | DABBAD | 7.06 x 3.125 um | 22.1 um2 |
 | mos_row_tail | sg13_lv_nmos tail 14 um (7 fingers), buffer tail 1 um, reset pair 0.3 um each | | 8.6 x 5.125 um | 44.1 um2 |
 
 The input pair is 0.52 um2 a side (W L), at the size that change C2's settling figure asks. Sizes are from `make` and areas from the signoff run named above.

@@ -55,3 +55,15 @@ The change:
 - The feeds are a MosRow of 2 / 0.5 um sg13_lv_pmos fingers, feed_a, feed_reference and feed_b, 2 fingers each, all gates on the reference's drain: each feed carries the replica's 5 uA, 15 % of its collector's current.
 - The loads are two rppd segments of 0.5 x 6.1 um a side (6.3 kohm at typical).
 - signoff/preamp.toml adds the rows preamp_gain_share (at least 18 dB at the gain row's corners), preamp_headroom (outputs at or above VDD - 0.20 V at slow_hot and at a new corner ss_cold, ss at 1.08 V and -20 C, both ends) and preamp_budget (at most 110 uW at fast_cold, both ends). The feeds' saturation at slow_hot and 1.10 V and at ss_cold and 0.95 V is a study on the extracted netlist (`scripts/preamp_study.py feeds`), because the extracted devices are renumbered and a bench can't name them.
+
+## C7. A smaller tail, longer loads and a lighter latch for the power row at fast_hot
+
+The specification's power row binds at every corner of its ranges, and fast devices on a hot die at 1.32 V draw the most. At that corner (fast_hot: ff, res and hbt bcs, 1.32 V, 80 C) and 1.10 V the sizing of change C5 drew 252.1 uW with alternating 5 mV, and 281.4 uW with the input held at the block's own threshold, where SA and SB hang near mid-rail for about 500 ps while both buffers and the latch's cross-coupled PMOS conduct. The diode-connected tail also delivers 68.8 uA there against 60 uA by ratio, because its units run in weak inversion and their current rises with the emitter's voltage. The planned change C6 (balanced drawing) is not yet built, and its tail, the common-centroid MosMirror, is not drawn: the tail stays C5's row of plain units with the replica beside the reference.
+
+The change:
+
+- The preamplifier's tail is 10 units against 2 on IBIAS (50 uA by ratio), and its loads are two rppd segments of 0.5 x 7.3 um a side, so the gain at res_low_hot stays near 14 dB.
+- The latch's tail is 8 um, in two halves of 4 um either side of the input pair. Every row of the latch and buffer is its own mirror image, and the tracks of each pair are mirror images in x, nested about a net that is its own mirror image, so that a change of size no longer moves CLK beside one latch node only. This is the first part of change C6, for the latch and buffer alone and without its balance check.
+- The cross-coupled PMOS are 0.2 um long, which cuts the current that they draw while SA and SB hang.
+- Each buffer's PMOS tail is 4 um in 2 fingers, which limits the current of both buffers while SA and SB hang and keeps the losing output below VDD / 2 at 5 mV of input at fast_cold.
+- signoff/comparator.toml adds the row power_threshold: at most 250 uW at typical, slow_hot, fast_cold and fast_hot and both ends of the input range, with the input held at the block's own threshold and 0.2 mV to either side.

@@ -12,30 +12,30 @@ preamp is the comparator's first stage: an npn13G2 pair with rppd loads, PMOS fe
 | Instance | Cell | Devices |
 | --- | --- | --- |
 | pair | hbt_pair_n2 | npn13G2, 2 units a side (ABBA), le = 0.9 um |
-| load | preamp_load | rppd, two segments of 0.5 x 6.1 um a side in series (6.3 kohm at typical, 24.4 squares), ABBA with a VDD dummy at each end |
-| tail | preamp_tail_row | sg13_lv_nmos of 5 / 1 um fingers in one row: tail_a and tail_b (6 each) on E, reference (2) on IBIAS, replica (1) on FREF, all gates on IBIAS |
+| load | preamp_load | rppd, two segments of 0.5 x 7.3 um a side in series (about 7.5 kohm at typical, 28.5 squares), ABBA with a VDD dummy at each end |
+| tail | preamp_tail_row | sg13_lv_nmos of 5 / 1 um fingers in one row: tail_a and tail_b (5 each) on E, reference (2) on IBIAS, replica (1) on FREF, all gates on IBIAS |
 | feed | preamp_feed_row | sg13_lv_pmos of 2 / 0.5 um fingers in one row: feed_a on OUTN, feed_reference on FREF, feed_b on OUTP, 2 each, all gates on FREF |
 
-The tail is 12 units against 2 on IBIAS, 60 uA by ratio. The replica draws 5 uA, which the feed reference mirrors one to one into each feed.
+The tail is 10 units against 2 on IBIAS, 50 uA by ratio. The replica draws 5 uA, which the feed reference mirrors one to one into each feed. The units run in weak inversion, so the tail delivers more than its ratio where the emitter sits high: 57.5 uA at ff, 1.32 V, 80 C and 1.10 V against 42.1 uA at ss, 1.08 V, -20 C and 0.95 V (operating points of cells/comparator.spice, 2026-12-26 07:53 UTC). The tail was cut from 12 units and the loads lengthened from 6.1 um for the comparator's power row at that corner (Changes to the plan, section C7).
 
 ## Sizes
 
 gilvar/sizing.py holds the thesis's relations (resolution, regeneration time and Av = gm R with gm = Ic / VT) and two bounds of design review C4-1. least_collector_current is the collector current a side that a gain needs when the output's R C may be at most the settling row's 210 ps: Ic >= Av VT C / tau, whatever part of Ic the feeds carry. load_for_gain is the load a side that gives a gain at a current beside a feed's output resistance. output_capacitance reads C from a pole and a resistance, 1 / (2 pi f R); its test checks 39.79 fF at 500 MHz and 8 kohm by hand.
 
-The sizing came from the feed study (section Feed sources), with the pair cut to 2 units a side. Each npn13G2 unit puts about 3 fF on its collector, so 4 units a side were worth 13 fF of each output's capacitance, and no sizing with them settled. hbt_pair_n2's dVbe sigma is 2.59 mV against 1.78 mV for hbt_pair_n4 (signoff/primitives.toml). It leaves sqrt(4^2 - 2.59^2) = 3.05 mV of the comparator's 4 mV offset row for the latch, the loads and the feeds referred to the input. That budget is not yet measured, because the offset bench and its block are not built.
+The sizing came from the feed study (section Feed sources), with the pair cut to 2 units a side, and then from the comparator's power at fast_hot. Each npn13G2 unit puts about 3 fF on its collector, so 4 units a side were worth 13 fF of each output's capacitance, and no sizing with them settled. hbt_pair_n2's dVbe sigma is 2.59 mV against 1.78 mV for hbt_pair_n4 (signoff/primitives.toml). It leaves sqrt(4^2 - 2.59^2) = 3.05 mV of the comparator's 4 mV offset row for the latch, the loads and the feeds referred to the input. That budget is not yet measured, because the offset bench and its block are not built.
 
-`python -m gilvar.sizing` predicts the gain at each corner from the operating point of cells/preamp.spice: the pair's collector current is the supply current less the supply current with the inputs at 0 V, which is the feeds' reference alone, and R is each output's resistance at 1 MHz from equal and opposite currents injected into OUTP and OUTN, so the feeds' and the pair's output resistance are in it (run 2026-12-25 21:12 UTC):
+`python -m gilvar.sizing` predicts the gain at each corner from the operating point of cells/preamp.spice: the pair's collector current is the supply current less the supply current with the inputs at 0 V, which is the feeds' reference alone, and R is each output's resistance at 1 MHz from equal and opposite currents injected into OUTP and OUTN, so the feeds' and the pair's output resistance are in it (run 2026-12-26 07:53 UTC):
 
 | Corner | VCM | Tail | Ic a side | R a side | Outputs | Predicted gain |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt, 1.2 V, 27 C | 0.95 V | 56.5 uA | 28.20 uA | 6.191 kohm | 1.054 V | 16.59 dB |
-| ss, 1.08 V, 80 C | 0.95 V | 58.4 uA | 29.12 uA | 6.914 kohm | 0.910 V | 16.41 dB |
-| ff, 1.32 V, -20 C | 0.95 V | 54.7 uA | 27.32 uA | 5.482 kohm | 1.196 V | 16.73 dB |
-| res_low_hot | 0.95 V | 58.4 uA | 29.12 uA | 5.621 kohm | 0.939 V | 14.61 dB |
-| tt, 1.2 V, 27 C | 1.10 V | 63.1 uA | 31.52 uA | 6.280 kohm | 1.034 V | 17.68 dB |
-| ss, 1.08 V, 80 C | 1.10 V | 64.4 uA | 32.12 uA | 6.980 kohm | 0.889 V | 17.35 dB |
-| ff, 1.32 V, -20 C | 1.10 V | 61.9 uA | 30.93 uA | 5.599 kohm | 1.176 V | 18.00 dB |
-| res_low_hot | 1.10 V | 64.4 uA | 32.12 uA | 5.699 kohm | 0.922 V | 15.59 dB |
+| tt, 1.2 V, 27 C | 0.95 V | 47.25 uA | 23.59 uA | 7.230 kohm | 1.062 V | 16.38 dB |
+| ss, 1.08 V, 80 C | 0.95 V | 48.88 uA | 24.36 uA | 8.121 kohm | 0.918 V | 16.26 dB |
+| ff, 1.32 V, -20 C | 0.95 V | 45.72 uA | 22.85 uA | 6.351 kohm | 1.203 V | 16.46 dB |
+| res_low_hot | 0.95 V | 48.88 uA | 24.36 uA | 6.564 kohm | 0.945 V | 14.41 dB |
+| tt, 1.2 V, 27 C | 1.10 V | 52.78 uA | 26.35 uA | 7.377 kohm | 1.042 V | 17.52 dB |
+| ss, 1.08 V, 80 C | 1.10 V | 53.89 uA | 26.86 uA | 8.231 kohm | 0.898 V | 17.22 dB |
+| ff, 1.32 V, -20 C | 1.10 V | 51.74 uA | 25.86 uA | 6.542 kohm | 1.184 V | 17.79 dB |
+| res_low_hot | 1.10 V | 53.89 uA | 26.86 uA | 6.687 kohm | 0.929 V | 15.42 dB |
 
 ## Feed sources
 
@@ -72,20 +72,20 @@ In the comparator the stage is drawn as comparator_preamp, with exits: OUTP and 
 
 preamp as built (rendered by `build/venv/bin/python scripts/render.py build/gds/preamp.gds doc/images/preamp.png 640 740`): the tail row at the bottom, the pair above it, the load at the upper left and the feed row at the upper right, inside the tie ring and the isolation ring.
 
-The floorplan sum is the pair's width, 26.28 um, by the column of tail (6.905 um), pair (7.11 um) and load (14.39 um) with two gaps of 1.5 um, 31.405 um, and 4.3 um of rings and gaps each side: 34.88 x 40.005 um, 1395.4 um2. That is the area goal in signoff/preamp.toml, and the cell meets it exactly. The wiring goal is 64 fF.
+The floorplan sum is the pair's width, 26.28 um, by the column of tail (6.905 um), pair (7.11 um) and load (14.39 um with 6.1 um segments) with two gaps of 1.5 um, 31.405 um, and 4.3 um of rings and gaps each side: 34.88 x 40.005 um, 1395.4 um2. That is the area goal in signoff/preamp.toml. The 7.3 um segments make the load 1.2 um taller, so the cell is 34.88 x 41.205 um, 1437.2 um2, and the goal stands in signoff/pending. The wiring goal is 64 fF.
 
-| Figure | Before (16:15 UTC) | After (21:23 UTC) |
+| Figure | 4 units a side, no feeds (2026-12-25 16:15 UTC) | As built (2026-12-26 07:36 UTC) |
 | --- | --- | --- |
-| size | 81.07 x 53.0 um, 4296.7 um2 | 34.88 x 40.005 um, 1395.4 um2 |
-| wiring, all nets | 138.4 fF | 63.7 fF |
-| OUTP, OUTN | 12.8 fF, 11.2 fF | 5.59 fF, 5.74 fF |
+| size | 81.07 x 53.0 um, 4296.7 um2 | 34.88 x 41.205 um, 1437.2 um2 |
+| wiring, all nets | 138.4 fF | 63.4 fF |
+| OUTP, OUTN | 12.8 fF, 11.2 fF | 5.59 fF, 5.75 fF |
 | OUTP to OUTN | 4.9 fF | 1.71 fF |
 
-The outputs' wiring is 0.15 fF apart, inside the 0.3 fF target, and 0.6 fF to 0.7 fF over the 5 fF target each. 3.1 fF to 3.2 fF of each is the pair's own collector bars (hbt_pair_n2 extracted alone), 1.09 fF of that between them. In the block each output couples 1.6 fF to 1.8 fF to VSS, 0.9 fF to VDD, 0.9 fF to 1.1 fF to E and 1.71 fF to the other output. In between, on the compact MOS rows with the old floorplan, the stage was 3332.0 um2 with 110.7 fF (`signoff run signoff/preamp.toml`, 19:58 UTC).
+The outputs' wiring is 0.16 fF apart, inside the 0.3 fF target, and 0.6 fF to 0.8 fF over the 5 fF target each. 3.1 fF to 3.2 fF of each is the pair's own collector bars (hbt_pair_n2 extracted alone), 1.09 fF of that between them. In the block each output couples 1.6 fF to 1.8 fF to VSS, 0.9 fF to VDD, 0.9 fF to 1.1 fF to E and 1.71 fF to the other output (the extracted netlist of 07:36 UTC). In between, on the compact MOS rows with the old floorplan, the stage was 3332.0 um2 with 110.7 fF (`signoff run signoff/preamp.toml`, 19:58 UTC).
 
 | Check | Result |
 | --- | --- |
-| DRC, LVS, PEX | pass (`signoff run signoff/preamp.toml`, 2026-12-25 21:23 UTC) |
+| DRC, LVS, PEX | pass (`signoff run signoff/preamp.toml`, 2026-12-26 07:36 UTC) |
 | centroid | pair and load, each in a box around its cell, the load's inner nets found by points on them: offset 0.0 nm (tests/test_preamp.py) |
 | rings | tie ring and isolation ring round the core (tests/test_preamp.py) |
 
@@ -93,47 +93,45 @@ The tail and the feeds have no centroid statement: they set currents whose accur
 
 ## Measured
 
-The benches load the outputs with the latch and buffer block itself, extracted, with CLK low, so the input pair's gates and their wiring are the load (signoff/preamp.toml runs both cells). IBIAS is 10 uA from its own source at VDD. Before is the stage of 4 units a side without feeds (`signoff run signoff/preamp.toml`, 2026-12-25 16:15 UTC, the old latch as the load); after is this one (21:23 UTC, candidate 5e as the load). Current is all that VDD delivers into the stage, the feed reference's 5 uA included.
+The benches load the outputs with the latch and buffer block itself, extracted, with CLK low, so the input pair's gates and their wiring are the load (signoff/preamp.toml runs both cells). IBIAS is 10 uA from its own source at VDD. Current is all that VDD and the bases deliver into the stage, the feed reference's branch included. `signoff run signoff/preamp.toml`, 2026-12-26 07:36 UTC, extracted:
 
-| Corner | VCM | Gain, before | Gain, after | f3db, before | f3db, after | Current, after | Headroom, after |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 1.2 V, 27 C | 0.95 V | 16.00 dB | 16.27 dB | 505 MHz | 1127 MHz | 62.7 uA | 52.3 mV |
-| ss, 1.08 V, 80 C | 0.95 V | 15.62 dB | 16.02 dB | 437 MHz | 980 MHz | 64.2 uA | 28.0 mV |
-| ff, 1.32 V, -20 C | 0.95 V | 16.37 dB | 16.48 dB | 584 MHz | 1294 MHz | 61.5 uA | 74.2 mV |
-| res_low_hot | 0.95 V | 13.96 dB | 14.25 dB | 531 MHz | 1179 MHz | 64.2 uA | 56.6 mV |
-| ss, 1.08 V, -20 C | 0.95 V | not run | 17.58 dB | not run | 1014 MHz | 55.9 uA | 55.9 mV |
-| tt, 1.2 V, 27 C | 1.10 V | 16.76 dB | 17.35 dB | 502 MHz | 1120 MHz | 69.4 uA | 31.3 mV |
-| ss, 1.08 V, 80 C | 1.10 V | 16.29 dB | 16.95 dB | 431 MHz | 969 MHz | 70.2 uA | 6.8 mV |
-| ff, 1.32 V, -20 C | 1.10 V | 17.24 dB | 17.73 dB | 582 MHz | 1290 MHz | 68.7 uA | 53.8 mV |
-| res_low_hot | 1.10 V | 14.62 dB | 15.21 dB | 525 MHz | 1167 MHz | 70.2 uA | 39.3 mV |
-| ss, 1.08 V, -20 C | 1.10 V | not run | 18.80 dB | not run | 1006 MHz | 62.9 uA | 31.3 mV |
+| Corner | VCM | Gain | f3db | Current | Power | Headroom |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 1.2 V, 27 C | 0.95 V | 16.08 dB | 933 MHz | 53.6 uA | 76.2 uW | 60.2 mV |
+| ss, 1.08 V, 80 C | 0.95 V | 15.89 dB | 810 MHz | 54.7 uA | 69.7 uW | 36.2 mV |
+| ff, 1.32 V, -20 C | 0.95 V | 16.22 dB | 1076 MHz | 52.6 uA | 82.6 uW | 81.6 mV |
+| res_low_hot | 0.95 V | 14.06 dB | 978 MHz | 54.7 uA | 69.7 uW | 63.3 mV |
+| ss, 1.08 V, -20 C | 0.95 V | 17.44 dB | 838 MHz | 47.7 uA | 62.2 uW | 63.4 mV |
+| tt, 1.2 V, 27 C | 1.10 V | 17.21 dB | 924 MHz | 59.1 uA | 82.8 uW | 39.8 mV |
+| ss, 1.08 V, 80 C | 1.10 V | 16.84 dB | 799 MHz | 59.7 uA | 75.1 uW | 15.6 mV |
+| ff, 1.32 V, -20 C | 1.10 V | 17.55 dB | 1066 MHz | 58.6 uA | 90.6 uW | 62.0 mV |
+| res_low_hot | 1.10 V | 15.06 dB | 966 MHz | 59.7 uA | 75.1 uW | 46.5 mV |
+| ss, 1.08 V, -20 C | 1.10 V | 18.70 dB | 829 MHz | 53.6 uA | 68.6 uW | 39.4 mV |
 
-| Figure | VCM 0.95 V, before | VCM 1.10 V, before | VCM 0.95 V, after | VCM 1.10 V, after | Bar |
-| --- | --- | --- | --- | --- | --- |
-| settle at ss, 80 C | 1.947 mV | 2.001 mV | 0.106 mV | 0.096 mV | at most 0.25 mV |
-| power at ff, -20 C | 63.4 uW | 68.7 uW | 94.4 uW | 103.9 uW | at most 110 uW (preamp_budget); 66 uW printed (stretch) |
+The settle bench leaves 0.222 mV at ss and 80 C at 0.95 V and 0.221 mV at 1.10 V, referred to the input, 1 ns after the step.
 
-The gain row (at least 12 dB) holds with 2.25 dB to spare at res_low_hot and 0.95 V. Settling holds with 0.14 mV to spare, and the 110 uW budget with 6.1 uW. The headroom row (outputs at or above VDD - 0.20 V at slow_hot and ss_cold, both ends) holds by 6.8 mV at slow_hot and 1.10 V. The typical gain is 0.32 dB and 0.33 dB under the sizing module's prediction, within the 1 dB that `make prediction` allows. The prediction leaves out the base current and the latch's input on the outputs.
+The gain row (at least 12 dB) holds with 2.06 dB to spare at res_low_hot and 0.95 V. Settling holds with 0.03 mV to spare, and the 110 uW budget with 19.4 uW. The headroom row (outputs at or above VDD - 0.20 V at slow_hot and ss_cold, both ends) holds by 15.6 mV at slow_hot and 1.10 V. The typical gain is 0.30 dB and 0.31 dB under the sizing module's prediction, within the 1 dB that `make prediction` allows. The prediction leaves out the base current and the latch's input on the outputs.
 
-The stretch row preamp_power (66 uW) prints its miss. The 110 uW budget row is the preamplifier's share of the comparator's 250 uW row under this change: the latch, buffers and CLK keep 111 uW, and the rest is margin.
+The stretch row preamp_power (66 uW) prints its miss. The 110 uW budget row is the preamplifier's share of the comparator's 250 uW row; the comparator's own power rows, at fast_hot and at the threshold, are the bar (Comparator note, section Measured).
 
 ## Feed headroom
 
-`build/venv/bin/python scripts/preamp_study.py feeds` finds the feed fingers in the extracted netlist (PMOS with a terminal on OUTP or OUTN) and prints each one's source-drain voltage, PSP's vdss and its output resistance at the preamp_ac bench's operating point (run 2026-12-25 21:23 UTC):
+`build/venv/bin/python scripts/preamp_study.py feeds` finds the feed fingers in the extracted netlist (PMOS with a terminal on OUTP or OUTN) and prints each one's source-drain voltage, PSP's vdss and its output resistance at the preamp_ac bench's operating point (run 2026-12-26 07:50 UTC, on the extraction of 07:36 UTC). Both feeds read alike to 0.1 mV:
 
-| Corner | VCM | Vsd, OUTN's feed | Vsd, OUTP's feed | vdss | Least margin |
-| --- | --- | --- | --- | --- | --- |
-| ss, 1.08 V, 80 C | 1.10 V | 0.193 V | 0.193 V | 0.178 V | +14.7 mV |
-| ss, 1.08 V, -20 C | 0.95 V | 0.144 V | 0.144 V | 0.138 V | +5.6 mV |
-| tt, 1.2 V, 27 C | 0.95 V | 0.148 V | 0.148 V | 0.162 V | -13.9 mV |
-| ff, 1.32 V, -20 C | 0.95 V | 0.126 V | 0.126 V | 0.147 V | -21.0 mV |
-| res_low_hot | 0.95 V | 0.143 V | 0.143 V | 0.178 V | -35.0 mV |
+| Corner | VCM | Vsd | vdss | Margin |
+| --- | --- | --- | --- | --- |
+| ss, 1.08 V, 80 C | 1.10 V | 0.184 V | 0.178 V | +6.0 mV |
+| ss, 1.08 V, -20 C | 0.95 V | 0.137 V | 0.138 V | -1.9 mV |
+| ss, 1.08 V, -20 C | 1.10 V | 0.161 V | 0.138 V | +22.1 mV |
+| tt, 1.2 V, 27 C | 0.95 V | 0.140 V | 0.162 V | -21.8 mV |
+| ff, 1.32 V, -20 C | 0.95 V | 0.118 V | 0.147 V | -28.5 mV |
+| res_low_hot | 0.95 V | 0.137 V | 0.178 V | -41.7 mV |
 
-The feeds are in saturation at the two points that the brief names, by 14.7 mV and 5.6 mV. Elsewhere at 0.95 V they drop out of it. A feed out of saturation still carries most of its current, but its output resistance falls: at res_low_hot and 0.95 V it is 119.7 kohm a side against about 6.0 kohm of the load, which costs 0.4 dB. Until the far ends of the loads were joined on a Metal5 bar, OUTP's load reached the VDD label through about 150 ohm more of the isolation ring and its mesh than OUTN's, and the outputs sat 2.32 mV apart with the inputs equal at typical (about 0.35 mV referred to the input; the feeds' currents differed by 0.3 %, so the loads set it). With the bar they sit 0.02 mV apart (scratch operating point on the extracted netlists, 21:23 UTC).
+Of the two points that the brief names the feeds are in saturation at slow_hot and 1.10 V, by 6.0 mV, and 1.9 mV out of it at ss_cold and 0.95 V, where the outputs now drop 0.137 V against 0.144 V with the tail of 12 units; that is a listed miss. Elsewhere at 0.95 V they drop further out. A feed out of saturation still carries most of its current, but its output resistance falls: at res_low_hot and 0.95 V it is 103.8 kohm a side against about 7.0 kohm of the load, which costs about 0.6 dB. Until the far ends of the loads were joined on a Metal5 bar, OUTP's load reached the VDD label through about 150 ohm more of the isolation ring and its mesh than OUTN's, and the outputs sat 2.32 mV apart with the inputs equal at typical (about 0.35 mV referred to the input; the feeds' currents differed by 0.3 %, so the loads set it). With the bar they sit 0.02 mV apart (scratch operating point on the extracted netlists, 21:23 UTC).
 
 ## Gain against settling
 
-Two project rows ask for more gain: preamp_gain_target, 22.9 dB for 70 mV at the latch, and preamp_gain_share, 18 dB, what the feeds were to buy inside the 110 uW share. Both stand in signoff/pending with their best figures. The bound of design review C4-1, with the capacitance measured on the extracted stage: at ss and 80 C, R is 7.016 kohm a side (gilvar.sizing.operating_point on the extracted netlist of 21:23 UTC) and f3db 980 MHz, so each output carries 23.1 fF (output_capacitance), and R C is 162 ps against the 210 ps that the settle row allows. At res_low_hot, R is 1.226 times lower. For 18 dB at res_low_hot with R C at most 210 ps at ss and 80 C, least_collector_current gives 32.6 uA a side, against the 29.05 uA that the stage carries at 0.95 V. That is 12 % more tail, and about 114 uW at fast_cold and 1.10 V against 110 uW. 22.9 dB needs 57.3 uA a side, 115 uA of tail. gilvar.sizing.gain_bound_table holds this bound with the measured capacitance, the loads' spread and the feed's output resistance (119.7 kohm), and `python -m gilvar.sizing` prints it. At the bound's current the load beside the feed would be 7.902 kohm at the gain's corner, which the headroom row does not allow.
+Two project rows ask for more gain: preamp_gain_target, 22.9 dB for 70 mV at the latch, and preamp_gain_share, 18 dB, what the feeds were to buy inside the 110 uW share. Both stand in signoff/pending with their best figures. The bound below and the three attempts were worked on the stage with the tail of 12 units and 6.1 um loads (the extraction of 2026-12-25 21:23 UTC) and have not been recomputed for the stage built now, whose current the comparator's power row at fast_hot caps as well. The bound of design review C4-1, with the capacitance measured on the extracted stage: at ss and 80 C, R is 7.016 kohm a side (gilvar.sizing.operating_point on the extracted netlist of 21:23 UTC) and f3db 980 MHz, so each output carries 23.1 fF (output_capacitance), and R C is 162 ps against the 210 ps that the settle row allows. At res_low_hot, R is 1.226 times lower. For 18 dB at res_low_hot with R C at most 210 ps at ss and 80 C, least_collector_current gives 32.6 uA a side, against the 29.05 uA that the stage carries at 0.95 V. That is 12 % more tail, and about 114 uW at fast_cold and 1.10 V against 110 uW. 22.9 dB needs 57.3 uA a side, 115 uA of tail. gilvar.sizing.gain_bound_table holds this bound with the measured capacitance, the loads' spread and the feed's output resistance (119.7 kohm), and `python -m gilvar.sizing` prints it. At the bound's current the load beside the feed would be 7.902 kohm at the gain's corner, which the headroom row does not allow.
 
 Nor can the loads rise at this current, which the bound would allow by up to 1.29 times: the outputs may drop at most 0.20 V at slow_hot and already drop 0.195 V, and a larger share on the feeds takes them out of saturation or adds their capacitance (section Feed sources). Three sizings were drawn and extracted (`signoff run signoff/preamp.toml`):
 
@@ -143,11 +141,11 @@ Nor can the loads rise at this current, which the bound would allow by up to 1.2
 | 2 | f24: 6.3 um segments, 4 um feeds | 14.58 dB | 0.165 mV | -0.37 mV | 21:05 UTC |
 | 3 | f25: 6.1 um segments, 4 um feeds | 14.29 dB | 0.145 mV | +5.5 mV | 21:07 UTC |
 
-Attempt 3 with the collector bars 0.85 um apart settles to 0.097 mV (21:09 UTC). With the loads' VDD bar (21:23 UTC) it gives 14.25 dB and 0.096 mV, and is the stage built. Attempt 1, which bought 1.2 dB with larger loads and feeds, settled to twice the bar. In schematic, f26 and f27 took the loads back up with wider feeds: f27 gains 0.8 dB on f25 and keeps settling, but its feeds leave saturation at ss_cold by 2 mV, and f26's settling is 0.23 mV in schematic, where extraction has doubled it every time.
+Attempt 3 with the collector bars 0.85 um apart settles to 0.097 mV (21:09 UTC). With the loads' VDD bar (21:23 UTC) it gave 14.25 dB and 0.096 mV, and was the stage built until change C7 cut the tail to 10 units and lengthened the loads to 7.3 um (section Measured). Attempt 1, which bought 1.2 dB with larger loads and feeds, settled to twice the bar. In schematic, f26 and f27 took the loads back up with wider feeds: f27 gains 0.8 dB on f25 and keeps settling, but its feeds leave saturation at ss_cold by 2 mV, and f26's settling is 0.23 mV in schematic, where extraction has doubled it every time.
 
 ## Settling
 
-Before this change the stage settled to 2.0 mV at ss and 80 C after extraction, against 0.12 mV to 0.13 mV in schematic. Its outputs carried 12.8 fF and 11.2 fF of wiring, 4.9 fF of it between them, and 4 npn13G2 units a side. Two things took it to 0.106 mV: 2 units a side, which halved the collectors' own capacitance, and the floorplan, which cut each output's wiring to 5.6 fF and the coupling between them to 1.7 fF. The extracted f3db is 980 MHz at ss and 80 C against 437 MHz before.
+Before this change the stage settled to 2.0 mV at ss and 80 C after extraction, against 0.12 mV to 0.13 mV in schematic. Its outputs carried 12.8 fF and 11.2 fF of wiring, 4.9 fF of it between them, and 4 npn13G2 units a side. Two things took it to 0.106 mV: 2 units a side, which halved the collectors' own capacitance, and the floorplan, which cut each output's wiring to 5.6 fF and the coupling between them to 1.7 fF. The extracted f3db is 980 MHz at ss and 80 C against 437 MHz before. The tail of 10 units with 7.3 um loads (change C7) brought it to 810 MHz and the settle figure to 0.222 mV.
 
 ## Offset staircase
 
@@ -166,52 +164,52 @@ The two forms agree at both corners, which checks the bisection against the ramp
 
 ## Corner crossings
 
-`build/venv/bin/python scripts/preamp_study.py crossings` runs the preamp_ac bench on the extracted preamp and latch_buffer at the crossings that the specification's ranges allow and the locked corners do not run. Run 2026-12-25 21:28 UTC on the stage built, against the stage before the feeds (16:18 UTC). ff_res_high_hot was added after the review of change C5 (C5-4), and the headroom column with it:
+`build/venv/bin/python scripts/preamp_study.py crossings` runs the preamp_ac bench on the extracted preamp and latch_buffer at the crossings that the specification's ranges allow and the locked corners do not run (run 2026-12-26 07:50 UTC, on the extraction of 07:36 UTC). ff_res_high_hot was added after the review of change C5 (C5-4). Current is the bench's tail_ua, all that VDD and the bases deliver:
 
-| Crossing | MOS | Resistors | npn | VDD | Temp | Gain at 0.95 V | Gain at 1.10 V | f3db at 0.95 V | Current at 0.95 V | Headroom at 1.10 V | Gain at 0.95 V, before |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold | ss | wcs | wcs | 1.08 V | -20 C | 17.58 dB | 18.80 dB | 1014 MHz | 55.9 uA | 31.3 mV | 17.47 dB |
-| ff_hot | ff | bcs | bcs | 1.08 V | 80 C | 14.96 dB | 15.86 dB | 1240 MHz | 69.1 uA | 29.8 mV | 14.46 dB |
-| sf_hot | sf | typ | typ | 1.08 V | 80 C | 15.40 dB | 16.33 dB | 1101 MHz | 65.7 uA | 20.7 mV | 15.00 dB |
-| fs_hot | fs | typ | typ | 1.08 V | 80 C | 15.69 dB | 16.59 dB | 1096 MHz | 67.6 uA | 14.5 mV | 15.19 dB |
-| ff_res_high | ff | wcs | bcs | 1.32 V | -20 C | 18.27 dB | 19.46 dB | 1081 MHz | 61.5 uA | 24.7 mV | 18.04 dB |
-| ss_res_low_cold | ss | bcs | wcs | 1.08 V | -20 C | 15.82 dB | 17.10 dB | 1216 MHz | 55.9 uA | 59.5 mV | 15.80 dB |
-| ff_res_high_hot | ff | wcs | bcs | 1.08 V | 80 C | 16.73 dB | 17.59 dB | 1032 MHz | 69.1 uA | -4.6 mV | not run |
+| Crossing | MOS | Resistors | npn | VDD | Temp | Gain at 0.95 V | Gain at 1.10 V | f3db at 0.95 V | Current at 0.95 V | Headroom at 1.10 V |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | ss | wcs | wcs | 1.08 V | -20 C | 17.44 dB | 18.70 dB | 838 MHz | 47.7 uA | 39.4 mV |
+| ff_hot | ff | bcs | bcs | 1.08 V | 80 C | 14.76 dB | 15.70 dB | 1027 MHz | 58.9 uA | 37.9 mV |
+| sf_hot | sf | typ | typ | 1.08 V | 80 C | 15.23 dB | 16.20 dB | 911 MHz | 56.0 uA | 29.1 mV |
+| fs_hot | fs | typ | typ | 1.08 V | 80 C | 15.53 dB | 16.46 dB | 906 MHz | 57.6 uA | 23.1 mV |
+| ff_res_high | ff | wcs | bcs | 1.32 V | -20 C | 18.07 dB | 19.33 dB | 893 MHz | 52.6 uA | 34.6 mV |
+| ss_res_low_cold | ss | bcs | wcs | 1.08 V | -20 C | 15.63 dB | 16.96 dB | 1010 MHz | 47.7 uA | 66.3 mV |
+| ff_res_high_hot | ff | wcs | bcs | 1.08 V | 80 C | 16.59 dB | 17.48 dB | 851 MHz | 58.9 uA | 5.2 mV |
 
-Every crossing holds 12 dB at both ends, the lowest being ff with low resistors on a hot die (14.96 dB), so no crossing becomes a row. The outputs' headroom misses at ff_res_high_hot and 1.10 V by 4.6 mV: there the tail runs furthest over its ratio into high loads, and the feeds, whose replica's drain sits at a fixed level, do not follow the tail. It is a listed miss; the headroom row keeps the brief's two points. ss_cold is now a corner of signoff/preamp.toml for the headroom row, so the gain rows run there too. The diode-connected tail's lowest current comes at ss and -20 C, as change C2 expected, and costs no gain there because the loads are high.
+Every crossing holds 12 dB at both ends, the lowest being ff with low resistors on a hot die (14.76 dB), so no crossing becomes a row. The outputs' headroom holds at every crossing, by 5.2 mV at ff_res_high_hot and 1.10 V, where the tail runs furthest over its ratio into high loads and the feeds, whose replica's drain sits at a fixed level, do not follow the tail. ss_cold is a corner of signoff/preamp.toml for the headroom row, so the gain rows run there too. The diode-connected tail's lowest current comes at ss and -20 C, as change C2 expected, and costs no gain there because the loads are high.
 
 ## Base-collector forward bias
 
-At 1.10 V the bases sit above the collectors wherever the loads drop more than VDD - 1.10 V. `build/venv/bin/python scripts/preamp_study.py forward` takes the output level and the tail current at each corner from the operating point of cells/preamp.spice and compares one npn13G2 unit's collector current there with the same unit's at zero base-collector bias, at the same emitter current, the tail shared by 4 units (run 2026-12-25 21:11 UTC):
+At 1.10 V the bases sit above the collectors wherever the loads drop more than VDD - 1.10 V. `build/venv/bin/python scripts/preamp_study.py forward` takes the output level and the tail current at each corner from the operating point of cells/preamp.spice and compares one npn13G2 unit's collector current there with the same unit's at zero base-collector bias, at the same emitter current, the tail shared by 4 units (run 2026-12-26 07:51 UTC):
 
 | Corner | Vbc at 1.10 V | Emitter current | Collector current | At Vbc = 0 | Change |
 | --- | --- | --- | --- | --- | --- |
-| ss, 1.08 V, 80 C | 0.211 V | 16.11 uA | 16.0598 uA | 16.0598 uA | 0.0000 % |
-| tt, 1.2 V, 27 C | 0.066 V | 15.78 uA | 15.7600 uA | 15.7601 uA | -0.0006 % |
-| ff, 1.32 V, -20 C | -0.076 V | 15.47 uA | 15.4670 uA | 15.4670 uA | 0.0000 % |
-| res_low_hot | 0.178 V | 16.11 uA | 16.0599 uA | 16.0599 uA | 0.0000 % |
+| ss, 1.08 V, 80 C | 0.202 V | 13.47 uA | 13.4295 uA | 13.4295 uA | 0.0000 % |
+| tt, 1.2 V, 27 C | 0.058 V | 13.19 uA | 13.1767 uA | 13.1767 uA | 0.0000 % |
+| ff, 1.32 V, -20 C | -0.084 V | 12.94 uA | 12.9288 uA | 12.9288 uA | 0.0000 % |
+| res_low_hot | 0.171 V | 13.47 uA | 13.4295 uA | 13.4295 uA | 0.0000 % |
 
-The forward bias costs under 0.001 % of collector current against the 1 % allowed: 0.21 V across the base-collector junction of npn13G2 conducts nothing to speak of at 80 C. The stage before the feeds gave -0.0004 % at 0.225 V (20:40 UTC).
+The forward bias costs under 0.001 % of collector current against the 1 % allowed: 0.20 V across the base-collector junction of npn13G2 conducts nothing to speak of at 80 C.
 
 ## Extraction of the npn13G2 nets
 
-`build/venv/bin/python scripts/preamp_study.py resistors` counts the wiring resistors that the extraction wrote on the nets of the pair's terminals (netlist of 2026-12-25 21:23 UTC):
+`build/venv/bin/python scripts/preamp_study.py resistors` counts the wiring resistors that the extraction wrote on the nets of the pair's terminals (run 2026-12-26 07:51 UTC on the netlist of 07:36 UTC):
 
 | Net | Wiring resistors | Where |
 | --- | --- | --- |
 | E | 12 | all between the tail's drains and the one node on which all four emitters sit |
-| OUTP | 2 | 47.7 ohm and 78.3 ohm in the Metal5 wires to the load and the feed; both collectors on one node |
-| OUTN | 2 | 48.1 ohm and 78.7 ohm in the Metal5 wires to the load and the feed; both collectors on one node |
+| OUTP | 2 | in the Metal5 wires to the load and the feed; both collectors on one node |
+| OUTN | 2 | in the Metal5 wires to the load and the feed; both collectors on one node |
 
-So, as on the bare pairs, the extraction writes no resistance in the wiring of the npn13G2 terminals themselves, and an asymmetry there can't show as an offset in any bench. The 'tool:' note stands beside the parasitics setting in signoff/preamp.toml. By hand, one square of Metal1 (110 mohm a square in the kit's Magic extraction rules) more in one side's common emitter path, at the built tail (32.1 uA a side at ss and 80 C and 1.10 V), gives 32.1 uA x 0.110 ohm = 3.5 uV of offset, and one square in a single unit's lead half of that. Both are three orders below the 4 mV limit.
+So, as on the bare pairs, the extraction writes no resistance in the wiring of the npn13G2 terminals themselves, and an asymmetry there can't show as an offset in any bench. The 'tool:' note stands beside the parasitics setting in signoff/preamp.toml. By hand, one square of Metal1 (110 mohm a square in the kit's Magic extraction rules) more in one side's common emitter path, at the built tail (26.9 uA a side at ss and 80 C and 1.10 V), gives 26.9 uA x 0.110 ohm = 3.0 uV of offset, and one square in a single unit's lead half of that. Both are three orders below the 4 mV limit.
 
 ## Open items
 
 - preamp_gain_target (22.9 dB) and preamp_gain_share (18 dB) stand as pending rows with their best figures and the bound above. `make test` runs signoff/preamp.toml whole, so it ends in SIGNOFF OPEN while they stand, and in FAIL on any other miss.
-- preamp_power is a stretch row and prints its miss (103.9 uW against 66 uW); the binding budget is preamp_budget.
-- The feeds leave saturation at 0.95 V at typical, fast_cold and res_low_hot; only the brief's two points are held.
-- The outputs sit 4.6 mV below VDD - 0.20 V at the crossing ff_res_high_hot and 1.10 V (design review C5-4).
+- The area goal stands as a pending row: 1437.2 um2 against the floorplan sum of 1395.4 um2, because the loads are 7.3 um long.
+- preamp_power is a stretch row and prints its miss (90.6 uW against 66 uW); the binding budget is preamp_budget.
+- The feeds leave saturation at 0.95 V at typical, fast_cold, res_low_hot and ss_cold, by 1.9 mV at ss_cold; only slow_hot at 1.10 V of the brief's two points is held.
 - The offset budget at 80 C leaves the latch and buffer about 9 mV at the latch's input (design review C5-2); the offset bench is not built.
-- Change C5 was reviewed after it was drawn (design review, section Change C5).
-- The outputs' wiring is 5.59 fF and 5.74 fF against the 5 fF target.
+- Change C5 was reviewed after it was drawn (design review, section Change C5), and change C7 too (section Change C7).
+- The outputs' wiring is 5.59 fF and 5.75 fF against the 5 fF target.
 - The offset staircase has not been re-run on this stage.
