@@ -7,7 +7,7 @@ comparator is the block of the brief: the preamplifier and the latch and buffer 
 | INP, INN | input | common mode 0.95 V to 1.10 V | the preamplifier's bases |
 | CLK | input | 0 to VDD | high evaluates, low resets; the latch's tail and resets directly |
 | IBIAS | input | 10 uA into the pin | the preamplifier's tail reference |
-| OUTP, OUTN | output | 0 to VDD | the buffers' outputs; OUTP rises in a cycle where INP exceeds INN, both are low in reset |
+| OUTP, OUTN | output | 0 to VDD | the buffers' outputs; valid at the falling edge of CLK, OUTP high where INP exceeds INN and OUTN otherwise, both low in reset. Early in evaluation the losing output can pass VDD/2 before it falls back, so the outputs are sampled at the CLK fall, never taken as edges. |
 | VDD, VSS | supply | 1.08 V to 1.32 V | |
 
 ## Floorplan

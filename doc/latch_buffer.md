@@ -8,7 +8,7 @@ Its netlist is written from the primitives (gilvar/blocks/latch_buffer.py, cells
 | --- | --- | --- |
 | INP, INN | input | gates of the input pair, from the preamplifier's outputs |
 | CLK | input | tail and reset gates; high evaluates |
-| OUTP, OUTN | output | OUTP rises in a cycle where INP is above INN, OUTN in the others; both low in reset |
+| OUTP, OUTN | output | valid at the falling edge of CLK, OUTP high where INP is above INN and OUTN otherwise, both low in reset. Early in evaluation the losing output can pass VDD/2 before it falls back, so the outputs are sampled at the CLK fall, never taken as edges. |
 | VDD, VSS | supply | |
 
 | Instance | Cell | Devices, 0.13 um long but for cross_p |
