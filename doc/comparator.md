@@ -83,7 +83,7 @@ The ripple is not the cause. The block's own threshold lies at -2.4 mV to -3.8 m
 
 ## Time
 
-In `signoff run signoff/comparator.toml` of 07:40 UTC, on eight cores shared with the preamplifier's run, the spec group took 252 s. The threshold bench is 25 ngspice runs a point, 2 minutes 54 s for one point on one core (fast_hot and 1.10 V, 06:27 UTC), and runs at eight points; the delay, power, ripple and AC benches add 30 runs. The Gilvar architecture (section Build and CI) gives 3 minutes to the comparator without spec and 9 minutes to the benches other than offset. The offset bench, which the budget weighs most, is not built.
+In `.ci/run` on a clean clone under `taskset -c 0,1` (2026-12-26 08:15 UTC), the comparator's spec group took 819 s on the two cores, and the whole run 1092 s. The threshold bench is 25 ngspice runs a point, 2 minutes 54 s for one point on one core (fast_hot and 1.10 V, 06:27 UTC), and runs at eight points, so it takes most of the 819 s; the delay, power, ripple and AC benches add 30 runs. The Gilvar architecture (section Build and CI) gives 3 minutes to the comparator without spec and 9 minutes to the benches other than offset, which the threshold bench overruns. The offset bench, which the budget weighs most, is not built.
 
 ## Open items
 
