@@ -214,6 +214,17 @@ def decisions(data, *, vdd, count, clock, outputs):
     return found
 
 
+def end_differences(data, *, vdd, count, clock, outputs):
+    """OUTP - OUTN in V at the end of each of the first count clock windows."""
+    outp, outn = pair(outputs, "outputs")
+    if "time" not in data:
+        raise MeasureError("no time column")
+    times = data["time"]
+    values = {name: column(data, name) for name in (clock, outp, outn)}
+    return [level_at(times, values[outp], fall, outp) - level_at(times, values[outn], fall, outn)
+            for _, fall in clock_windows(times, values[clock], vdd / 2, count, clock)]
+
+
 def wrong_cycles(inputs, found):
     """Cycle numbers (from 1) whose decision is not the sign of its input; an undecided cycle is wrong."""
     if len(inputs) != len(found) or not inputs:

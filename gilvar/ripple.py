@@ -16,15 +16,8 @@ def margins(data, *, vdd, signs, clock, outputs):
     """(decisions, margin a cycle in V): OUTP - OUTN at the end of each high phase, times +1 or -1 by its sign."""
     signs = measure.parse_signs(signs)
     found = measure.decisions(data, vdd=vdd, count=len(signs), clock=clock, outputs=outputs)
-    outp, outn = measure.pair(outputs, "outputs")
-    times = data["time"]
-    values = {name: measure.column(data, name) for name in (clock, outp, outn)}
-    windows = measure.clock_windows(times, values[clock], vdd / 2, len(signs), clock)
-    found_margins = []
-    for sign, (_, fall) in zip(signs, windows):
-        difference = (measure.level_at(times, values[outp], fall, outp)
-                      - measure.level_at(times, values[outn], fall, outn))
-        found_margins.append(measure.SIGNS[sign] * difference)
+    differences = measure.end_differences(data, vdd=vdd, count=len(signs), clock=clock, outputs=outputs)
+    found_margins = [measure.SIGNS[sign] * difference for sign, difference in zip(signs, differences)]
     return found, found_margins
 
 

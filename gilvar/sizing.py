@@ -1,14 +1,15 @@
 """Preamplifier sizing from the comparator relations, and its predicted gain at the corners."""
 import math
-import os
 import re
-import subprocess
 import sys
 import tempfile
 import tomllib
 from dataclasses import dataclass
 from numbers import Real
 from pathlib import Path
+
+from gilvar import spice
+from gilvar.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ROOT / "signoff" / "corners.toml"
@@ -42,10 +43,6 @@ TIMEOUT = 300  # s, a hung run fails
 PROCESSES = ("tt", "ss", "ff")
 RESISTOR_CORNERS = ("typ", "wcs", "bcs")
 DIODE_CORNERS = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}  # the kit has no mixed diode corners
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 # ARGUMENT CHECKS
@@ -341,21 +338,8 @@ def deck(corner, vcm, netlist, kit):
 
 def simulate(text, folder, program="ngspice"):
     """Printed figures of one ngspice batch run in folder; a failed run or a missing figure raises."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    folder = Path(folder)
-    (folder / "deck.sp").write_text(text)
-    try:
-        (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "set num_threads=1\n")
-    except OSError as error:
-        raise SimulationError(f"cannot write the .spiceinit from {kit}: {error}") from None
-    try:
-        result = subprocess.run([program, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT, env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SimulationError(f"{program} did not run in {folder}: {error}") from None
+    result = spice.batch(text, folder, program=program, timeout=TIMEOUT)
     output = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise SimulationError(f"{program} ended with {result.returncode} in {folder}:\n{output[-2000:]}")
 
     # figures
     printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", result.stdout, re.M))
@@ -386,7 +370,7 @@ def operating_point(corner, vcm, netlist=NETLIST, program="ngspice", corners=COR
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise SimulationError(f"no netlist {netlist}")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit = spice.kit()
     with tempfile.TemporaryDirectory(prefix="preamp_op_") as folder:
         figures = simulate(deck(corner, vcm, netlist, kit), folder, program)
 

@@ -2,11 +2,10 @@
 import argparse
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from gilvar import measure
+from gilvar import measure, spice
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "threshold.sp"
 PERIOD = 2e-9
@@ -51,18 +50,10 @@ def deck(header, netlist, inputs):
 
 def signed_decisions(data, *, vdd, count):
     """'+' or '-' by the sign of OUTP - OUTN at the end of each of the first count clock windows."""
-    times = data.get("time")
-    if times is None:
-        raise measure.MeasureError("no time column")
-    values = {name: measure.column(data, name) for name in ("v(clk)", "v(outp)", "v(outn)")}
-    found = []
-    for index, (_, fall) in enumerate(measure.clock_windows(times, values["v(clk)"], vdd / 2, count, "v(clk)"), 1):
-        difference = (measure.level_at(times, values["v(outp)"], fall, "v(outp)")
-                      - measure.level_at(times, values["v(outn)"], fall, "v(outn)"))
-        if difference == 0:
-            raise measure.MeasureError(f"cycle {index}: OUTP and OUTN are equal at the CLK fall")
-        found.append("+" if difference > 0 else "-")
-    return found
+    differences = measure.end_differences(data, vdd=vdd, count=count, clock="v(clk)", outputs=("v(outp)", "v(outn)"))
+    if 0 in differences:
+        raise measure.MeasureError(f"cycle {differences.index(0) + 1}: OUTP and OUTN are equal at the CLK fall")
+    return ["+" if difference > 0 else "-" for difference in differences]
 
 
 def decide(simulate, previous, value):
@@ -121,10 +112,6 @@ def worst(powers):
 
 # RUNS
 
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
 class Simulator:
     """Runs the deck in one folder a run, one ngspice thread, and reads back the waves."""
 
@@ -137,23 +124,10 @@ class Simulator:
         folder = self.folder / f"{self.count:03d}_{name}"
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
-        (folder / "run.sp").write_text(deck(self.header, self.netlist, inputs))
-        root = pdk_root()
-        init = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
         try:
-            (folder / ".spiceinit").write_text(init.read_text() + "set num_threads=1\n")
-        except OSError as error:
-            raise measure.MeasureError(f"cannot read the kit's .spiceinit: {error}") from None
-        environment = os.environ | {"PDK_ROOT": str(root), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1",
-                                    "TMPDIR": str(folder)}
-        try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                    env=environment)
-        except OSError as error:
-            raise measure.MeasureError(f"cannot start ngspice: {error}") from None
-        (folder / "run.log").write_text(result.stdout + result.stderr)
-        if result.returncode:
-            raise measure.MeasureError(f"ngspice exited with {result.returncode} in {folder}")
+            spice.batch(deck(self.header, self.netlist, inputs), folder, "run.sp")
+        except spice.SimulationError as error:
+            raise measure.MeasureError(str(error)) from None
         return measure.read_wrdata(folder / "waves.txt")
 
     def __call__(self, name, inputs):

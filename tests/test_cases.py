@@ -5,7 +5,8 @@ import pytest
 from gilvar import cases, cli
 from gilvar.cases import CaseError
 
-DRAWN = sorted((Path(__file__).parent / "cases" / "draw").glob("*.toml"))
+CASES = Path(__file__).parent / "cases"
+DRAWN = sorted((CASES / "draw").glob("*.toml")) + sorted((CASES / "edges").glob("*.toml"))
 LISTED_MISSES = {}   # case name: what still fails
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from gilvar import measure, threshold
+from gilvar import measure, spice, threshold
 from gilvar.measure import MeasureError, read_wrdata
 from test_measure import FIRST_RISE, PERIOD, VDD, comparator, write_wrdata
 
@@ -173,7 +173,7 @@ def test_search_agrees_with_staircases_on_a_shifted_comparator(tmp_path):
             "xcore inp_core INN CLK IBIAS OUTP OUTN VDD VSS comparator_core",
             ".ends comparator", ""]))
     header = tmp_path / "header.spice"
-    models = threshold.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models = spice.kit() / "models"
     header.write_text("\n".join([f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerRES.lib res_typ",
                                  f".lib {models}/cornerHBT.lib hbt_typ", ".temp 27", ".param vdd=1.2",
                                  ".param vcm=0.95", ""]))

@@ -51,7 +51,7 @@ The MOS primitives are drawn on one strip of diffusion a row, with shared source
 
 Every parameter is checked when the object is made, and a bad one raises a ValueError that names the parameter, its value and the legal range. The cells that are built, checked and signed off are listed in gilvar/library.py.
 
-A set that a constructor accepts is a promise that its cell is clean in DRC, LVS and the own checks. scripts/random_draw.py draws accepted sets for a score, and `python3 -m gilvar build --cases FOLDER` and `check --cases FOLDER` build and check them. Every set that a draw found broken is kept in tests/cases/draw with its seed and cause, and `make test` builds and checks each.
+A set that a constructor accepts is a promise that its cell is clean in DRC, LVS and the own checks. scripts/random_draw.py draws accepted sets for a score, and `python3 -m gilvar build --cases FOLDER` and `check --cases FOLDER` build and check them. Every set that a draw found broken is kept in tests/cases/draw with its seed and cause, and `make test` builds and checks each. tests/cases/edges holds sets at the edges of MosPair, LatchPair and MosRow for the mirrored tracks (the split tail's form at the least and the largest sizes, mirror-image drains, a 0.2 um long LatchPair without dummies), built and checked the same way; with the 40 compact sets of tests/cases/draw they were clean in DRC and LVS too (`signoff run --only drc,lvs` on a scratch configuration, 2026-12-26 08:32 UTC).
 
 ## Own layout checks
 
