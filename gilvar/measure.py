@@ -38,6 +38,7 @@ class Report:
     tau_cycle: int
     levels: dict = field(default_factory=dict)  # node -> (lowest, highest) V before the CLK rises
     power_uw: float = None  # None unless supply and clock source were given
+    step: float = None  # worst delay of the cycles right after an untimed one, s; None without one
 
 
 # READING
@@ -267,8 +268,16 @@ def power(data, *, vdd, period, start, count, supply, clock_source):
 
 
 def measure(data, *, vdd, period, signs, clock, outputs, latch, sample=(), supply=None, clock_source=None,
-            before=20e-12):
+            before=20e-12, untimed=()):
+    """Report of the cycles; every cycle must end decided on its sign's side, and those numbered in untimed (from
+    1) are decided but not timed."""
     signs = parse_signs(signs)
+    untimed = set(untimed)
+    outside = sorted(number for number in untimed if not (isinstance(number, int) and 1 <= number <= len(signs)))
+    if outside:
+        raise MeasureError(f"untimed cycles {', '.join(map(str, outside))} are not among cycles 1 to {len(signs)}")
+    if len(untimed) == len(signs):
+        raise MeasureError("every cycle is untimed, so none is timed")
     if not vdd > 0 or not period > 0:
         raise MeasureError(f"vdd {vdd} and period {period} must both be positive")
     if (supply is None) != (clock_source is None):
@@ -295,20 +304,27 @@ def measure(data, *, vdd, period, signs, clock, outputs, latch, sample=(), suppl
     switching = sorted(time for name in (outp, outn) for time, _ in crossings(times, values[name], half))
     difference = [abs(x - y) for x, y in zip(values[a], values[b])]
     latch_crossings = sorted(time for name in (a, b) for time, _ in crossings(times, values[name], half))
+    # FINAL STATES
+    # Every wrong or unresolved decision is named before any cycle is timed.
+    wrong = []
+    for index, (sign, (rise, fall)) in enumerate(zip(signs, windows), 1):
+        levels = {name: level_at(times, values[name], fall, name) for name in (outp, outn)}
+        high, low = (outp, outn) if sign == "+" else (outn, outp)
+        if not (levels[high] > half and levels[low] < half):
+            wrong.append(f"cycle {index} sign {sign}: {outp} {levels[outp]:.4g} V and {outn} {levels[outn]:.4g} V"
+                         f" at the end of the window, {high} should be high")
+    if wrong:
+        raise MeasureError("; ".join(wrong))
+
     cycles = []
     for index, (sign, (rise, fall)) in enumerate(zip(signs, windows), 1):
+        if index in untimed:
+            continue
         inside = [time for time in switching if rise < time <= fall]
         if not inside:
             raise MeasureError(f"cycle {index}: neither {outp} nor {outn} crosses {half:.4g} V between the clock"
                                f" rise at {rise:.6g} s and its fall at {fall:.6g} s")
         delay = inside[-1] - rise
-
-        # FINAL STATE
-        levels = {name: level_at(times, values[name], fall, name) for name in (outp, outn)}
-        high, low = (outp, outn) if sign == "+" else (outn, outp)
-        if not (levels[high] > half and levels[low] < half):
-            raise MeasureError(f"cycle {index} sign {sign}: {outp} {levels[outp]:.4g} V and {outn}"
-                               f" {levels[outn]:.4g} V at the end of the window, {high} should be high")
 
         # LATCH
         if level_at(times, difference, rise, f"|{a} - {b}|") >= half:
@@ -336,9 +352,10 @@ def measure(data, *, vdd, period, signs, clock, outputs, latch, sample=(), suppl
     worst = max(cycles, key=lambda cycle: (cycle.delay, -cycle.index))
     widest = max(cycles, key=lambda cycle: (cycle.tau, -cycle.index))
     by_sign = {sign: max((cycle.delay for cycle in cycles if cycle.sign == sign), default=None) for sign in SIGNS}
+    step = max((cycle.delay for cycle in cycles if cycle.index - 1 in untimed), default=None)
     return Report(cycles=cycles, delay=worst.delay, delay_cycle=worst.index, delay_sign=worst.sign,
                   delay_plus=by_sign["+"], delay_minus=by_sign["-"], latch=worst.latch, buffer=worst.buffer,
-                  tau=widest.tau, tau_cycle=widest.index, levels=levels, power_uw=power_uw)
+                  tau=widest.tau, tau_cycle=widest.index, levels=levels, power_uw=power_uw, step=step)
 
 
 # REPORT
@@ -359,9 +376,15 @@ def format_report(report):
         if delay is not None:
             lines.append(f"{name} = {delay * 1e12:.6g}")
     # The first decision starts from the operating point, not from a reset, so it is printed apart from the rest.
-    lines.append(f"first_delay_ps = {report.cycles[0].delay * 1e12:.6g}")
-    if len(report.cycles) > 1:
-        lines.append(f"later_delay_ps = {max(cycle.delay for cycle in report.cycles[1:]) * 1e12:.6g}")
+    first = report.cycles[0]
+    if first.index == 1:
+        lines.append(f"first_delay_ps = {first.delay * 1e12:.6g}")
+    later = [cycle.delay for cycle in report.cycles if cycle.index > 1]
+    if later:
+        lines.append(f"later_delay_ps = {max(later) * 1e12:.6g}")
+    # A decision right after an untimed one of the other sign starts from that decision's memory.
+    if report.step is not None:
+        lines.append(f"step_delay_ps = {report.step * 1e12:.6g}")
     lines += [f"latch_ps = {report.latch * 1e12:.6g}",
               f"buffer_ps = {report.buffer * 1e12:.6g}",
               f"tau_ps = {report.tau * 1e12:.6g}"]
@@ -399,6 +422,8 @@ def main(argv=None):
     parser.add_argument("--supply")
     parser.add_argument("--clock-source")
     parser.add_argument("--before", type=float, default=20e-12, help="sample the nodes this long before CLK rises")
+    parser.add_argument("--untimed", type=int, nargs="+", default=[], metavar="CYCLE",
+                        help="cycles, from 1, that must be decided right but are not timed")
     arguments = parser.parse_args(joined_signs(argv))
 
     try:
@@ -406,7 +431,7 @@ def main(argv=None):
         report = measure(data, vdd=arguments.vdd, period=arguments.period, signs=arguments.signs,
                          clock=arguments.clock, outputs=arguments.outputs, latch=arguments.latch,
                          sample=arguments.sample, supply=arguments.supply, clock_source=arguments.clock_source,
-                         before=arguments.before)
+                         before=arguments.before, untimed=arguments.untimed)
     except MeasureError as error:
         print(f"measure: FAIL {error}")
         return 1

@@ -303,3 +303,61 @@ def test_wrong_cycles_are_numbered_from_one(inputs, found, wrong):
 def test_wrong_cycles_refuse_unpaired_or_unsigned_inputs(inputs, found, says):
     with pytest.raises(MeasureError, match=says):
         wrong_cycles(inputs, found)
+
+
+# UNTIMED CYCLES AND STEPS
+
+def test_every_wrong_or_unresolved_cycle_is_named(tmp_path):
+    columns = comparator("+++")
+    fall = FIRST_RISE + 2 * PERIOD + PERIOD / 2
+    columns["v(outn)"] = [(0, 0), (fall - 300e-12, 0), (fall - 280e-12, VDD), (fall + 60e-12, VDD), (fall + 80e-12, 0)]
+    data = read_wrdata(write_wrdata(tmp_path, columns))
+    # cycle 2 is decided + against its -, cycle 3 ends with both outputs high
+    with pytest.raises(MeasureError, match=r"^cycle 2 sign -: .*v\(outn\) should be high; cycle 3 sign \+: "):
+        measure(data, vdd=VDD, period=PERIOD, signs="+-+", **NAMES)
+    # an untimed cycle must still be decided right
+    with pytest.raises(MeasureError, match=r"cycle 3 sign \+"):
+        measure(data, vdd=VDD, period=PERIOD, signs="+++", untimed=[3], **NAMES)
+
+
+def test_untimed_cycles_are_decided_but_not_timed(tmp_path):
+    # + decisions take 300 ps and - decisions 100 ps; cycles 1 and 3 are untimed
+    data = read_wrdata(write_wrdata(tmp_path, comparator("+-+-", 300e-12, 100e-12)))
+    report = measure(data, vdd=VDD, period=PERIOD, signs="+-+-", untimed=[1, 3], **NAMES)
+    assert [cycle.index for cycle in report.cycles] == [2, 4]
+    assert report.delay == pytest.approx(100e-12) and report.delay_plus is None
+    lines = format_report(report)
+    assert not any(line.startswith("first_delay_ps") for line in lines)
+    assert "later_delay_ps = 100" in lines and "step_delay_ps = 100" in lines
+
+
+@pytest.mark.parametrize("plus, minus, step", [(150e-12, 100e-12, 150), (100e-12, 150e-12, 100)])
+def test_step_delay_is_the_worst_right_after_an_untimed_cycle(tmp_path, plus, minus, step):
+    # cycle 3 (-) is untimed, so only cycle 4 (+) follows it; cycle 2 (-) is timed but follows a timed cycle
+    data = read_wrdata(write_wrdata(tmp_path, comparator("+--+", plus, minus)))
+    report = measure(data, vdd=VDD, period=PERIOD, signs="+--+", untimed=[3], **NAMES)
+    assert f"step_delay_ps = {step:g}" in format_report(report)
+    assert report.delay == pytest.approx(150e-12)
+
+
+def test_no_untimed_cycle_gives_no_step_delay(tmp_path):
+    data = read_wrdata(write_wrdata(tmp_path, comparator("+-")))
+    assert not any(line.startswith("step_delay_ps") for line in format_report(
+        measure(data, vdd=VDD, period=PERIOD, signs="+-", **NAMES)))
+
+
+@pytest.mark.parametrize("untimed, says", [([0], "not among cycles 1 to 2"), ([3], "not among cycles 1 to 2"),
+                                           ([1, 2], "none is timed")])
+def test_untimed_cycles_outside_the_signs_fail(tmp_path, untimed, says):
+    data = read_wrdata(write_wrdata(tmp_path, comparator("+-")))
+    with pytest.raises(MeasureError, match=says):
+        measure(data, vdd=VDD, period=PERIOD, signs="+-", untimed=untimed, **NAMES)
+
+
+def test_untimed_cycles_on_the_command_line(tmp_path, capsys):
+    path = write_wrdata(tmp_path, comparator("+-+-", 300e-12, 100e-12))
+    assert main([str(path), "--vdd", "1.2", "--signs", "+-+-", "--untimed", "1", "3", *COMMAND]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["delay_ps"]) == pytest.approx(100) and float(printed["step_delay_ps"]) == pytest.approx(100)
+    assert main([str(path), "--vdd", "1.2", "--signs", "+-+-", "--untimed", "5", *COMMAND]) == 1
+    assert "measure: FAIL untimed cycles 5" in capsys.readouterr().out
