@@ -1,7 +1,9 @@
 import klayout.db as db
 
 from gilvar import library, mos, tech
-from gilvar.blocks.latch_buffer import BUFFER_NMOS, PAIRS, LatchBuffer, buffer_nets
+import pytest
+
+from gilvar.blocks.latch_buffer import BUFFER_NMOS, PAIRS, LatchBuffer, buffer_nets, facing
 from gilvar.checks import centroid, routes
 
 
@@ -42,6 +44,49 @@ def test_the_latch_rows_and_the_paired_tracks_are_mirror_images():
     tracks = LatchBuffer("latch_buffer").core()[1]
     for one, other in PAIRS:
         assert sorted((-end, -start) for start, _, end in tracks[one]) == sorted((start, end) for start, _, end in tracks[other])
+
+
+def facing_nets(devices):
+    """Pairs of nets on the columns that face each other where two units of a row stand side by side."""
+    found = set()
+    rows = {}
+    for device in devices:
+        rows.setdefault(device.y, []).append(device)
+    for row in rows.values():
+        row.sort(key=lambda device: device.x)
+        for left, right in zip(row, row[1:]):
+            found.add((mos.column_nets(left.nets, mos.sizes(left)[2], left.mirror)[-1],
+                       mos.column_nets(right.nets, mos.sizes(right)[2], right.mirror)[0]))
+    return found
+
+
+def test_no_latch_node_faces_the_other_sides_inner_node():
+    found = facing_nets(LatchBuffer("latch_buffer").devices())
+    assert ("SA", "SB") in found and ("SB", "SA") in found and ("PB", "PB") in found
+    for pair in (("SA", "PB"), ("PB", "SA"), ("SB", "PA"), ("PA", "SB")):
+        assert pair not in found
+
+
+def unit(name, x, mirror=False, ng=1):
+    side = "A" if name[0] == "A" else "B"
+    return mos.unit_device(name, "sg13_lv_nmos", mos.UnitNets(f"S{side}", "G", f"P{side}", "VSS"), 1.5 * ng, 0.13, ng,
+                           x=x, mirror=mirror)
+
+
+@pytest.mark.parametrize("first, second, turned", [(False, False, True), (True, True, True), (False, True, False),
+                                                   (True, False, False)])
+def test_facing_turns_the_next_unit_of_the_other_side_in_both_orders(first, second, turned):
+    for names in (("A1", "B1"), ("B1", "A1")):
+        left, right = facing([unit(names[1], 2000, second), unit(names[0], 0, first)])
+        assert (left.name, left.mirror) == (names[0], first)
+        assert right.mirror == (second != turned)
+        kinds = [mos.column_nets(device.nets, 1, device.mirror) for device in (left, right)]
+        assert (kinds[0][-1][0], kinds[1][0][0]) in (("S", "S"), ("P", "P"))
+
+
+def test_facing_leaves_even_fingers_dummies_and_one_sides_neighbours_alone():
+    row = [unit("A1", 0), unit("B1", 2000, ng=2), unit("D1", 4000), unit("B2", 6000), unit("B3", 8000)]
+    assert [device.mirror for device in facing(row)] == [False] * 5
 
 
 def drawn(tmp_path):

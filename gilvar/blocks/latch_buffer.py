@@ -90,7 +90,7 @@ class LatchBuffer(Block):
             centre = remap(primitives[name].devices(), nets[name])
             left, right = span(centre)
             shift = -((left + right) // 2) // GRID_NM * GRID_NM
-            devices = symmetric([replace(device, x=device.x + shift) for device in centre])
+            devices = symmetric(facing([replace(device, x=device.x + shift) for device in centre]))
             start = span(devices)[1] + mos.BREAK
             for side in ("P", "N"):
                 # A primitive split about the axis gives each side its half, named after the side.
@@ -265,6 +265,30 @@ def symmetric(devices):
             return devices
         images[id(other)] = replace(other, x=-(one.x + mos.device_width(one)), mirror=not one.mirror)
     return [images.get(id(device), device) for device in devices]
+
+
+def facing(devices):
+    """A pair's units turned, from the left, so that where a unit of one side meets one of the other, the columns
+    that face each other are both drains or both sources: a drain of one side beside a source of the other would
+    couple one latch node to the other side's inner node alone. A unit of an even finger count has sources at both
+    ends and is left as it is."""
+    row = sorted(devices, key=lambda device: device.x)
+    turned = []
+    for device in row:
+        previous = turned[-1] if turned else None
+        if previous is not None and previous.name[0] in "AB" and device.name[0] in "AB" \
+                and previous.name[0] != device.name[0] and sizes_odd(previous) and sizes_odd(device):
+            # unmirrored, an odd-finger unit's columns run source first and drain last
+            previous_drain_right = not previous.mirror
+            device_drain_left = device.mirror
+            if previous_drain_right != device_drain_left:
+                device = replace(device, mirror=not device.mirror)
+        turned.append(device)
+    return turned
+
+
+def sizes_odd(device):
+    return mos.sizes(device)[2] % 2 == 1
 
 
 def mirrored(devices):

@@ -71,9 +71,9 @@ The review of the plan is in doc/design_review.rst, and the changes to the plan 
 
 | Block | Ports | State | Note |
 | --- | --- | --- | --- |
-| latch_buffer | INP INN CLK OUTP OUTN VDD VSS | candidate 5e (the StrongARM without the reset of PA and PB, each self-biased amplifier driving its output): netlist and layout from the primitives' units, every row its own mirror image with the tail in halves either side of the input pair, the buffers beside the latch's rows, inside a tie ring (clean in DRC, LVS, PEX and the own checks), its delay and power bench at 30 mV and VDD - 0.20 V (signoff/latch_buffer.toml, run by `make test`: the power row and the area goal are met after extraction; the delay row and the wiring goal are open in signoff/pending) | doc/latch_buffer.md |
+| latch_buffer | INP INN CLK OUTP OUTN VDD VSS | candidate 5e (the StrongARM without the reset of PA and PB, each self-biased amplifier driving its output): netlist and layout from the primitives' units, every row its own mirror image with the tail in halves either side of the input pair, the NMOS latch pair's facing columns both drains where its two sides meet, the buffers beside the latch's rows, inside a tie ring (clean in DRC, LVS, PEX and the own checks), its delay and power bench at 30 mV and VDD - 0.20 V (signoff/latch_buffer.toml, run by `make test`: the power row and the area goal are met after extraction; the delay row and the wiring goal are open in signoff/pending) | doc/latch_buffer.md |
 | preamp | INP INN OUTP OUTN IBIAS VDD VSS | hbt_pair_n2, preamp_load and two MosRows (the tail of 10 units with its replica, and the PMOS feed sources) as cells inside a tie ring and an isolation ring (clean in DRC, LVS, PEX and the own checks), its gain, settling and power benches with the extracted latch_buffer as the load (signoff/preamp.toml, run by `make test`: the 12 dB gain, settling, headroom and 110 uW budget rows hold at both ends of 0.95 V to 1.10 V; the 18 dB and 22.9 dB gain rows and the area goal are open in signoff/pending) | doc/preamp.md |
-| comparator | INP INN CLK IBIAS OUTP OUTN VDD VSS | the preamplifier with exits and the latch and buffer on one axis, joined by one shielded Metal4 route (clean in DRC, LVS, PEX, LEF and the own checks), its delay, power, threshold, gain and ripple benches (signoff/comparator.toml, run by `make test`: the power row holds at all four of its corners and both ends of the input range, 219.9 uW at worst at fast_hot (ff, 1.32 V, 80 C) and 1.10 V, and the project's power_threshold row, with the input held at the block's own threshold, holds there too, 237.7 uW at worst at fast_hot and 1.10 V; the gain row holds; the delay row is open at slow_hot and the ripple row at typical and fast_cold on a threshold of -1.6 mV to -4.8 mV; the offset bench is not built) | doc/comparator.md |
+| comparator | INP INN CLK IBIAS OUTP OUTN VDD VSS | the preamplifier with exits and the latch and buffer on one axis, joined by one shielded Metal4 route (clean in DRC, LVS, PEX, LEF and the own checks), its delay, step, power, threshold, gain and ripple benches (signoff/comparator.toml, run by `make test`; its run of 2026-12-26 11:15 UTC: the block's threshold lies within 0.2 mV of zero at every corner that the threshold bench runs; every 5 mV decision right after 100, 50, 20 or 5 mV of the other sign is right at typical, slow_hot, fast_cold, fast_hot and typical_low_cold (tt, 1.08 V, -20 C) at both ends of the input range; the delay row, which takes in the first 5 mV decision after 100 mV of the other sign, holds at four of its five corners, 335.7 ps at worst at typical_low_cold, and is open at slow_hot at 433.3 ps; the ripple row holds; the power row holds at all four of its corners, 217.1 uW at worst at fast_hot (ff, 1.32 V, 80 C) and 1.10 V, and the project's power_threshold row, with the input held at the block's own threshold, 236.6 uW there; the gain row holds; the offset bench is not built) | doc/comparator.md |
 
 ## Studies
 

@@ -20,39 +20,43 @@ The preamplifier stands at the bottom inside its tie ring and isolation ring. It
 
 The floorplan sums: with a ring set for each stage, as built, the preamplifier's width, 34.88 um, by the preamplifier (41.205 um) and the latch and buffer (19.11 um) with 1.5 um between them, 34.88 x 61.815 um, 2156.1 um2. One ring set shared by both stages was not drawn. By the same ring widths and gaps it would save about 2.4 um of height, 84 um2 (a sum, not a drawing). The stretch row of 1500 um2 prints its miss.
 
-| Check | Result (`signoff run signoff/comparator.toml`, 2026-12-26 07:40 UTC) |
+| Check | Result (`signoff run signoff/comparator.toml`, 2026-12-26 11:35 UTC) |
 | --- | --- |
 | DRC, LVS, PEX, LEF, rebuilt | pass; lef/comparator.lef is written by `make views` from the drawn cell (each port's pin is the merged metal under its label) |
 | centroid, `make` | the preamplifier's pair and load and the latch's three pairs, each turned and moved to where it stands: offset 0.0 nm |
 | rings, `make` | the preamplifier's tie and isolation rings and the latch's tie ring pass |
 | routes, `make` | the route's halves 1455 nm each, difference 0.0 nm, shields at the gap along both |
 | latchup, wide metal, `make` | pass, worst N+ to tie 3.938 um |
-| wiring | 132.9 fF, printed as a goal without a bound |
+| wiring | 132.0 fF, printed as a goal without a bound |
 
 tests/test_comparator.py checks the netlist, the latch's placement and axis, the own checks on the drawn block, and that a route half 10 nm longer than its mirror fails the routes check.
 
 ## Measured
 
-The benches load each output with 5 fF and feed IBIAS 10 uA from VDD. delay and power drive CLK at 500 MHz with 30 ps edges. delay holds 5 mV of overdrive five decisions at a time, + + + + + - - - - - twice, and measures from CLK at 50 % to the last 50 % crossing of either output, each output ending on its side (gilvar.measure). power runs 32 alternating decisions at 5 mV and counts every current from VDD and VDD times the CLK source's positive charge a cycle. preamp_ac probes the preamplifier's outputs P and N inside the block with CLK low. threshold is described in the next section. Runs of `signoff run signoff/comparator.toml`, 2026-12-26 07:40 UTC, extracted:
+The benches load each output with 5 fF and feed IBIAS 10 uA from VDD. delay, step and power drive CLK at 500 MHz with 30 ps edges and change the input at each CLK fall. delay holds 5 mV of overdrive five decisions at a time, + + + + + - - - - - twice, and then takes +100, -5, -100 and +5 mV, so that each sign also meets its first 5 mV decision right after one of 100 mV of the other sign. gilvar.measure times every 5 mV decision from CLK at 50 % to the last 50 % crossing of either output, leaves the two 100 mV decisions untimed, and fails the run when any decision ends on the wrong side or unresolved at the CLK fall. step runs 16 decisions, 5 mV of each sign after 100, 50, 20 and 5 mV of the other (+100, -5, +50, -5, +20, -5, +5, -5, -100, +5, -50, +5, -20, +5, -5, +5 mV), and the project's row step_decisions counts those wrong or unresolved at the CLK fall (gilvar.ripple), at most 0. power runs 32 alternating decisions at 5 mV and counts every current from VDD and VDD times the CLK source's positive charge a cycle. preamp_ac probes the preamplifier's outputs P and N inside the block with CLK low. threshold is described in the next section. tests/test_step.py runs the delay and step decks on a stand-in comparator of known threshold: the inputs at each CLK rise must be the stated ones, a threshold of -4 mV or +4 mV leaves every step decision right, one of -6 mV or +6 mV makes the five 5 mV decisions of the other sign wrong and fails the delay run naming each wrong cycle, and the delay matches a hand calculation of the stand-in's two time constants (165.3 ps).
 
-| Corner | VCM | Delay, worse sign | + | - | First decision | Latch, buffer | Power | Power at the threshold | Preamp gain |
+Runs of `signoff run signoff/comparator.toml`, 2026-12-26 11:15 UTC, extracted. Held is the worst of the decisions held five at a time, and the two step columns are the first 5 mV decision after 100 mV of the other sign:
+
+| Corner | VCM | Delay | Held | -5 mV after +100 mV | +5 mV after -100 mV | Latch, buffer | Step decisions wrong | Power | Preamp gain |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 1.2 V, 27 C | 0.95 V | 263.1 ps | 201.1 ps | 263.1 ps | 195.3 ps | 107.3 ps, 155.8 ps | 161.8 uW | 168.7 uW | 16.02 dB |
-| ss, 1.08 V, 80 C | 0.95 V | 449.2 ps | 348.7 ps | 449.2 ps | 331.2 ps | 171.8 ps, 277.4 ps | 132.1 uW | 131.5 uW | 15.83 dB |
-| ff, 1.32 V, -20 C | 0.95 V | 171.0 ps | 131.1 ps | 171.0 ps | 128.6 ps | 74.8 ps, 96.1 ps | 195.6 uW | 215.1 uW | 16.15 dB |
-| ff, 1.32 V, 80 C (fast_hot) | 0.95 V | not run | | | | | 217.3 uW | 231.8 uW | not run |
+| tt, 1.2 V, 27 C | 0.95 V | 239.3 ps | 228.8 ps | 239.3 ps | 238.3 ps | 98.9 ps, 140.4 ps | 0 | 160.6 uW | 16.02 dB |
+| ss, 1.08 V, 80 C | 0.95 V | 433.3 ps | 399.6 ps | 433.3 ps | 433.1 ps | 162.9 ps, 270.4 ps | 0 | 131.3 uW | 15.83 dB |
+| ff, 1.32 V, -20 C | 0.95 V | 150.1 ps | 146.7 ps | 150.1 ps | 149.0 ps | 68.1 ps, 82.0 ps | 0 | 193.4 uW | 16.15 dB |
+| ff, 1.32 V, 80 C (fast_hot) | 0.95 V | 147.5 ps | 146.0 ps | 147.5 ps | 147.3 ps | 69.0 ps, 78.6 ps | 0 | 211.6 uW | not run |
+| tt, 1.08 V, -20 C (typical_low_cold) | 0.95 V | 335.7 ps | 316.0 ps | 335.7 ps | 333.1 ps | 133.6 ps, 202.0 ps | 0 | not run | not run |
 | res_low_hot | 0.95 V | not run | | | | | not run | not run | 13.99 dB |
-| ss, 1.08 V, -20 C | 0.95 V | 482.8 ps | 363.0 ps | 482.8 ps | 335.1 ps | 177.0 ps, 305.8 ps | not run | not run | not run |
-| tt, 1.2 V, 27 C | 1.10 V | 247.5 ps | 198.1 ps | 247.5 ps | 193.1 ps | 104.8 ps, 142.7 ps | 166.9 uW | 175.5 uW | 17.15 dB |
-| ss, 1.08 V, 80 C | 1.10 V | 420.3 ps | 342.4 ps | 420.3 ps | 328.5 ps | 167.7 ps, 252.6 ps | 137.0 uW | 136.7 uW | 16.79 dB |
-| ff, 1.32 V, -20 C | 1.10 V | 161.7 ps | 129.4 ps | 161.7 ps | 127.1 ps | 73.4 ps, 88.4 ps | 201.1 uW | 222.3 uW | 17.48 dB |
-| ff, 1.32 V, 80 C (fast_hot) | 1.10 V | not run | | | | | 219.9 uW | 237.7 uW | not run |
+| ss, 1.08 V, -20 C | 0.95 V | 478.5 ps | 435.3 ps | 478.5 ps | 470.6 ps | 169.8 ps, 308.7 ps | not run | not run | not run |
+| tt, 1.2 V, 27 C | 1.10 V | 233.3 ps | 222.5 ps | 233.2 ps | 233.3 ps | 98.6 ps, 134.6 ps | 0 | 166.0 uW | 17.15 dB |
+| ss, 1.08 V, 80 C | 1.10 V | 423.1 ps | 386.1 ps | 421.2 ps | 423.1 ps | 163.9 ps, 259.2 ps | 0 | 136.1 uW | 16.79 dB |
+| ff, 1.32 V, -20 C | 1.10 V | 146.9 ps | 143.3 ps | 146.9 ps | 146.3 ps | 67.7 ps, 79.2 ps | 0 | 199.7 uW | 17.48 dB |
+| ff, 1.32 V, 80 C (fast_hot) | 1.10 V | 146.4 ps | 144.5 ps | 146.3 ps | 146.4 ps | 69.3 ps, 77.1 ps | 0 | 217.1 uW | not run |
+| tt, 1.08 V, -20 C (typical_low_cold) | 1.10 V | 319.7 ps | 299.5 ps | 319.7 ps | 319.0 ps | 131.3 ps, 188.4 ps | 0 | not run | not run |
 | res_low_hot | 1.10 V | not run | | | | | not run | not run | 14.99 dB |
-| ss, 1.08 V, -20 C | 1.10 V | 429.1 ps | 347.6 ps | 429.1 ps | 328.0 ps | 166.6 ps, 262.5 ps | not run | not run | not run |
+| ss, 1.08 V, -20 C | 1.10 V | 445.3 ps | 402.6 ps | 445.3 ps | 441.5 ps | 165.2 ps, 280.1 ps | not run | not run | not run |
 
-The power row (250 uW) holds at its four corners and both ends of the input range, 219.9 uW at worst, at fast_hot and 1.10 V. The project's power_threshold row (250 uW) holds there too, 237.7 uW at worst, also at fast_hot and 1.10 V. The preamp_gain row (12 dB) holds, 13.99 dB at res_low_hot. The delay row (350 ps) is met at typical and fast_cold and missed at slow_hot by 99 ps, so it stands pending with its best figure. At 1.10 V and at ss, 1.08 V, -20 C the project's delay rows are printed as stretch rows: the pending list may hold only the locked rows, and the locked delay row is itself open.
+Latch, buffer are the latch and buffer times of the worst decision. The step row holds at its five corners and both ends of the input range: no decision is wrong or unresolved, and the least output difference at a CLK fall, taken with the decision's sign, is 1.05 V, at slow_hot and 0.95 V. The power row (250 uW) holds at its four corners, 217.1 uW at worst, at fast_hot and 1.10 V, and the project's power_threshold row (250 uW) holds there too, 236.6 uW at worst (next section). The preamp_gain row (12 dB) holds, 13.99 dB at res_low_hot. The delay row (350 ps) is met at typical, fast_cold, fast_hot and typical_low_cold, 335.7 ps at worst at typical_low_cold and 0.95 V, and missed at slow_hot, 433.3 ps at 0.95 V, so it stands pending with its figure. At ss, 1.08 V, -20 C the project's delay row is printed as a stretch row: the pending list may hold only the locked rows, and the locked delay row is itself open.
 
-The - sign is the slower at every corner, by 32 ps to 120 ps, because the block's own threshold lies 1.6 mV to 4.8 mV below zero (next section), which takes that much of the overdrive of every - decision. At 5 mV the losing output stays below VDD / 2 at every corner run, 0.58 V at most at fast_cold against 0.66 V. Inside the block the preamplifier's pole is 689.4 MHz at typical and 602.0 MHz at ss and 80 C, because the exits, the route and the latch's input wiring load P and N: they carry 13.12 fF and 12.27 fF of wiring in the block (the extracted netlist of 07:40 UTC). Its settling has not been measured inside the block.
+At every point the slowest decision is a step one, 1.5 ps to 43.2 ps slower than the held decisions. A large decision moves the next threshold towards its own sign: scratch bisections on the same drawing (0.19 mV steps, 11:10 UTC) put the threshold after +100 mV and after -100 mV at -1.22 mV and +0.84 mV at fast_hot and 0.95 V, -1.41 mV and +1.41 mV at slow_hot and 0.95 V, so at the five points bisected a 5 mV step keeps at least 3.6 mV of its overdrive. The two signs are within 8 ps of each other at every point, because the block's own threshold lies within 0.2 mV of zero (next section). Inside the block the preamplifier's outputs P and N carry 13.11 fF and 12.27 fF of wiring (the extracted netlist of 11:15 UTC). Its settling has not been measured inside the block.
 
 ## Power at the threshold
 
@@ -64,22 +68,24 @@ A flash comparator sits at its own threshold whenever the signal is near its tap
 
 | Corner | VCM | Threshold | After a + | After a - | Below, at, above | Worst |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt, 1.2 V, 27 C | 0.95 V | -2.95 mV | -3.30 mV | -2.60 mV | 168.7, 166.6, 166.2 uW | 168.7 uW |
-| ss, 1.08 V, 80 C | 0.95 V | -1.97 mV | -2.18 mV | -1.76 mV | 131.5, 131.3, 131.4 uW | 131.5 uW |
-| ff, 1.32 V, -20 C | 0.95 V | -3.82 mV | -4.15 mV | -3.49 mV | 210.5, 214.3, 215.1 uW | 215.1 uW |
-| ff, 1.32 V, 80 C | 0.95 V | -4.80 mV | -5.13 mV | -4.48 mV | 228.6, 231.8, 231.5 uW | 231.8 uW |
-| tt, 1.2 V, 27 C | 1.10 V | -2.39 mV | -2.74 mV | -2.04 mV | 175.5, 173.2, 173.1 uW | 175.5 uW |
-| ss, 1.08 V, 80 C | 1.10 V | -1.59 mV | -1.85 mV | -1.34 mV | 136.7, 136.5, 136.5 uW | 136.7 uW |
-| ff, 1.32 V, -20 C | 1.10 V | -3.09 mV | -3.45 mV | -2.74 mV | 217.8, 222.3, 222.2 uW | 222.3 uW |
-| ff, 1.32 V, 80 C | 1.10 V | -4.10 mV | -4.43 mV | -3.77 mV | 234.6, 237.7, 237.2 uW | 237.7 uW |
+| tt, 1.2 V, 27 C | 0.95 V | -0.07 mV | -0.40 mV | +0.26 mV | 165.2, 164.4, 165.1 uW | 165.2 uW |
+| ss, 1.08 V, 80 C | 0.95 V | 0.00 mV | -0.21 mV | +0.21 mV | 130.2, 130.2, 130.2 uW | 130.2 uW |
+| ff, 1.32 V, -20 C | 0.95 V | -0.16 mV | -0.49 mV | +0.16 mV | 211.4, 213.5, 211.4 uW | 213.5 uW |
+| ff, 1.32 V, 80 C | 0.95 V | -0.14 mV | -0.45 mV | +0.16 mV | 229.7, 230.5, 229.8 uW | 230.5 uW |
+| tt, 1.2 V, 27 C | 1.10 V | 0.00 mV | -0.35 mV | +0.35 mV | 171.8, 171.0, 172.1 uW | 172.1 uW |
+| ss, 1.08 V, 80 C | 1.10 V | +0.05 mV | -0.21 mV | +0.30 mV | 135.4, 135.4, 135.5 uW | 135.5 uW |
+| ff, 1.32 V, -20 C | 1.10 V | -0.09 mV | -0.45 mV | +0.26 mV | 218.4, 221.4, 218.4 uW | 221.4 uW |
+| ff, 1.32 V, 80 C | 1.10 V | -0.07 mV | -0.40 mV | +0.26 mV | 235.7, 236.6, 235.4 uW | 236.6 uW |
+
+The threshold lies within 0.2 mV of zero at every point, and a 20 mV decision moves the next one by at most 0.5 mV.
 
 The search is checked against a second simulation in tests/test_threshold.py: on the schematic block at typical and 0.95 V with 2 mV in series with INP, staircases of 0.1 mV steps rising from below and falling from above must switch within one step of the thresholds that the search found after a - and after a + decision. Its other tests run the search against a model comparator with thresholds of 3.7 mV and 4.1 mV in both orders, put the threshold just inside and just outside each end of the search, count the held power against a hand calculation (10 uA from 1.2 V is 12 uW, with the opening cycle left out), take the worst of unequal powers in both orders, and fail on equal outputs at the CLK fall, a missing column, a missing header or a netlist without the comparator.
 
 ## Ripple
 
-benches/ripple.sp runs 32 decisions at +2 mV and -2 mV alternating with 30 mV peak to peak of 100 MHz on VDD, from start phases of 0 and 36 degrees, and gilvar.ripple counts the decisions whose outputs are not one high and one low on the input's side, and prints the least output difference at the end of a high phase taken with the cycle's sign (its tests check 0.9 V by hand against two cycles in either order). In the run of 07:40 UTC (extracted) every decision is right at slow_hot at both phases, least margin 0.41 V, and at typical and fast_cold 16 of 32 are wrong at both phases, every -2 mV cycle decided +, least margin -1.15 V and -1.34 V.
+benches/ripple.sp runs 32 decisions at +2 mV and -2 mV alternating with 30 mV peak to peak of 100 MHz on VDD, from start phases of 0 and 36 degrees, and gilvar.ripple counts the decisions whose outputs are not one high and one low on the input's side, and prints the least output difference at the end of a high phase taken with the cycle's sign (its tests check 0.9 V by hand against two cycles in either order). In the run of 11:15 UTC (extracted) every decision is right at all three corners and both phases; the least margin is 1.17 V at typical, 0.90 V at slow_hot and 1.31 V at fast_cold.
 
-The ripple is not the cause. The block's own threshold lies at -2.4 mV to -3.8 mV at typical and fast_cold, below the -2 mV of the row, and at -1.6 mV to -2.0 mV at slow_hot, just above it. The threshold is set by the extracted latch and buffer. On the drawing before its rows were mirrored, scratch staircases at typical put the extracted comparator's switching point at +3.0 mV against +0.5 mV in schematic, and joining the extracted stages in either combination showed that the preamplifier, its exits and the route add nothing to speak of. The latch of candidate 5e does not reset PA and PB, and in schematic 1.4 fF on PA or PB alone, or 1 fF on SA or SB, moves its switching point by about 2.5 mV or more. The mirrored drawing brought PA and PB to 7.05 fF and 6.68 fF and their couplings to CLK and TAIL within 0.1 fF of each other, but SA carries 16.01 fF against SB's 14.77 fF, and SA couples 1.39 fF to PB where SB couples less than 0.7 fF to PA (the extracted netlist of 07:40 UTC). The row stands pending with its figure.
+The threshold that the ripple row needs is set by the extracted latch and buffer, whose latch nodes must be balanced to a fraction of a femtofarad. Its NMOS latch pair is drawn DABBAD, each unit of one finger with its source column on one side and its drain column on the other, and the B units are turned so that where an A unit meets a B unit the facing columns are both drains, SA beside SB, while PB faces PB at the axis (latch_buffer.facing). A drain of one side beside a source of the other would couple one latch node to the other side's inner node alone. SA and SB couple 0.30 fF and 0.18 fF to PB and PA and carry 15.42 fF and 15.20 fF (the extracted netlist of 11:15 UTC). PA and PB are not yet alike, 7.02 fF against 5.53 fF, because PA's outer columns face the dummies and PB's face each other (Latch and buffer note, section Memory and offset).
 
 ## Time
 
@@ -87,8 +93,8 @@ In `.ci/run` on a clean clone under `taskset -c 0,1` (2026-12-26 08:15 UTC), the
 
 ## Open items
 
-- The delay row at slow_hot (449.2 ps against 350 ps), and the delay at ss and -20 C (482.8 ps) and at 1.10 V at slow_hot (420.3 ps), printed.
-- The block's threshold of -1.6 mV to -4.8 mV, which makes the - sign slower and breaks the ripple row at typical and fast_cold: SA and SB of the latch and buffer are not yet balanced.
+- The delay row at slow_hot (433.3 ps at 0.95 V and 423.1 ps at 1.10 V against 350 ps), and the delay at ss, 1.08 V, -20 C (478.5 ps), printed.
+- PA and PB of the latch are not yet alike (7.02 fF and 5.53 fF), and the latch and buffer alone switches at +3.0 mV at its own input at both slow corners (Latch and buffer note, section Memory and offset).
 - The offset, kickback and PSRR benches, and the half_emitter fault.
 - One ring set shared by the two stages, not tried; the area stretch row prints 2156.1 um2 against 1500 um2.
 - The comparator's symbol, model and datasheet.
