@@ -277,7 +277,7 @@ def facing(devices):
     for device in row:
         previous = turned[-1] if turned else None
         if previous is not None and previous.name[0] in "AB" and device.name[0] in "AB" \
-                and previous.name[0] != device.name[0] and sizes_odd(previous) and sizes_odd(device):
+                and previous.name[0] != device.name[0] and odd_fingers(previous) and odd_fingers(device):
             # unmirrored, an odd-finger unit's columns run source first and drain last
             previous_drain_right = not previous.mirror
             device_drain_left = device.mirror
@@ -287,7 +287,7 @@ def facing(devices):
     return turned
 
 
-def sizes_odd(device):
+def odd_fingers(device):
     return mos.sizes(device)[2] % 2 == 1
 
 

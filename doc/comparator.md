@@ -89,7 +89,7 @@ The threshold that the ripple row needs is set by the extracted latch and buffer
 
 ## Time
 
-In `.ci/run` on a clean clone under `taskset -c 0,1` (2026-12-26 08:15 UTC), the comparator's spec group took 819 s on the two cores, and the whole run 1092 s. The threshold bench is 25 ngspice runs a point, 2 minutes 54 s for one point on one core (fast_hot and 1.10 V, 06:27 UTC), and runs at eight points, so it takes most of the 819 s; the delay, power, ripple and AC benches add 30 runs. The Gilvar architecture (section Build and CI) gives 3 minutes to the comparator without spec and 9 minutes to the benches other than offset, which the threshold bench overruns. The offset bench, which the budget weighs most, is not built.
+In `.ci/run` on a clean clone of commit 9d04888 under `taskset -c 0,1` (2026-12-26, finished 12:10 UTC), the comparator's spec group took 1208 s on the two cores, and the whole run 1567 s. On six cores it took 467 s, and the whole run 720 s. The threshold bench is 25 ngspice runs a point, 2 minutes 54 s for one point on one core (fast_hot and 1.10 V, 06:27 UTC), and runs at eight points. The delay bench runs 24 decisions at twelve points, and the step, power, ripple and AC benches add 32 runs. The Gilvar architecture (section Build and CI) gives 3 minutes to the comparator without spec and 9 minutes to the benches other than offset, which the threshold bench overruns. The offset bench, which the budget weighs most, is not built.
 
 ## Open items
 
