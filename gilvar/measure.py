@@ -306,13 +306,13 @@ def measure(data, *, vdd, period, signs, clock, outputs, latch, sample=(), suppl
     latch_crossings = sorted(time for name in (a, b) for time, _ in crossings(times, values[name], half))
     # FINAL STATES
     # Every wrong or unresolved decision is named before any cycle is timed.
+    found = decisions(data, vdd=vdd, count=len(signs), clock=clock, outputs=outputs)
     wrong = []
-    for index, (sign, (rise, fall)) in enumerate(zip(signs, windows), 1):
+    for index in wrong_cycles([SIGNS[sign] for sign in signs], found):
+        fall, sign = windows[index - 1][1], signs[index - 1]
         levels = {name: level_at(times, values[name], fall, name) for name in (outp, outn)}
-        high, low = (outp, outn) if sign == "+" else (outn, outp)
-        if not (levels[high] > half and levels[low] < half):
-            wrong.append(f"cycle {index} sign {sign}: {outp} {levels[outp]:.4g} V and {outn} {levels[outn]:.4g} V"
-                         f" at the end of the window, {high} should be high")
+        wrong.append(f"cycle {index} sign {sign}: {outp} {levels[outp]:.4g} V and {outn} {levels[outn]:.4g} V"
+                     f" at the end of the window, {outp if sign == '+' else outn} should be high")
     if wrong:
         raise MeasureError("; ".join(wrong))
 

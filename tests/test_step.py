@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from gilvar import measure
+
 ROOT = Path(__file__).parent.parent
 VDD = 1.2
 # INP - INN of each cycle in mV, as each deck's INPUTS comment states it
@@ -38,7 +40,6 @@ def run(tmp_path, name, vth):
                             env={"PATH": os.environ["PATH"], "OMP_NUM_THREADS": "1", "HOME": str(tmp_path)})
     assert result.returncode == 0, result.stdout[-2000:]
 
-    from gilvar import measure
     data = measure.read_wrdata(tmp_path / "inputs.txt")
     times = data["time"]
     rises = [time for time, direction in measure.crossings(times, data["v(clk)"], VDD / 2) if direction > 0]
